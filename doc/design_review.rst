@@ -1,0 +1,118 @@
+Design review
+=============
+
+This is the project's review table. Each row is a finding of the plan's design
+review, *Design review of the Broscil plan*, with the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it,
+or its pending row in signoff/pending where the part is not built yet.
+
+You are reading the first issue: the characteriser on sg13g2_inv_1 and
+sg13g2_nand2_2 at typ_1p20V_25C. It covers DR-4, DR-7 for the Liberty and part
+of DR-2; every other finding stands as a pending row until its part is built.
+Section names in the Fix column are those of *Broscil architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The plan called the far capacitor C2, but SPEF's ``*C2_R1_C1`` writes the near one first, so the reduced SPEF would swap them: on a 1 kohm net with 100 fF near and 10 fF far, OpenSTA's Ceff drops from 109.8 fF to 83.4 fF. Behind sg13g2_inv_1 the swap moves the delay 31 % on a 2.5 kohm, 1.7 pF line but only 3.8 % on a 440 ohm, 0.3 pF line, inside the 5 % stage bound.
+     - high
+     - The code names the capacitors near and far and writes the SPEF slots by position (Reduction).
+     - Not built yet. Pending ``mission:reduction`` (one high-resistance net in OpenSTA as full and as reduced SPEF, Ceff within 1 %) and ``mission:faults:swapped_pi`` (the planted swap must fail that test).
+   * - DR-2
+     - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
+     - high
+     - Structure lengths give a wire-to-driver resistance ratio of 0.02 to 1 for sg13g2_inv_1 at the typical corner and at most 1.5 pF; index ranges come from the shuttle at every corner, down to 5 ps; any read outside a table is an error (Structures; Cell netlists and characterisation).
+     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/interpolate.test has a case just past the last index that must fail. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; structure sizing, pending ``mission:structures:sizing``.
+   * - DR-3
+     - A Metal1 plate of about 105 fF and 0.2 ohm behind sg13g2_inv_1 gives d ln f / d ln R of about 1e-5, so the equal-f and equal-IA contours cross at 0.004 to 0.06 degrees and the plan's 10 degree rule stopped the inversion at the first plate. Its linearised delta R of -1.2 to +0.5 kohm was refused as out of range.
+     - high
+     - Every structure gets its own row; R is marked not resolved where its propagated error exceeds 2 %, and C is then solved from f with R held at the extracted value; delta R is signed (Logic interconnect device method).
+     - Not built yet. Pending ``mission:inversion`` (a plate must give "R not resolved" with C within 2 %; a serpentine near the driver's resistance must resolve R within 2 %) and ``mission:linearised``.
+   * - DR-4
+     - 17 timing groups on a 7 by 7 start grid with midpoint checks are 2,261 runs a corner; refined to about 9 by 9 they are 9,500 runs for three corners, 16 to 46 minutes on 2 cores at a 10 ps step and 75 to 300 minutes at 1 ps. Read as "2 % or 1 ps", the rule refines every nanosecond entry, about 27,000 runs a corner.
+     - high
+     - Refinement runs only in the main job (``bin/broscil flows/library.tcl -refine``); the refined index lists are committed in liberty/grids/ and CI simulates exactly those; the rule is the larger of 2 % and 1 ps; at most 14 points an axis, and a capped table is a row on signoff/pending (Cell netlists and characterisation; CI).
+     - tests/refine.test (a case just past 2 %, one just past 1 ps, and the cap); the CI minutes on 2 cores stated in reports/library-typ_1p20V_25C.md.
+   * - DR-5
+     - With wire resistance up to twice the driver's, ring periods run from 11 to 343 ns. Eight periods of the longest ring at a fixed 1 ps step are 2.7 million steps (about 3.2 hours) and about 250 GB of saved vectors, and 10 um ports give up to 1,640 sections a stage.
+     - high
+     - Window and step from an Elmore estimate of the period (step at most a 400th of it); only ring nodes and stage currents saved; 10 to 200 sections a net; step and section count each proven by halving (Rings; Extraction).
+     - Not built yet. Pending ``mission:rings`` (step halving once per family, f and IA moving less than 0.05 %, in the ring report) and ``mission:extraction`` (the same for the section count).
+   * - DR-6
+     - For a 0.2 um Metal2 line at 0.21 um spacing, Sakurai and Tamaru give 0.117 fF/um a side, the bare parallel plate 0.085 and Magic's rule 0.232; at 4 times the spacing the formula falls below the parallel plate, as spacing over height (0.09 to 0.35) is outside its fitted range. A 15 % family bound would fail CI without saying which side is wrong.
+     - medium
+     - Each formula is used only inside its published range; a 2-D Laplace solution of the ITF cross-section is the reference for coupled lines (Closed-form check).
+     - Not built yet. Pending ``mission:closed_form`` (the 2-D solver against the analytic parallel-plate and coaxial cases; coupled lines against it within 10 %).
+   * - DR-7
+     - For sg13g2_inv_1 at 18.6 ps and 108 fF, C VDD^2 is 0.156 pJ against kit internal energies of about 0.002 pJ. Subtracting it on a falling output gives -0.154 pJ, fails signoff's factor of 1.35, and would make OpenSTA's ring IA about 40 times low.
+     - medium
+     - Internal energy is VDD times the supply current's integral less leakage, less the load's C VDD^2 only on arcs whose output rises (Cell netlists and characterisation).
+     - For the Liberty: tests/energy.test (one arc's energy computed from a simulated supply current by trapezoid sums, against the characteriser's figure) and the energy comparison of ``signoff run``. The ring IA from OpenSTA against ngspice is pending ``mission:timing_proof:power``.
+   * - DR-8
+     - If the layer-below term is nonzero only in even structures, its column in the odd design matrix is zero; tcllib's leastSquaresSVD then returns 0 for it with no error (1.3e11 with 1e-12 in one row). Even plates would be predicted 70 to 90 % low and the fitted permittivity reported as 0.
+     - medium
+     - Parity is assigned so that every regressor has at least two odd rows; rank and condition are checked with a relative singular-value floor, and a failure names the term (Structures; Logic interconnect device method).
+     - Not built yet. Pending ``mission:structures:rank`` (the rank test on the shuttle table) and ``mission:fit`` (a rank-deficient case that must fail with the term's name).
+   * - DR-9
+     - A 30 um Metal1 plate fed by 0.16 um leads is 1 square (0.11 ohm) in closed form, but extraction sees about 0.18 ohm of spreading resistance at each lead, and with point ports the value grows as the mesh is refined, so the resistance gate fails on every plate.
+     - medium
+     - R is compared on lines and leads only; plates are not compared, with the reason written, because they are lumped C; ports span the lead width (Extraction; Closed-form check).
+     - Not built yet. Pending ``mission:closed_form`` (plate rows shown as not compared, with the reason) and ``mission:extraction`` (a straight wire under mesh refinement within 0.5 %).
+   * - DR-10
+     - Every chain started at the enable NAND, so with sg13g2_nand2_2 left out of a corner's library after a miss, OpenSTA could link no chain: the proof of five passing cells could not run and CI failed on a permitted miss.
+     - medium
+     - Chains start after the NAND, the NAND is timed as its own chain, and that corner's ring predictions stand on the list under nand2_2's row (Timing proof).
+     - Not built yet. Pending ``mission:timing_proof`` (a library without nand2_2 that still times the other cell and lists the ring prediction).
+   * - DR-11
+     - On structure 0 the stages next to the enable are slower (NAND 60.9 ps, the stage driving it 64.1 ps, interior 52.8 ps), so the mean-stage formula gave 2,759 ps against 2,711 ps from a direct 51-stage run: 1.8 % off, past its own 1 % check.
+     - medium
+     - Period = sum of the 11 measured stages + (N - 11) times the interior stage, which gave 2,711.4 ps; IA is built the same way (Rings).
+     - Not built yet. Pending ``mission:rings:extrapolation`` (the direct 51-stage run per cell at the typical corner within 1 % in f and IA).
+   * - DR-12
+     - On a 360 ohm, 100 fF line behind sg13g2_inv_1, d ln f / d ln R and d ln IA / d ln R are both -0.035 while d ln f / d ln C is -0.946, so 0.1 % of noise in IA is 2.9 % in R, and a step change from 1 to 100 ps (f moves 0.23 %) moves R about 6.6 %, though the contours cross at 86 degrees.
+     - medium
+     - The error is propagated from the simulator's reproducibility through the inverse log Jacobian; grid and shuttle use the same step rule (Logic interconnect device method).
+     - Not built yet. Pending ``mission:inversion`` (a round trip at this point that reports the propagated error, and a case just past 2 % that must be marked not resolved).
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification after the
+design review; the reviewer simulated nothing. None of the five rules is built
+yet: you find each one as a pending row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 10 42
+
+   * - Case
+     - What it found
+     - Status
+     - Rule and where it stands
+   * - CI times two cells
+     - CI gates timed paths for sg13g2_inv_1 and sg13g2_buf_4 at the typical corner only, so a sg13g2_nor2_1 chain 14 % off at the slow corner would pass CI.
+     - Not built yet
+     - CI times at least one chain for every written cell and corner, on the structure with the largest error in the last main job, and fails when a written cell has no path result. Pending ``mission:timing_proof:every_cell_corner``.
+   * - Mismatch in the extrapolation
+     - Extrapolating an 11-stage ring to 51 stages weights each of the 9 interior stages by 1 + 40/9, which inflates mismatch variance about five times: 269 s^2 against 51 s^2 for 51 independent stages.
+     - Not built yet
+     - Rings with mismatch are not extrapolated: statistics run on simulated rings with N stated, or all 51 stages are simulated with independent draws. Pending ``mission:variation:no_extrapolation``.
+   * - Seeds per die
+     - One ngspice seed cannot hold a die's process values fixed while its replicates' mismatch varies.
+     - Not built yet
+     - Each die's process parameters are drawn once and written as constants into all its decks; mismatch is seeded per die, structure and replicate; a test checks that process values match within a die. Pending ``mission:variation:seeds``.
+   * - Plates off the inversion grid
+     - The grid's R axis starts at 0.02 times the driver's resistance, so plates lie outside it and their C cannot be solved.
+     - Not built yet
+     - Every inversion grid has a lumped-C column (R = 0); unresolved structures interpolate in linear R between that column and the first resistive one. Pending ``mission:inversion:lumped_column``.
+   * - Keys of the measurement CSV
+     - The measurement CSV has no die or replicate column, so a delta cannot be matched to its die.
+     - Not built yet
+     - Die and replicate columns in the CSV for simulated and silicon data; deltas against structure 0 of the same die; missing or duplicate keys are rejected. Pending ``mission:variation:csv_keys``.

@@ -1,0 +1,13 @@
+# Broscil package
+
+namespace eval ::broscil {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable version 0.1
+}
+
+# Load one file a step
+foreach part {util kit cells jobs decks measure table char liberty pending} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide broscil $::broscil::version

@@ -1,0 +1,158 @@
+# Job folders and the job pool
+
+package require sha256
+
+namespace eval ::broscil::jobs {
+    variable running
+    array set running {}
+    variable output
+    array set output {}
+    variable statistics [dict create started 0 reused 0 seconds 0.0]
+}
+
+# Make a job folder
+# The key hashes the deck text and every file that the deck reads, so a rerun reuses
+# finished jobs and a changed input makes a new job.
+proc ::broscil::jobs::prepare {run deck expected reads} {
+    set material $deck
+    foreach path $reads {
+        append material \n [::broscil::read_text $path]
+    }
+    set spiceinit [::broscil::read_text [::broscil::kit_file spiceinit]]
+    append spiceinit "\n* one thread a run\nset num_threads=1\n"
+    append material \n $spiceinit
+    set key [string range [sha2::sha256 -hex $material] 0 23]
+    set folder [file join $run jobs $key]
+    if {![file exists [file join $folder results.txt]]} {
+        file mkdir $folder
+        ::broscil::write_text [file join $folder deck.sp] $deck
+        ::broscil::write_text [file join $folder .spiceinit] $spiceinit
+    }
+    return [dict create key $key folder $folder expected $expected]
+}
+
+# Run jobs in the pool
+# Finished jobs are read from their results; a job that failed before is run again.
+proc ::broscil::jobs::run {jobs args} {
+    variable running
+    variable statistics
+    lassign [::broscil::parse_args jobs::run $args {-workers -label} {}] options positional
+    set workers [expr {[dict exists $options -workers] ? [dict get $options -workers] : [cores]}]
+    set label [expr {[dict exists $options -label] ? [dict get $options -label] : "jobs"}]
+    set results [dict create]
+    set queue {}
+
+    # Reuse finished jobs
+    foreach job $jobs {
+        set key [dict get $job key]
+        if {[dict exists $results $key]} {
+            continue
+        }
+        set done [file join [dict get $job folder] results.txt]
+        if {[file exists $done]} {
+            dict set results $key [::broscil::read_text $done]
+            dict incr statistics reused
+        } else {
+            lappend queue $job
+            dict set results $key {}
+        }
+    }
+    set total [llength $queue]
+    if {$total == 0} {
+        return $results
+    }
+
+    # Start and collect processes
+    ::broscil::say "$label: $total runs on $workers workers, [expr {[dict size $results] - $total}] reused"
+    set ::env(PDK) ihp-sg13g2
+    set failures {}
+    set finished 0
+    set step [expr {max(1, $total / 10)}]
+    array unset running
+    while {[llength $queue] || [array size running]} {
+        while {[llength $queue] && [array size running] < $workers && [llength $failures] == 0} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            start $job
+        }
+        if {[array size running] == 0} {
+            break
+        }
+        vwait ::broscil::jobs::event
+        lassign $::broscil::jobs::event key status seconds
+        set job $running($key)
+        unset running($key)
+        dict set statistics seconds [expr {[dict get $statistics seconds] + $seconds}]
+        dict incr statistics started
+        set log [file join [dict get $job folder] ngspice.log]
+        if {$status ne "ok"} {
+            set tail [join [lrange [split [::broscil::read_text $log] \n] end-14 end] \n]
+            lappend failures "ngspice job [dict get $job folder] exited with $status\n$tail"
+            continue
+        }
+        if {[catch {::broscil::measure::read_log $log [dict get $job expected]} found]} {
+            lappend failures $found
+            continue
+        }
+        ::broscil::write_text [file join [dict get $job folder] results.txt] $found
+        dict set results $key $found
+        incr finished
+        if {$finished % $step == 0 || $finished == $total} {
+            ::broscil::say "$label: $finished/$total runs"
+        }
+    }
+    if {[llength $failures]} {
+        ::broscil::fail "$label: [llength $failures] runs failed; the first:\n[lindex $failures 0]" JOB
+    }
+    return $results
+}
+
+# Start one ngspice process
+proc ::broscil::jobs::start {job} {
+    variable running
+    set folder [dict get $job folder]
+    set here [pwd]
+    cd $folder
+    set channel [open [list |ngspice -b deck.sp 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set running([dict get $job key]) $job
+    set ::broscil::jobs::output($channel) ""
+    fileevent $channel readable [list ::broscil::jobs::finish $channel $job [clock milliseconds]]
+}
+
+# Collect one finished process
+proc ::broscil::jobs::finish {channel job started} {
+    variable output
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    ::broscil::write_text [file join [dict get $job folder] ngspice.log] $output($channel)
+    unset output($channel)
+    set key [dict get $job key]
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? "status [lindex $code 2]" : $message}]
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ::broscil::jobs::event [list $key $status $seconds]
+}
+
+# Count the cores
+proc ::broscil::jobs::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        ::broscil::fail "cannot count the cores with nproc: $count" JOB
+    }
+    return $count
+}
+
+# Return the run statistics
+proc ::broscil::jobs::statistics {} {
+    variable statistics
+    return $statistics
+}
+
+# namespace ::broscil::jobs

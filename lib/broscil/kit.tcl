@@ -1,0 +1,144 @@
+# Process kit and operating conditions
+
+namespace eval ::broscil {
+    namespace export load_kit set_operating_condition
+    variable kit
+    array set kit {}
+    variable corners
+    array set corners {}
+    variable corner ""
+}
+
+# Load a process kit
+# The kit must lie under $PDK_ROOT with every file that characterisation reads.
+proc ::broscil::load_kit {args} {
+    variable kit
+    lassign [parse_args load_kit $args {-root} {}] options positional
+    if {[llength $positional] != 1} {
+        fail "load_kit: give one kit name, as in 'load_kit ihp-sg13g2'"
+    }
+    set name [lindex $positional 0]
+    if {[dict exists $options -root]} {
+        set base [dict get $options -root]
+    } elseif {[info exists ::env(PDK_ROOT)]} {
+        set base $::env(PDK_ROOT)
+    } else {
+        fail "load_kit: PDK_ROOT is not set and no -root was given" KIT
+    }
+    set top [file join $base $name]
+    if {![file isdirectory $top]} {
+        fail "load_kit: kit $name not found: $top is not a folder" KIT
+    }
+    if {$name ne "ihp-sg13g2"} {
+        fail "load_kit: kit $name has no Broscil set-up; only ihp-sg13g2 is supported" KIT
+    }
+
+    # List the files characterisation reads
+    set cells [file join $top libs.ref sg13g2_stdcell]
+    set files [dict create \
+        spiceinit [file join $top libs.tech ngspice .spiceinit] \
+        models [file join $top libs.tech ngspice models cornerMOSlv.lib] \
+        spice [file join $cells spice sg13g2_stdcell.spice] \
+        lef [file join $cells lef sg13g2_stdcell.lef] \
+        gds [file join $cells gds sg13g2_stdcell.gds] \
+        verilog [file join $cells verilog sg13g2_stdcell.v]]
+    dict for {role path} $files {
+        if {![file readable $path]} {
+            fail "load_kit: kit $name lacks its $role file $path" KIT
+        }
+    }
+
+    # Read cell areas from the LEF
+    set areas [dict create]
+    set macro ""
+    foreach line [split [read_text [dict get $files lef]] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
+            continue
+        }
+        if {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            dict set areas $macro [expr {$width * $height}]
+        }
+        if {[regexp {^\s*END\s+(\S+)} $line -> ended] && $ended eq $macro} {
+            set macro ""
+        }
+    }
+
+    # Read subcircuit names from the kit SPICE
+    set subcircuits {}
+    foreach line [split [read_text [dict get $files spice]] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> subcircuit]} {
+            lappend subcircuits $subcircuit
+        }
+    }
+
+    array unset kit
+    set kit(name) $name
+    set kit(root) $top
+    set kit(files) $files
+    set kit(areas) $areas
+    set kit(subcircuits) $subcircuits
+    say "kit $name: [dict size $areas] cells in the LEF, [llength $subcircuits] subcircuits"
+    return $name
+}
+
+# Check that the kit has a cell
+proc ::broscil::kit_cell {cell} {
+    variable kit
+    if {![info exists kit(name)]} {
+        fail "no kit loaded; call load_kit first" KIT
+    }
+    if {![dict exists $kit(areas) $cell]} {
+        fail "kit $kit(name) has no cell $cell in its LEF" KIT
+    }
+    if {$cell ni $kit(subcircuits)} {
+        fail "kit $kit(name) has no subcircuit $cell in its SPICE" KIT
+    }
+    return [dict get $kit(areas) $cell]
+}
+
+# Return a kit file by role
+proc ::broscil::kit_file {role} {
+    variable kit
+    if {![info exists kit(name)]} {
+        fail "no kit loaded; call load_kit first" KIT
+    }
+    return [dict get $kit(files) $role]
+}
+
+# Define an operating condition
+proc ::broscil::set_operating_condition {args} {
+    variable corners
+    variable corner
+    lassign [parse_args set_operating_condition $args {-process -voltage -temperature} {}] options positional
+    if {[llength $positional] != 1} {
+        fail "set_operating_condition: give one corner name"
+    }
+    set name [lindex $positional 0]
+    foreach key {-process -voltage -temperature} {
+        if {![dict exists $options $key]} {
+            fail "set_operating_condition: $name needs $key"
+        }
+    }
+    set process [dict get $options -process]
+    if {$process ni {tt ss ff sf fs}} {
+        fail "set_operating_condition: process must be one of tt ss ff sf fs, not '$process'"
+    }
+    check_positive set_operating_condition -voltage [dict get $options -voltage]
+    check_number set_operating_condition -temperature [dict get $options -temperature]
+    set corners($name) [dict create name $name process $process \
+        voltage [dict get $options -voltage] temperature [dict get $options -temperature]]
+    set corner $name
+    return $name
+}
+
+# Return the current operating condition
+proc ::broscil::current_corner {} {
+    variable corners
+    variable corner
+    if {$corner eq ""} {
+        fail "no operating condition; call set_operating_condition first"
+    }
+    return $corners($corner)
+}
+
+# namespace ::broscil
