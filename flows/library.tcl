@@ -57,3 +57,11 @@ if {$refine} {
 
 # Write the library
 write_library build/lib/broscil_$corner.lib
+
+# Commit the sample, sign off and report in the main job
+if {$refine} {
+    file copy -force build/lib/broscil_$corner.lib liberty/broscil_$corner.lib
+    set signoff [run_signoff signoff/broscil.toml]
+    write_report -corner $corner -signoff $signoff -command "bin/broscil flows/library.tcl -refine" \
+        -reference build/signoff/broscil/models/reference.$corner.csv reports/library-$corner.md
+}

@@ -6,7 +6,7 @@ namespace eval ::broscil {
 }
 
 # Load one file a step
-foreach part {util kit cells jobs decks measure table char liberty pending} {
+foreach part {util kit cells jobs decks measure table char liberty pending report} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
