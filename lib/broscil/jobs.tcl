@@ -7,6 +7,8 @@ namespace eval ::broscil::jobs {
     array set running {}
     variable output
     array set output {}
+    variable digests
+    array set digests {}
     variable statistics [dict create started 0 reused 0 seconds 0.0]
 }
 
@@ -16,19 +18,28 @@ namespace eval ::broscil::jobs {
 proc ::broscil::jobs::prepare {run deck expected reads} {
     set material $deck
     foreach path $reads {
-        append material \n [::broscil::read_text $path]
+        append material \n [digest $path]
     }
-    set spiceinit [::broscil::read_text [::broscil::kit_file spiceinit]]
-    append spiceinit "\n* one thread a run\nset num_threads=1\n"
-    append material \n $spiceinit
+    set suffix "\n* one thread a run\nset num_threads=1\n"
+    append material \n [digest [::broscil::kit_file spiceinit]] $suffix
     set key [string range [sha2::sha256 -hex $material] 0 23]
     set folder [file join $run jobs $key]
     if {![file exists [file join $folder results.txt]]} {
         file mkdir $folder
         ::broscil::write_text [file join $folder deck.sp] $deck
-        ::broscil::write_text [file join $folder .spiceinit] $spiceinit
+        ::broscil::write_text [file join $folder .spiceinit] [::broscil::read_text [::broscil::kit_file spiceinit]]$suffix
     }
     return [dict create key $key folder $folder expected $expected]
+}
+
+# Hash a file once
+proc ::broscil::jobs::digest {path} {
+    variable digests
+    set stamp [list $path [file mtime $path] [file size $path]]
+    if {![info exists digests($stamp)]} {
+        set digests($stamp) [sha2::sha256 -hex [::broscil::read_text $path]]
+    }
+    return $digests($stamp)
 }
 
 # Run jobs in the pool

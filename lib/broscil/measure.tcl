@@ -32,7 +32,7 @@ proc ::broscil::measure::read_log {path expected} {
             if {[dict exists $found $name]} {
                 ::broscil::fail "ngspice job $where: measurement $name appears twice\n$tail" LOG
             }
-            if {![string is double -strict $value]} {
+            if {![::broscil::is_number $value]} {
                 ::broscil::fail "ngspice job $where: measurement $name is '$value', not a number\n$tail" LOG
             }
             dict set found $name $value

@@ -54,7 +54,7 @@ proc ::broscil::table::lookup {index_1 index_2 values x y {name table}} {
 # value and 1 ps. Times are in ns. Returns the miss as a multiple of that bound.
 proc ::broscil::table::miss {simulated interpolated} {
     foreach value [list $simulated $interpolated] {
-        if {![string is double -strict $value]} {
+        if {![::broscil::is_number $value]} {
             ::broscil::fail "refinement: '$value' is not a number" TABLE
         }
     }
@@ -75,7 +75,7 @@ proc ::broscil::table::worst {candidates} {
     }
     set first 1
     foreach {state value} $candidates {
-        if {![string is double -strict $value]} {
+        if {![::broscil::is_number $value]} {
             ::broscil::fail "worst side state: state '$state' has '$value', not a number" TABLE
         }
         if {$first || $value > $largest} {

@@ -44,9 +44,18 @@ proc ::broscil::parse_args {command arguments keys flags} {
     return [list $options $positional]
 }
 
+# Tell whether a word is a finite number
+# Tcl's string is double accepts nan and inf, which no figure may be.
+proc ::broscil::is_number {word} {
+    if {![string is double -strict $word]} {
+        return 0
+    }
+    return [expr {![catch {expr {double($word)}} value] && abs($value) < 1e300}]
+}
+
 # Check a positive number
 proc ::broscil::check_positive {command name value} {
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![is_number $value] || $value <= 0} {
         fail "$command: $name must be a positive number, not '$value'"
     }
     return $value
@@ -54,7 +63,7 @@ proc ::broscil::check_positive {command name value} {
 
 # Check a number
 proc ::broscil::check_number {command name value} {
-    if {![string is double -strict $value]} {
+    if {![is_number $value]} {
         fail "$command: $name must be a number, not '$value'"
     }
     return $value

@@ -1,0 +1,71 @@
+# Shared test set-up
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+set test_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $test_root lib]
+package require broscil
+
+# Compare floats by a relative tolerance
+# The expected value is a list: the value and the relative tolerance.
+proc near {expected actual} {
+    lassign $expected value tolerance
+    if {![string is double -strict $actual]} {
+        return 0
+    }
+    return [expr {abs($actual - $value) <= $tolerance * max(abs($value), 1e-30)}]
+}
+customMatch near near
+
+# Set up the characteriser as the library flow does
+# Tests that simulate use their own run folder under build/tests/.
+proc setup_characteriser {} {
+    ::broscil::load_kit ihp-sg13g2
+    foreach {name value} {
+        delay_inp_rise 0.5 delay_inp_fall 0.5 delay_out_rise 0.5 delay_out_fall 0.5
+        slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8
+        capacitance_slew 0.0966 capacitance_load 0.0234 settle_constants 10 step_fraction 50
+    } {
+        ::broscil::set_var $name $value
+    }
+    ::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
+    ::broscil::define_template -type delay -index_1 {0.0186 0.0966 2.5074} -index_2 {0.001 0.0234 0.3} test_ds1
+    ::broscil::define_cell -input {A} -output {Y} -function {Y "!A"} -template test_ds1 sg13g2_inv_1
+    ::broscil::read_cells -config signoff/broscil.toml sg13g2_inv_1
+}
+
+# Run one arc point of sg13g2_inv_1 through the characteriser
+# Returns the case, window, deck and figures.
+proc inverter_point {run slew load} {
+    set arc [lindex [::broscil::cell_arcs sg13g2_inv_1] 0]
+    dict set arc cell sg13g2_inv_1
+    dict set arc id [list typ_1p20V_25C sg13g2_inv_1 Y A]
+    set ::broscil::grids([dict get $arc id]) [dict create index_1 {0.0186 0.0966 2.5074} index_2 {0.001 0.0234 0.3} capped {}]
+    set corner [::broscil::current_corner]
+    ::broscil::char::estimate [list $arc] $corner $run 2 "test estimate"
+    set case [lindex [::broscil::char::cases $arc] 0]
+    set window [::broscil::char::window $case $slew $load]
+    set deck [::broscil::decks::arc $case $corner $slew $load $window]
+    set job [::broscil::jobs::prepare $run $deck $::broscil::char::measures [list [dict get [::broscil::cell sg13g2_inv_1] netlist]]]
+    set results [::broscil::jobs::run [list $job] -workers 1 -label "test point"]
+    set figures [::broscil::char::figures $case $corner $slew $load $window [dict get $results [dict get $job key]]]
+    return [dict create case $case window $window deck $deck figures $figures corner $corner]
+}
+
+# Run a deck in ngspice in its own folder
+proc run_ngspice {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    ::broscil::write_text [file join $folder deck.sp] $deck
+    ::broscil::write_text [file join $folder .spiceinit] \
+        "[::broscil::read_text [::broscil::kit_file spiceinit]]\nset num_threads=1\n"
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder: $message"
+    }
+    return [file join $folder ngspice.log]
+}

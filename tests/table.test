@@ -1,0 +1,123 @@
+# Table interpolation, refinement rule and worst side state
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# A table whose four corners all differ, rows by index_1
+set index_1 {1.0 2.0 4.0}
+set index_2 {10.0 20.0 50.0}
+set values {{1.0 2.0 5.0} {3.0 7.0 11.0} {4.0 13.0 30.0}}
+
+test interpolate-1.1 {on a grid point} -body {
+    ::broscil::table::lookup $index_1 $index_2 $values 2.0 20.0
+} -match near -result {7.0 1e-12}
+
+test interpolate-1.2 {off the grid in both axes, first interval} -body {
+    # u = 0.5 between 1 and 2, v = 0.25 between 10 and 20
+    # 0.375*1 + 0.125*2 + 0.375*3 + 0.125*7 = 2.625
+    ::broscil::table::lookup $index_1 $index_2 $values 1.5 12.5
+} -match near -result {2.625 1e-12}
+
+test interpolate-1.3 {off the grid in both axes, last interval} -body {
+    # u = 0.75 between 2 and 4, v = 0.5 between 20 and 50
+    # 0.125*7 + 0.125*11 + 0.375*13 + 0.375*30 = 18.375
+    ::broscil::table::lookup $index_1 $index_2 $values 3.5 35.0
+} -match near -result {18.375 1e-12}
+
+test interpolate-1.4 {on the last corner} -body {
+    ::broscil::table::lookup $index_1 $index_2 $values 4.0 50.0
+} -match near -result {30.0 1e-12}
+
+test interpolate-1.5 {just past the last load index fails} -body {
+    ::broscil::table::lookup $index_1 $index_2 $values 3.0 50.01
+} -returnCodes error -match glob -result {*50.01 lies outside the index 10.0 to 50.0*}
+
+test interpolate-1.6 {just below the first slew index fails} -body {
+    ::broscil::table::lookup $index_1 $index_2 $values 0.99 20.0
+} -returnCodes error -match glob -result {*0.99 lies outside the index 1.0 to 4.0*}
+
+test interpolate-1.7 {a table with a short row fails} -body {
+    ::broscil::table::lookup $index_1 $index_2 {{1 2 3} {4 5} {6 7 8}} 2.0 20.0
+} -returnCodes error -match glob -result {*a row of 2 values for 3 index_2 values*}
+
+test refine-1.1 {just past 2 % gains a point} -body {
+    # 0.1 ns simulated: the bound is 2 ps, larger than 1 ps
+    ::broscil::table::needs_point 0.1 [expr {0.1 - 0.00201}]
+} -result 1
+
+test refine-1.2 {just inside 2 % gains nothing} -body {
+    ::broscil::table::needs_point 0.1 [expr {0.1 - 0.00199}]
+} -result 0
+
+test refine-1.3 {just past 1 ps gains a point} -body {
+    # 0.02 ns simulated: 2 % is 0.4 ps, so 1 ps is the bound
+    ::broscil::table::needs_point 0.02 [expr {0.02 + 0.00101}]
+} -result 1
+
+test refine-1.4 {just inside 1 ps gains nothing} -body {
+    ::broscil::table::needs_point 0.02 [expr {0.02 + 0.00099}]
+} -result 0
+
+test refine-1.5 {a garbled value fails} -body {
+    ::broscil::table::needs_point 0.02 failed
+} -returnCodes error -match glob -result {*'failed' is not a number*}
+
+test worst-1.1 {the slower side state picked, slower first} -body {
+    ::broscil::table::worst {{A 0} 0.31 {A 1} 0.27}
+} -result {{A 0} 0.31}
+
+test worst-1.2 {the slower side state picked, slower last} -body {
+    ::broscil::table::worst {{A 1} 0.27 {A 0} 0.31}
+} -result {{A 0} 0.31}
+
+test worst-1.3 {an empty side state of a one-input cell} -body {
+    ::broscil::table::worst {{} 0.12}
+} -result {{} 0.12}
+
+test worst-1.4 {a garbled figure fails} -body {
+    ::broscil::table::worst {{A 1} 0.27 {A 0} nan}
+} -returnCodes error -match glob -result {*has 'nan', not a number*}
+
+test worst-1.5 {a list with no figure fails} -body {
+    ::broscil::table::worst {{A 1}}
+} -returnCodes error -match glob -result {*not a list of states and values*}
+
+# Build a synthetic arc whose delay curves in slew and is straight in load
+proc synthetic_arc {index_1 index_2} {
+    set id [list test_corner test_cell Y A]
+    array unset ::broscil::char::points
+    set grid [dict create index_1 $index_1 index_2 $index_2 capped {}]
+    foreach point [concat [::broscil::char::grid_points $grid] [::broscil::char::candidate_points $grid]] {
+        lassign $point slew load
+        set delay [expr {0.01 + 0.5 * $slew * $slew + 2.0 * $load}]
+        set ::broscil::char::points([list $id $slew $load]) [dict create \
+            delay_rise $delay delay_fall $delay transition_rise $delay transition_fall $delay \
+            energy_rise 0.001 energy_fall 0.001]
+    }
+    return [list [dict create id $id] $grid]
+}
+
+test refine-2.1 {a curve in slew splits only the slew axis} -body {
+    lassign [synthetic_arc {0.1 1.0 2.0} {0.01 0.1}] arc grid
+    set refined [::broscil::char::refine $arc $grid 14]
+    list [dict get $refined index_1] [dict get $refined index_2] [dict get $refined capped]
+} -result {{0.1 0.55 1.0 1.5 2.0} {0.01 0.1} {}}
+
+test refine-2.2 {a grid at the cap is marked capped} -body {
+    lassign [synthetic_arc {0.1 1.0 2.0} {0.01 0.1}] arc grid
+    set refined [::broscil::char::refine $arc $grid 3]
+    list [dict get $refined index_1] [dict get $refined capped]
+} -result {{0.1 1.0 2.0} index_1}
+
+test refine-2.3 {a grid one point under the cap gains one point and is capped} -body {
+    lassign [synthetic_arc {0.1 1.0 2.0} {0.01 0.1}] arc grid
+    set refined [::broscil::char::refine $arc $grid 4]
+    list [dict get $refined index_1] [dict get $refined capped]
+} -result {{0.1 0.55 1.0 2.0} index_1}
+
+test refine-2.4 {a straight table gains nothing} -body {
+    lassign [synthetic_arc {0.001 0.002} {0.01 0.1}] arc grid
+    set refined [::broscil::char::refine $arc $grid 14]
+    list [dict get $refined index_1] [dict get $refined index_2]
+} -result {{0.001 0.002} {0.01 0.1}}
+
+cleanupTests

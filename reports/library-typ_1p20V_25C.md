@@ -1,0 +1,34 @@
+# Library at typ_1p20V_25C
+
+This report was written by the main job, `bin/broscil flows/library.tcl -refine`, run at commit a957dc9 on 2026-12-19 on 8 cores. Every figure below comes from that run.
+
+## What was run
+
+| Cell | Arc | Sense | Grid (slews by loads) | Capped |
+|---|---|---|---|---|
+| sg13g2_inv_1 | A to Y | negative_unate | 14 by 11 | no |
+| sg13g2_nand2_2 | A to Y | negative_unate | 14 by 11 | no |
+| sg13g2_nand2_2 | B to Y | negative_unate | 14 by 10 | no |
+
+| ngspice runs | Count |
+|---|---|
+| started | 6 |
+| reused from earlier runs | 1656 |
+| process time, summed | 1 s |
+| wall time of char_library | 20 s |
+
+## Sign-off
+
+`signoff run signoff/broscil.toml` ended with:
+
+    SIGNOFF PASS broscil: 6 passed; not applicable: spec, goals, faults
+
+| Figure | Value | Bound |
+|---|---|---|
+| kit_median_error_typ_1p20V_25C_extracted_pct | 6.25 % | at most 10 %; the project's goal is 5 % |
+| median on the starting grid (588 entries) | 4.62 % | none |
+| median at points refinement added (1204 entries) | 7.10 % | none |
+
+The kit's tables are compared at every point of ours. Where refinement added a point, the kit's value there is interpolated on its coarser grid, so that part of the median includes the kit's own interpolation error.
+
+The goal of 5 % is not met in this run.
