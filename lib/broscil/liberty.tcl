@@ -5,6 +5,8 @@ namespace eval ::broscil {
 }
 
 namespace eval ::broscil::liberty {
+    variable template_names
+    array set template_names {}
     variable table_names {
         cell_rise delay_rise rise_transition transition_rise
         cell_fall delay_fall fall_transition transition_fall
@@ -74,25 +76,36 @@ proc ::broscil::liberty::library {name data exclude} {
     lappend lines "  \}"
     lappend lines "  default_operating_conditions : $corner_name;"
 
-    # Write one template pair for each starting grid
-    set templates {}
+    # Write one template pair for each grid
+    # ABC's Liberty reader needs every table's index to be as long as its template's.
+    variable template_names
+    array unset template_names
+    set used_names {}
     dict for {cell_name cell} [dict get $data cells] {
-        lappend templates [dict get $cell cell template]
-    }
-    foreach template [lsort -unique $templates] {
-        set grid [::broscil::template $template]
-        lappend lines "  lu_table_template ($template) \{"
-        lappend lines "    variable_1 : input_net_transition;"
-        lappend lines "    variable_2 : total_output_net_capacitance;"
-        lappend lines "    index_1 ([quoted [dict get $grid index_1]]);"
-        lappend lines "    index_2 ([quoted [dict get $grid index_2]]);"
-        lappend lines "  \}"
-        lappend lines "  power_lut_template (${template}_energy) \{"
-        lappend lines "    variable_1 : input_transition_time;"
-        lappend lines "    variable_2 : total_output_net_capacitance;"
-        lappend lines "    index_1 ([quoted [dict get $grid index_1]]);"
-        lappend lines "    index_2 ([quoted [dict get $grid index_2]]);"
-        lappend lines "  \}"
+        if {$cell_name in $exclude} {
+            continue
+        }
+        foreach arc [dict get $cell arcs] {
+            set grid [list [dict get $arc index_1] [dict get $arc index_2]]
+            if {[info exists template_names($grid)]} {
+                continue
+            }
+            set base "[llength [lindex $grid 0]]x[llength [lindex $grid 1]]"
+            set suffix ""
+            for {set count 2} {"delay_$base$suffix" in $used_names} {incr count} {
+                set suffix _$count
+            }
+            set template_names($grid) $base$suffix
+            lappend used_names delay_$base$suffix
+            foreach {group prefix variable_1} {lu_table_template delay input_net_transition power_lut_template energy input_transition_time} {
+                lappend lines "  $group (${prefix}_$base$suffix) \{"
+                lappend lines "    variable_1 : $variable_1;"
+                lappend lines "    variable_2 : total_output_net_capacitance;"
+                lappend lines "    index_1 ([quoted [lindex $grid 0]]);"
+                lappend lines "    index_2 ([quoted [lindex $grid 1]]);"
+                lappend lines "  \}"
+            }
+        }
     }
 
     dict for {cell_name cell} [dict get $data cells] {
@@ -108,8 +121,8 @@ proc ::broscil::liberty::library {name data exclude} {
 # Write one cell group
 proc ::broscil::liberty::cell_group {cell} {
     variable table_names
+    variable template_names
     set definition [dict get $cell cell]
-    set template [dict get $definition template]
     set lines {}
     lappend lines "  cell ([dict get $cell name]) \{"
     lappend lines "    area : [number [dict get $cell area]];"
@@ -171,18 +184,19 @@ proc ::broscil::liberty::cell_group {cell} {
             }
             set index [list "index_1 ([quoted [dict get $arc index_1]]);" "index_2 ([quoted [dict get $arc index_2]]);"]
             set tables [dict get $arc tables]
+            set template $template_names([list [dict get $arc index_1] [dict get $arc index_2]])
             lappend lines "      timing () \{"
             lappend lines "        related_pin : \"[dict get $arc related]\";"
             lappend lines "        timing_sense : [dict get $arc timing_sense];"
             lappend lines "        timing_type : combinational;"
             foreach {group table} $table_names {
-                lappend lines {*}[table_group $group $template $index [dict get $tables $table]]
+                lappend lines {*}[table_group $group delay_$template $index [dict get $tables $table]]
             }
             lappend lines "      \}"
             lappend lines "      internal_power () \{"
             lappend lines "        related_pin : \"[dict get $arc related]\";"
             foreach {group table} {rise_power energy_rise fall_power energy_fall} {
-                lappend lines {*}[table_group $group ${template}_energy $index [dict get $tables $table]]
+                lappend lines {*}[table_group $group energy_$template $index [dict get $tables $table]]
             }
             lappend lines "      \}"
         }
