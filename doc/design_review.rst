@@ -29,7 +29,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
      - high
      - Structure lengths give a wire-to-driver resistance ratio of 0.02 to 1 for sg13g2_inv_1 at the typical corner and at most 1.5 pF; index ranges come from the shuttle at every corner, down to 5 ps; any read outside a table is an error (Structures; Cell netlists and characterisation).
-     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/interpolate.test has a case just past the last index that must fail. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; structure sizing, pending ``mission:structures:sizing``.
+     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; structure sizing, pending ``mission:structures:sizing``.
    * - DR-3
      - A Metal1 plate of about 105 fF and 0.2 ohm behind sg13g2_inv_1 gives d ln f / d ln R of about 1e-5, so the equal-f and equal-IA contours cross at 0.004 to 0.06 degrees and the plan's 10 degree rule stopped the inversion at the first plate. Its linearised delta R of -1.2 to +0.5 kohm was refused as out of range.
      - high
@@ -39,7 +39,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - 17 timing groups on a 7 by 7 start grid with midpoint checks are 2,261 runs a corner; refined to about 9 by 9 they are 9,500 runs for three corners, 16 to 46 minutes on 2 cores at a 10 ps step and 75 to 300 minutes at 1 ps. Read as "2 % or 1 ps", the rule refines every nanosecond entry, about 27,000 runs a corner.
      - high
      - Refinement runs only in the main job (``bin/broscil flows/library.tcl -refine``); the refined index lists are committed in liberty/grids/ and CI simulates exactly those; the rule is the larger of 2 % and 1 ps; at most 14 points an axis, and a capped table is a row on signoff/pending (Cell netlists and characterisation; CI).
-     - tests/refine.test (a case just past 2 %, one just past 1 ps, and the cap); the CI minutes on 2 cores stated in reports/library-typ_1p20V_25C.md.
+     - tests/table.test (a case just past 2 %, one just past 1 ps, and the cap); the CI minutes on 2 cores stated in the README.
    * - DR-5
      - With wire resistance up to twice the driver's, ring periods run from 11 to 343 ns. Eight periods of the longest ring at a fixed 1 ps step are 2.7 million steps (about 3.2 hours) and about 250 GB of saved vectors, and 10 um ports give up to 1,640 sections a stage.
      - high

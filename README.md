@@ -1,0 +1,33 @@
+# Broscil
+
+Broscil characterises ring oscillators whose stages are loaded with deliberate wires on IHP SG13G2. It is a Tcl command set in the style of production characterisers: you write a run script of `set_var`, `set_operating_condition`, `define_template`, `define_cell`, `char_library` and `write_library`, and Broscil turns the kit's cells into Liberty from its own ngspice runs. Each transient is a deck from a template in decks/char/, run in its own job folder; a thin job pool keys every job by a hash of its inputs, so a rerun reuses finished jobs. The cells are the very netlists that `signoff` simulates: Magic's C-only extraction, written by `signoff extract`.
+
+This first step covers sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C. Every other part of the mission (the other four ring cells, the other five corners, the wire structures, extraction, reduction, rings, the timing proof and the statistics) stands on signoff/pending as not built yet.
+
+## Commands
+
+| What | Command |
+|---|---|
+| Main job: refine the grids, write the Liberty, sign off and report | `bin/broscil flows/library.tcl -refine` |
+| Tests | `tclsh tests/all.tcl` |
+
+The main job writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), liberty/broscil_typ_1p20V_25C.lib (the committed sample), build/lib/ and reports/library-typ_1p20V_25C.md. Commit the first three files and the report after a main job. CI (`.ci/run`) runs the tests, characterises on exactly the committed grids with `bin/broscil flows/library.tcl`, runs `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a row there names an accuracy check.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcllib (Debian's tcl and tcllib) | Broscil itself and its tests |
+| ngspice 45 | every simulation |
+| the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | models, cell SPICE, LEF and GDS |
+| Magic | cell extraction, through `signoff extract` |
+| Yosys | the mapping test |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/broscil.toml` judges the written library against fresh ngspice runs and the kit's tables. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending.
+
+## Results
+
+reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job. On 2 cores (`taskset -c 0,1 bash .ci/run`), CI took the minutes stated in doc/guide.rst.
+
+More: doc/guide.rst (user guide), doc/design_review.rst (the project's review table).
