@@ -21,7 +21,7 @@ set_var slew_lower_fall 0.2
 set_var slew_upper_fall 0.8
 
 # Set the measurement conditions
-# Pin capacitance is taken at the second slew index and load index of the kit's range.
+# Pin capacitance is taken at 96.6 ps and 23.4 fF, the second slew and load of inv_1's range.
 set_var capacitance_slew 0.0966
 set_var capacitance_load 0.0234
 set_var settle_constants 10
@@ -64,4 +64,7 @@ if {$refine} {
     set signoff [run_signoff signoff/broscil.toml]
     write_report -corner $corner -signoff $signoff -command "bin/broscil flows/library.tcl -refine" \
         -reference build/signoff/broscil/models/reference.$corner.csv reports/library-$corner.md
+    if {![regexp {^SIGNOFF (PASS|OPEN)} [dict get $signoff verdict]]} {
+        ::broscil::fail "main job: [dict get $signoff verdict]"
+    }
 }

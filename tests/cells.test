@@ -58,6 +58,14 @@ test grids-1.2 {a missing grid file fails} -body {
     ::broscil::read_grids [file join $test_root build tests no_such_grids.tcl]
 } -returnCodes error -match glob -result {cannot read *no_such_grids.tcl}
 
+test grids-1.4 {a grid given twice fails} -setup {
+    set path [file join $test_root build tests grids_twice.tcl]
+    set line "set_grid typ sg13g2_inv_1 Y A -index_1 {0.1 0.2} -index_2 {0.001 0.01}"
+    ::broscil::write_text $path "$line\n$line\n"
+} -body {
+    ::broscil::read_grids $path
+} -returnCodes error -match glob -result {*line 2 repeats the grid of typ/sg13g2_inv_1/Y/A from line 1}
+
 test grids-1.3 {written grids read back} -setup {
     set path [file join $test_root build tests grids_round_trip.tcl]
     array unset ::broscil::grids

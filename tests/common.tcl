@@ -42,14 +42,16 @@ proc inverter_point {run slew load} {
     dict set arc id [list typ_1p20V_25C sg13g2_inv_1 Y A]
     set ::broscil::grids([dict get $arc id]) [dict create index_1 {0.0186 0.0966 2.5074} index_2 {0.001 0.0234 0.3} capped {}]
     set corner [::broscil::current_corner]
+    ::broscil::char::leakage {sg13g2_inv_1} $corner $run 2 "test leakage"
     ::broscil::char::estimate [list $arc] $corner $run 2 "test estimate"
     set case [lindex [::broscil::char::cases $arc] 0]
     set window [::broscil::char::window $case $slew $load]
     set deck [::broscil::decks::arc $case $corner $slew $load $window]
-    set job [::broscil::jobs::prepare $run $deck $::broscil::char::measures [list [dict get [::broscil::cell sg13g2_inv_1] netlist]]]
+    set job [::broscil::jobs::prepare $run $deck $::broscil::char::measures]
     set results [::broscil::jobs::run [list $job] -workers 1 -label "test point"]
-    set figures [::broscil::char::figures $case $corner $slew $load $window [dict get $results [dict get $job key]]]
-    return [dict create case $case window $window deck $deck figures $figures corner $corner]
+    set raw [dict get $results [dict get $job key]]
+    set figures [::broscil::char::figures $case $corner $slew $load $window $raw]
+    return [dict create case $case window $window deck $deck figures $figures corner $corner raw $raw]
 }
 
 # Run a deck in ngspice in its own folder

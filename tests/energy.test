@@ -50,17 +50,24 @@ proc current_at {samples at} {
     error "no sample at $at"
 }
 
+# Read the supply's leakage at an operating point
+# Each edge's window is charged the leakage of the state it leads to.
+proc supply_current {pin value} {
+    set deck [::broscil::decks::leakage sg13g2_inv_1 [::broscil::current_corner] [list $pin $value]]
+    set log [run_ngspice [file join $::run leakage_$value] $deck]
+    return [expr {-[dict get [::broscil::measure::read_log $log {supply input_a}] supply]}]
+}
+
 # Work out both edges' energies from the waveform
 # The input rises first, so the output falls on the first edge and rises on the second.
 set vdd 1.2
 set t0 [expr {[dict get $window t0] * 1e-9}]
 set t1 [expr {$t0 + [dict get $window first] * 1e-9}]
 set tstop [expr {$t1 + [dict get $window second] * 1e-9}]
-set leak_before [expr {-[current_at $samples 0.0]}]
-set leak_between [expr {-[current_at $samples [expr {$t1 - 0.01 * ($t1 - $t0)}]]}]
-set leak_after [expr {-[lindex $samples end]}]
-set fall_hand [expr {$vdd * (-[charge $samples $t0 $t1] - 0.5 * ($leak_before + $leak_between) * ($t1 - $t0)) * 1e12}]
-set rise_hand [expr {($vdd * (-[charge $samples $t1 $tstop] - 0.5 * ($leak_between + $leak_after) * ($tstop - $t1)) - $load * 1e-12 * $vdd * $vdd) * 1e12}]
+set leak_high [supply_current A 1]
+set leak_low [supply_current A 0]
+set fall_hand [expr {$vdd * (-[charge $samples $t0 $t1] - $leak_high * ($t1 - $t0)) * 1e12}]
+set rise_hand [expr {($vdd * (-[charge $samples $t1 $tstop] - $leak_low * ($tstop - $t1)) - $load * 1e-12 * $vdd * $vdd) * 1e12}]
 puts "energy.test: rise [format %.6g $rise_hand] pJ from the waveform, [format %.6g [dict get $figures energy_rise]] pJ from the characteriser"
 puts "energy.test: fall [format %.6g $fall_hand] pJ from the waveform, [format %.6g [dict get $figures energy_fall]] pJ from the characteriser"
 

@@ -4,7 +4,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set folder [file join $test_root build tests yosys]
 file mkdir $folder
-set libraries [lsort [glob -nocomplain -directory [file join $test_root liberty] *.lib]]
+# List the committed Liberty and, after a characterisation, the built one
+set libraries [concat \
+    [lsort [glob -nocomplain -directory [file join $test_root liberty] *.lib]] \
+    [lsort [glob -nocomplain -directory [file join $test_root build lib] *.lib]]]
 
 # Read cells, pins and functions from a Liberty file
 proc liberty_cells {library} {
@@ -50,7 +53,7 @@ proc gate_cell {cells width truth} {
 # scorr, whose note on a combinational network Yosys prints as a warning; TMPDIR and TERM are
 # set because abc hangs where TERM is unset or dumb and TMPDIR is long.
 proc map_adder {library cells folder} {
-    set name [file rootname [file tail $library]]
+    set name [file tail [file dirname $library]]_[file rootname [file tail $library]]
     set not [gate_cell $cells 1 {1 0}]
     set nand [gate_cell $cells 2 {1 1 1 0}]
     if {$not eq "" || $nand eq ""} {
@@ -101,7 +104,7 @@ test yosys-1.0 {a written Liberty is committed} -body {
 } -result 1
 
 foreach library $libraries {
-    set name [file rootname [file tail $library]]
+    set name [file tail [file dirname $library]]_[file rootname [file tail $library]]
     set cells [liberty_cells $library]
     puts "yosys.test: mapping tests/cases/adder4.v to $name ([join [dict keys $cells] {, }])"
     lassign [map_adder $library $cells $folder] used warnings

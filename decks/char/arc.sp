@@ -2,8 +2,10 @@
 
 * ---- models
 .lib cornerMOSlv.lib mos_@PROCESS@
-.include @NETLIST@
 .temp @TEMPERATURE@
+
+* ---- cell netlist, from signoff extract
+@NETLIST@
 
 * ---- parameters
 * The related pin moves rail to rail in a straight ramp whose lower-to-upper time is the slew.
@@ -38,10 +40,5 @@ cload @OUTPUT@ 0 {load}
 .meas tran upper_2 when v(@OUTPUT@)=@UPPER_2_V@ @DIR_OUT_2@=1 td=@T1@
 .meas tran supply_2 integ i(vdd) from=@T1@ to=@TSTOP@
 .meas tran pin_2 integ i(vrelated) from=@T1@ to=@TSTOP@
-
-* ---- settled supply currents
-.meas tran rest_0 find i(vdd) at=@T_REST@
-.meas tran rest_1 find i(vdd) at=@T1@
-.meas tran rest_2 find i(vdd) at=@T_END@
 
 .end

@@ -2,8 +2,10 @@
 
 * ---- models
 .lib cornerMOSlv.lib mos_@PROCESS@
-.include @NETLIST@
 .temp @TEMPERATURE@
+
+* ---- cell netlist, from signoff extract
+@NETLIST@
 
 * ---- parameters
 .param vdd=@VDD@

@@ -182,7 +182,8 @@ proc ::broscil::pairs_to_lists {inputs pairs} {
 
 # Read the cell netlists
 # Each netlist is Magic's C-only extraction that signoff writes, so Broscil characterises
-# the very netlist that signoff simulates.
+# the very netlist that signoff simulates. Decks carry the netlist's text, so a later
+# extraction can't change a job after its key was made.
 proc ::broscil::read_cells {args} {
     variable cells
     variable cell_order
@@ -215,6 +216,7 @@ proc ::broscil::read_cells {args} {
             fail "read_cells: $path has no subcircuit $name" CELLS
         }
         dict set cells($name) netlist $path
+        dict set cells($name) netlist_text [string trim $text]
         dict set cells($name) ports [string trim $ports]
         foreach pin [concat [dict get $cells($name) inputs] [dict get $cells($name) outputs] VDD VSS] {
             if {$pin ni [dict get $cells($name) ports]} {

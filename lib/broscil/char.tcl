@@ -10,12 +10,14 @@ namespace eval ::broscil {
 
 namespace eval ::broscil::char {
     variable measures {input_1 output_1 lower_1 upper_1 supply_1 pin_1
-        input_2 output_2 lower_2 upper_2 supply_2 pin_2 rest_0 rest_1 rest_2}
+        input_2 output_2 lower_2 upper_2 supply_2 pin_2}
     variable timing_tables {delay_rise delay_fall transition_rise transition_fall}
     variable points
     array set points {}
     variable estimates
     array set estimates {}
+    variable supply
+    array set supply {}
 }
 
 # Characterise the defined cells at the current operating condition
@@ -38,6 +40,9 @@ proc ::broscil::char_library {args} {
     set workers [expr {[dict exists $options -workers] ? [dict get $options -workers] : [jobs::cores]}]
     set run [expr {[dict exists $options -run] ? [dict get $options -run] : [file join $root build char $corner_name]}]
     set limit [expr {[dict exists $options -max_points] ? [dict get $options -max_points] : 14}]
+    if {![string is integer -strict $limit] || $limit < 2} {
+        fail "char_library: -max_points must be a whole number of at least 2, not '$limit'"
+    }
     set label "char $corner_name"
     set started [clock milliseconds]
 
@@ -48,7 +53,7 @@ proc ::broscil::char_library {args} {
     set arcs {}
     foreach name $names {
         set cell [cell $name]
-        if {![dict exists $cell netlist]} {
+        if {![dict exists $cell netlist_text]} {
             fail "char_library: $name has no netlist; call read_cells first"
         }
         set template [template [dict get $cell template]]
@@ -65,6 +70,9 @@ proc ::broscil::char_library {args} {
             lappend arcs $arc
         }
     }
+
+    # Measure leakage first, since energies take it off
+    set leakage [char::leakage $names $corner $run $workers $label]
 
     # Estimate each side state's output slews
     char::estimate $arcs $corner $run $workers $label
@@ -113,9 +121,8 @@ proc ::broscil::char_library {args} {
         dict lappend cells_data [dict get $arc cell] $arc
     }
 
-    # Measure pin capacitance and leakage
+    # Measure pin capacitance
     set pins [char::capacitance $arcs $corner $run $workers $label]
-    set leakage [char::leakage $names $corner $run $workers $label]
 
     # Store the library
     set result [dict create]
@@ -166,7 +173,7 @@ proc ::broscil::char::estimate {arcs corner run workers label} {
         foreach case [cases $arc] {
             foreach load [list [lindex [dict get $grid index_2] 0] [lindex [dict get $grid index_2] end]] {
                 set deck [::broscil::decks::arc $case $corner $slew $load $window]
-                set job [::broscil::jobs::prepare $run $deck $measures [list [dict get [::broscil::cell [dict get $case cell]] netlist]]]
+                set job [::broscil::jobs::prepare $run $deck $measures]
                 lappend jobs $job
                 lappend plan [list $case $slew $load [dict get $job key]]
             }
@@ -209,8 +216,10 @@ proc ::broscil::char::window {case slew load} {
 }
 
 # Turn one run's measurements into figures
-# Times are ns, capacitance pF, energy pJ. The load's C VDD^2 is taken off only where the
-# output rises; a falling output is discharged to ground and draws nothing from the supply.
+# Times are ns, capacitance pF, energy pJ. Each edge's window is charged the supply's
+# leakage in the state the edge leads to, where the window spends nearly all its time.
+# The load's C VDD^2 is taken off only where the output rises; a falling output is
+# discharged to ground and draws nothing from the supply.
 proc ::broscil::char::figures {case corner slew load window results} {
     set vdd [dict get $corner voltage]
     set where "[dict get $case cell] [dict get $case related] to [dict get $case output], side {[dict get $case side]}, slew $slew ns, load $load pF"
@@ -221,8 +230,8 @@ proc ::broscil::char::figures {case corner slew load window results} {
     set out(2) [expr {$out(1) eq "rise" ? "fall" : "rise"}]
     set width(1) [expr {[dict get $window first] * 1e-9}]
     set width(2) [expr {[dict get $window second] * 1e-9}]
-    set rest(1) [expr {-($value(rest_0) + $value(rest_1)) / 2.0}]
-    set rest(2) [expr {-($value(rest_1) + $value(rest_2)) / 2.0}]
+    set rest(1) [supply_leakage $case 1]
+    set rest(2) [supply_leakage $case 0]
     set figures [dict create]
     foreach edge {1 2} {
         set direction $out($edge)
@@ -247,6 +256,23 @@ proc ::broscil::char::figures {case corner slew load window results} {
     dict set figures capacitance_rise $rising
     dict set figures capacitance_fall $falling
     return $figures
+}
+
+# Return the supply's leakage current after an edge
+# The related pin ends at the given value, the side pins as the case ties them.
+proc ::broscil::char::supply_leakage {case related_value} {
+    variable supply
+    set state [concat [list [dict get $case related] $related_value] [dict get $case side]]
+    set key [list [dict get $case cell] [state_key [dict get $case cell] $state]]
+    if {![info exists supply($key)]} {
+        ::broscil::fail "no leakage of [dict get $case cell] at {$state}; char::leakage runs first" MEASURE
+    }
+    return $supply($key)
+}
+
+# Order an input state by the cell's inputs
+proc ::broscil::char::state_key {cell state} {
+    return [lmap input [dict get [::broscil::cell $cell] inputs] {dict get $state $input}]
 }
 
 # List a grid's points
@@ -304,7 +330,7 @@ proc ::broscil::char::simulate {wanted corner run workers label} {
             foreach case [cases $arc] {
                 set window [window $case $slew $load]
                 set deck [::broscil::decks::arc $case $corner $slew $load $window]
-                set job [::broscil::jobs::prepare $run $deck $measures [list [dict get [::broscil::cell [dict get $case cell]] netlist]]]
+                set job [::broscil::jobs::prepare $run $deck $measures]
                 lappend jobs $job
                 lappend entry [list $case $window [dict get $job key]]
             }
@@ -454,7 +480,7 @@ proc ::broscil::char::capacitance {arcs corner run workers label} {
         foreach case [cases $arc] {
             set window [window $case $slew $load]
             set deck [::broscil::decks::arc $case $corner $slew $load $window]
-            set job [::broscil::jobs::prepare $run $deck $measures [list [dict get [::broscil::cell [dict get $case cell]] netlist]]]
+            set job [::broscil::jobs::prepare $run $deck $measures]
             lappend jobs $job
             lappend plan [list $case $window [dict get $job key]]
         }
@@ -481,6 +507,7 @@ proc ::broscil::char::capacitance {arcs corner run workers label} {
 # Measure leakage in every input state
 # Leakage is the power that all sources give at the operating point, inputs included.
 proc ::broscil::char::leakage {names corner run workers label} {
+    variable supply
     set jobs {}
     set plan {}
     foreach name $names {
@@ -489,7 +516,7 @@ proc ::broscil::char::leakage {names corner run workers label} {
             set state [::broscil::side_pairs $inputs $values]
             set deck [::broscil::decks::leakage $name $corner $state]
             set expected [concat supply [lmap input $inputs {string tolower input_$input}]]
-            set job [::broscil::jobs::prepare $run $deck $expected [list [dict get [::broscil::cell $name] netlist]]]
+            set job [::broscil::jobs::prepare $run $deck $expected]
             lappend jobs $job
             lappend plan [list $name $state [dict get $job key]]
         }
@@ -499,7 +526,12 @@ proc ::broscil::char::leakage {names corner run workers label} {
     foreach item $plan {
         lassign $item name state key
         set vdd [dict get $corner voltage]
-        set power [expr {-[dict get $results $key supply] * $vdd}]
+        set current [expr {-[dict get $results $key supply]}]
+        if {$current <= 0} {
+            ::broscil::fail "$name at {$state}: supply leakage $current A must be positive" MEASURE
+        }
+        set supply([list $name [state_key $name $state]]) $current
+        set power [expr {$current * $vdd}]
         foreach {pin value} $state {
             set power [expr {$power - $value * $vdd * [dict get $results $key [string tolower input_$pin]]}]
         }
@@ -528,7 +560,12 @@ proc ::broscil::read_grids {path} {
         }
         check_index read_grids "$path line $number index_1" $index_1
         check_index read_grids "$path line $number index_2" $index_2
-        set grids([list $corner $cell $output $related]) [dict create index_1 $index_1 index_2 $index_2 capped {}]
+        set id [list $corner $cell $output $related]
+        if {[info exists seen($id)]} {
+            fail "read_grids: $path line $number repeats the grid of [join $id /] from line $seen($id)" GRID
+        }
+        set seen($id) $number
+        set grids($id) [dict create index_1 $index_1 index_2 $index_2 capped {}]
         incr count
     }
     if {$count == 0} {

@@ -55,11 +55,10 @@ proc ::broscil::decks::arc {case corner slew load window} {
         CELL [dict get $cell name] RELATED $related OUTPUT $output \
         SIDE [expr {[llength [dict get $case side]] ? [dict get $case side] : "none"}] \
         SLEW [seconds $slew] LOAD [format %.6e [expr {$load * 1e-12}]] \
-        PROCESS [dict get $corner process] NETLIST [dict get $cell netlist] \
+        PROCESS [dict get $corner process] NETLIST [dict get $cell netlist_text] \
         TEMPERATURE [dict get $corner temperature] VDD $vdd \
         RAMP_1 [seconds $ramp_1] RAMP_2 [seconds $ramp_2] \
-        T0 [seconds $t0] T1 [seconds $t1] TSTOP [seconds $tstop] T_REST [seconds [expr {$t0 / 2.0}]] \
-        T_END [seconds [expr {$tstop - 0.001 * [dict get $window second]}]] \
+        T0 [seconds $t0] T1 [seconds $t1] TSTOP [seconds $tstop] \
         START 0 END {{vdd}} START_NAME low \
         SIDES [join $sides \n] PORTS [dict get $cell ports] STEP [seconds [dict get $window step]] \
         IN_1_V [voltage delay_inp_rise $vdd] DIR_IN_1 rise \
@@ -88,7 +87,7 @@ proc ::broscil::decks::leakage {cell_name corner state} {
         lappend words $pin=$value
     }
     set mapping [dict create CELL $cell_name STATE [join $words] \
-        PROCESS [dict get $corner process] NETLIST [dict get $cell netlist] \
+        PROCESS [dict get $corner process] NETLIST [dict get $cell netlist_text] \
         TEMPERATURE [dict get $corner temperature] VDD [dict get $corner voltage] \
         INPUTS [join $sources \n] INPUT_MEASURES [join $measures \n] PORTS [dict get $cell ports]]
     return [fill char/leakage.sp $mapping]

@@ -7,22 +7,37 @@ namespace eval ::broscil::jobs {
     array set running {}
     variable output
     array set output {}
-    variable digests
-    array set digests {}
+    variable environment ""
     variable statistics [dict create started 0 reused 0 seconds 0.0]
+    variable suffix "\n* one thread a run\nset num_threads=1\n"
+}
+
+# Hash what every simulation loads
+# The kit's models, its OSDI files, the .spiceinit and the ngspice version; hashed once a
+# process with sha256sum, because the OSDI files are megabytes.
+proc ::broscil::jobs::environment {} {
+    variable environment
+    variable suffix
+    if {$environment ne ""} {
+        return $environment
+    }
+    lassign [::broscil::kit_simulation] base name files
+    if {[catch {exec sha256sum {*}$files} sums]} {
+        ::broscil::fail "cannot hash the kit's simulation files: $sums" JOB
+    }
+    if {[catch {exec ngspice -v} version]} {
+        ::broscil::fail "cannot run ngspice -v: $version" JOB
+    }
+    set environment [sha2::sha256 -hex "$sums\n$version\n$suffix"]
+    return $environment
 }
 
 # Make a job folder
-# The key hashes the deck text and every file that the deck reads, so a rerun reuses
-# finished jobs and a changed input makes a new job.
-proc ::broscil::jobs::prepare {run deck expected reads} {
-    set material $deck
-    foreach path $reads {
-        append material \n [digest $path]
-    }
-    set suffix "\n* one thread a run\nset num_threads=1\n"
-    append material \n [digest [::broscil::kit_file spiceinit]] $suffix
-    set key [string range [sha2::sha256 -hex $material] 0 23]
+# The key hashes the deck text, which carries the cell netlist, and the simulation
+# environment, so a rerun reuses finished jobs and a changed input makes a new job.
+proc ::broscil::jobs::prepare {run deck expected} {
+    variable suffix
+    set key [string range [sha2::sha256 -hex "$deck\n[environment]"] 0 23]
     set folder [file join $run jobs $key]
     if {![file exists [file join $folder results.txt]]} {
         file mkdir $folder
@@ -32,14 +47,28 @@ proc ::broscil::jobs::prepare {run deck expected reads} {
     return [dict create key $key folder $folder expected $expected]
 }
 
-# Hash a file once
-proc ::broscil::jobs::digest {path} {
-    variable digests
-    set stamp [list $path [file mtime $path] [file size $path]]
-    if {![info exists digests($stamp)]} {
-        set digests($stamp) [sha2::sha256 -hex [::broscil::read_text $path]]
+# Read a finished job's results
+# A results file is read as strictly as a log: every expected name once, each a number.
+proc ::broscil::jobs::read_results {job} {
+    set path [file join [dict get $job folder] results.txt]
+    set text [::broscil::read_text $path]
+    if {[catch {dict size $text}] || [dict size $text] != [llength [dict get $job expected]]} {
+        ::broscil::fail "job results $path are garbled" JOB
     }
-    return $digests($stamp)
+    foreach name [dict get $job expected] {
+        if {![dict exists $text $name] || ![::broscil::is_number [dict get $text $name]]} {
+            ::broscil::fail "job results $path lack a number for $name" JOB
+        }
+    }
+    return $text
+}
+
+# Write a finished job's results
+# Written beside and renamed, so an interrupted write leaves no results file.
+proc ::broscil::jobs::write_results {job found} {
+    set path [file join [dict get $job folder] results.txt]
+    ::broscil::write_text $path.part $found
+    file rename -force $path.part $path
 }
 
 # Run jobs in the pool
@@ -49,6 +78,9 @@ proc ::broscil::jobs::run {jobs args} {
     variable statistics
     lassign [::broscil::parse_args jobs::run $args {-workers -label} {}] options positional
     set workers [expr {[dict exists $options -workers] ? [dict get $options -workers] : [cores]}]
+    if {![string is integer -strict $workers] || $workers < 1} {
+        ::broscil::fail "jobs::run: -workers must be a whole number of at least 1, not '$workers'" JOB
+    }
     set label [expr {[dict exists $options -label] ? [dict get $options -label] : "jobs"}]
     set results [dict create]
     set queue {}
@@ -59,9 +91,8 @@ proc ::broscil::jobs::run {jobs args} {
         if {[dict exists $results $key]} {
             continue
         }
-        set done [file join [dict get $job folder] results.txt]
-        if {[file exists $done]} {
-            dict set results $key [::broscil::read_text $done]
+        if {[file exists [file join [dict get $job folder] results.txt]]} {
+            dict set results $key [read_results $job]
             dict incr statistics reused
         } else {
             lappend queue $job
@@ -75,7 +106,7 @@ proc ::broscil::jobs::run {jobs args} {
 
     # Start and collect processes
     ::broscil::say "$label: $total runs on $workers workers, [expr {[dict size $results] - $total}] reused"
-    set ::env(PDK) ihp-sg13g2
+    lassign [::broscil::kit_simulation] ::env(PDK_ROOT) ::env(PDK)
     set failures {}
     set finished 0
     set step [expr {max(1, $total / 10)}]
@@ -84,7 +115,9 @@ proc ::broscil::jobs::run {jobs args} {
         while {[llength $queue] && [array size running] < $workers && [llength $failures] == 0} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            start $job
+            if {[catch {start $job} message]} {
+                lappend failures "ngspice job [dict get $job folder] did not start: $message"
+            }
         }
         if {[array size running] == 0} {
             break
@@ -105,7 +138,7 @@ proc ::broscil::jobs::run {jobs args} {
             lappend failures $found
             continue
         }
-        ::broscil::write_text [file join [dict get $job folder] results.txt] $found
+        write_results $job $found
         dict set results $key $found
         incr finished
         if {$finished % $step == 0 || $finished == $total} {
@@ -121,14 +154,18 @@ proc ::broscil::jobs::run {jobs args} {
 # Start one ngspice process
 proc ::broscil::jobs::start {job} {
     variable running
+    variable output
     set folder [dict get $job folder]
     set here [pwd]
     cd $folder
-    set channel [open [list |ngspice -b deck.sp 2>@1] r]
+    set status [catch {open [list |ngspice -b deck.sp 2>@1] r} channel]
     cd $here
+    if {$status} {
+        return -code error $channel
+    }
     fconfigure $channel -blocking 0
     set running([dict get $job key]) $job
-    set ::broscil::jobs::output($channel) ""
+    set output($channel) ""
     fileevent $channel readable [list ::broscil::jobs::finish $channel $job [clock milliseconds]]
 }
 
@@ -141,7 +178,6 @@ proc ::broscil::jobs::finish {channel job started} {
     }
     ::broscil::write_text [file join [dict get $job folder] ngspice.log] $output($channel)
     unset output($channel)
-    set key [dict get $job key]
     fconfigure $channel -blocking 1
     set status ok
     if {[catch {close $channel} message options]} {
@@ -149,7 +185,7 @@ proc ::broscil::jobs::finish {channel job started} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? "status [lindex $code 2]" : $message}]
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set ::broscil::jobs::event [list $key $status $seconds]
+    set ::broscil::jobs::event [list [dict get $job key] $status $seconds]
 }
 
 # Count the cores

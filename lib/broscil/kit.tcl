@@ -48,6 +48,17 @@ proc ::broscil::load_kit {args} {
         }
     }
 
+    # List the files every simulation loads
+    # The job key hashes them, so a changed model makes new jobs.
+    set simulation [list [dict get $files spiceinit]]
+    foreach pattern {models/cornerMOSlv.lib models/sg13g2_moslv_*.lib osdi/*.osdi} {
+        set found [lsort [glob -nocomplain [file join $top libs.tech ngspice $pattern]]]
+        if {[llength $found] == 0} {
+            fail "load_kit: kit $name has no libs.tech/ngspice/$pattern" KIT
+        }
+        lappend simulation {*}$found
+    }
+
     # Read cell areas from the LEF
     set areas [dict create]
     set macro ""
@@ -77,6 +88,7 @@ proc ::broscil::load_kit {args} {
     set kit(files) $files
     set kit(areas) $areas
     set kit(subcircuits) $subcircuits
+    set kit(simulation) $simulation
     say "kit $name: [dict size $areas] cells in the LEF, [llength $subcircuits] subcircuits"
     return $name
 }
@@ -103,6 +115,15 @@ proc ::broscil::kit_file {role} {
         fail "no kit loaded; call load_kit first" KIT
     }
     return [dict get $kit(files) $role]
+}
+
+# Return the kit's root and simulation files
+proc ::broscil::kit_simulation {} {
+    variable kit
+    if {![info exists kit(name)]} {
+        fail "no kit loaded; call load_kit first" KIT
+    }
+    return [list [file dirname $kit(root)] $kit(name) $kit(simulation)]
 }
 
 # Define an operating condition

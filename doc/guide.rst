@@ -1,0 +1,161 @@
+Broscil user guide
+==================
+
+Broscil turns the kit's standard cells into Liberty from its own ngspice runs.
+You write a run script in Tcl; ``bin/broscil SCRIPT.tcl`` loads the package
+in lib/broscil/ and sources it. flows/library.tcl is the script of this
+step: sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C.
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Reads
+     - Writes
+   * - Kit
+     - ``load_kit``, ``set_operating_condition``
+     - $PDK_ROOT/ihp-sg13g2
+     - kit files, LEF areas
+   * - Cell netlists
+     - ``read_cells -config signoff/broscil.toml``
+     - kit GDS through ``signoff extract``
+     - build/extracted/CELL.spice
+   * - Characterisation
+     - ``define_template``, ``define_cell``, ``char_library``
+     - decks/char/arc.sp, decks/char/leakage.sp
+     - build/char/CORNER/jobs/KEY/
+   * - Grids
+     - ``write_grids``, ``char_library -grids``
+     - liberty/grids/CORNER.tcl
+     - liberty/grids/CORNER.tcl
+   * - Liberty
+     - ``write_library``
+     - the tables
+     - build/lib/broscil_CORNER.lib
+   * - Report
+     - ``run_signoff``, ``write_report``
+     - build/signoff/broscil/
+     - reports/library-CORNER.md
+
+Arcs come from each cell's function: for every input, Broscil lists the
+states of the other inputs in which that input moves the output, and the
+sense in each. A nand2 input needs the other input high; a mux2 select is
+non-unate. Where several side states are allowed, each table holds the
+slowest, and the transition and energy come from the same state.
+
+Normal operation
+----------------
+
+Run the main job, then commit what it wrote::
+
+    bin/broscil flows/library.tcl -refine
+    git add liberty/ reports/
+
+The main job starts every table on the kit's index range, simulates the
+midpoint of each interval and the centre of each grid cell, and adds a point
+where the simulated value differs from the bilinear interpolation by more than
+the larger of 2 % and 1 ps. It stops when no grid grows, or an axis reaches 14
+points; a capped axis is named in the report and must stand on
+signoff/pending. It then writes the refined index lists, the Liberty, runs
+``signoff run`` and writes the report.
+
+CI runs ``bin/broscil flows/library.tcl`` without ``-refine``: it simulates
+exactly the committed grids, so the Liberty it writes must equal the
+committed sample, which the ``[[rebuilt]]`` entry of signoff/broscil.toml
+checks.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Delay
+     - Input at ``delay_inp_*`` of VDD to output at ``delay_out_*`` (50 %).
+   * - Transition
+     - Output from ``slew_lower_*`` to ``slew_upper_*`` (20 % to 80 %).
+   * - Input ramp
+     - A straight ramp from rail to rail whose 20 % to 80 % time is the
+       index slew.
+   * - Internal energy
+     - VDD times the supply charge over the edge's window, less leakage over
+       the same window, less the load's C VDD^2 only where the output rises.
+       A falling output can give a small negative figure: the input and
+       output edges push charge back into the supply through the cell's
+       coupling capacitance. Rise plus fall is what a cycle costs.
+   * - Pin capacitance
+     - Charge from the input's source over the swing, at
+       ``capacitance_slew`` and ``capacitance_load``, the largest over side
+       states, for each input edge.
+   * - Leakage
+     - Power from every source at the operating point, the inputs' gate
+       current included, for every input state.
+
+Each arc deck holds both edges: the related pin rises, settles, and falls.
+Each edge's window is its input ramp plus ``settle_constants`` output time
+constants, taken from two long estimate runs per side state at the smallest
+slew; the maximum step is the shorter of the input ramp and the estimated
+output slew over ``step_fraction``.
+
+Jobs
+----
+
+Every deck runs in build/char/CORNER/jobs/KEY/ with a copy of the kit's
+.spiceinit and ``set num_threads=1``. KEY hashes the deck text, the netlist
+and the .spiceinit, so a rerun reuses a finished job, and a changed input
+makes a new one. A job is finished when its results.txt exists; a job that
+failed is run again. The pool runs as many ngspice processes as the machine
+has cores (``-workers`` sets another count) and prints progress.
+
+A job that exits with an error, a measurement that failed or is missing,
+an error line in the log, or a delay, transition, capacitance or leakage that
+is not positive stops the step with the job's folder and the last lines of
+its log. No value is ever substituted.
+
+Special cases
+-------------
+
+A cell or arc whose model misses is left out of the written library with
+``write_library -exclude {CELL ...}`` and listed on signoff/pending by
+signoff's key, ``broscil:liberty:CELL/CORNER/present``, with its measured
+error.
+
+A read outside a table is an error, never an extrapolation.
+
+Tests
+-----
+
+``tclsh tests/all.tcl`` runs every tests/*.test in its own tclsh and ends
+with a line ``N passed, N failed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - What it checks
+   * - table.test
+     - interpolation on and off the grid, in the last interval, past the
+       last index; the refinement rule just past 2 % and 1 ps; the cap;
+       the worst side state in both orders
+   * - measure.test
+     - a good ngspice log, and missing and garbled ones that must fail
+   * - kit.test
+     - the made-up kit nokit, a kit missing its files, operating conditions
+   * - cells.test
+     - arcs and side states from functions, grids files
+   * - energy.test
+     - one arc's energy against trapezoid sums over the simulated supply
+       current
+   * - capacitance.test
+     - pin capacitance against an ideal capacitor of the measured value on
+       the same ramp
+   * - yosys.test
+     - a four-bit adder mapped to each committed Liberty
+   * - pending.test
+     - the pending list's accuracy rule
