@@ -84,8 +84,9 @@ Measurements
      - A straight ramp from rail to rail whose 20 % to 80 % time is the
        index slew.
    * - Internal energy
-     - VDD times the supply charge over the edge's window, less leakage over
-       the same window, less the load's C VDD^2 only where the output rises.
+     - VDD times the supply charge over the edge's window, less the supply's
+       leakage in the state the edge leads to over the same window, less the
+       load's C VDD^2 only where the output rises.
        A falling output can give a small negative figure: the input and
        output edges push charge back into the supply through the cell's
        coupling capacitance. Rise plus fall is what a cycle costs.
@@ -107,10 +108,12 @@ Jobs
 ----
 
 Every deck runs in build/char/CORNER/jobs/KEY/ with a copy of the kit's
-.spiceinit and ``set num_threads=1``. KEY hashes the deck text, the netlist
-and the .spiceinit, so a rerun reuses a finished job, and a changed input
-makes a new one. A job is finished when its results.txt exists; a job that
-failed is run again. The pool runs as many ngspice processes as the machine
+.spiceinit and ``set num_threads=1``. Decks carry the cell netlist's text,
+so a later extraction can't change a job. KEY hashes the deck with the kit's
+model and OSDI files, the .spiceinit and the ngspice version, so a rerun
+reuses a finished job and a changed input makes a new one. A job is
+finished when its results.txt exists, and that file is read as strictly as
+a log; a job that failed is run again. The pool runs as many ngspice processes as the machine
 has cores (``-workers`` sets another count) and prints progress.
 
 A job that exits with an error, a measurement that failed or is missing,
@@ -127,6 +130,13 @@ signoff's key, ``broscil:liberty:CELL/CORNER/present``, with its measured
 error.
 
 A read outside a table is an error, never an extrapolation.
+
+ABC refuses a Liberty of fewer than three cell classes, so while the library
+holds only sg13g2_inv_1 and sg13g2_nand2_2, tests/yosys.test maps the adder
+to NAND and NOT gates with ``abc -g NAND`` and those to the Liberty's cells
+with a techmap that it writes from the Liberty's own functions. The row
+``tests:yosys:abc_liberty`` on signoff/pending stands until a third cell is
+written and the test maps with ``abc -liberty``.
 
 Tests
 -----
@@ -147,15 +157,18 @@ with a line ``N passed, N failed``.
      - a good ngspice log, and missing and garbled ones that must fail
    * - kit.test
      - the made-up kit nokit, a kit missing its files, operating conditions
+   * - jobs.test
+     - reuse, a changed deck, a failed job run again, a truncated results
+       file, the thread setting
    * - cells.test
      - arcs and side states from functions, grids files
    * - energy.test
      - one arc's energy against trapezoid sums over the simulated supply
        current
    * - capacitance.test
-     - pin capacitance against an ideal capacitor of the measured value on
-       the same ramp
+     - pin capacitance: an ideal capacitor of the measured value on the same
+       ramp draws the pin's charge
    * - yosys.test
-     - a four-bit adder mapped to each committed Liberty
+     - a four-bit adder mapped to each committed and built Liberty
    * - pending.test
      - the pending list's accuracy rule
