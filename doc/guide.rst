@@ -172,3 +172,16 @@ with a line ``N passed, N failed``.
      - a four-bit adder mapped to each committed and built Liberty
    * - pending.test
      - the pending list's accuracy rule
+
+CI
+--
+
+``.ci/run`` installs Debian's tcl and tcllib where they are missing, checks
+that the machine's tools are there, characterises on the committed grids,
+runs the tests, runs ``signoff run signoff/broscil.toml`` and prints
+signoff/pending. It fails on a test failure, a signoff verdict other than
+PASS or OPEN, or a pending row that names an accuracy check.
+
+On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty
+HOME, 2026-12-19), it took 1.8 minutes, 448 of them ngspice runs of the
+characterisation.

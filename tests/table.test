@@ -120,4 +120,42 @@ test refine-2.4 {a straight table gains nothing} -body {
     list [dict get $refined index_1] [dict get $refined index_2]
 } -result {{0.001 0.002} {0.01 0.1}}
 
+# Set the variables that the window reads
+foreach {name value} {slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8
+        settle_constants 10 step_fraction 50} {
+    ::broscil::set_var $name $value
+}
+set case [dict create cell test_cell related A output Y side {} sense negative]
+set ::broscil::char::estimates($case) [dict create loads {0.001 0.3} rise {0.02 1.2} fall {0.01 0.9}]
+
+test window-1.1 {the falling output's slew is interpolated in load} -body {
+    # load 0.1505 pF is halfway: fall slew 0.455 ns, first window 0.1/0.6 + 10 * 0.455 / ln 4
+    dict get [::broscil::char::window $case 0.1 0.1505] first
+} -match near -result [list [expr {0.1 / 0.6 + 10 * 0.455 / log(4.0)}] 1e-9]
+
+test window-1.2 {the rising output's slew sets the second window} -body {
+    dict get [::broscil::char::window $case 0.1 0.1505] second
+} -match near -result [list [expr {0.1 / 0.6 + 10 * 0.61 / log(4.0)}] 1e-9]
+
+test window-1.3 {the step follows the shortest edge} -body {
+    # the input ramp 0.1667 ns is shorter than either output slew
+    dict get [::broscil::char::window $case 0.1 0.1505] step
+} -match near -result [list [expr {0.1 / 0.6 / 50}] 1e-9]
+
+test window-1.4 {a load past the estimate's range fails} -body {
+    ::broscil::char::window $case 0.1 0.31
+} -returnCodes error -match glob -result {*load 0.31 pF lies outside the estimate's 0.001 to 0.3 pF}
+
+test median-1.1 {an odd count, unsorted} -body {
+    ::broscil::median {7.5 1.0 3.0}
+} -result 3.0
+
+test median-1.2 {an even count, unsorted} -body {
+    ::broscil::median {4.0 1.0 3.0 2.0}
+} -result 2.5
+
+test median-1.3 {an empty list fails} -body {
+    ::broscil::median {}
+} -returnCodes error -result {median of an empty list}
+
 cleanupTests

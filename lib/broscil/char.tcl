@@ -196,6 +196,9 @@ proc ::broscil::char::window {case slew load} {
     variable estimates
     set estimate $estimates($case)
     lassign [dict get $estimate loads] load_low load_high
+    if {$load < $load_low || $load > $load_high} {
+        ::broscil::fail "window: load $load pF lies outside the estimate's $load_low to $load_high pF" TABLE
+    }
     set share [expr {($load - $load_low) / double($load_high - $load_low)}]
     foreach edge {rise fall} {
         lassign [dict get $estimate $edge] low high

@@ -122,7 +122,7 @@ proc ::broscil::write_report {args} {
     lappend lines "| ngspice runs | Count |"
     lappend lines "|---|---|"
     lappend lines "| started | [dict get $statistics started] |"
-    lappend lines "| reused from earlier runs | [dict get $statistics reused] |"
+    lappend lines "| reused: finished before, or a point that two uses share | [dict get $statistics reused] |"
     lappend lines "| process time, summed | [format %.0f [dict get $statistics seconds]] s |"
     lappend lines "| wall time of char_library | [format %.0f [dict get $data seconds]] s |"
     lappend lines ""

@@ -28,6 +28,6 @@ The main job writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), l
 
 ## Results
 
-reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job. On 2 cores (`taskset -c 0,1 bash .ci/run`), CI took the minutes stated in doc/guide.rst.
+reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job. CI takes about 2 minutes on 2 cores; doc/guide.rst gives the run.
 
 More: doc/guide.rst (user guide), doc/design_review.rst (the project's review table).
