@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/library.tcl -refine`, run at commit 4d929f0 with uncommitted changes on 2026-12-19 on 8 cores. Every figure below comes from that run.
+This report was written by the main job, `bin/broscil flows/library.tcl -refine`, run at commit fcb4115 on 2026-12-19 on 8 cores. Every figure below comes from that run.
 
 ## What was run
 
@@ -13,9 +13,9 @@ This report was written by the main job, `bin/broscil flows/library.tcl -refine`
 | ngspice runs | Count |
 |---|---|
 | started | 1661 |
-| reused from earlier runs | 1 |
-| process time, summed | 794 s |
-| wall time of char_library | 116 s |
+| reused: finished before, or a point that two uses share | 1 |
+| process time, summed | 813 s |
+| wall time of char_library | 120 s |
 
 ## Sign-off
 
