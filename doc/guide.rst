@@ -183,4 +183,5 @@ signoff/pending. It fails on a test failure, a signoff verdict other than
 PASS or OPEN, or a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty
-HOME, 2026-12-19), it took 1.8 minutes, and the characterisation ran 462 ngspice jobs.
+HOME and a copy of shared/ beside it, 2026-12-19), it took 2.1 minutes, and the
+characterisation ran 462 ngspice jobs.
