@@ -46,8 +46,8 @@ proc inverter_point {run slew load} {
     ::broscil::char::estimate [list $arc] $corner $run 2 "test estimate"
     set case [lindex [::broscil::char::cases $arc] 0]
     set window [::broscil::char::window $case $slew $load]
-    set deck [::broscil::decks::arc $case $corner $slew $load $window]
-    set job [::broscil::jobs::prepare $run $deck $::broscil::char::measures]
+    set job [::broscil::char::arc_job $case $corner $slew $load $window $run]
+    set deck [::broscil::read_text [file join [dict get $job folder] deck.sp]]
     set results [::broscil::jobs::run [list $job] -workers 1 -label "test point"]
     set raw [dict get $results [dict get $job key]]
     set figures [::broscil::char::figures $case $corner $slew $load $window $raw]

@@ -158,12 +158,18 @@ proc ::broscil::char::cases {arc} {
     return $cases
 }
 
+# Prepare one arc job
+proc ::broscil::char::arc_job {case corner slew load window run} {
+    variable measures
+    set deck [::broscil::decks::arc $case $corner $slew $load $window]
+    return [::broscil::jobs::prepare $run $deck $measures]
+}
+
 # Estimate output slews on a long window
 # Two runs a side state, at the smallest slew with the smallest and the largest load, give
 # each output edge's slew as a line in load; the windows and steps of the grid follow from it.
 proc ::broscil::char::estimate {arcs corner run workers label} {
     variable estimates
-    variable measures
     set jobs {}
     set plan {}
     set window [dict create t0 0.02 first 40.0 second 40.0 step 0.02]
@@ -172,8 +178,7 @@ proc ::broscil::char::estimate {arcs corner run workers label} {
         set slew [lindex [dict get $grid index_1] 0]
         foreach case [cases $arc] {
             foreach load [list [lindex [dict get $grid index_2] 0] [lindex [dict get $grid index_2] end]] {
-                set deck [::broscil::decks::arc $case $corner $slew $load $window]
-                set job [::broscil::jobs::prepare $run $deck $measures]
+                set job [arc_job $case $corner $slew $load $window $run]
                 lappend jobs $job
                 lappend plan [list $case $slew $load [dict get $job key]]
             }
@@ -320,7 +325,6 @@ proc ::broscil::char::candidate_points {grid} {
 # The value at a point is that of the slowest side state, for each output edge.
 proc ::broscil::char::simulate {wanted corner run workers label} {
     variable points
-    variable measures
     set jobs {}
     set plan {}
     foreach {arc list} $wanted {
@@ -332,8 +336,7 @@ proc ::broscil::char::simulate {wanted corner run workers label} {
             set entry {}
             foreach case [cases $arc] {
                 set window [window $case $slew $load]
-                set deck [::broscil::decks::arc $case $corner $slew $load $window]
-                set job [::broscil::jobs::prepare $run $deck $measures]
+                set job [arc_job $case $corner $slew $load $window $run]
                 lappend jobs $job
                 lappend entry [list $case $window [dict get $job key]]
             }
@@ -474,7 +477,6 @@ proc ::broscil::char::refine {arc grid limit} {
 # Charge over swing from the related pin's source, at the capacitance slew and load, in every
 # sensitising side state; the largest is kept for each input edge.
 proc ::broscil::char::capacitance {arcs corner run workers label} {
-    variable measures
     set slew [::broscil::get_var capacitance_slew]
     set load [::broscil::get_var capacitance_load]
     set jobs {}
@@ -482,8 +484,7 @@ proc ::broscil::char::capacitance {arcs corner run workers label} {
     foreach arc $arcs {
         foreach case [cases $arc] {
             set window [window $case $slew $load]
-            set deck [::broscil::decks::arc $case $corner $slew $load $window]
-            set job [::broscil::jobs::prepare $run $deck $measures]
+            set job [arc_job $case $corner $slew $load $window $run]
             lappend jobs $job
             lappend plan [list $case $window [dict get $job key]]
         }
