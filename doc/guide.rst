@@ -59,8 +59,9 @@ The main job starts every table on the kit's index range, simulates the
 midpoint of each interval and the centre of each grid cell, and adds a point
 where the simulated value differs from the bilinear interpolation by more than
 the larger of 2 % and 1 ps. It stops when no grid grows, or an axis reaches 14
-points; a capped axis is named in the report and must stand on
-signoff/pending. It then writes the refined index lists, the Liberty, runs
+points; a capped axis is named in the report, and the main job stops unless
+signoff/pending lists it as ``char:capped:CORNER/CELL/OUTPUT/RELATED`` with
+its measured miss. It then writes the refined index lists, the Liberty, runs
 ``signoff run`` and writes the report.
 
 CI runs ``bin/broscil flows/library.tcl`` without ``-refine``: it simulates

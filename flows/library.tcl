@@ -51,6 +51,15 @@ read_cells -config signoff/broscil.toml
 if {$refine} {
     char_library -refine
     write_grids -corner $corner -command "bin/broscil flows/library.tcl -refine" $grids
+
+    # Refuse a capped grid that is not listed
+    set unlisted [::broscil::pending::unlisted_capped [::broscil::pending::read signoff/pending] $corner]
+    foreach entry $unlisted {
+        ::broscil::say "capped at 14 points on [lindex $entry 1]: list [lindex $entry 0] on signoff/pending"
+    }
+    if {[llength $unlisted]} {
+        ::broscil::fail "main job: [llength $unlisted] capped grids are not on signoff/pending"
+    }
 } else {
     char_library -grids $grids
 }

@@ -35,4 +35,16 @@ test pending-1.7 {the project's list reads with no accuracy row} -body {
     ::broscil::pending::accuracy_rows [::broscil::pending::read [file join $test_root signoff pending]]
 } -result {}
 
+test pending-2.1 {a capped grid without its row is found} -setup {
+    array unset ::broscil::grids
+    set ::broscil::grids([list typ sg13g2_inv_1 Y A]) [dict create index_1 {1 2} index_2 {1 2} capped index_1]
+    set ::broscil::grids([list typ sg13g2_nand2_2 Y A]) [dict create index_1 {1 2} index_2 {1 2} capped {}]
+} -body {
+    ::broscil::pending::unlisted_capped {{mission:rings {not built yet}}} typ
+} -result {{char:capped:typ/sg13g2_inv_1/Y/A index_1}}
+
+test pending-2.2 {a capped grid with its row passes} -body {
+    ::broscil::pending::unlisted_capped {{char:capped:typ/sg13g2_inv_1/Y/A {14 points on index_1, 3 % at one midpoint}}} typ
+} -result {}
+
 cleanupTests

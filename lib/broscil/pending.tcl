@@ -51,4 +51,19 @@ proc ::broscil::pending::accuracy_rows {rows} {
     return $found
 }
 
+# List capped grids that have no row
+# A grid that reached the point cap is a listed miss under char:capped:CORNER/CELL/OUTPUT/RELATED.
+proc ::broscil::pending::unlisted_capped {rows corner} {
+    set keys [lmap row $rows {lindex $row 0}]
+    set missing {}
+    foreach entry [::broscil::capped_grids $corner] {
+        lassign $entry id axes
+        set key "char:capped:[join $id /]"
+        if {$key ni $keys} {
+            lappend missing [list $key $axes]
+        }
+    }
+    return $missing
+}
+
 # namespace ::broscil::pending
