@@ -166,6 +166,9 @@ with a line ``N passed, N failed``.
    * - energy.test
      - one arc's energy against trapezoid sums over the simulated supply
        current
+   * - leakage.test
+     - leakage in both states of sg13g2_inv_1 against the supply and input
+       currents of separate runs
    * - capacitance.test
      - pin capacitance: an ideal capacitor of the measured value on the same
        ramp draws the pin's charge
