@@ -55,7 +55,7 @@ if {$refine} {
     # Refuse a capped grid that is not listed
     set unlisted [::broscil::pending::unlisted_capped [::broscil::pending::read signoff/pending] $corner]
     foreach entry $unlisted {
-        ::broscil::say "capped at 14 points on [lindex $entry 1]: list [lindex $entry 0] on signoff/pending"
+        ::broscil::say "capped at the point limit on [lindex $entry 1]: list [lindex $entry 0] on signoff/pending"
     }
     if {[llength $unlisted]} {
         ::broscil::fail "main job: [llength $unlisted] capped grids are not on signoff/pending"

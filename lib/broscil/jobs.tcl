@@ -7,29 +7,29 @@ namespace eval ::broscil::jobs {
     array set running {}
     variable output
     array set output {}
-    variable environment ""
+    variable environment [dict create]
     variable statistics [dict create started 0 reused 0 seconds 0.0]
     variable suffix "\n* one thread a run\nset num_threads=1\n"
 }
 
 # Hash what every simulation loads
 # The kit's models, its OSDI files, the .spiceinit and the ngspice version; hashed once a
-# process with sha256sum, because the OSDI files are megabytes.
+# process and kit with sha256sum, because the OSDI files are megabytes.
 proc ::broscil::jobs::environment {} {
     variable environment
     variable suffix
-    if {$environment ne ""} {
-        return $environment
-    }
     lassign [::broscil::kit_simulation] base name files
+    if {[dict exists $environment $files]} {
+        return [dict get $environment $files]
+    }
     if {[catch {exec sha256sum {*}$files} sums]} {
         ::broscil::fail "cannot hash the kit's simulation files: $sums" JOB
     }
     if {[catch {exec ngspice -v} version]} {
         ::broscil::fail "cannot run ngspice -v: $version" JOB
     }
-    set environment [sha2::sha256 -hex "$sums\n$version\n$suffix"]
-    return $environment
+    dict set environment $files [sha2::sha256 -hex "$sums\n$version\n$suffix"]
+    return [dict get $environment $files]
 }
 
 # Make a job folder

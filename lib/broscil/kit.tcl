@@ -89,7 +89,6 @@ proc ::broscil::load_kit {args} {
     set kit(areas) $areas
     set kit(subcircuits) $subcircuits
     set kit(simulation) $simulation
-    set ::broscil::jobs::environment ""
     say "kit $name: [dict size $areas] cells in the LEF, [llength $subcircuits] subcircuits"
     return $name
 }
