@@ -6,9 +6,11 @@ review, *Design review of the Broscil plan*, with the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it,
 or its pending row in signoff/pending where the part is not built yet.
 
-You are reading the first issue: the characteriser on sg13g2_inv_1 and
-sg13g2_nand2_2 at typ_1p20V_25C. It covers DR-4, DR-7 for the Liberty and part
-of DR-2; every other finding stands as a pending row until its part is built.
+The built parts are the characteriser on sg13g2_inv_1 and sg13g2_nand2_2 at
+typ_1p20V_25C, and the structures, drawn, checked and extracted to SPEF. They
+cover DR-4, DR-7 for the Liberty, DR-8 for the structure table, DR-9 for
+extraction, and parts of DR-2 and DR-5; every other finding stands as a
+pending row until its part is built.
 Section names in the Fix column are those of *Broscil architecture*.
 
 .. list-table::
@@ -29,7 +31,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
      - high
      - Structure lengths give a wire-to-driver resistance ratio of 0.02 to 1 for sg13g2_inv_1 at the typical corner and at most 1.5 pF; index ranges come from the shuttle at every corner, down to 5 ps; any read outside a table is an error (Structures; Cell netlists and characterisation).
-     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; structure sizing, pending ``mission:structures:sizing``.
+     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Sizing is built: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty (3566 ohm), the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures.test has cases just past each limit in both orders and tests/extraction.test a 2 pF structure that must be refused. reports/structures.md gives the span. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``.
    * - DR-3
      - A Metal1 plate of about 105 fF and 0.2 ohm behind sg13g2_inv_1 gives d ln f / d ln R of about 1e-5, so the equal-f and equal-IA contours cross at 0.004 to 0.06 degrees and the plan's 10 degree rule stopped the inversion at the first plate. Its linearised delta R of -1.2 to +0.5 kohm was refused as out of range.
      - high
@@ -44,7 +46,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - With wire resistance up to twice the driver's, ring periods run from 11 to 343 ns. Eight periods of the longest ring at a fixed 1 ps step are 2.7 million steps (about 3.2 hours) and about 250 GB of saved vectors, and 10 um ports give up to 1,640 sections a stage.
      - high
      - Window and step from an Elmore estimate of the period (step at most a 400th of it); only ring nodes and stage currents saved; 10 to 200 sections a net; step and section count each proven by halving (Rings; Extraction).
-     - Not built yet. Pending ``mission:rings`` (step halving once per family, f and IA moving less than 0.05 %, in the ring report) and ``mission:extraction`` (the same for the section count).
+     - Partly. Sections are built: each net has 10 to 200, and tests/extraction.test halves the count of one structure a family, moving total R, total C and the Elmore delay by less than 0.5 %. Not built yet: the step and section halving on rings, f and IA within 0.05 %, pending ``mission:rings``.
    * - DR-6
      - For a 0.2 um Metal2 line at 0.21 um spacing, Sakurai and Tamaru give 0.117 fF/um a side, the bare parallel plate 0.085 and Magic's rule 0.232; at 4 times the spacing the formula falls below the parallel plate, as spacing over height (0.09 to 0.35) is outside its fitted range. A 15 % family bound would fail CI without saying which side is wrong.
      - medium
@@ -59,12 +61,12 @@ Section names in the Fix column are those of *Broscil architecture*.
      - If the layer-below term is nonzero only in even structures, its column in the odd design matrix is zero; tcllib's leastSquaresSVD then returns 0 for it with no error (1.3e11 with 1e-12 in one row). Even plates would be predicted 70 to 90 % low and the fitted permittivity reported as 0.
      - medium
      - Parity is assigned so that every regressor has at least two odd rows; rank and condition are checked with a relative singular-value floor, and a failure names the term (Structures; Logic interconnect device method).
-     - Not built yet. Pending ``mission:structures:rank`` (the rank test on the shuttle table) and ``mission:fit`` (a rank-deficient case that must fail with the term's name).
+     - Partly. The table is built: ``check_rank`` runs in flows/structures.tcl on the shuttle (14 odd structures, 8 columns with the intercept, condition number 13.4) and names the first missing or dependent term; tests/structures.test has a term in one odd structure, one even structure, a dependent term in both orders and a condition number just past 1e6, each failing with the term's name. A via-array term was added, because the via stacks to the Metal1 pins put a fixed resistance on Metal2 and Metal3 structures only. Not built yet: the fit itself, pending ``mission:fit``.
    * - DR-9
      - A 30 um Metal1 plate fed by 0.16 um leads is 1 square (0.11 ohm) in closed form, but extraction sees about 0.18 ohm of spreading resistance at each lead, and with point ports the value grows as the mesh is refined, so the resistance gate fails on every plate.
      - medium
      - R is compared on lines and leads only; plates are not compared, with the reason written, because they are lumped C; ports span the lead width (Extraction; Closed-form check).
-     - Not built yet. Pending ``mission:closed_form`` (plate rows shown as not compared, with the reason) and ``mission:extraction`` (a straight wire under mesh refinement within 0.5 %).
+     - Partly. Extraction is built with polygon ports across the lead's width (or the Metal1 pad) and cuts along the path: tests/extraction.test refines the mesh on a straight wire (within 0.5 %), checks it against squares counted by hand, and converges an L corner within 0.5 %. Not built yet: the closed-form report with plate rows shown as not compared, pending ``mission:closed_form``.
    * - DR-10
      - Every chain started at the enable NAND, so with sg13g2_nand2_2 left out of a corner's library after a miss, OpenSTA could link no chain: the proof of five passing cells could not run and CI failed on a permitted miss.
      - medium

@@ -1,10 +1,12 @@
 Broscil user guide
 ==================
 
-Broscil turns the kit's standard cells into Liberty from its own ngspice runs.
-You write a run script in Tcl; ``bin/broscil SCRIPT.tcl`` loads the package
-in lib/broscil/ and sources it. flows/library.tcl is the script of this
-step: sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C.
+Broscil turns the kit's standard cells into Liberty from its own ngspice runs,
+and draws, checks and extracts the wire structures that load its rings. You
+write a run script in Tcl; ``bin/broscil SCRIPT.tcl`` loads the package in
+lib/broscil/ and sources it. flows/library.tcl characterises sg13g2_inv_1 and
+sg13g2_nand2_2 at typ_1p20V_25C; flows/structures.tcl draws, checks and
+extracts the shuttle; flows/main.tcl runs both.
 
 Design
 ------
@@ -52,7 +54,7 @@ Normal operation
 
 Run the main job, then commit what it wrote::
 
-    bin/broscil flows/library.tcl -refine
+    bin/broscil flows/main.tcl -refine
     git add liberty/ reports/
 
 The main job starts every table on the kit's index range, simulates the
@@ -64,7 +66,7 @@ signoff/pending lists it as ``char:capped:CORNER/CELL/OUTPUT/RELATED`` with
 its measured miss. It then writes the refined index lists, the Liberty, runs
 ``signoff run`` and writes the report.
 
-CI runs ``bin/broscil flows/library.tcl`` without ``-refine``: it simulates
+CI runs ``bin/broscil flows/main.tcl`` without ``-refine``: it simulates
 exactly the committed grids, so the Liberty it writes must equal the
 committed sample, which the ``[[rebuilt]]`` entry of signoff/broscil.toml
 checks.
@@ -139,6 +141,138 @@ with a techmap that it writes from the Liberty's own functions. The row
 ``tests:yosys:abc_liberty`` on signoff/pending stands until a third cell is
 written and the test maps with ``abc -liberty``.
 
+Structures
+----------
+
+A structure is one ring stage's wire: a signal net from the driver's pin to
+the next stage's input pin, with grounded neighbours or a grounded plane.
+structures/shuttle.tcl is the shuttle's table; each line is a
+``define_structure`` command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Tool
+     - Writes
+   * - Table
+     - ``define_structure``, ``check_rank``
+     - none
+     - the structures in memory
+   * - Drawing
+     - ``write_structures FOLDER``
+     - KLayout (layout/structures.py draw)
+     - FOLDER/shuttle.txt, FOLDER/shuttle.gds
+   * - DRC
+     - ``check_structures -gds GDS FOLDER``
+     - the kit's run_drc.py, ``--no_density``
+     - FOLDER/drc/
+   * - Extraction
+     - ``extract_structures -list -gds -liberty -driver -load FOLDER``
+     - KLayout pex (R), Magic (C), OpenSTA (read check)
+     - FOLDER/spef/NAME.spef, FOLDER/spef/NAME.v
+   * - Sizing
+     - ``driver_resistance``, ``check_sizing``
+     - none
+     - the resistance ratios
+   * - Report
+     - ``write_structure_report``
+     - none
+     - reports/structures.md
+
+.. list-table:: Families
+   :header-rows: 1
+
+   * - Family
+     - Options of ``define_structure``
+     - Shape
+   * - ``serpentine``
+     - ``-width_factor -runs -run_length``
+     - a meander 1x or 2x the minimum width, folds 2 um apart, no neighbour
+   * - ``coupled``
+     - ``-spacing_factor -runs -run_length``
+     - a minimum-width meander with a grounded line between every two runs
+       and outside the first and last, at 1x, 2x or 4x the minimum spacing
+   * - ``comb``
+     - ``-fingers -finger_length -under``
+     - a spine with minimum-width fingers ten minimum spacings apart, over
+       the substrate or a grounded plane one layer down
+   * - ``plate``
+     - ``-tiles -tile -under``
+     - square tiles joined by minimum-width straps, over the substrate or a
+       grounded plane one layer down
+   * - ``none``
+     - none
+     - structure 0, the reference: no wire
+
+Every structure also takes ``-layer`` (Metal1, Metal2 or Metal3), ``-lead``
+(5 um) and ``-sections`` (10 to 200). Widths and spacings are the kit's
+minimum from its ITF. No metal is wider than 29 um, inside the kit's slit rule
+(30 um), so a large plate is several tiles and a plane is a strip. A
+structure above Metal1 ends at each pin in a 0.7 um pad on every layer down
+to Metal1, joined by 2 by 2 via arrays; the pin is the Metal1 pad, as a
+cell's pin is.
+
+Running the structure flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bin/broscil flows/structures.tcl`` runs every step: the rank test, the
+drawing, the kit's DRC deck on the GDS (every structure is a cell of it), the
+extraction, the sizing check and a report in build/structures/. The main job
+writes the report to reports/structures.md. Each SPEF is read back by
+Broscil's reader and by OpenSTA with a Verilog of the driver and the load
+(sg13g2_inv_1 both) and Broscil's committed Liberty; a warning or an
+unannotated driver fails the run.
+
+.. list-table:: Extraction
+   :header-rows: 1
+
+   * - Figure
+     - How it is taken
+   * - Resistance
+     - KLayout's RNetExtractor on the signal polygon, cut by strips one
+       database unit thick across the conductor into pieces; each pin's port
+       spans the lead's width, or is the Metal1 pad. A straight piece with a
+       port across each end is exact on any mesh; corners, junctions and the
+       pieces over a via stack are meshed at an eighth of the width. Each
+       piece is reduced to its ports exactly, so the net is a tree.
+   * - Sections
+     - The fine network has about four sections for each one asked for;
+       chains are merged to the count, each removed node's C going to its
+       two kept neighbours in proportion to its resistive position, which
+       keeps the Elmore delay of a chain.
+   * - Capacitance
+     - Magic with the kit's extraction rules, ``extract all``,
+       ``ext2spice cthresh 0``: the signal's total C to every other node,
+       grounded neighbours and planes included. It is spread over the
+       resistor nodes by the metal area and edge length each node stands
+       for, at the kit's area and fringe rates of the layer.
+   * - Resistance ratio
+     - R from driver pin to load pin over sg13g2_inv_1's resistance at
+       typ_1p20V_25C, taken from Broscil's own Liberty: the delay's slope
+       with load over the last load interval at the first slew, over ln 2,
+       averaged over both output edges.
+
+When the structure flow stops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``check_rank`` fails, naming the term, when a fit term (squares per layer,
+via arrays in series, same-layer, layer-below and substrate area over
+distance) is nonzero in fewer than two odd or two even structures, when the
+odd matrix with an intercept is rank deficient, or when its condition number
+exceeds 1e6. Renumber the structures until it passes.
+
+``check_sizing`` fails when a line, comb or serpentine lies outside 0.02 to 1
+times the driver's resistance, when the lowest ratio is above 0.05 or the
+highest below 0.5, and ``extract_structures`` refuses a structure above
+1.5 pF. Plates lie below the range on purpose: they are the capacitance
+references.
+
+A DRC violation stops the flow and names the structure's cell. Density and
+slit density are chip rules met by fill; the deck runs with ``--no_density``
+and the report says they were not checked.
+
 Tests
 -----
 
@@ -176,13 +310,32 @@ with a line ``N passed, N failed``.
      - a four-bit adder mapped to each committed and built Liberty
    * - pending.test
      - the pending list's accuracy rule
+   * - itf.test
+     - the kit's stack heights and the parallel-plate capacitance by hand;
+       garbled and missing ITF files
+   * - libread.test
+     - the Liberty reader on Broscil's library and a small hand-written one;
+       garbled files, each failing on its line
+   * - spef.test
+     - the SPEF writer and reader round trip; garbled SPEF files; OpenSTA's
+       clean read, and its failure on a net the Verilog lacks
+   * - structures.test
+     - ``define_structure`` limits; regressors by hand; ``check_rank`` with
+       deficient, dependent and ill-conditioned tables; ``check_sizing`` just
+       past each limit in both orders; the driver's resistance by hand
+   * - extraction.test
+     - KLayout's R of a straight wire by hand and under mesh refinement, an
+       L corner, a via stack; merged networks and Elmore sums by hand;
+       halving the sections of one structure a family; Magic's plate against
+       the ITF's parallel plate; a structure over 1.5 pF; the DRC deck on a
+       spacing 5 nm under the minimum
 
 CI
 --
 
 ``.ci/run`` installs Debian's tcl and tcllib where they are missing, checks
 that the machine's tools are there, characterises on the committed grids,
-runs the tests, runs ``signoff run signoff/broscil.toml`` and prints
+draws, checks and extracts every structure, runs the tests, runs ``signoff run signoff/broscil.toml`` and prints
 signoff/pending. It fails on a test failure, a signoff verdict other than
 PASS or OPEN, or a pending row that names an accuracy check.
 

@@ -4,6 +4,7 @@
 # bin/broscil flows/library.tcl           CI: simulate exactly the committed grids
 
 set refine [expr {"-refine" in $argv}]
+set command [expr {[info exists main_command] ? $main_command : "bin/broscil flows/library.tcl -refine"}]
 set corner typ_1p20V_25C
 set grids liberty/grids/$corner.tcl
 
@@ -50,7 +51,7 @@ read_cells -config signoff/broscil.toml
 # Characterise
 if {$refine} {
     char_library -refine
-    write_grids -corner $corner -command "bin/broscil flows/library.tcl -refine" $grids
+    write_grids -corner $corner -command $command $grids
 
     # Refuse a capped grid that is not listed
     set unlisted [::broscil::pending::unlisted_capped [::broscil::pending::read signoff/pending] $corner]
@@ -71,7 +72,7 @@ write_library build/lib/broscil_$corner.lib
 if {$refine} {
     file copy -force build/lib/broscil_$corner.lib liberty/broscil_$corner.lib
     set signoff [run_signoff signoff/broscil.toml]
-    write_report -corner $corner -signoff $signoff -command "bin/broscil flows/library.tcl -refine" \
+    write_report -corner $corner -signoff $signoff -command $command \
         -reference build/signoff/broscil/models/reference.$corner.csv reports/library-$corner.md
     if {![regexp {^SIGNOFF (PASS|OPEN)} [dict get $signoff verdict]]} {
         ::broscil::fail "main job: [dict get $signoff verdict]"

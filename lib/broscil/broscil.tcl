@@ -6,7 +6,7 @@ namespace eval ::broscil {
 }
 
 # Load one file a step
-foreach part {util kit cells jobs decks measure table char liberty pending report} {
+foreach part {util itf kit cells jobs decks measure table char liberty libread pending report spef structures extract} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -41,7 +41,11 @@ proc ::broscil::load_kit {args} {
         spice [file join $cells spice sg13g2_stdcell.spice] \
         lef [file join $cells lef sg13g2_stdcell.lef] \
         gds [file join $cells gds sg13g2_stdcell.gds] \
-        verilog [file join $cells verilog sg13g2_stdcell.v]]
+        verilog [file join $cells verilog sg13g2_stdcell.v] \
+        itf [file join $top libs.tech parasitics itf sg13g2_typ.itf] \
+        magicrc [file join $top libs.tech magic ihp-sg13g2.magicrc] \
+        magic_extract [file join $top libs.tech magic ihp-sg13g2-extract.tech] \
+        drc [file join $top libs.tech klayout tech drc run_drc.py]]
     dict for {role path} $files {
         if {![file readable $path]} {
             fail "load_kit: kit $name lacks its $role file $path" KIT
@@ -82,8 +86,12 @@ proc ::broscil::load_kit {args} {
         }
     }
 
+    # Read the interconnect stack
+    set stack [itf::read [dict get $files itf]]
+
     array unset kit
     set kit(name) $name
+    set kit(stack) $stack
     set kit(root) $top
     set kit(files) $files
     set kit(areas) $areas
@@ -115,6 +123,15 @@ proc ::broscil::kit_file {role} {
         fail "no kit loaded; call load_kit first" KIT
     }
     return [dict get $kit(files) $role]
+}
+
+# Return the kit's interconnect stack
+proc ::broscil::kit_stack {} {
+    variable kit
+    if {![info exists kit(name)]} {
+        fail "no kit loaded; call load_kit first" KIT
+    }
+    return $kit(stack)
 }
 
 # Return the kit's root and simulation files

@@ -3,7 +3,7 @@
 package require json
 
 namespace eval ::broscil {
-    namespace export write_report run_signoff
+    namespace export write_report run_signoff write_structure_report
 }
 
 # Run signoff on a configuration
@@ -142,6 +142,105 @@ proc ::broscil::write_report {args} {
     write_text [lindex $positional 0] [join $lines \n]\n
     say "write_report: [lindex $positional 0]"
     return [lindex $positional 0]
+}
+
+# Describe a structure's geometry
+proc ::broscil::structure_geometry {entry} {
+    if {[dict get $entry family] eq "none"} {
+        return "no wire"
+    }
+    set geometry [dict get $entry geometry]
+    set width [format %g [dict get $geometry width]]
+    switch -- [dict get $entry family] {
+        serpentine {
+            return "$width um wide, [dict get $entry runs] runs of [format %g [dict get $entry run_length]] um, folds [format %g [dict get $geometry space]] um apart"
+        }
+        coupled {
+            return "$width um wide, [dict get $entry runs] runs of [format %g [dict get $entry run_length]] um, ground lines [format %g [dict get $geometry space]] um away"
+        }
+        comb {
+            set plane [dict get $geometry plane]
+            set under [expr {$plane eq "" ? "the substrate" : "a [dict get $plane layer] plane"}]
+            return "[dict get $entry fingers] fingers of [format %g [dict get $entry finger_length]] um, $width um wide and [format %g [dict get $geometry space]] um apart, over $under"
+        }
+        plate {
+            set plane [dict get $geometry plane]
+            set under [expr {$plane eq "" ? "the substrate" : "a [dict get $plane layer] plane"}]
+            return "[dict get $entry tiles] [expr {[dict get $entry tiles] == 1 ? "tile" : "tiles"}] of [format %g [dict get $entry tile]] um square, over $under"
+        }
+    }
+}
+
+# Write the structure report
+proc ::broscil::write_structure_report {args} {
+    lassign [parse_args write_structure_report $args {-command -results -drc -rank -driver -span -minutes} {}] options positional
+    if {[llength $positional] != 1} {
+        fail "write_structure_report: give one file"
+    }
+    foreach key {-command -results -drc -rank -driver -span -minutes} {
+        if {![dict exists $options $key]} {
+            fail "write_structure_report: needs $key"
+        }
+    }
+    set results [dict get $options -results]
+    set drc [dict get $options -drc]
+    set rank [dict get $options -rank]
+    set driver [dict get $options -driver]
+    lassign [dict get $options -span] low high
+    set commit [exec git -C $::broscil::root rev-parse --short HEAD]
+    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no]] ? " with uncommitted changes" : ""}]
+    set violations [dict get $drc violations]
+
+    set lines {}
+    lappend lines "# Shuttle structures" ""
+    lappend lines "This report was written by `[dict get $options -command]`, run at commit $commit$dirty on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on [jobs::cores] cores; drawing, DRC and extraction took [format %.1f [dict get $options -minutes]] minutes. Every figure below comes from that run." ""
+    lappend lines "| Step | Tool | Result |"
+    lappend lines "|---|---|---|"
+    lappend lines "| drawing | KLayout [klayout_version] (klayout.db), layout/structures.py | [llength [structure::all]] structures, one cell each |"
+    lappend lines "| DRC | the kit's deck, run_drc.py --no_density, [dict get $drc rules] rules run | [expr {[dict size $violations] ? "[dict size $violations] cells with violations" : "no violation"}] |"
+    lappend lines "| resistance | KLayout pex, RNetExtractor, polygon ports across the lead, cuts along the path | sheet resistance from the kit's ITF |"
+    lappend lines "| capacitance | Magic with the kit's extraction rules, `extract all`, `ext2spice cthresh 0` | coupling to grounded neighbours and planes counted as ground |"
+    lappend lines "| SPEF | Broscil's writer, read back by its reader and by OpenSTA | every file read with no warning |"
+    lappend lines ""
+    lappend lines "Density (and the slit density that the kit's density deck checks) is a chip rule met by fill; it was not checked here. R/Rd is the wire's resistance from driver pin to load pin over the resistance of sg13g2_inv_1 at typ_1p20V_25C, [format %.0f $driver] ohm: the slope of its delay with load over the last load interval at the first slew of Broscil's own Liberty, over ln 2, averaged over the rising and falling output. The Elmore delay is from driver pin to load pin on the full RC." ""
+    lappend lines "| No. | Family | Layer | Geometry | Sections | R (ohm) | C (fF) | Elmore (ps) | R/Rd | DRC |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    foreach entry [structure::all] {
+        set name [dict get $entry name]
+        set figures [dict get $results $name]
+        set layer [expr {[dict get $entry family] eq "none" ? "-" : [dict get $entry layer]}]
+        set check [expr {[dict exists $violations $name] ? [join [lmap {rule count} [dict get $violations $name] {string cat "$rule ($count)"}] {, }] : "clean"}]
+        if {[dict get $entry family] eq "none"} {
+            set check "nothing drawn"
+        }
+        lappend lines [format "| %d | %s | %s | %s | %d | %.2f | %.2f | %.3f | %.4f | %s |" [dict get $entry number] \
+            [dict get $entry family] $layer [structure_geometry $entry] [dict get $figures sections] \
+            [dict get $figures resistance] [dict get $figures capacitance] [expr {1000.0 * [dict get $figures elmore]}] \
+            [expr {[dict get $figures resistance] / $driver}] $check]
+    }
+    lappend lines ""
+    lappend lines "## Sizing and rank" ""
+    lappend lines "| Figure | Value | Bound |"
+    lappend lines "|---|---|---|"
+    lappend lines "| lowest R/Rd of a line, comb or serpentine | [format %.4f $low] | at least 0.02, at most 0.05 so the set spans the range |"
+    lappend lines "| highest R/Rd | [format %.4f $high] | at most 1, at least 0.5 |"
+    set largest [tcl::mathfunc::max {*}[lmap {name figures} $results {dict get $figures capacitance}]]
+    lappend lines "| largest C | [format %.1f $largest] fF | at most 1500 fF |"
+    lappend lines "| odd design matrix: rows, terms with the intercept | [dict get $rank odd], [dict get $rank terms] | full rank |"
+    lappend lines "| its condition number, columns scaled to unit length | [format %.3g [dict get $rank condition]] | at most 1e6 |"
+    lappend lines ""
+    lappend lines "Plates sit below the resistance range on purpose: they are the capacitance references, and their resistance (leads and spreading) is never used, because the net is a lumped C. Each pin sits on the structure's own layer; the via stack to a cell's Metal1 pin is not part of the structure. The kit's ITF has no temperature coefficient, so these resistances hold at every corner."
+    write_text [lindex $positional 0] [join $lines \n]\n
+    say "write_structure_report: [lindex $positional 0]"
+    return [lindex $positional 0]
+}
+
+# Return KLayout's version
+proc ::broscil::klayout_version {} {
+    if {[catch {exec [extract::python] -c "import klayout; print(klayout.__version__)"} version]} {
+        fail "cannot read the klayout module's version: $version" TOOL
+    }
+    return [string trim $version]
 }
 
 # namespace ::broscil

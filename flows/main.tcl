@@ -1,0 +1,15 @@
+# Main job and CI run
+#
+# bin/broscil flows/main.tcl -refine   main job: refine the grids, sign off, write every report
+# bin/broscil flows/main.tcl           CI: the committed grids, the structures, no committed report
+
+set main [expr {"-refine" in $argv}]
+set main_command [string trim "bin/broscil flows/main.tcl [join $argv]"]
+
+# Characterise the cells
+set argv [expr {$main ? {-refine} : {}}]
+source flows/library.tcl
+
+# Draw, check and extract the structures
+set argv [expr {$main ? {-report} : {}}]
+source flows/structures.tcl

@@ -1,0 +1,39 @@
+# Structure flow: draw, check and extract the shuttle
+#
+# bin/broscil flows/structures.tcl -report   main job: also write reports/structures.md
+# bin/broscil flows/structures.tcl           CI: the same run, report in build/structures/
+
+set report [expr {"-report" in $argv ? "reports/structures.md" : "build/structures/structures.md"}]
+set command [expr {[info exists main_command] ? $main_command : [string trim "bin/broscil flows/structures.tcl [join $argv]"]}]
+set folder build/structures
+set liberty liberty/broscil_typ_1p20V_25C.lib
+set started [clock milliseconds]
+
+# Load the kit and the shuttle table
+load_kit ihp-sg13g2
+source structures/shuttle.tcl
+
+# Check the fit terms (design review DR-8)
+set rank [check_rank]
+::broscil::say "check_rank: [dict get $rank odd] odd structures, condition number [format %.3g [dict get $rank condition]]"
+
+# Draw and check
+set drawn [write_structures $folder]
+set drc [check_structures -gds [dict get $drawn gds] $folder]
+if {[dict size [dict get $drc violations]]} {
+    ::broscil::fail "structures: DRC violations in [join [dict keys [dict get $drc violations]] {, }]; see [dict get $drc database]"
+}
+
+# Extract to SPEF
+# The driver and the load are sg13g2_inv_1, from Broscil's own committed Liberty.
+set results [extract_structures -list [dict get $drawn list] -gds [dict get $drawn gds] -liberty $liberty \
+    -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y} $folder]
+
+# Check the sizing (design review DR-2)
+set driver [driver_resistance $liberty sg13g2_inv_1 Y A]
+set span [check_sizing $results $driver]
+
+# Report
+set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
+write_structure_report -command $command -results $results -drc $drc -rank $rank -driver $driver \
+    -span $span -minutes $minutes $report

@@ -1,0 +1,20 @@
+# Magic capacitance extraction of the structures
+
+# Read the layout
+# extract_structures sets gds_file and cells before sourcing this script.
+gds read $gds_file
+
+# Extract each structure
+# cthresh 0 keeps every capacitor; the signal's coupling to grounded nets stays a capacitor
+# to that net, which Broscil counts as ground.
+foreach cell $cells {
+    load $cell
+    select top cell
+    extract do local
+    extract all
+    ext2spice cthresh 0
+    ext2spice -o $cell.spice
+    puts "capacitance.tcl: extracted $cell"
+}
+puts "capacitance.tcl: [llength $cells] cells done"
+quit -noprompt

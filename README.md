@@ -2,16 +2,18 @@
 
 Broscil characterises ring oscillators whose stages are loaded with deliberate wires on IHP SG13G2. It is a Tcl command set in the style of production characterisers: you write a run script of `set_var`, `set_operating_condition`, `define_template`, `define_cell`, `char_library` and `write_library`, and Broscil turns the kit's cells into Liberty from its own ngspice runs. Each transient is a deck from a template in decks/char/, run in its own job folder; a thin job pool keys every job by a hash of its inputs, so a rerun reuses finished jobs. The cells are the very netlists that `signoff` simulates: Magic's C-only extraction, written by `signoff extract`.
 
-This first step covers sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C. Every other part of the mission (the other four ring cells, the other five corners, the wire structures, extraction, reduction, rings, the timing proof and the statistics) stands on signoff/pending as not built yet.
+The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, and `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with the kit's rules, and writes one SPEF a structure that OpenSTA reads.
+
+This step covers sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C and the structures. Every other part of the mission (the other four ring cells, the other five corners, the closed-form check, reduction, rings, the timing proof and the statistics) stands on signoff/pending as not built yet.
 
 ## Commands
 
 | What | Command |
 |---|---|
-| Main job: refine the grids, write the Liberty, sign off and report | `bin/broscil flows/library.tcl -refine` |
+| Main job: refine the grids, write the Liberty, sign off, draw, check and extract the structures, and report | `bin/broscil flows/main.tcl -refine` |
 | Tests | `tclsh tests/all.tcl` |
 
-The main job writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), liberty/broscil_typ_1p20V_25C.lib (the committed sample), build/lib/ and reports/library-typ_1p20V_25C.md. Commit the first three files and the report after a main job. CI (`.ci/run`) runs the tests, characterises on exactly the committed grids with `bin/broscil flows/library.tcl`, runs `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a row there names an accuracy check.
+The main job runs flows/library.tcl and flows/structures.tcl. It writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), liberty/broscil_typ_1p20V_25C.lib (the committed sample), build/lib/, reports/library-typ_1p20V_25C.md and reports/structures.md. Commit the grids, the sample and the reports after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it characterises on exactly the committed grids, draws, checks and extracts every structure, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a row there names an accuracy check.
 
 ## Tools
 
@@ -19,8 +21,10 @@ The main job writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), l
 |---|---|
 | tclsh 8.6 with tcllib (Debian's tcl and tcllib) | Broscil itself and its tests |
 | ngspice 45 | every simulation |
-| the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | models, cell SPICE, LEF and GDS |
-| Magic | cell extraction, through `signoff extract` |
+| the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | models, cell SPICE, LEF and GDS, the ITF stack, Magic's extraction rules, the KLayout DRC deck |
+| Magic | cell extraction through `signoff extract`; structure capacitance |
+| KLayout 0.30, through the Python in $PYTHON_EXE (klayout.db, klayout.pex) | drawing the structures, their resistance, the kit's DRC deck |
+| OpenSTA (`sta`) | reading every SPEF with the Liberty |
 | Yosys | the mapping test |
 | `signoff` | the project's sign-off |
 
@@ -28,6 +32,6 @@ The main job writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), l
 
 ## Results
 
-reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job. CI takes about 2 minutes on 2 cores; doc/guide.rst gives the run.
+reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result. doc/guide.rst gives CI's minutes on 2 cores.
 
 More: doc/guide.rst (user guide), doc/design_review.rst (the project's review table).
