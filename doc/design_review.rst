@@ -61,7 +61,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - If the layer-below term is nonzero only in even structures, its column in the odd design matrix is zero; tcllib's leastSquaresSVD then returns 0 for it with no error (1.3e11 with 1e-12 in one row). Even plates would be predicted 70 to 90 % low and the fitted permittivity reported as 0.
      - medium
      - Parity is assigned so that every regressor has at least two odd rows; rank and condition are checked with a relative singular-value floor, and a failure names the term (Structures; Logic interconnect device method).
-     - Partly. The table is built: ``check_rank`` runs in flows/structures.tcl on the shuttle (14 odd structures, 8 columns with the intercept, condition number 13.4) and names the first missing or dependent term; tests/structures.test has a term in one odd structure, one even structure, a dependent term in both orders and a condition number just past 1e6, each failing with the term's name. A via-array term was added, because the via stacks to the Metal1 pins put a fixed resistance on Metal2 and Metal3 structures only. Not built yet: the fit itself, pending ``mission:fit``.
+     - Partly. The table is built: ``check_rank`` runs in flows/structures.tcl on the shuttle, squares per layer on the 15 serpentines and coupled lines and the area terms on all 27 structures (structure review SD-4), and names the first missing or dependent term; reports/structures.md gives both condition numbers. tests/structures.test has a term in one odd structure, one even structure, a dependent term in both orders and a condition number just past 1e6, each failing with the term's name. Not built yet: the fit itself, pending ``mission:fit``.
    * - DR-9
      - A 30 um Metal1 plate fed by 0.16 um leads is 1 square (0.11 ohm) in closed form, but extraction sees about 0.18 ohm of spreading resistance at each lead, and with point ports the value grows as the mesh is refined, so the resistance gate fails on every plate.
      - medium
@@ -118,3 +118,69 @@ yet: you find each one as a pending row in signoff/pending.
      - The measurement CSV has no die or replicate column, so a delta cannot be matched to its die.
      - Not built yet
      - Die and replicate columns in the CSV for simulated and silicon data; deltas against structure 0 of the same die; missing or duplicate keys are rejected. Pending ``mission:variation:csv_keys``.
+
+Review of the structures
+------------------------
+
+The structures added design choices the plan did not spell out: via stacks
+from Metal2 and Metal3 down to a Metal1 pin pad, plates of 25 um tiles and
+planes of 29 um strips under the kit's slit rule, capacitance spread over the
+resistor nodes at Magic's area and fringe rates, a fine network merged to the
+section count, and the fit terms computed from the drawing. One fresh reader
+took the plan, the design review, the field notes, the code and the last run's
+report, and worked cases on the shuttle's own extraction (probes in KLayout,
+Magic, OpenSTA and ngspice on one thread). Run means the reader ran it;
+estimated means worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SD-1
+     - The comb's squares counted its fingers, which carry no current: structure 16 had 9,798 squares against 797.5 on its path. Fitting the odd rows' extracted R put the combs 350 to 770 % off and the even serpentines negative (run).
+     - high
+     - Squares count the driver-to-load path only; a comb's fingers count for capacitance.
+     - tests/structures.test rank-1.14 (structure 16 at 797.5 squares).
+   * - SD-2
+     - With area over distance alone, C of plates, combs and serpentines is 6 to 57 times epsilon A/h, so a fit of the odd rows on Magic's C predicts the even serpentines 39 to 71 % low and plates up to 163 % high; one or two edge terms still leave -24 to +65 %. Serpentine folds 2 um apart shield each other's fringe inside Magic's 8 um halo (run).
+     - high
+     - Not fixed here: the fit needs fringe terms and a closure test, and the serpentine spacing may change with them.
+     - Pending ``mission:fit``, with the measured figures.
+   * - SD-3
+     - The via-array term equals 2 on every Metal2 structure and 4 on Metal3, so the fit can tell it from a layer offset only through the intercept: 7.3 ohm of standard deviation at 1 % noise against 2.25 ohm a level (run).
+     - medium
+     - The via arrays are counted (``via_levels``) but are no fit term; their resistance is the ITF's, a known offset.
+     - tests/structures.test regressors-1.16; subtracting the offset is pending ``mission:fit``.
+   * - SD-4
+     - One matrix held resistance and capacitance terms over every row, so plates and combs, whose R can't be resolved, supported the squares terms (estimated).
+     - medium
+     - Two matrices: squares per layer on the serpentines and coupled lines, the area terms on every structure.
+     - tests/structures.test rank-1.1 and rank-1.15 (an even Metal3 line taken away fails with the term); rows limited to structures whose R resolves are pending ``mission:fit``.
+   * - SD-5
+     - The section count was never checked after merging; each comb finger kept its junction, so a comb had at least twice its fingers in sections whatever was asked, 303 at 200 asked (run).
+     - low
+     - Dead-end branches fold into their branch point when a net would exceed its count, which keeps the Elmore delay at the load; every net is checked for 10 to 200 sections.
+     - tests/extraction.test extraction-2.7, 2.8 and the halving of an 80-finger comb.
+   * - SD-6
+     - The OpenSTA read check passes while OpenSTA extrapolates the Liberty: sg13g2_inv_1 sees 0.82 to 0.98 pF on the minimum-spaced coupled lines, against a last load index of 0.3 pF (run).
+     - low
+     - Not fixed here: the index ranges come from the shuttle in the six-cell work.
+     - Pending ``mission:char:shuttle_ranges``; the report says so.
+   * - SD-7
+     - The report said every pin sat on the structure's own layer, where 18 structures end in via stacks; the plan's plates are under 1 ohm, where these are 7 to 17 ohm with their leads and straps (run and read).
+     - low
+     - The report's via text is written from the geometry; the plates' resistance goes to the reduction's lumped-C rule.
+     - reports/structures.md; pending ``mission:reduction``.
+
+The reader found these sound: KLayout's R against the ITF's sheet resistances
+once the comb's squares are corrected (within 0.6 %, run), the via stack at
+2.25 ohm a level, R and the Elmore delay unchanged from 10 to 200 sections on
+seven structures (run), the C spread (under 0.5 % of Elmore delay, estimated),
+Magic's plate C against the kit's rates by hand, DRC attribution by cell and
+the slit rule (a 31 um strip flagged in its own cell, run), and structure 0's
+zero-ohm net in OpenSTA.

@@ -241,7 +241,10 @@ unannotated driver fails the run.
      - The fine network has about four sections for each one asked for;
        chains are merged to the count, each removed node's C going to its
        two kept neighbours in proportion to its resistive position, which
-       keeps the Elmore delay of a chain.
+       keeps the Elmore delay of a chain. Where a comb's fingers would still
+       exceed the count, each finger folds into its branch point, which keeps
+       the Elmore delay at the load. A net outside 10 to 200 sections stops
+       the run.
    * - Capacitance
      - Magic with the kit's extraction rules, ``extract all``,
        ``ext2spice cthresh 0``: the signal's total C to every other node,
@@ -257,11 +260,13 @@ unannotated driver fails the run.
 When the structure flow stops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``check_rank`` fails, naming the term, when a fit term (squares per layer,
-via arrays in series, same-layer, layer-below and substrate area over
-distance) is nonzero in fewer than two odd or two even structures, when the
-odd matrix with an intercept is rank deficient, or when its condition number
-exceeds 1e6. Renumber the structures until it passes.
+``check_rank`` fails, naming the term, when a fit term is nonzero in fewer
+than two odd or two even structures, when the odd matrix with an intercept is
+rank deficient, or when its condition number exceeds 1e6. It checks squares
+per layer (along the driver-to-load path) on the serpentines and coupled
+lines, and same-layer, layer-below and substrate area over distance on every
+structure. The via arrays in series are counted but are no fit term: their
+resistance is the ITF's. Renumber the structures until it passes.
 
 ``check_sizing`` fails when a line, comb or serpentine lies outside 0.02 to 1
 times the driver's resistance, when the lowest ratio is above 0.05 or the

@@ -15,7 +15,10 @@ source structures/shuttle.tcl
 
 # Check the fit terms (design review DR-8)
 set rank [check_rank]
-::broscil::say "check_rank: [dict get $rank odd] odd structures, condition number [format %.3g [dict get $rank condition]]"
+foreach part {resistance capacitance} {
+    set figures [dict get $rank $part]
+    ::broscil::say "check_rank: $part terms on [dict get $figures odd] odd structures, condition number [format %.3g [dict get $figures condition]]"
+}
 
 # Draw and check
 set drawn [write_structures $folder]

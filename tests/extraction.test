@@ -161,6 +161,24 @@ test extraction-2.6 {a network without a load node fails} -body {
     ::broscil::extract::coarsen $fine {drive 1.0 c1 1.0} 1
 } -returnCodes error -match glob -result {*has no load node*}
 
+test extraction-2.7 {a net of 9 or 201 sections fails, 10 and 200 pass} -body {
+    set outcomes {}
+    foreach count {9 10 200 201} {
+        lappend outcomes [catch {::broscil::extract::check_sections s01 $count}]
+    }
+    set outcomes
+} -result {1 0 0 1}
+
+test extraction-2.8 {a dead-end branch folds into its branch point and keeps the Elmore sum} -body {
+    # drive -10- j -10- load, and a finger j -5- f1 -5- tip with weight 1 at f1 and 1 at the
+    # tip, 1 at j. Asked for one section, the finger folds: j carries 3, then j splits half
+    # and half to drive and load. Elmore sum at the load before: 10*(1+1+1) + 20*0 = 30;
+    # after: 20 * 1.5 = 30.
+    set fine [dict create pieces {} resistors {{drive j 10.0} {j load 10.0} {j f1 5.0} {f1 tip 5.0}}]
+    set coarse [::broscil::extract::coarsen $fine {j 1.0 f1 1.0 tip 1.0} 1]
+    list [dict get $coarse resistors] [dict get $coarse weights]
+} -result {{{drive load 20.0}} {drive 1.5 load 1.5}}
+
 puts "== readers"
 
 test extraction-3.1 {Magic's netlist sums the signal's capacitors in every unit} -body {
@@ -219,8 +237,8 @@ puts "== extraction of one structure a family, at N and N/2 sections"
 ::broscil::define_structure 2 -family serpentine -layer Metal3 -width_factor 1 -runs 6 -run_length 100 -sections 20
 ::broscil::define_structure 3 -family coupled -layer Metal1 -spacing_factor 1 -runs 4 -run_length 100 -sections 40
 ::broscil::define_structure 4 -family coupled -layer Metal1 -spacing_factor 1 -runs 4 -run_length 100 -sections 20
-::broscil::define_structure 5 -family comb -layer Metal2 -fingers 20 -finger_length 20 -under plane -sections 100
-::broscil::define_structure 6 -family comb -layer Metal2 -fingers 20 -finger_length 20 -under plane -sections 50
+::broscil::define_structure 5 -family comb -layer Metal2 -fingers 80 -finger_length 24 -under plane -sections 80
+::broscil::define_structure 6 -family comb -layer Metal2 -fingers 80 -finger_length 24 -under plane -sections 40
 ::broscil::define_structure 7 -family plate -layer Metal2 -tiles 3 -tile 25 -under plane -sections 24
 ::broscil::define_structure 8 -family plate -layer Metal2 -tiles 3 -tile 25 -under plane -sections 12
 ::broscil::define_structure 9 -family serpentine -layer Metal2 -width_factor 1 -runs 1 -run_length 20 -sections 10
@@ -230,6 +248,7 @@ set results [::broscil::extract_structures -list [dict get $drawn list] -gds [di
 
 foreach {full half family} {s01 s02 serpentine s03 s04 coupled s05 s06 comb s07 s08 plate} {
     test extraction-4.$family {halving the sections moves R, C and the Elmore delay by under 0.5 % (DR-5)} -body {
+        # The comb is the shuttle's size, 80 fingers, so its fingers fold into the spine.
         set a [dict get $results $full]
         set b [dict get $results $half]
         puts "  $family: sections [dict get $a sections] and [dict get $b sections], R [dict get $a resistance] and [dict get $b resistance], Elmore [dict get $a elmore] and [dict get $b elmore] ns"
@@ -238,7 +257,7 @@ foreach {full half family} {s01 s02 serpentine s03 s04 coupled s05 s06 comb s07 
             lappend moved [expr {abs([dict get $b $figure] / [dict get $a $figure] - 1) < 0.005}]
         }
         set sections [list [dict get $a sections] [dict get $b sections]]
-        list $moved [expr {[dict get $b sections] < [dict get $a sections]}] \
+        list $moved [expr {[dict get $b sections] <= 0.6 * [dict get $a sections]}] \
             [expr {[tcl::mathfunc::min {*}$sections] >= 10 && [tcl::mathfunc::max {*}$sections] <= 200}]
     } -result {{1 1 1} 1 1}
 }
@@ -266,6 +285,12 @@ test extraction-5.2 {every SPEF written reads back and names the inverter pins} 
     set net [dict get [::broscil::read_spef [dict get $results s03 spef]] nets wire]
     dict keys [dict get $net pins]
 } -result {u_drive:Y u_load:A}
+
+test extraction-4.9 {a comb asked for more sections than its spine holds stays within 200} -body {
+    # 80 fingers leave about 90 sections of spine and leads once the fingers fold in
+    set count [dict get $results s05 sections]
+    expr {$count >= 10 && $count <= 200}
+} -result 1
 
 puts "== a structure over 1.5 pF"
 

@@ -302,11 +302,38 @@ proc leaning_rows {epsilon} {
     return [concat $rows {{2 {a 1 b 1 c 1}} {4 {a 2 b 1 c 3}}}]
 }
 
-test rank-1.1 {the shuttle table passes} -body {
+test rank-1.1 {the shuttle table passes, resistance on its lines and capacitance on all} -body {
+    # Lines are the 6 serpentines and 9 coupled lines, numbers 1 to 15: 8 odd and 7 even;
+    # every structure counts for capacitance: 14 odd and 13 even. Each matrix has three
+    # terms and the intercept.
     load_shuttle
     set rank [::broscil::check_rank]
-    list [dict get $rank odd] [dict get $rank even] [dict get $rank terms] [expr {[dict get $rank condition] <= 1e6}]
-} -result {14 13 8 1}
+    lmap part {resistance capacitance} {
+        set figures [dict get $rank $part]
+        list [dict get $figures odd] [dict get $figures even] [dict get $figures terms] [expr {[dict get $figures condition] <= 1e6}]
+    }
+} -result {{8 7 4 1} {14 13 4 1}}
+
+test rank-1.14 {a comb's fingers count for capacitance, not for squares} -body {
+    # Structure 16: 60 fingers on a 1.96 um pitch make a 117.6 um spine; with two 5 um leads
+    # the path is 127.6 um of 0.16 um Metal1, 797.5 squares. The 60 fingers of 24 um would
+    # add 9000 squares if they were counted.
+    load_shuttle
+    dict get [::broscil::structure::regressors [::broscil::structure::get 16]] squares_Metal1
+} -match near -result {797.5 1e-9}
+
+test rank-1.15 {the shuttle's resistance terms fail when an even Metal3 line is taken away} -body {
+    # Only structures 6 and 14 carry squares_Metal3 among the even lines; without 14 one is left
+    load_shuttle
+    set rows {}
+    foreach entry [::broscil::structure::all] {
+        set number [dict get $entry number]
+        if {[dict get $entry family] in {serpentine coupled} && $number != 14} {
+            lappend rows [list $number [::broscil::structure::regressors $entry]]
+        }
+    }
+    ::broscil::check_rank $rows -terms {squares_Metal1 squares_Metal2 squares_Metal3}
+} -returnCodes error -result {check_rank: term squares_Metal3 is nonzero in 1 even structures; it needs 2}
 
 test rank-1.2 {orthogonal rows pass with condition number 1} -body {
     set rank [::broscil::check_rank $base_rows -terms {a b c}]

@@ -236,6 +236,7 @@ proc ::broscil::extract_structures {args} {
             }
             set weights [extract::weights [dict get $entry layer] $fine]
             set coarse [extract::coarsen $fine $weights [dict get $entry sections]]
+            extract::check_sections $name [llength [dict get $coarse resistors]]
             set net [extract::spef_net $coarse $total [dict get $options -driver] [dict get $options -load]]
             set figures [extract::figures $net]
         }
@@ -254,6 +255,14 @@ proc ::broscil::extract_structures {args} {
     }
     say "extract_structures: [dict size $results] SPEF files in $spef_folder, each read by OpenSTA"
     return $results
+}
+
+# Check a net's section count (design review DR-5)
+proc ::broscil::extract::check_sections {name count} {
+    if {$count < 10 || $count > 200} {
+        ::broscil::fail "extract_structures: $name comes to $count sections; a net has 10 to 200"
+    }
+    return $count
 }
 
 # Extract capacitance with Magic
@@ -374,7 +383,6 @@ proc ::broscil::extract::read_network {path} {
 # A piece's area and edge length, at the kit's area and fringe capacitance to the
 # substrate, split equally among the piece's ports.
 proc ::broscil::extract::weights {layer fine} {
-    variable magic_layers
     lassign [rates $layer] area_rate edge_rate
     set weights [dict create]
     foreach piece [dict get $fine pieces] {
@@ -435,6 +443,51 @@ proc ::broscil::extract::coarsen {fine weights sections} {
         }
     }
 
+    # Merge the chains, and fold the branches in where that leaves too many sections
+    set merged [merge $resistors $neighbours $weights $sections]
+    if {[llength [dict get $merged resistors]] > $sections} {
+        lassign [fold_branches $resistors $neighbours $weights] resistors neighbours weights
+        set merged [merge $resistors $neighbours $weights $sections]
+    }
+    dict set merged fine [llength [dict get $fine resistors]]
+    return $merged
+}
+
+# Fold dead-end branches into their branch points
+# A comb's finger carries no current to the load, so its C moved to the point where it
+# leaves the path keeps the Elmore delay at the load exactly.
+proc ::broscil::extract::fold_branches {resistors neighbours weights} {
+    dict for {tip list} $neighbours {
+        if {$tip in {drive load} || [llength $list] != 1 || ![dict exists $neighbours $tip]} {
+            continue
+        }
+        set carried 0.0
+        set previous ""
+        set node $tip
+        while {$node ni {drive load} && [llength [dict get $neighbours $node]] <= 2} {
+            set onward [lsearch -inline -not -exact [dict get $neighbours $node] $previous]
+            if {[llength $onward] != 1} {
+                break
+            }
+            set carried [expr {$carried + ([dict exists $weights $node] ? [dict get $weights $node] : 0.0)}]
+            dict unset weights $node
+            dict unset resistors [lsort [list $node $onward]]
+            dict unset neighbours $node
+            set remaining [lsearch -all -inline -not -exact [dict get $neighbours $onward] $node]
+            dict set neighbours $onward $remaining
+            set previous $node
+            set node $onward
+            if {[llength $remaining] >= 2} {
+                break
+            }
+        }
+        dict set weights $node [expr {([dict exists $weights $node] ? [dict get $weights $node] : 0.0) + $carried}]
+    }
+    return [list $resistors $neighbours $weights]
+}
+
+# Merge the chains of a network to a section count
+proc ::broscil::extract::merge {resistors neighbours weights sections} {
     # Walk the chains between kept nodes
     set kept [dict create]
     dict for {node list} $neighbours {
@@ -443,7 +496,7 @@ proc ::broscil::extract::coarsen {fine weights sections} {
         }
     }
     set fine_count [dict size $resistors]
-    set step [expr {max(1, $fine_count / $sections)}]
+    set step [expr {max(1, int(round(double($fine_count) / $sections)))}]
     set chains {}
     set visited [dict create]
     dict for {start -} $kept {
@@ -510,7 +563,7 @@ proc ::broscil::extract::coarsen {fine weights sections} {
             }
         }
     }
-    return [dict create resistors $merged weights $node_weights fine $fine_count]
+    return [dict create resistors $merged weights $node_weights]
 }
 
 # Turn a coarse network into a SPEF net

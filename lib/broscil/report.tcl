@@ -226,10 +226,19 @@ proc ::broscil::write_structure_report {args} {
     lappend lines "| highest R/Rd | [format %.4f $high] | at most 1, at least 0.5 |"
     set largest [tcl::mathfunc::max {*}[lmap {name figures} $results {dict get $figures capacitance}]]
     lappend lines "| largest C | [format %.1f $largest] fF | at most 1500 fF |"
-    lappend lines "| odd design matrix: rows, terms with the intercept | [dict get $rank odd], [dict get $rank terms] | full rank |"
-    lappend lines "| its condition number, columns scaled to unit length | [format %.3g [dict get $rank condition]] | at most 1e6 |"
+    foreach {part title} {resistance "squares per layer, on the serpentines and coupled lines" capacitance "same-layer, layer-below and substrate area over distance, on every structure"} {
+        set figures [dict get $rank $part]
+        lappend lines "| odd design matrix of $title: rows, columns with the intercept | [dict get $figures odd], [dict get $figures terms] | full rank, every term in two odd and two even rows |"
+        lappend lines "| its condition number, columns scaled to unit length | [format %.3g [dict get $figures condition]] | at most 1e6 |"
+    }
+    set stacked [llength [lmap entry [structure::all] {
+        if {[dict get $entry family] eq "none" || [dict get $entry layer] eq "Metal1"} continue
+        set entry
+    }]]
     lappend lines ""
-    lappend lines "Plates sit below the resistance range on purpose: they are the capacitance references, and their resistance (leads and spreading) is never used, because the net is a lumped C. Each pin sits on the structure's own layer; the via stack to a cell's Metal1 pin is not part of the structure. The kit's ITF has no temperature coefficient, so these resistances hold at every corner."
+    lappend lines "Plates sit below the resistance range on purpose: they are the capacitance references, and their resistance (leads, straps and spreading) is never used. Every pin is on Metal1, as a cell's pin is: the $stacked structures on Metal2 and Metal3 end at each pin in a via stack, a 2 by 2 array of Via1 (and of Via2 on Metal3) in 0.7 um pads, whose resistance is in R. The kit's ITF has no temperature coefficient, so these resistances hold at every corner."
+    lappend lines ""
+    lappend lines "OpenSTA reads each SPEF with the committed Liberty, whose last load index is 0.3 pF; the coupled lines load sg13g2_inv_1 with more, so OpenSTA extrapolates its tables in this read check. Index ranges taken from the shuttle are not built yet (signoff/pending, mission:char:shuttle_ranges)."
     write_text [lindex $positional 0] [join $lines \n]\n
     say "write_structure_report: [lindex $positional 0]"
     return [lindex $positional 0]

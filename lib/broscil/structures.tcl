@@ -31,7 +31,10 @@ namespace eval ::broscil::structure {
     variable below {Metal1 {} Metal2 Metal1 Metal3 Metal2}
     variable gds {Metal1 {8 0 8 2 8 25} Metal2 {10 0 10 2 10 25} Metal3 {30 0 30 2 30 25}}
     variable vias {Via1 {19 0 Metal1 Metal2} Via2 {29 0 Metal2 Metal3}}
-    variable terms {squares_Metal1 squares_Metal2 squares_Metal3 via_levels same_layer layer_below substrate}
+    variable terms {squares_Metal1 squares_Metal2 squares_Metal3 same_layer layer_below substrate}
+    variable resistance_terms {squares_Metal1 squares_Metal2 squares_Metal3}
+    variable capacitance_terms {same_layer layer_below substrate}
+    variable resistance_families {serpentine coupled}
 }
 
 # Define a structure
@@ -466,7 +469,6 @@ proc ::broscil::structure::comb {entry} {
     for {set index 0} {$index < $fingers} {incr index} {
         set x [expr {($index + 0.5) * $pitch}]
         lappend signal [rectangle [expr {$x - $half}] $half [expr {$x + $half}] [expr {$half + $finger}]]
-        lappend segments [list $finger $width]
         set low [expr {$half + $clearance * $width}]
         if {$low + 0.5 >= $half + $finger} {
             ::broscil::fail "define_structure: the fingers of structure [dict get $entry number] are too short to cut"
@@ -568,15 +570,17 @@ proc ::broscil::structure::cut_spacing {entry length} {
 }
 
 # Compute a structure's regressors
-# Squares per layer from centre-line segments; via arrays in series, which the via stacks
-# to Metal1 add above Metal1; area over distance for same-layer ground edges within five
-# minimum spacings, for the plane one layer down, and for the substrate.
+# Squares per layer from the centre-line segments of the driver-to-load path (a comb's
+# fingers carry no current and are left out); area over distance for same-layer ground
+# edges within five minimum spacings, for the plane one layer down, and for the substrate.
+# The via arrays in series, which the stacks to Metal1 add above Metal1, are counted but are
+# no fit term: their resistance is the ITF's, held as a known offset (design review SD-3).
 proc ::broscil::structure::regressors {entry} {
     variable terms
     variable reach
     variable below
     set values [dict create]
-    foreach term $terms {
+    foreach term [linsert $terms 3 via_levels] {
         dict set values $term 0.0
     }
     if {[dict get $entry family] eq "none"} {
@@ -685,35 +689,49 @@ proc ::broscil::structure::overlap {a b} {
     return [expr {$width > 0 && $height > 0 ? $width * $height : 0.0}]
 }
 
-# Check the rank of the odd design matrix
+# Check the rank of the odd design matrices
 # Every term needs two nonzero odd rows and two nonzero even rows; the odd matrix, columns
 # scaled to unit length with an intercept, must have full rank and a condition number of
-# at most 1e6. A failure names the first term that is missing or dependent.
+# at most 1e6. A failure names the first term that is missing or dependent. On the shuttle
+# the resistance terms are checked on the serpentines and coupled lines alone, whose
+# resistance is a design figure, and the capacitance terms on every structure (design
+# review SD-4); a table of rows given with -terms is checked as one matrix.
 proc ::broscil::check_rank {args} {
     lassign [parse_args check_rank $args {-terms} {}] options positional
-    set terms [expr {[dict exists $options -terms] ? [dict get $options -terms] : $structure::terms}]
     if {[llength $positional] > 1} {
         fail "check_rank: give at most one table of rows"
     }
     if {[llength $positional]} {
-        set rows [lindex $positional 0]
-    } else {
-        set rows {}
-        foreach entry [structure::all] {
-            if {[dict get $entry family] ne "none"} {
-                lappend rows [list [dict get $entry number] [structure::regressors $entry]]
-            }
+        set terms [expr {[dict exists $options -terms] ? [dict get $options -terms] : $structure::terms}]
+        return [structure::rank [lindex $positional 0] $terms]
+    }
+    set resistance {}
+    set capacitance {}
+    foreach entry [structure::all] {
+        if {[dict get $entry family] eq "none"} {
+            continue
+        }
+        set row [list [dict get $entry number] [structure::regressors $entry]]
+        lappend capacitance $row
+        if {[dict get $entry family] in $structure::resistance_families} {
+            lappend resistance $row
         }
     }
+    return [dict create \
+        resistance [structure::rank $resistance $structure::resistance_terms] \
+        capacitance [structure::rank $capacitance $structure::capacitance_terms]]
+}
 
+# Check one odd design matrix
+proc ::broscil::structure::rank {rows terms} {
     # Split the rows by parity
     set odd {}
     set even {}
     foreach row $rows {
         lassign $row number values
         foreach term $terms {
-            if {![dict exists $values $term] || ![is_number [dict get $values $term]]} {
-                fail "check_rank: structure $number has no number for term $term"
+            if {![dict exists $values $term] || ![::broscil::is_number [dict get $values $term]]} {
+                ::broscil::fail "check_rank: structure $number has no number for term $term"
             }
         }
         if {$number % 2} {
@@ -733,7 +751,7 @@ proc ::broscil::check_rank {args} {
                 }
             }
             if {$count < 2} {
-                fail "check_rank: term $term is nonzero in $count $parity structures; it needs 2" RANK
+                ::broscil::fail "check_rank: term $term is nonzero in $count $parity structures; it needs 2" RANK
             }
         }
     }
@@ -749,7 +767,7 @@ proc ::broscil::check_rank {args} {
         lappend columns [::math::linearalgebra::scale [expr {1.0 / $norm}] $column]
     }
     if {[llength $odd] < [llength $columns]} {
-        fail "check_rank: [llength $odd] odd structures cannot fix [llength $columns] coefficients" RANK
+        ::broscil::fail "check_rank: [llength $odd] odd structures cannot fix [llength $columns] coefficients" RANK
     }
 
     # Find the first dependent column
@@ -761,7 +779,7 @@ proc ::broscil::check_rank {args} {
         }
         set norm [expr {sqrt([::math::linearalgebra::dotproduct $residual $residual])}]
         if {$norm < 1e-6} {
-            fail "check_rank: the odd design matrix is rank deficient: term $term depends on the terms before it" RANK
+            ::broscil::fail "check_rank: the odd design matrix is rank deficient: term $term depends on the terms before it" RANK
         }
         lappend basis [::math::linearalgebra::scale [expr {1.0 / $norm}] $residual]
     }
@@ -773,7 +791,7 @@ proc ::broscil::check_rank {args} {
     set smallest [tcl::mathfunc::min {*}$singular]
     set condition [expr {$smallest > 0 ? $largest / $smallest : Inf}]
     if {$condition > 1e6} {
-        fail "check_rank: the odd design matrix has condition number [format %.3g $condition], above 1e6" RANK
+        ::broscil::fail "check_rank: the odd design matrix has condition number [format %.3g $condition], above 1e6" RANK
     }
     return [dict create odd [llength $odd] even [llength $even] terms [llength $columns] condition $condition]
 }
