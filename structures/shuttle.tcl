@@ -1,8 +1,9 @@
 # Shuttle structure table
 #
-# Odd and even numbers each give every fit term in at least two structures (design review
-# DR-8); check_rank tests it. Lengths give sg13g2_inv_1 at typ_1p20V_25C a resistance ratio
-# of 0.02 to 1, plates aside, and no structure holds more than 1.5 pF (DR-2).
+# Odd and even numbers each give every fit term in at least two structures: squares per
+# layer among the serpentines and coupled lines, area over distance among all (design
+# review DR-8); check_rank tests it. Lengths give sg13g2_inv_1 at typ_1p20V_25C a resistance
+# ratio of 0.02 to 1, plates aside, and no structure holds more than 1.5 pF (DR-2).
 
 # Define the reference
 define_structure 0 -family none
