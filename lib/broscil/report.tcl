@@ -103,7 +103,7 @@ proc ::broscil::write_report {args} {
     }
     set median [dict get $signoff figures $figure]
     set commit [exec git -C $::broscil::root rev-parse --short HEAD]
-    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no]] ? " with uncommitted changes" : ""}]
+    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no -- . :(exclude)reports]] ? " with uncommitted changes" : ""}]
 
     set lines {}
     lappend lines "# Library at $corner" ""
@@ -188,7 +188,7 @@ proc ::broscil::write_structure_report {args} {
     set driver [dict get $options -driver]
     lassign [dict get $options -span] low high
     set commit [exec git -C $::broscil::root rev-parse --short HEAD]
-    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no]] ? " with uncommitted changes" : ""}]
+    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no -- . :(exclude)reports]] ? " with uncommitted changes" : ""}]
     set violations [dict get $drc violations]
 
     set lines {}

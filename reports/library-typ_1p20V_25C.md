@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/library.tcl -refine`, run at commit fcb4115 on 2026-12-19 on 8 cores. Every figure below comes from that run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 561f4b9 on 2026-12-19 on 8 cores. Every figure below comes from that run.
 
 ## What was run
 
@@ -14,8 +14,8 @@ This report was written by the main job, `bin/broscil flows/library.tcl -refine`
 |---|---|
 | started | 1661 |
 | reused: finished before, or a point that two uses share | 1 |
-| process time, summed | 813 s |
-| wall time of char_library | 120 s |
+| process time, summed | 1283 s |
+| wall time of char_library | 194 s |
 
 ## Sign-off
 
