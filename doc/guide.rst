@@ -257,6 +257,25 @@ unannotated driver fails the run.
        with load over the last load interval at the first slew, over ln 2,
        averaged over both output edges.
 
+The structure flow's steps took, on 8 cores in the run that wrote
+reports/structures.md (each tool on one core but the DRC deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - drawing 27 structures (layout/structures.py draw)
+     - 0.4 s
+   * - the kit's DRC deck on the whole GDS
+     - about 20 s
+   * - KLayout resistance of 27 structures
+     - about 35 s, most of it meshing corners, junctions and via stacks
+   * - Magic capacitance of 27 structures
+     - about 1 s
+   * - SPEF write, read back and OpenSTA, 28 structures
+     - a few seconds
+
 When the structure flow stops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -345,5 +364,11 @@ signoff/pending. It fails on a test failure, a signoff verdict other than
 PASS or OPEN, or a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone with an empty
-HOME and a copy of shared/ beside it, 2026-12-19), it took 2.1 minutes, and the
-characterisation ran 462 ngspice jobs.
+HOME and a copy of shared/ beside it, 2026-12-19), it took 5.8 minutes: 281
+tests passed and signoff ended SIGNOFF PASS. Measured separately afterwards in
+the same clone on 2 cores, the structure flow took 1.2 minutes and the five
+test files that came with it (spef, itf, libread, structures, extraction) 0.85
+minutes, so the structures add about 2 minutes. The same separate measurement
+gave the characterisation alone 3.9 minutes, against 2.1 minutes for the whole
+of CI before the structures, so run times on this machine vary by a minute or
+more.

@@ -142,7 +142,8 @@ proc ::broscil::check_structures {args} {
     set command [list [extract::python] $deck --path=$gds --topcell=shuttle --run_dir=$folder --no_density --mp=1]
     set log [file join $folder drc.log]
     file mkdir $folder
-    say "check_structures: the kit's DRC deck on $gds (about 30 s)"
+    say "check_structures: the kit's DRC deck on $gds"
+    set started [clock milliseconds]
     catch {exec {*}$command > $log 2>@1}
     set databases [glob -nocomplain -directory $folder *_full.lyrdb]
     if {[llength $databases] != 1} {
@@ -167,7 +168,7 @@ proc ::broscil::check_structures {args} {
             incr total $count
         }
     }
-    say "check_structures: $total violations in [dict size $violations] cells"
+    say "check_structures: $total violations in [dict size $violations] cells, [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     return [dict create database [lindex $databases 0] log $log violations $violations rules $rules]
 }
 

@@ -196,7 +196,8 @@ proc ::broscil::write_structure_report {args} {
     lappend lines "This report was written by `[dict get $options -command]`, run at commit $commit$dirty on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on [jobs::cores] cores; drawing, DRC and extraction took [format %.1f [dict get $options -minutes]] minutes. Every figure below comes from that run." ""
     lappend lines "| Step | Tool | Result |"
     lappend lines "|---|---|---|"
-    lappend lines "| drawing | KLayout [klayout_version] (klayout.db), layout/structures.py | [llength [structure::all]] structures, one cell each |"
+    set drawn [llength [lmap entry [structure::all] {expr {[dict get $entry family] eq "none" ? [continue] : 1}}]]
+    lappend lines "| drawing | KLayout [klayout_version] (klayout.db), layout/structures.py | $drawn structures, one cell each; structure 0 has no wire |"
     lappend lines "| DRC | the kit's deck, run_drc.py --no_density, [dict get $drc rules] rules run | [expr {[dict size $violations] ? "[dict size $violations] cells with violations" : "no violation"}] |"
     lappend lines "| resistance | KLayout pex, RNetExtractor, polygon ports across the lead, cuts along the path | sheet resistance from the kit's ITF |"
     lappend lines "| capacitance | Magic with the kit's extraction rules, `extract all`, `ext2spice cthresh 0` | coupling to grounded neighbours and planes counted as ground |"
