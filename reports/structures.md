@@ -1,10 +1,10 @@
 # Shuttle structures
 
-This report was written by `bin/broscil flows/structures.tcl -report`, run at commit 8520020 on 2026-12-19 on 8 cores; drawing, DRC and extraction took 1.2 minutes. Every figure below comes from that run.
+This report was written by `bin/broscil flows/structures.tcl -report`, run at commit 5fec522 on 2026-12-19 on 8 cores; drawing, DRC and extraction took 1.2 minutes. Every figure below comes from that run.
 
 | Step | Tool | Result |
 |---|---|---|
-| drawing | KLayout 0.30.12 (klayout.db), layout/structures.py | 28 structures, one cell each |
+| drawing | KLayout 0.30.12 (klayout.db), layout/structures.py | 27 structures, one cell each; structure 0 has no wire |
 | DRC | the kit's deck, run_drc.py --no_density, 592 rules run | no violation |
 | resistance | KLayout pex, RNetExtractor, polygon ports across the lead, cuts along the path | sheet resistance from the kit's ITF |
 | capacitance | Magic with the kit's extraction rules, `extract all`, `ext2spice cthresh 0` | coupling to grounded neighbours and planes counted as ground |
