@@ -268,7 +268,7 @@ reports/structures.md (each tool on one core but the DRC deck):
    * - drawing 27 structures (layout/structures.py draw)
      - 0.4 s
    * - the kit's DRC deck on the whole GDS
-     - about 20 s
+     - 20 to 30 s
    * - KLayout resistance of 27 structures
      - about 35 s, most of it meshing corners, junctions and via stacks
    * - Magic capacitance of 27 structures
