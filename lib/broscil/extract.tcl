@@ -10,8 +10,10 @@ namespace eval ::broscil::extract {
     variable ratio_low 0.02
     variable ratio_high 1.0
 
-    # Magic's layer names
+    # Magic's layer names and the area and fringe rates read from its rules
     variable magic_layers {Metal1 {allm1 metal1} Metal2 {allm2 metal2} Metal3 {allm3 metal3}}
+    variable rates
+    array set rates {}
 }
 
 # Run a tool in its folder
@@ -397,8 +399,14 @@ proc ::broscil::extract::weights {layer fine} {
 }
 
 # Read a layer's area and fringe rates from the kit's Magic rules
+# Rates are read once a rules file and layer, and kept for the process.
 proc ::broscil::extract::rates {layer} {
     variable magic_layers
+    variable rates
+    set key [list [::broscil::kit_file magic_extract] $layer]
+    if {[info exists rates($key)]} {
+        return $rates($key)
+    }
     if {![dict exists $magic_layers $layer]} {
         ::broscil::fail "no Magic layer for $layer" TOOL
     }
@@ -408,7 +416,8 @@ proc ::broscil::extract::rates {layer} {
             || ![regexp -line "^\\s*defaultperimeter\\s+$types\\s+$plane\\s+(\\S+)" $text -> edge]} {
         ::broscil::fail "the kit's Magic rules give no area or fringe rate for $types" TOOL
     }
-    return [list $area $edge]
+    set rates($key) [list $area $edge]
+    return $rates($key)
 }
 
 # Merge the fine network to the section count

@@ -1,4 +1,4 @@
-# Library report
+# Reports
 
 package require json
 
@@ -81,6 +81,15 @@ proc ::broscil::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
+# Describe the run that writes a report
+# The commit, whether tracked files outside reports/ differ from it, the date and the cores.
+proc ::broscil::run_stamp {} {
+    set commit [exec git -C $::broscil::root rev-parse --short HEAD]
+    set changed [exec git -C $::broscil::root status --porcelain --untracked-files=no -- . :(exclude)reports]
+    set dirty [expr {[string length $changed] ? " with uncommitted changes" : ""}]
+    return "at commit $commit$dirty on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on [jobs::cores] cores"
+}
+
 # Write the library report
 proc ::broscil::write_report {args} {
     lassign [parse_args write_report $args {-corner -signoff -command -reference} {}] options positional
@@ -102,12 +111,11 @@ proc ::broscil::write_report {args} {
         fail "write_report: signoff's report has no figure $figure" REPORT
     }
     set median [dict get $signoff figures $figure]
-    set commit [exec git -C $::broscil::root rev-parse --short HEAD]
-    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no -- . :(exclude)reports]] ? " with uncommitted changes" : ""}]
+    set stamp [run_stamp]
 
     set lines {}
     lappend lines "# Library at $corner" ""
-    lappend lines "This report was written by the main job, `[dict get $options -command]`, run at commit $commit$dirty on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on [jobs::cores] cores. Every figure below comes from that run." ""
+    lappend lines "This report was written by the main job, `[dict get $options -command]`, run $stamp. Every figure below comes from that run." ""
     lappend lines "## What was run" ""
     lappend lines "| Cell | Arc | Sense | Grid (slews by loads) | Capped |"
     lappend lines "|---|---|---|---|---|"
@@ -187,13 +195,12 @@ proc ::broscil::write_structure_report {args} {
     set rank [dict get $options -rank]
     set driver [dict get $options -driver]
     lassign [dict get $options -span] low high
-    set commit [exec git -C $::broscil::root rev-parse --short HEAD]
-    set dirty [expr {[string length [exec git -C $::broscil::root status --porcelain --untracked-files=no -- . :(exclude)reports]] ? " with uncommitted changes" : ""}]
+    set stamp [run_stamp]
     set violations [dict get $drc violations]
 
     set lines {}
     lappend lines "# Shuttle structures" ""
-    lappend lines "This report was written by `[dict get $options -command]`, run at commit $commit$dirty on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on [jobs::cores] cores; drawing, DRC and extraction took [format %.1f [dict get $options -minutes]] minutes. Every figure below comes from that run." ""
+    lappend lines "This report was written by `[dict get $options -command]`, run $stamp; drawing, DRC and extraction took [format %.1f [dict get $options -minutes]] minutes. Every figure below comes from that run." ""
     lappend lines "| Step | Tool | Result |"
     lappend lines "|---|---|---|"
     set drawn [llength [lmap entry [structure::all] {expr {[dict get $entry family] eq "none" ? [continue] : 1}}]]

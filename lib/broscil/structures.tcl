@@ -564,7 +564,7 @@ proc ::broscil::structure::under {entry drawing body} {
 
 # Choose the cut spacing
 # The fine network has about four sections for each one written, so that merging them
-# keeps every corner in a small piece of its own; no cut is closer than 0.25 um.
+# keeps every corner in a small piece of its own; the spacing asked for is at least 0.25 um.
 proc ::broscil::structure::cut_spacing {entry length} {
     return [expr {max(0.25, $length / (4.0 * [dict get $entry sections]))}]
 }
