@@ -7,10 +7,11 @@ severity, the fix or the reason for none, and the test or run that covers it,
 or its pending row in signoff/pending where the part is not built yet.
 
 The built parts are the characteriser on sg13g2_inv_1 and sg13g2_nand2_2 at
-typ_1p20V_25C, the structures, drawn, checked and extracted to SPEF, and the
-closed-form check of their extraction. They cover DR-4, DR-6, DR-7 for the
-Liberty, DR-8 for the structure table, DR-9, and parts of DR-2 and DR-5;
-every other finding stands as a pending row until its part is built.
+typ_1p20V_25C, the structures, drawn, checked and extracted to SPEF, the
+closed-form check of their extraction, and the reduction of their nets. They
+cover DR-1, DR-4, DR-6, DR-7 for the Liberty, DR-8 for the structure table,
+DR-9, and parts of DR-2 and DR-5; every other finding stands as a pending row
+until its part is built.
 Section names in the Fix column are those of *Broscil architecture*.
 
 .. list-table::
@@ -26,12 +27,12 @@ Section names in the Fix column are those of *Broscil architecture*.
      - The plan called the far capacitor C2, but SPEF's ``*C2_R1_C1`` writes the near one first, so the reduced SPEF would swap them: on a 1 kohm net with 100 fF near and 10 fF far, OpenSTA's Ceff drops from 109.8 fF to 83.4 fF. Behind sg13g2_inv_1 the swap moves the delay 31 % on a 2.5 kohm, 1.7 pF line but only 3.8 % on a 440 ohm, 0.3 pF line, inside the 5 % stage bound.
      - high
      - The code names the capacitors near and far and writes the SPEF slots by position (Reduction).
-     - Not built yet. Pending ``mission:reduction`` (one high-resistance net in OpenSTA as full and as reduced SPEF, Ceff within 1 %) and ``mission:faults:swapped_pi`` (the planted swap must fail that test).
+     - Built. lib/broscil/reduce.tcl names the capacitors near and far and writes ``*C2_R1_C1`` near first; tests/reduction.test reads the slot order from a written file, reduces this very net back to itself, and has OpenSTA's ``report_dcalc`` Ceff on a 3 kohm, 200 fF line read as full and as reduced SPEF agree within 1 %. flows/reduction.tcl does the same on structure 1 (3.2 kohm) in every run: -0.60 % rising and -0.31 % falling in the run that wrote reports/reduction.md. The planted swap, tests/faults/swapped_pi.patch, is a ``[[fault]]`` of signoff/broscil.toml; on it that test fails, OpenSTA's Ceff moving +39 % and +63 %. The review of the reduction is below (RD-1 onwards).
    * - DR-2
      - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
      - high
      - Structure lengths give a wire-to-driver resistance ratio of 0.02 to 1 for sg13g2_inv_1 at the typical corner and at most 1.5 pF; index ranges come from the shuttle at every corner, down to 5 ps; any read outside a table is an error (Structures; Cell netlists and characterisation).
-     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Sizing is built: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty (3566 ohm), the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures.test has cases just past each limit in both orders and tests/extraction.test a 2 pF structure that must be refused. reports/structures.md gives the span. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``.
+     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Sizing is built: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty (3566 ohm), the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures.test has cases just past each limit in both orders and tests/extraction.test a 2 pF structure that must be refused. reports/structures.md gives the span. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; until then the Ceff of the eight coupled lines whose C exceeds sg13g2_inv_1's last load index fails as a read outside the table, each pending as ``reduction:NAME:ceff``.
    * - DR-3
      - A Metal1 plate of about 105 fF and 0.2 ohm behind sg13g2_inv_1 gives d ln f / d ln R of about 1e-5, so the equal-f and equal-IA contours cross at 0.004 to 0.06 degrees and the plan's 10 degree rule stopped the inversion at the first plate. Its linearised delta R of -1.2 to +0.5 kohm was refused as out of range.
      - high

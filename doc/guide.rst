@@ -2,11 +2,13 @@ Broscil user guide
 ==================
 
 Broscil turns the kit's standard cells into Liberty from its own ngspice runs,
-and draws, checks and extracts the wire structures that load its rings. You
+draws, checks and extracts the wire structures that load its rings, and
+reduces each structure's net to a pi model and an effective capacitance. You
 write a run script in Tcl; ``bin/broscil SCRIPT.tcl`` loads the package in
 lib/broscil/ and sources it. flows/library.tcl characterises sg13g2_inv_1 and
 sg13g2_nand2_2 at typ_1p20V_25C; flows/structures.tcl draws, checks and
-extracts the shuttle; flows/main.tcl runs both.
+extracts the shuttle; flows/reduction.tcl reduces its nets; flows/main.tcl
+runs all three.
 
 Design
 ------
@@ -42,6 +44,10 @@ Design
      - ``run_signoff``, ``write_report``
      - build/signoff/broscil/
      - reports/library-CORNER.md
+   * - Reduction
+     - ``reduce_nets``, ``write_reduced_spef``, ``check_reduction``
+     - build/structures/spef/, the Liberty
+     - build/reduction/spef/NAME.spef, reports/reduction.md
 
 Arcs come from each cell's function: for every input, Broscil lists the
 states of the other inputs in which that input moves the output, and the
@@ -432,6 +438,143 @@ nine coupled lines, by +11 to +85 %, where Magic's sidewall rule is 87 to
 over the substrate, by +12 to +15 %, where Magic's area rate is 22 % over the
 ITF's parallel plate.
 
+Reduction
+---------
+
+``bin/broscil flows/reduction.tcl`` reduces each structure's net to a pi
+model and an effective capacitance for its driver, writes a reduced SPEF a
+structure, and checks both against OpenSTA and ngspice. The main job runs it
+after the structure flow and writes reports/reduction.md; CI writes
+build/reduction/reduction.md. It reads the SPEF and Verilog in
+build/structures/spef/, Broscil's committed Liberty, and the cell netlists
+that the library flow read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is computed
+   * - Moments
+     - y1, y2 and y3 of the net's driving-point admittance, one pass from
+       the leaves of the RC tree: a subtree of moments a1, a2, a3 behind a
+       resistor R becomes a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3, and
+       siblings add. A loop, a node no resistor joins to the driver, or a
+       moment that is not positive stops the step.
+   * - Pi model
+     - O'Brien and Savarino: Cfar = y2^2/y3, R = -y3^2/y2^3,
+       Cnear = y1 - Cfar at the driver. A net whose every node lies under
+       1 ohm from the driver is a lumped C.
+   * - Elmore delay
+     - driver pin to each load pin on the full tree: each resistor on the
+       path times the capacitance below it.
+   * - Ceff
+     - for each related pin and output edge, at the input slew, from the
+       driver's delay and transition tables and the pi with the load pins'
+       capacitance of that edge. The driver is Dartu, Menezes and Pileggi's
+       Thevenin model: a ramp behind a resistance Rd, ln 2 times the delay's
+       slope with load between 0.75 and 0.825 of the total C, as OpenSTA
+       takes it. The ramp is fitted to the table's 50 % and 20 % times at
+       the present Ceff; the next Ceff draws the same charge as the pi over
+       the table's full ramp time (at most 1.4 times the ramp). Ceff starts
+       at the total C and stops when a step moves it less than 0.1 %; 20
+       steps without that fail. A read outside a table fails (design review
+       DR-2).
+   * - Ceff, ramp driver
+     - Qian, Pullela and Pillage: the same iteration, the driver a voltage
+       ramp and the charge matched at the output threshold. It is reported
+       beside the Thevenin Ceff and not used.
+   * - Reduced SPEF
+     - one ``*R_NET`` a reduced net: ``*DRIVER``, ``*CELL``, the pi in
+       ``*C2_R1_C1`` by slot position, near capacitor first (design review
+       DR-1), and each load's Elmore delay in ``*RC``. The pi is the wire's
+       alone, as the ``*D_NET``'s caps are. Nets not reduced (the port nets)
+       are written as they were read.
+
+Ceff follows the Thevenin driver because the ramp driver, which the plan
+named, missed the ngspice playback: on structure 1 (3.2 kohm, 260 fF) its
+Ceff made sg13g2_inv_1 14 % (rise) and 18 % (fall) fast, and 6 to 11 % on
+structure 3, past the 5 % bound; a voltage ramp takes too little charge into
+the far capacitor before the 50 % point when the wire's resistance is near
+the driver's.
+
+.. list-table:: Commands
+   :header-rows: 1
+
+   * - Command
+     - Takes
+     - Returns
+   * - ``reduce_nets ?-liberty FILE -slew NS? ?-nets NAMES? SPEF``
+     - a SPEF; with a slew, the Liberty whose tables give Ceff
+     - a dict a net: driver, loads, C, largest resistance, moments, pi,
+       Elmore delay a load pin, and Ceff by related pin and edge
+   * - ``write_reduced_spef -design -spef -reduced FILE``
+     - the full SPEF and the result of ``reduce_nets``
+     - the reduced SPEF
+   * - ``check_reduced_spef -liberty -verilog -full -reduced -design -driver -related -slew -folder``
+     - a net's two SPEF files
+     - OpenSTA's pi and Ceff from each, an entry an edge, within 1 %
+   * - ``check_playback -spef -net -reduced -liberty -slew -run ?-halve?``
+     - a net and its reduction
+     - the driver's delay into the full RC and into Ceff, an entry an edge
+   * - ``check_reduction -spef -liberty -slew -driver FOLDER``
+     - the structures' SPEF folder
+     - every row, the OpenSTA comparison and the playback
+   * - ``write_reduction_report -command -check -minutes FILE``
+     - the check
+     - the report
+
+The flow's checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - How
+     - Limit
+   * - OpenSTA on the reduced SPEF
+     - the highest-resistance net with a Ceff, read by OpenSTA as the full
+       and as the reduced SPEF, ``report_dcalc`` with dmp_ceff_elmore, the
+       driver's Ceff on each edge
+     - 1 %
+   * - Playback
+     - ngspice: sg13g2_inv_1 driven by a ramp of the input slew into a
+       capacitor of each edge's Ceff, against the same driver into the full
+       RC with the load cell at its end; delay from input to driver pin at
+       the Liberty's thresholds, on every net with a Ceff
+     - 5 % or 2 ps, whichever is larger
+   * - Step
+     - the playback of the highest-resistance net again at half the step
+       (the characteriser's: the shorter of the input ramp and the
+       transition over ``step_fraction``)
+     - a tenth of the playback bound
+   * - Reduced SPEF read
+     - ``spef::sta_check`` on every reduced SPEF
+     - no warning, every driver annotated
+
+The flow stops when a check misses, and when signoff/pending disagrees with
+the run: each net whose Ceff reads outside the driver's tables needs the row
+``reduction:NAME:ceff``, and the row ``opensta:r_net_fall`` stands while
+OpenSTA needs the copy described below; a row with nothing under it stops
+the flow too.
+
+Special cases of the reduction:
+
+- OpenSTA 3.1.0 keeps an ``*R_NET``'s pi under the rising edge only, and
+  finds none for a falling output, which then sees no wire. The script
+  sta/report_dcalc.tcl copies OpenSTA's own reading of the rising pi and
+  Elmore delays to the falling edge. A timing run of yours on a reduced
+  SPEF must do the same, or read the full SPEF.
+- OpenSTA adds no load pin capacitance to a pi read from ``*R_NET``, while
+  it counts it when it reduces a full SPEF itself; on structure 1 this puts
+  the reduced SPEF's rising Ceff 0.6 % under the full SPEF's.
+- A lumped net's Ceff is its total C, which on structure 0 is the load's
+  pin capacitance alone. Its playback then tests the Liberty's pin
+  capacitance, not a reduction, and is reported without a verdict: the
+  driver into 3.09 fF is 10 % slower than into the load cell itself,
+  because the pin capacitance counts the charge that arrives after the
+  input has settled (design review CR-4; ``mission:char:pin_capacitance_window``).
+- The input slew of the report is 96.6 ps, the kit's second slew index.
+
 Tests
 -----
 
@@ -508,6 +651,20 @@ with a line ``N passed, N failed``.
        the suspected Magic rule over a plane and over the substrate; an ITF
        without Metal2 or Via2, garbled Magic rules and results; the pending
        rows' keys and errors; the report's out-of-range mark
+   * - reduction.test
+     - the uniform line's pi by hand (C/6, 12R/25, 5C/6), a two-branch tree's
+       moments and Elmore delays by hand in both branch orders, a pi network
+       reduced to itself; the lumped limit just either side of 1 ohm; a loop,
+       a floating node, no capacitance and garbled values failing; the ramp
+       driver's Ceff by hand; Ceff settling at step 20 and failing past it; a
+       load and a slew just past the tables' last index; the Thevenin ramp's
+       fit, and its failure just past the step response; the pi's ramp
+       response against a Runge-Kutta integration; each judge just either
+       side of its limit; the highest and the worst picked in both orders;
+       report_dcalc's reader on good and garbled text; the reduced SPEF's
+       slot order, its clean read and its Ceff in OpenSTA against the full
+       SPEF's; Broscil's Ceff against OpenSTA's within 2 %; a garbled SPEF
+       net; a playback in ngspice with its step halved
 
 CI
 --

@@ -13,3 +13,7 @@ source flows/library.tcl
 # Draw, check and extract the structures
 set argv [expr {$main ? {-report} : {}}]
 source flows/structures.tcl
+
+# Reduce the structures' nets
+set argv [expr {$main ? {-report} : {}}]
+source flows/reduction.tcl

@@ -28,29 +28,6 @@ proc tree_net {} {
             [list wire:2 u_tap:B 0.001]]]
 }
 
-# Build a line of pi sections from the driver's output to the load's input
-proc line_net {name sections ohms femtofarads} {
-    set nodes [list u_drive:Y]
-    for {set index 1} {$index < $sections} {incr index} {
-        lappend nodes $name:$index
-    }
-    lappend nodes u_load:A
-    set section_ohms [expr {double($ohms) / $sections}]
-    set section_femtofarads [expr {double($femtofarads) / $sections}]
-    set caps {}
-    set resistors {}
-    for {set index 0} {$index <= $sections} {incr index} {
-        set share [expr {$index == 0 || $index == $sections ? 0.5 : 1.0}]
-        lappend caps [list [lindex $nodes $index] [expr {$share * $section_femtofarads}]]
-        if {$index < $sections} {
-            lappend resistors [list [lindex $nodes $index] [lindex $nodes $index+1] $section_ohms]
-        }
-    }
-    return [dict create name $name \
-        pins [dict create u_drive:Y {direction O cell sg13g2_inv_1} u_load:A {direction I cell sg13g2_inv_1}] \
-        caps $caps resistors $resistors]
-}
-
 # Find the number of the first line that holds a fragment
 proc line_number {text fragment} {
     set number 0

@@ -657,59 +657,14 @@ proc ::broscil::extract::direct_net {driver load} {
 }
 
 # Compute a net's figures
-# Sections, the resistance from driver to load, total C and the Elmore delay at the load.
+# Sections, the resistance from driver to load, total C and the Elmore delay at the load in
+# ns, from the reduction's walk of the tree.
 proc ::broscil::extract::figures {net} {
-    set pins [dict keys [dict get $net pins]]
-    set root [lindex $pins 0]
-    set sink [lindex $pins 1]
-    set neighbours [dict create]
-    foreach resistor [dict get $net resistors] {
-        lassign $resistor a b value
-        dict lappend neighbours $a [list $b $value]
-        dict lappend neighbours $b [list $a $value]
-    }
-
-    # Walk the tree from the driver
-    set path [dict create $root 0.0]
-    set parent [dict create $root ""]
-    set queue [list $root]
-    while {[llength $queue]} {
-        set node [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        foreach pair [dict get $neighbours $node] {
-            lassign $pair next value
-            if {[dict exists $path $next]} {
-                if {[dict get $parent $node] ne $next} {
-                    ::broscil::fail "net [dict get $net name] is not a tree at $next" TOOL
-                }
-                continue
-            }
-            dict set path $next [expr {[dict get $path $node] + $value}]
-            dict set parent $next $node
-            lappend queue $next
-        }
-    }
-
-    # Mark the driver-to-load path
-    set on_path [dict create]
-    for {set node $sink} {$node ne ""} {set node [dict get $parent $node]} {
-        dict set on_path $node 1
-    }
-
-    # Sum the Elmore delay at the load
-    set total 0.0
-    set elmore 0.0
-    foreach cap [dict get $net caps] {
-        lassign $cap node value
-        set total [expr {$total + $value}]
-        set meet $node
-        while {![dict exists $on_path $meet]} {
-            set meet [dict get $parent $meet]
-        }
-        set elmore [expr {$elmore + [dict get $path $meet] * $value}]
-    }
-    return [dict create sections [llength [dict get $net resistors]] resistance [dict get $path $sink] \
-        capacitance $total elmore [expr {$elmore * 1e-6}]]
+    set sink [lindex [dict keys [dict get $net pins]] 1]
+    set tree [::broscil::reduce::tree $net]
+    set moments [::broscil::reduce::moments $tree]
+    return [dict create sections [llength [dict get $net resistors]] resistance [dict get $tree path $sink] \
+        capacitance [dict get $moments y1] elmore [expr {[dict get $moments elmore $sink] * 1e-3}]]
 }
 
 # Check that a net read back equals the net written

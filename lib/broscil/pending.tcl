@@ -99,4 +99,13 @@ proc ::broscil::pending::closed_form {rows misses} {
     return [list $unlisted $stale $wrong]
 }
 
+# Compare the rows under a prefix with the keys that must stand
+# Returns the keys without a row and the rows under the prefix without a key.
+proc ::broscil::pending::listed {rows prefix keys} {
+    set listed [lmap row $rows {expr {[string match $prefix* [lindex $row 0]] ? [lindex $row 0] : [continue]}}]
+    set unlisted [lmap key $keys {expr {$key in $listed ? [continue] : $key}}]
+    set stale [lmap key $listed {expr {$key in $keys ? [continue] : $key}}]
+    return [list $unlisted $stale]
+}
+
 # namespace ::broscil::pending

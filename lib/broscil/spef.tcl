@@ -209,14 +209,20 @@ proc ::broscil::spef::text {design nets} {
         dict set seen [dict get $net name] 1
     }
 
-    # Write the header
-    # The date is fixed text, so the same nets give the same file.
-    set lines [list \
+    # Write the header and each net
+    set blocks [lmap net $nets {detailed_net $net}]
+    return "[header $design write_spef]\n\n[join $blocks \n\n]\n"
+}
+
+# Write the SPEF header
+# The date is fixed text, so the same nets give the same file.
+proc ::broscil::spef::header {design program} {
+    return [join [list \
         "*SPEF \"IEEE 1481-1998\"" \
         "*DESIGN \"$design\"" \
         "*DATE \"none\"" \
         "*VENDOR \"Broscil\"" \
-        "*PROGRAM \"Broscil write_spef\"" \
+        "*PROGRAM \"Broscil $program\"" \
         "*VERSION \"$::broscil::version\"" \
         "*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\"" \
         "*DIVIDER /" \
@@ -225,45 +231,45 @@ proc ::broscil::spef::text {design nets} {
         "*T_UNIT 1 NS" \
         "*C_UNIT 1 FF" \
         "*R_UNIT 1 OHM" \
-        "*L_UNIT 1 HENRY"]
+        "*L_UNIT 1 HENRY"] \n]
+}
 
-    # Write each net
-    foreach net $nets {
-        set name [dict get $net name]
-        set total 0.0
-        foreach cap [dict get $net caps] {
-            set total [expr {$total + [lindex $cap 1]}]
-        }
-        lappend lines "" "*D_NET $name [number $total]" "*CONN"
-        dict for {pin data} [dict get $net pins] {
-            set data [port_flag $data]
-            if {[dict get $data port]} {
-                lappend lines "*P $pin [dict get $data direction]"
-            } elseif {[dict exists $data cell]} {
-                lappend lines "*I $pin [dict get $data direction] *D [dict get $data cell]"
-            } else {
-                lappend lines "*I $pin [dict get $data direction]"
-            }
-        }
-        if {[llength [dict get $net caps]]} {
-            lappend lines "*CAP"
-            set index 0
-            foreach cap [dict get $net caps] {
-                lassign $cap node value
-                lappend lines "[incr index] $node [number $value]"
-            }
-        }
-        if {[llength [dict get $net resistors]]} {
-            lappend lines "*RES"
-            set index 0
-            foreach resistor [dict get $net resistors] {
-                lassign $resistor node_a node_b value
-                lappend lines "[incr index] $node_a $node_b [number $value]"
-            }
-        }
-        lappend lines "*END"
+# Write one detailed net
+proc ::broscil::spef::detailed_net {net} {
+    set name [dict get $net name]
+    set total 0.0
+    foreach cap [dict get $net caps] {
+        set total [expr {$total + [lindex $cap 1]}]
     }
-    return "[join $lines \n]\n"
+    set lines [list "*D_NET $name [number $total]" "*CONN"]
+    dict for {pin data} [dict get $net pins] {
+        set data [port_flag $data]
+        if {[dict get $data port]} {
+            lappend lines "*P $pin [dict get $data direction]"
+        } elseif {[dict exists $data cell]} {
+            lappend lines "*I $pin [dict get $data direction] *D [dict get $data cell]"
+        } else {
+            lappend lines "*I $pin [dict get $data direction]"
+        }
+    }
+    if {[llength [dict get $net caps]]} {
+        lappend lines "*CAP"
+        set index 0
+        foreach cap [dict get $net caps] {
+            lassign $cap node value
+            lappend lines "[incr index] $node [number $value]"
+        }
+    }
+    if {[llength [dict get $net resistors]]} {
+        lappend lines "*RES"
+        set index 0
+        foreach resistor [dict get $net resistors] {
+            lassign $resistor node_a node_b value
+            lappend lines "[incr index] $node_a $node_b [number $value]"
+        }
+    }
+    lappend lines "*END"
+    return [join $lines \n]
 }
 
 # Read a unit line

@@ -44,6 +44,15 @@ proc ::broscil::parse_args {command arguments keys flags} {
     return [list $options $positional]
 }
 
+# Require keys of a command
+proc ::broscil::require_keys {command options keys} {
+    foreach key $keys {
+        if {![dict exists $options $key]} {
+            fail "$command: $key is needed"
+        }
+    }
+}
+
 # Tell whether a word is a finite number
 # Tcl's string is double accepts nan and inf, which no figure may be.
 proc ::broscil::is_number {word} {
