@@ -27,7 +27,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - The plan called the far capacitor C2, but SPEF's ``*C2_R1_C1`` writes the near one first, so the reduced SPEF would swap them: on a 1 kohm net with 100 fF near and 10 fF far, OpenSTA's Ceff drops from 109.8 fF to 83.4 fF. Behind sg13g2_inv_1 the swap moves the delay 31 % on a 2.5 kohm, 1.7 pF line but only 3.8 % on a 440 ohm, 0.3 pF line, inside the 5 % stage bound.
      - high
      - The code names the capacitors near and far and writes the SPEF slots by position (Reduction).
-     - Built. lib/broscil/reduce.tcl names the capacitors near and far and writes ``*C2_R1_C1`` near first; tests/reduction.test reads the slot order from a written file, reduces this very net back to itself, and has OpenSTA's ``report_dcalc`` Ceff on a 3 kohm, 200 fF line read as full and as reduced SPEF agree within 1 %. flows/reduction.tcl does the same on structure 1 (3.2 kohm) in every run: -0.60 % rising and -0.31 % falling in the run that wrote reports/reduction.md. The planted swap, tests/faults/swapped_pi.patch, is a ``[[fault]]`` of signoff/broscil.toml; on it that test fails, OpenSTA's Ceff moving +39 % and +63 %. The review of the reduction is below (RD-1 onwards).
+     - Built. lib/broscil/reduce.tcl names the capacitors near and far and writes ``*C2_R1_C1`` near first; tests/reduction.test reads the slot order from a written file, reduces this very net back to itself, and has OpenSTA's ``report_dcalc`` Ceff on a 3 kohm, 200 fF line read as full and as reduced SPEF agree within 1 %. flows/reduction.tcl does the same on every structure with a Ceff in every run. The planted swap, tests/faults/swapped_pi.patch, is a ``[[fault]]`` of signoff/broscil.toml; on it that test fails, OpenSTA's Ceff on the line moving +41 % (rise) and +66 % (fall). The review of the reduction is below (RD-1 onwards).
    * - DR-2
      - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
      - high
@@ -256,3 +256,76 @@ plates, the coupled section's charge as the coupling to one neighbour, the
 array pitches, the corner squares and via count, the open side (doubling it
 moved an isolated line 0.1 to 0.5 %, run), and the plane's 2 um margin (2.8 %
 of a tile edge over the plane, 0.3 % of structure 24).
+
+Review of the reduction
+-----------------------
+
+The reduction departs from the plan in its Ceff: the plan named Qian,
+Pullela and Pillage's ramp driver, which missed the ngspice playback by 14
+to 18 % on structure 1, and the build uses Dartu, Menezes and Pileggi's
+Thevenin driver in the plan's iteration. It also had to work round OpenSTA's
+reading of ``*R_NET``. One fresh reader took commit 6cae5b5: the reduction
+library, flow, OpenSTA script, playback deck, tests, fault patch, pending
+rows and a run's report, with the architecture's Reduction, Rings and Timing
+proof and design review DR-1, DR-2 and CR-4. It ran Tcl probes, OpenSTA's
+full-against-reduced check on structures 1, 6, 16 and 22, OpenSTA path
+reports on structure 1, and two of the run's playback decks with extra
+measures at the load pin; it did not run the flow, the tests or signoff.
+Run means the reader ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD-1
+     - OpenSTA adds no load pin capacitance to a pi it reads, and the reduced SPEF held the wire alone. The 1 % check ran on structure 1 only, where the pin is 1.2 % of C and the error -0.6 %; on structures 22 and 6 OpenSTA's Ceff on the reduced SPEF was 10.3 % under the full SPEF's, structure 22's driver 6 % fast, and structure 0's pi had no capacitance (run).
+     - high
+     - The written pi and ``*RC`` hold the load pins' capacitance, the larger of each pin's two edges; OpenSTA's check runs on every net with a Ceff.
+     - In the run that wrote reports/reduction.md every net agrees to 0.00 %. reduction-5.2 (the C and Elmore delay with the pin by hand), 5.4b (a reduced SPEF without the pin, where it is a tenth of C, must miss 1 %), 5.4c (a net reduced without a Liberty is refused).
+   * - RD-2
+     - Both checks judged the driver pin only. On structure 1 OpenSTA's arrival at the load pin on the reduced SPEF was 6.0 % (rise) and 5.3 % (fall) early against ngspice with the load cell, its wire delay 11 to 15 % short; an ``*RC`` 1000 times off would have passed (run).
+     - high
+     - OpenSTA's wire delay to the load pin on the reduced SPEF is judged against the full SPEF's at the same 1 %; the playback measures the load pin's delay and transition in ngspice, and the report puts OpenSTA's arrival beside it. Judging the stage against ngspice is the timing proof's.
+     - The planted fault tests/faults/elmore_in_ps.patch (Elmore delays in ps under a ns unit) must fail reduction-5.4; ``signoff run`` plants it. The remaining gap, OpenSTA's Elmore-based wire delay, stands in ``mission:timing_proof`` with the run's figures.
+   * - RD-3
+     - The full-RC deck ended in the load cell while Ceff counts the Liberty's pin capacitance, which draws as about 2.2 fF, not 3.095, up to the 50 % point: every judged row leaned slow by up to 1.7 %, and structure 0 (10.5 % off) could not fail (run).
+     - medium
+     - The judged full-RC deck ends in a capacitor of the load pin's Liberty capacitance of the edge, so the playback tests the reduction alone, structure 0 included; the run with the load cell is reported beside it as the pin capacitance's figure.
+     - Structure 0 now plays back at 0.00 % in the flow. The pin capacitance's miss is ``mission:char:pin_capacitance_window`` (design review CR-4), with the run's figures.
+   * - RD-4
+     - Every Ceff was played back at 96.6 ps only, while a ring stage on structure 1 sees 1.0 to 1.3 ns; at 0.95 ns the falling Ceff is 9.7 % higher (run).
+     - medium
+     - Each net plays back again at its slow slew: the slower of its own load-pin transitions at 96.6 ps, held inside the slew index, as a ring stage on it sees.
+     - The flow; in the run that wrote reports/reduction.md the worst is +3.0 % at 1.31 ns on structure 1.
+   * - RD-5
+     - The copy of the rising pi to the falling edge lived in one script, covered max only, and called OpenSTA commands that ``help`` does not list; another script would time a falling stage of structure 1 at 3.1 fF.
+     - medium
+     - sta/reduced_spef.tcl holds the copy as one procedure for every script, for max and, where OpenSTA keeps it apart, min; it fails when OpenSTA lacks a command or answers otherwise. The pending row ``opensta:r_net_fall`` says every script must source it.
+     - reduction-5.4 (both edges within 1 % through the procedure) and 5.8 (the procedure fails with a command removed). Min is not tested apart: with one corner OpenSTA holds no min pi of its own here.
+   * - RD-6
+     - The fixed-point iteration took 15 of its 20 steps behind sg13g2_nand2_2 on structure 1, and the cap was tested with the ramp driver only (run).
+     - medium
+     - The plan's iteration stands. Lines of 3 to 30 kohm and 100 to 250 fF behind sg13g2_inv_1 and sg13g2_nand2_2 at 96.6 ps and 1.26 ns took 16 steps at most, and fewer at stronger shielding. No fallback to the ramp driver is taken where the ramp cannot be fitted: the net fails.
+     - reduction-2.14 and 2.15 (the Thevenin Ceff settling at step 20 and failing past it), 2.18 (a shielding under 0.4 within the cap), 2.10 and 2.11 (the fit just either side of its limit).
+   * - RD-7
+     - Ceff started at the total C, so a net was refused for that first read alone: structure 9 settles inside the table on both edges (run).
+     - low
+     - Ceff starts at the lesser of the total C and the last load index; only a read the iteration needs fails, and the row names the load read.
+     - reduction-2.16 and 2.17; structure 9 has its Ceff in the run that wrote reports/reduction.md, and seven coupled lines stand as ``reduction:NAME:ceff``.
+   * - RD-8
+     - The plan's Reduction section still names the ramp driver, and Broscil's Thevenin step follows OpenSTA's, so reduction-5.5 compares the method with itself.
+     - low
+     - The departure is recorded here and in the guide; the plan is the shared architecture, which this project does not edit. The ngspice playback at two slews is Ceff's second computation; OpenSTA's Ceff is reported beside Broscil's as an agreement check, not judged.
+     - reduction-6.3 and 6.4, the flow's playback.
+
+The reader found these sound: the moment recursion and its units, the O'Brien
+and Savarino formulas, Broscil's pi with the load pin against OpenSTA's own
+reduction of the full SPEF (every printed digit), the Elmore delays in ns
+under ``*T_UNIT 1 NS``, the slot order and the swapped-pi fault, the
+determinism of the jobs and the branch order, and the step halving on
+structure 1 (0.011 to 0.014 ps).

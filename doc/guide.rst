@@ -476,9 +476,9 @@ that the library flow read.
        takes it. The ramp is fitted to the table's 50 % and 20 % times at
        the present Ceff; the next Ceff draws the same charge as the pi over
        the table's full ramp time (at most 1.4 times the ramp). Ceff starts
-       at the total C and stops when a step moves it less than 0.1 %; 20
-       steps without that fail. A read outside a table fails (design review
-       DR-2).
+       at the total C, or at the table's last load where the total lies past
+       it, and stops when a step moves it less than 0.1 %; 20 steps without
+       that fail. A read outside a table fails (design review DR-2).
    * - Ceff, ramp driver
      - Qian, Pullela and Pillage: the same iteration, the driver a voltage
        ramp and the charge matched at the output threshold. It is reported
@@ -486,16 +486,18 @@ that the library flow read.
    * - Reduced SPEF
      - one ``*R_NET`` a reduced net: ``*DRIVER``, ``*CELL``, the pi in
        ``*C2_R1_C1`` by slot position, near capacitor first (design review
-       DR-1), and each load's Elmore delay in ``*RC``. The pi is the wire's
-       alone, as the ``*D_NET``'s caps are. Nets not reduced (the port nets)
-       are written as they were read.
+       DR-1), and each load's Elmore delay in ns in ``*RC``. The pi and the
+       Elmore delays hold the load pins' capacitance, the larger of each
+       pin's two edges, because OpenSTA adds none to a pi it reads; so the
+       file suits the Liberty it was reduced with. Nets not reduced (the
+       port nets) are written as they were read.
 
 Ceff follows the Thevenin driver because the ramp driver, which the plan
 named, missed the ngspice playback: on structure 1 (3.2 kohm, 260 fF) its
-Ceff made sg13g2_inv_1 14 % (rise) and 18 % (fall) fast, and 6 to 11 % on
-structure 3, past the 5 % bound; a voltage ramp takes too little charge into
-the far capacitor before the 50 % point when the wire's resistance is near
-the driver's.
+Ceff made sg13g2_inv_1 14 % (rise) and 18 % (fall) fast at 96.6 ps, and 7
+to 12 % on structure 3, past the 5 % bound; a voltage ramp with no source
+resistance takes too little charge into the far capacitor before the 50 %
+point when the wire's resistance is near the driver's.
 
 .. list-table:: Commands
    :header-rows: 1
@@ -503,19 +505,22 @@ the driver's.
    * - Command
      - Takes
      - Returns
-   * - ``reduce_nets ?-liberty FILE -slew NS? ?-nets NAMES? SPEF``
-     - a SPEF; with a slew, the Liberty whose tables give Ceff
+   * - ``reduce_nets ?-liberty FILE ?-slew NS?? ?-nets NAMES? SPEF``
+     - a SPEF; with a Liberty, its load pins; with a slew too, Ceff
      - a dict a net: driver, loads, C, largest resistance, moments, pi,
-       Elmore delay a load pin, and Ceff by related pin and edge
+       Elmore delay a load pin, the pi and delays to write, and Ceff by
+       related pin and edge
    * - ``write_reduced_spef -design -spef -reduced FILE``
-     - the full SPEF and the result of ``reduce_nets``
+     - the full SPEF and the result of ``reduce_nets`` with a Liberty
      - the reduced SPEF
-   * - ``check_reduced_spef -liberty -verilog -full -reduced -design -driver -related -slew -folder``
+   * - ``check_reduced_spef -liberty -verilog -full -reduced -design -driver -related -load -slew -folder``
      - a net's two SPEF files
-     - OpenSTA's pi and Ceff from each, an entry an edge, within 1 %
+     - OpenSTA's pi, Ceff, wire delay and arrival from each, an entry an
+       edge
    * - ``check_playback -spef -net -reduced -liberty -slew -run ?-halve?``
-     - a net and its reduction
-     - the driver's delay into the full RC and into Ceff, an entry an edge
+     - a net and its reduction at that slew
+     - the driver's delay into the full RC and into Ceff, the load pin's
+       delay and transition, an entry an edge
    * - ``check_reduction -spef -liberty -slew -driver FOLDER``
      - the structures' SPEF folder
      - every row, the OpenSTA comparison and the playback
@@ -532,15 +537,19 @@ The flow's checks:
      - How
      - Limit
    * - OpenSTA on the reduced SPEF
-     - the highest-resistance net with a Ceff, read by OpenSTA as the full
-       and as the reduced SPEF, ``report_dcalc`` with dmp_ceff_elmore, the
-       driver's Ceff on each edge
+     - every net with a Ceff, read by OpenSTA as the full and as the
+       reduced SPEF, ``report_dcalc`` and ``report_checks`` with
+       dmp_ceff_elmore: the driver's Ceff and the wire delay to the load pin
+       on each edge
      - 1 %
    * - Playback
-     - ngspice: sg13g2_inv_1 driven by a ramp of the input slew into a
-       capacitor of each edge's Ceff, against the same driver into the full
-       RC with the load cell at its end; delay from input to driver pin at
-       the Liberty's thresholds, on every net with a Ceff
+     - ngspice: sg13g2_inv_1 driven by a straight ramp into a capacitor of
+       each edge's Ceff, against the same driver into the full RC whose load
+       pin is a capacitor of its Liberty capacitance, as Ceff counts it;
+       delay from input to driver pin at the Liberty's thresholds, on every
+       net with a Ceff, at 96.6 ps and at the net's slow slew: the slower of
+       its own load-pin transitions at 96.6 ps, held inside the slew index,
+       as a ring stage on the structure sees
      - 5 % or 2 ps, whichever is larger
    * - Step
      - the playback of the highest-resistance net again at half the step
@@ -551,29 +560,30 @@ The flow's checks:
      - ``spef::sta_check`` on every reduced SPEF
      - no warning, every driver annotated
 
+The playback also runs the full RC with the load cell itself at its pin,
+and the ramp driver's Ceff; the report gives both without a verdict. The
+first measures the Liberty's pin capacitance rather than the reduction: on
+structure 0 the driver into 3.09 fF is 10.5 % (rise) and 9.3 % (fall)
+slower than into the load cell, because the pin capacitance counts the
+charge that arrives after the input has settled (design review CR-4;
+``mission:char:pin_capacitance_window``). The report also puts OpenSTA's
+arrival at the load pin beside ngspice's, for the timing proof to judge.
+
 The flow stops when a check misses, and when signoff/pending disagrees with
 the run: each net whose Ceff reads outside the driver's tables needs the row
 ``reduction:NAME:ceff``, and the row ``opensta:r_net_fall`` stands while
 OpenSTA needs the copy described below; a row with nothing under it stops
 the flow too.
 
-Special cases of the reduction:
+OpenSTA 3.1.0 keeps an ``*R_NET``'s pi under the rising edge only, and finds
+none for a falling output, which then sees no wire. sta/reduced_spef.tcl
+defines ``broscil_copy_rising_pi``, which copies OpenSTA's own reading of the
+rising pi and Elmore delays to the falling edge, for max and, where OpenSTA
+keeps it apart, for min. Any OpenSTA script of yours that reads a reduced
+SPEF must source it after ``read_spef`` and call it with the reduced nets'
+driver pins, or read the full SPEF.
 
-- OpenSTA 3.1.0 keeps an ``*R_NET``'s pi under the rising edge only, and
-  finds none for a falling output, which then sees no wire. The script
-  sta/report_dcalc.tcl copies OpenSTA's own reading of the rising pi and
-  Elmore delays to the falling edge. A timing run of yours on a reduced
-  SPEF must do the same, or read the full SPEF.
-- OpenSTA adds no load pin capacitance to a pi read from ``*R_NET``, while
-  it counts it when it reduces a full SPEF itself; on structure 1 this puts
-  the reduced SPEF's rising Ceff 0.6 % under the full SPEF's.
-- A lumped net's Ceff is its total C, which on structure 0 is the load's
-  pin capacitance alone. Its playback then tests the Liberty's pin
-  capacitance, not a reduction, and is reported without a verdict: the
-  driver into 3.09 fF is 10 % slower than into the load cell itself,
-  because the pin capacitance counts the charge that arrives after the
-  input has settled (design review CR-4; ``mission:char:pin_capacitance_window``).
-- The input slew of the report is 96.6 ps, the kit's second slew index.
+The report's first input slew is 96.6 ps, the kit's second slew index.
 
 Tests
 -----
@@ -662,9 +672,14 @@ with a line ``N passed, N failed``.
        response against a Runge-Kutta integration; each judge just either
        side of its limit; the highest and the worst picked in both orders;
        report_dcalc's reader on good and garbled text; the reduced SPEF's
-       slot order, its clean read and its Ceff in OpenSTA against the full
-       SPEF's; Broscil's Ceff against OpenSTA's within 2 %; a garbled SPEF
-       net; a playback in ngspice with its step halved
+       slot order, its C and Elmore delay with the load pin by hand, its
+       clean read, its Ceff and wire delay in OpenSTA against the full
+       SPEF's, and a reduced SPEF without the load pin that must miss;
+       Broscil's Ceff against OpenSTA's within 2 %; the Thevenin resistance
+       by hand, its Ceff at step 20 and past it, a start past the last load
+       index, and a strong shielding; the falling-edge copy failing when
+       OpenSTA lacks its commands; a garbled SPEF net; a playback in
+       ngspice with its step halved
 
 CI
 --

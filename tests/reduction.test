@@ -206,6 +206,49 @@ test reduction-2.12 {the pi's ramp response matches a fine numerical integration
     list [expr {abs($near_voltage - $v1) < 1e-7 * $v1}] [expr {abs($far_voltage - $v2) < 1e-7 * $v2}] [format %.6f $near_voltage] [format %.6f $far_voltage]
 } -match glob -result {1 1 0.* 0.*}
 
+test reduction-2.13 {the Thevenin resistance is ln 2 times the delay's slope with load} -body {
+    # A delay of 0.05 ns + 4 ns/pF: 4 kohm times ln 2 = 2772.59 ohm.
+    format %.2f [::broscil::reduce::thevenin_resistance [linear_driver 4.0 0.05 1.0] 0.1 200.0 hand]
+} -result 2772.59
+
+test reduction-2.14 {the Thevenin Ceff that settles at the twentieth step passes} -body {
+    # The transition's steep slope with load, 4.15 ns/pF, takes exactly 20 steps on this pi.
+    set model [dict create near 2.0 resistance 5000.0 far 200.0 lumped 0]
+    set driver [dict create lower 0.2 upper 0.8 threshold 0.5 derate 1.0 delay [linear_table 0.02 1.0] transition [linear_table 0.01 4.15]]
+    dict get [::broscil::reduce::ceff slow $model $driver 0.1] steps
+} -result 20
+
+test reduction-2.15 {the Thevenin Ceff still moving after 20 steps fails} -body {
+    set model [dict create near 2.0 resistance 5000.0 far 200.0 lumped 0]
+    set driver [dict create lower 0.2 upper 0.8 threshold 0.5 derate 1.0 delay [linear_table 0.02 1.0] transition [linear_table 0.01 4.2]]
+    ::broscil::reduce::ceff slow $model $driver 0.1
+} -returnCodes error -match glob -result {*Ceff still moved * % at step 20}
+
+test reduction-2.16 {a total C past the last load index whose Ceff lies inside settles} -body {
+    # 350 fF in all, behind 20 kohm: the start is the last index, 300 fF, and every read after
+    # it, the resistance's slope at 262.5 and 288.75 fF included, lies inside.
+    set model [dict create near 10.0 resistance 20000.0 far 340.0 lumped 0]
+    set result [::broscil::reduce::ceff inside $model [linear_driver 1.0 0.05 1.0] 0.1]
+    expr {[dict get $result ceff] < 300.0}
+} -result 1
+
+test reduction-2.17 {a total C past the last load index whose Ceff lies past it fails} -body {
+    set model [dict create near 10.0 resistance 10.0 far 340.0 lumped 0]
+    ::broscil::reduce::ceff past $model [linear_driver 1.0 0.05 1.0] 0.1
+} -returnCodes error -match glob -result {*lies outside the index 0.001 to 0.3}
+
+test reduction-2.18 {the Thevenin Ceff settles within the cap at a shielding near 0.3} -body {
+    # sg13g2_inv_1 from the committed Liberty behind a 10 kohm, 100 fF line.
+    set library [::broscil::libread::read $liberty]
+    set model [dict get [::broscil::reduce::net [line_net wire 50 10000.0 100.0] {u_load:A 3.095}] pi]
+    set steps {}
+    foreach edge {rise fall} {
+        set result [::broscil::reduce::ceff strong $model [::broscil::reduce::driver $library sg13g2_inv_1 Y A $edge] 0.0966]
+        lappend steps [expr {[dict get $result steps] <= 20}] [expr {[dict get $result ceff] / 103.095 < 0.4}]
+    }
+    set steps
+} -result {1 1 1 1}
+
 puts "reduction.test: judging"
 
 test reduction-3.1 {a playback error just inside 5 % passes and just past fails} -body {
@@ -236,26 +279,28 @@ test reduction-3.5 {the highest-resistance row with a Ceff is picked in either o
         [::broscil::reduce::highest [list $outside]]
 } -result {high high {}}
 
-test reduction-3.6 {the worst playback is picked in either order and a lumped net is passed over} -body {
-    set small [dict create name small lumped 0 error 0.001 bound 0.01]
-    set large [dict create name large lumped 0 error -0.004 bound 0.01]
-    set lumped [dict create name lumped lumped 1 error 0.009 bound 0.01]
-    list [dict get [::broscil::reduce::worst [list $small $large $lumped]] name] \
-        [dict get [::broscil::reduce::worst [list $lumped $large $small]] name]
-} -result {large large}
+test reduction-3.6 {the worst playback is picked in either order} -body {
+    set small [dict create name small error 0.001 bound 0.01]
+    set large [dict create name large error -0.004 bound 0.01]
+    set relative [dict create name relative error 0.003 bound 0.002]
+    list [dict get [::broscil::reduce::worst [list $small $large $relative]] name] \
+        [dict get [::broscil::reduce::worst [list $relative $large $small]] name] \
+        [dict get [::broscil::reduce::worst [list $small $large]] name] \
+        [dict get [::broscil::reduce::worst [list $large $small]] name]
+} -result {relative relative large large}
 
-test reduction-3.7 {the failures name a missed OpenSTA edge, a missed pi net and a halving, never a lumped net} -body {
-    set check [dict create chosen s01 \
-        sta [list [dict create edge rise error 0.02 pass 0 full {ceff 100.0} reduced {ceff 102.0}] \
-            [dict create edge fall error 0.0 pass 1 full {ceff 90.0} reduced {ceff 90.0}]] \
+test reduction-3.7 {the failures name a missed OpenSTA Ceff and wire delay, a missed playback and a halving} -body {
+    set check [dict create \
+        sta [list [dict create name s01 edge rise error 0.02 pass 0 wire_error 0.0 wire_pass 1 full {ceff 100.0 wire 0.4} reduced {ceff 102.0 wire 0.4}] \
+            [dict create name s01 edge fall error 0.0 pass 1 wire_error 0.02 wire_pass 0 full {ceff 90.0 wire 0.4} reduced {ceff 90.0 wire 0.408}]] \
         playback [list \
-            [dict create name s01 edge rise lumped 0 pass 0 ceff 50.0 error 0.01 bound 0.005] \
-            [dict create name s00 edge rise lumped 1 pass 0 ceff 3.0 error 0.004 bound 0.002] \
-            [dict create name s02 edge fall lumped 0 pass 1 ceff 50.0 error 0.0 bound 0.005 halved 0.001 halved_pass 0]]]
+            [dict create name s01 edge rise slew 0.1 pass 0 ceff 50.0 error 0.01 bound 0.005] \
+            [dict create name s02 edge fall slew 0.1 pass 1 ceff 50.0 error 0.0 bound 0.005 halved 0.001 halved_pass 0]]]
     set failures [::broscil::reduction_failures $check]
     list [llength $failures] [string match "*rise Ceff on s01's reduced SPEF*differs from the full SPEF's*" [lindex $failures 0]] \
-        [string match "s01 rise*past 5.00 ps" [lindex $failures 1]] [string match "s02 fall: halving*" [lindex $failures 2]]
-} -result {3 1 1 1}
+        [string match "*fall wire delay on s01's reduced SPEF*" [lindex $failures 1]] \
+        [string match "s01 rise at 0.1 ns*past 5.00 ps" [lindex $failures 2]] [string match "s02 fall at 0.1 ns: halving*" [lindex $failures 3]]
+} -result {4 1 1 1 1}
 
 test reduction-3.8 {pending rows are compared with the keys both ways} -body {
     set rows {{reduction:s07:ceff {not computed}} {reduction:s99:ceff {not computed}} {other:row reason}}
@@ -296,20 +341,24 @@ set line_spef [::broscil::write_spef [file join $folder line.spef] -design line 
     [concat [list [line_net wire 40 3000.0 200.0]] [::broscil::spef::port_nets -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y}]]]
 set line_verilog [::broscil::spef::verilog [file join $folder line.v] -design line -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y}]
 set line_reduced [::broscil::reduce_nets -liberty $liberty -slew 0.0966 -nets wire $line_spef]
+set line_verilog_short [::broscil::spef::verilog [file join $folder short.v] -design short -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y}]
 set line_file [::broscil::write_reduced_spef -design line -spef $line_spef -reduced $line_reduced [file join $folder line_reduced.spef]]
 
 test reduction-5.1 {the reduced SPEF writes the near capacitor first} -body {
     set net [net_of u_load:A {{u_drive:Y 100.0} {u_load:A 10.0}} {{u_drive:Y u_load:A 1000.0}}]
     set spef [::broscil::write_spef [file join $folder pi.spef] -design pi [list $net]]
     set reduced [::broscil::reduce_nets -nets wire $spef]
+    dict set reduced wire written [dict create capacitance 110.0 pi [dict get $reduced wire pi] elmore [dict get $reduced wire elmore]]
     set path [::broscil::write_reduced_spef -design pi -spef $spef -reduced $reduced [file join $folder pi_reduced.spef]]
     lsearch -inline -glob [split [::broscil::read_text $path] \n] {\*C2_R1_C1 *}
 } -result {*C2_R1_C1 100 1000 10}
 
-test reduction-5.2 {the reduced SPEF carries the total C and each load's Elmore delay in ns} -body {
+test reduction-5.2 {the reduced SPEF carries the C and Elmore delay with the load pin, in fF and ns} -body {
+    # The line's 200 fF and the pin's larger edge, 3.09502 fF; its Elmore delay 3 kohm times
+    # (100 fF + 3.09502 fF) = 0.309285 ns.
     set text [::broscil::read_text $line_file]
     list [lsearch -inline -glob [split $text \n] {\*R_NET wire *}] [lsearch -inline -glob [split $text \n] {\*RC u_load:A *}]
-} -result {{*R_NET wire 200} {*RC u_load:A 0.3}}
+} -result {{*R_NET wire 203.09502} {*RC u_load:A 0.30928506}}
 
 test reduction-5.3 {OpenSTA reads the reduced SPEF with no warning and every driver annotated} -body {
     set read [::broscil::spef::sta_check $liberty $line_verilog $line_file line [file join $folder read_check]]
@@ -318,10 +367,29 @@ test reduction-5.3 {OpenSTA reads the reduced SPEF with no warning and every dri
 
 test reduction-5.4 {OpenSTA's Ceff on the reduced SPEF is within 1 % of the full SPEF's} -body {
     set entries [::broscil::check_reduced_spef -liberty $liberty -verilog $line_verilog -full $line_spef \
-        -reduced $line_file -design line -driver u_drive/Y -related u_drive/A -slew 0.0966 -folder [file join $folder dcalc]]
+        -reduced $line_file -design line -driver u_drive/Y -related u_drive/A -load u_load/A -slew 0.0966 -folder [file join $folder dcalc]]
     set ::line_dcalc $entries
-    ::broscil::reduction_failures [dict create chosen line sta $entries playback {}]
+    ::broscil::reduction_failures [dict create sta [lmap entry $entries {dict set entry name line}] playback {}]
 } -result {}
+
+test reduction-5.4b {a reduced SPEF without the load pin misses 1 % where the pin is a tenth of C} -body {
+    # A 1 kohm, 30 fF line behind sg13g2_inv_1 with its 3.1 fF load pin: written with the
+    # wire's pi alone, OpenSTA's Ceff on the reduced SPEF drops by about a tenth.
+    set spef [::broscil::write_spef [file join $folder short.spef] -design short \
+        [concat [list [line_net wire 20 1000.0 30.0]] [::broscil::spef::port_nets -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y}]]]
+    set result [::broscil::reduce_nets -liberty $liberty -nets wire $spef]
+    set bare [dict get $result wire]
+    dict set bare written [dict create capacitance [dict get $bare capacitance] pi [dict get $bare pi] elmore [dict get $bare elmore]]
+    set path [::broscil::write_reduced_spef -design short -spef $spef -reduced [dict create wire $bare] [file join $folder short_bare.spef]]
+    set entries [::broscil::check_reduced_spef -liberty $liberty -verilog $line_verilog_short -full $spef \
+        -reduced $path -design short -driver u_drive/Y -related u_drive/A -load u_load/A -slew 0.0966 -folder [file join $folder dcalc_bare]]
+    lmap entry $entries {list [dict get $entry edge] [dict get $entry pass] [expr {[dict get $entry error] < -0.05}]}
+} -result {{rise 0 1} {fall 0 1}}
+
+test reduction-5.4c {reduced without a Liberty, a net has no written pi and is refused} -body {
+    set spef [file join $folder short.spef]
+    ::broscil::write_reduced_spef -design short -spef $spef -reduced [::broscil::reduce_nets -nets wire $spef] [file join $folder short_refused.spef]
+} -returnCodes error -match glob -result {*reduced without a Liberty*}
 
 test reduction-5.5 {Broscil's Thevenin Ceff is OpenSTA's to within 2 % on both edges} -body {
     # Second computation: OpenSTA's dmp_ceff_elmore on the full SPEF, which stops at 1 % on
@@ -335,6 +403,18 @@ test reduction-5.5 {Broscil's Thevenin Ceff is OpenSTA's to within 2 % on both e
     }
     set errors
 } -result {1 1}
+
+test reduction-5.8 {the falling-edge copy fails when OpenSTA lacks its commands} -body {
+    # Second run of OpenSTA with sta::find_pi_elmore renamed away.
+    set script [file join $folder missing.tcl]
+    ::broscil::write_text $script [join [list \
+        "read_liberty [list $liberty]" "read_verilog [list $line_verilog]" "link_design line" \
+        "read_spef [list $line_file]" "rename sta::find_pi_elmore {}" \
+        "source [list [file join $test_root sta reduced_spef.tcl]]" \
+        "if {\[catch {broscil_copy_rising_pi u_drive/Y} message\]} {puts \"refused: \$message\"}"] \n]
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    string match "*refused: broscil: OpenSTA has no sta::find_pi_elmore*" $output
+} -result 1
 
 test reduction-5.6 {a garbled SPEF net fails to reduce} -body {
     set text [::broscil::read_text $line_spef]
@@ -352,12 +432,17 @@ setup_characteriser
 
 test reduction-6.1 {a zero-ohm net joins the load cell to the driver pin} -body {
     ::broscil::reduce::network_load [::broscil::extract::direct_net {sg13g2_inv_1 A Y} {sg13g2_inv_1 A Y}]
-} -result {x_u_load out_u_load drive VDD VSS sg13g2_inv_1}
+} -result {{x_u_load out_u_load drive VDD VSS sg13g2_inv_1} {u_load:A drive}}
 
 test reduction-6.2 {a line becomes resistors, capacitors to ground and the load cell} -body {
     # Pins are named first, so the load pin is node_1 and the line's middle node_2.
-    split [::broscil::reduce::network_load [line_net wire 2 100.0 10.0]] \n
-} -result {{r1 drive node_2 50} {r2 node_2 node_1 50} {c1 drive 0 2.5e-15} {c2 node_2 0 5e-15} {c3 node_1 0 2.5e-15} {x_u_load out_u_load node_1 VDD VSS sg13g2_inv_1}}
+    lassign [::broscil::reduce::network_load [line_net wire 2 100.0 10.0]] text nodes
+    list [split $text \n] $nodes
+} -result {{{r1 drive node_2 50} {r2 node_2 node_1 50} {c1 drive 0 2.5e-15} {c2 node_2 0 5e-15} {c3 node_1 0 2.5e-15} {x_u_load out_u_load node_1 VDD VSS sg13g2_inv_1}} {u_load:A node_1}}
+
+test reduction-6.2b {given its capacitance, a load pin becomes a capacitor} -body {
+    lindex [split [lindex [::broscil::reduce::network_load [line_net wire 2 100.0 10.0] {u_load:A 3.0}] 0] \n] end
+} -result {cpin_u_load node_1 0 3e-15}
 
 test reduction-6.3 {the line's Ceff plays back within its bound on both edges, halving moving little} -body {
     set entries [::broscil::check_playback -spef $line_spef -net wire -reduced [dict get $line_reduced wire] \

@@ -26,4 +26,7 @@ xdrive @DRIVER_NODES@ @DRIVER@
 .meas tran input when v(related)=@IN_V@ @DIR_IN@=1
 .meas tran output when v(drive)=@OUT_V@ @DIR_OUT@=1
 
+* ---- load pin
+@LOAD_MEASURES@
+
 .end

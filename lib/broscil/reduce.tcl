@@ -268,14 +268,7 @@ proc ::broscil::reduce::thevenin_step {model driver slew ceff name} {
     set load [expr {$ceff * 1e-3}]
     set delay [read_table [dict get $driver delay] $slew $load "$name delay"]
     set transition [expr {[read_table [dict get $driver transition] $slew $load "$name transition"] * [dict get $driver derate]}]
-    set low [expr {0.75e-3 * $total}]
-    set high [expr {1.1 * $low}]
-    set slope [expr {([read_table [dict get $driver delay] $slew $high "$name delay"] \
-        - [read_table [dict get $driver delay] $slew $low "$name delay"]) / ($high - $low)}]
-    set resistance [expr {-log($threshold) * $slope * 1e3}]
-    if {!($resistance > 0)} {
-        ::broscil::fail "net $name: the driver's delay does not grow with load, so it has no Thevenin resistance" REDUCE
-    }
+    set resistance [thevenin_resistance $driver $slew $total $name]
 
     # Fit the ramp to the table at this Ceff
     set tau [expr {$resistance * $ceff * 1e-6}]
@@ -288,6 +281,20 @@ proc ::broscil::reduce::thevenin_step {model driver slew ceff name} {
     set charge [expr {($near * $near_voltage + $far * $far_voltage) / $dt}]
     set voltage [expr {[capacitor_ramp $time $tau] / $dt}]
     return [expr {$charge / $voltage}]
+}
+
+# Return the driver's Thevenin resistance in ohm
+# ln(1/(1-vth)) times the delay's slope with load between 0.75 and 0.825 of the total C.
+proc ::broscil::reduce::thevenin_resistance {driver slew total name} {
+    set low [expr {0.75e-3 * $total}]
+    set high [expr {1.1 * $low}]
+    set slope [expr {([read_table [dict get $driver delay] $slew $high "$name delay"] \
+        - [read_table [dict get $driver delay] $slew $low "$name delay"]) / ($high - $low)}]
+    set resistance [expr {-log(1.0 - [dict get $driver threshold]) * $slope * 1e3}]
+    if {!($resistance > 0)} {
+        ::broscil::fail "net $name: the driver's delay does not grow with load, so it has no Thevenin resistance" REDUCE
+    }
+    return $resistance
 }
 
 # Return a unit ramp's response through a resistance into a capacitor
@@ -393,21 +400,27 @@ proc ::broscil::reduce::pi_ramp {driver_resistance model time} {
 }
 
 # Iterate the effective capacitance of one driver edge
-# Starts at the total C and takes each next Ceff from the method's step, Thevenin (the
-# default) or ramp; stops when Ceff moves by less than the tolerance and fails after the
-# step limit. A lumped net's Ceff is its total C. Returns Ceff in fF, the steps, and the
-# table's delay and transition at Ceff in ns.
+# Starts at the total C, or at the table's last load where the total lies past it, and
+# takes each next Ceff from the method's step, Thevenin (the default) or ramp; stops when
+# Ceff moves by less than the tolerance and fails after the step limit. A lumped net's
+# Ceff is its total C. Returns Ceff in fF, the steps, and the table's delay and transition
+# at Ceff in ns.
 proc ::broscil::reduce::ceff {name model driver slew {method thevenin}} {
     variable ceff_tolerance
     variable ceff_steps
-    set ceff [expr {[dict get $model near] + [dict get $model far]}]
-    if {!($ceff > 0)} {
+    set total [expr {[dict get $model near] + [dict get $model far]}]
+    if {!($total > 0)} {
         ::broscil::fail "net $name: the driver sees no capacitance, so no Ceff can be read from its tables" REDUCE
     }
+
+    # Start at the total C, or at the last load index below it
+    # The start is a guess, not a load the net puts on the driver; the reads that follow are.
+    set last [expr {1e3 * [lindex [dict get $driver transition index_2] end]}]
+    set ceff [expr {min($total, $last)}]
     for {set step 1} {$step <= $ceff_steps} {incr step} {
         if {[dict get $model lumped] || [dict get $model far] <= 0} {
-            read_table [dict get $driver transition] $slew [expr {$ceff * 1e-3}] "$name transition"
-            set next $ceff
+            read_table [dict get $driver transition] $slew [expr {$total * 1e-3}] "$name transition"
+            set next $total
         } else {
             set next [${method}_step $model $driver $slew $ceff $name]
         }
@@ -471,13 +484,14 @@ proc ::broscil::reduce::related_pins {library cell output} {
 
 # Reduce the nets of a SPEF
 # Every net gets its moments, pi model and Elmore delay to each load pin, from its own
-# capacitance. Given a slew, a net driven by a cell of the Liberty also gets, for each
-# related pin and output edge, its Ceff at that input slew, with the load pins'
-# capacitance of that edge: the Thevenin driver's, and the ramp driver's beside it.
+# capacitance. With a Liberty, each load pin adds its capacitance: the larger of its two
+# edges for the written pi and Elmore delays, each edge's own for Ceff. Given a slew too,
+# a net driven by a cell of the Liberty gets, for each related pin and output edge, its
+# Ceff at that input slew: the Thevenin driver's, and the ramp driver's beside it.
 proc ::broscil::reduce_nets {args} {
     lassign [parse_args reduce_nets $args {-liberty -slew -nets} {}] options positional
     if {[llength $positional] != 1} {
-        fail "reduce_nets: give one SPEF file (reduce_nets -liberty FILE -slew NS ?-nets NAMES? SPEF)"
+        fail "reduce_nets: give one SPEF file (reduce_nets ?-liberty FILE ?-slew NS?? ?-nets NAMES? SPEF)"
     }
     set slew ""
     if {[dict exists $options -slew]} {
@@ -486,6 +500,8 @@ proc ::broscil::reduce_nets {args} {
         if {![dict exists $options -liberty]} {
             fail "reduce_nets: -slew needs -liberty, whose tables give Ceff"
         }
+    }
+    if {[dict exists $options -liberty]} {
         set library [libread::read [dict get $options -liberty]]
     }
     set spef [read_spef [lindex $positional 0]]
@@ -501,15 +517,32 @@ proc ::broscil::reduce_nets {args} {
         set pins [dict get $net pins]
         set driver [lindex [dict keys $pins] 0]
         set loads [lrange [dict keys $pins] 1 end]
-        set elmore [dict create]
-        foreach pin $loads {
-            dict set elmore $pin [dict get $reduced moments elmore $pin]
-        }
         set moments [dict get $reduced moments]
         set result [dict create driver $driver loads $loads \
             capacitance [dict get $moments y1] resistance [dict get $reduced resistance] \
             moments [dict create y1 [dict get $moments y1] y2 [dict get $moments y2] y3 [dict get $moments y3]] \
-            pi [dict get $reduced pi] elmore $elmore ceff {}]
+            pi [dict get $reduced pi] elmore [reduce::load_elmore $moments $loads] ceff {}]
+        if {![info exists library]} {
+            dict set results $name $result
+            continue
+        }
+
+        # Add the load pins
+        set extra [dict create rise {} fall {}]
+        foreach pin $loads {
+            set load_data [dict get $pins $pin]
+            if {[dict exists $load_data cell] && !([dict exists $load_data port] && [dict get $load_data port])} {
+                foreach edge {rise fall} {
+                    dict set extra $edge $pin [reduce::pin_capacitance $library [dict get $load_data cell] [lindex [split $pin :] 1] $edge]
+                }
+                dict set extra larger $pin [expr {max([dict get $extra rise $pin], [dict get $extra fall $pin])}]
+            }
+        }
+        set larger [expr {[dict exists $extra larger] ? [dict get $extra larger] : {}}]
+        set written [reduce::net $net $larger]
+        dict set result pins $larger
+        dict set result written [dict create capacitance [dict get $written moments y1] \
+            pi [dict get $written pi] elmore [reduce::load_elmore [dict get $written moments] $loads]]
 
         # Compute Ceff for a cell driver at the slew
         set data [dict get $pins $driver]
@@ -517,15 +550,10 @@ proc ::broscil::reduce_nets {args} {
             set cell [dict get $data cell]
             set output [lindex [split $driver :] 1]
             dict set result cell $cell
+            dict set result slew $slew
             foreach edge {rise fall} {
-                set extra [dict create]
-                foreach pin $loads {
-                    set load_data [dict get $pins $pin]
-                    if {[dict exists $load_data cell]} {
-                        dict set extra $pin [reduce::pin_capacitance $library [dict get $load_data cell] [lindex [split $pin :] 1] $edge]
-                    }
-                }
-                set model [dict get [reduce::net $net $extra] pi]
+                set loaded [reduce::net $net [dict get $extra $edge]]
+                set model [dict get $loaded pi]
                 foreach related [reduce::related_pins $library $cell $output] {
                     set tables [reduce::driver $library $cell $output $related $edge]
                     set figures [reduce::ceff "$name $related $edge" $model $tables $slew]
@@ -534,6 +562,7 @@ proc ::broscil::reduce_nets {args} {
                     dict set figures ramp_steps [dict get $ramp steps]
                     dict set figures total [expr {[dict get $model near] + [dict get $model far]}]
                     dict set figures pi $model
+                    dict set figures elmore [reduce::load_elmore [dict get $loaded moments] $loads]
                     dict set result ceff $related $edge $figures
                 }
             }
@@ -543,10 +572,21 @@ proc ::broscil::reduce_nets {args} {
     return $results
 }
 
+# Pick the load pins' Elmore delays
+proc ::broscil::reduce::load_elmore {moments loads} {
+    set elmore [dict create]
+    foreach pin $loads {
+        dict set elmore $pin [dict get $moments elmore $pin]
+    }
+    return $elmore
+}
+
 # Write a reduced SPEF
 # Each reduced net becomes an *R_NET whose pi is written by slot position: *C2_R1_C1 takes
 # the near capacitor, the resistor, then the far capacitor. Each load gets its Elmore delay
-# in *RC. Nets that were not reduced are written as they were read.
+# in *RC. The pi and the delays hold the load pins' capacitance, since OpenSTA adds none to
+# a pi it reads; so the file suits the Liberty it was reduced with. Nets that were not
+# reduced are written as they were read.
 proc ::broscil::write_reduced_spef {args} {
     lassign [parse_args write_reduced_spef $args {-design -spef -reduced} {}] options positional
     if {[llength $positional] != 1} {
@@ -578,13 +618,17 @@ proc ::broscil::spef::reduced_net {name net result} {
     if {![dict exists $data cell]} {
         ::broscil::fail "write_reduced_spef: net $name's driver $driver has no cell for *CELL" SPEF
     }
-    set model [dict get $result pi]
-    set lines [list "*R_NET $name [number [dict get $result capacitance]]" \
+    if {![dict exists $result written]} {
+        ::broscil::fail "write_reduced_spef: net $name was reduced without a Liberty, so its load pins' capacitance is missing" SPEF
+    }
+    set written [dict get $result written]
+    set model [dict get $written pi]
+    set lines [list "*R_NET $name [number [dict get $written capacitance]]" \
         "*DRIVER $driver" \
         "*CELL [dict get $data cell]" \
         "*C2_R1_C1 [number [dict get $model near]] [number [dict get $model resistance]] [number [dict get $model far]]" \
         "*LOADS"]
-    dict for {pin elmore} [dict get $result elmore] {
+    dict for {pin elmore} [dict get $written elmore] {
         lappend lines "*RC $pin [number [expr {$elmore * 1e-3}]]"
     }
     lappend lines "*END"
@@ -592,11 +636,15 @@ proc ::broscil::spef::reduced_net {name net result} {
 }
 
 # Play Ceff back in ngspice
-# The driver's related pin ramps at the slew into the full RC network of the SPEF, with the
-# load cells at its pins, and into a capacitor of each edge's Ceff. The driver delay, input
-# to driver pin at the Liberty's thresholds, must agree within the larger of 5 % and 2 ps.
-# With -halve the full network also runs at half the step, which must move each delay by
-# less than a tenth of that bound. Returns one entry a related pin and output edge.
+# The driver's related pin ramps at the slew into the full RC network of the SPEF, each
+# load pin a capacitor of its Liberty capacitance of the edge, and into a capacitor of each
+# edge's Ceff. The driver delay, input to driver pin at the Liberty's thresholds, must
+# agree within the larger of 5 % and 2 ps. The full network also runs with the load cells
+# themselves at its pins, which measures the Liberty's pin capacitance rather than the
+# reduction, and the ramp driver's Ceff runs beside; both are reported. The full network's
+# decks measure the first load pin's delay and transition. With -halve the full network
+# also runs at half the step, which must move each delay by less than a tenth of the
+# bound. Returns one entry a related pin and output edge.
 proc ::broscil::check_playback {args} {
     lassign [parse_args check_playback $args {-spef -net -reduced -liberty -slew -run -label} {-halve}] options positional
     require_keys check_playback $options {-spef -net -reduced -liberty -slew -run}
@@ -615,20 +663,25 @@ proc ::broscil::check_playback {args} {
     if {![dict exists $result cell] || [dict size [dict get $result ceff]] == 0} {
         fail "check_playback: net $name has no Ceff to play back"
     }
+    if {[dict get $result slew] != $slew} {
+        fail "check_playback: net $name was reduced at [dict get $result slew] ns, not at $slew ns"
+    }
 
     # Build the decks
     set jobs {}
     set plan {}
+    set cells [reduce::network_load $net]
     dict for {related edges} [dict get $result ceff] {
         dict for {edge figures} $edges {
-            set loads [list full [reduce::network_load $net] \
-                ceff [format "cload drive 0 %.6e" [expr {[dict get $figures ceff] * 1e-15}]] \
-                ramp [format "cload drive 0 %.6e" [expr {[dict get $figures ramp_ceff] * 1e-15}]]]
+            set capacitors [reduce::network_load $net [reduce::edge_pins $library $net $edge]]
+            set loads [list full $capacitors cell $cells \
+                ceff [list [format "cload drive 0 %.6e" [expr {[dict get $figures ceff] * 1e-15}]] {}] \
+                ramp [list [format "cload drive 0 %.6e" [expr {[dict get $figures ramp_ceff] * 1e-15}]] {}]]
             foreach {kind load} $loads {
                 set divisors [expr {$halve && $kind eq "full" ? {1 2} : {1}}]
                 foreach divisor $divisors {
-                    set deck [reduce::playback_deck $library $result $related $edge $figures $load $kind $slew $divisor]
-                    set job [::broscil::jobs::prepare $run $deck {input output}]
+                    lassign [reduce::playback_deck $library $result $related $edge $figures $load $kind $slew $divisor] deck measures
+                    set job [::broscil::jobs::prepare $run $deck $measures]
                     lappend jobs $job
                     lappend plan [list $related $edge $kind $divisor [dict get $job key]]
                 }
@@ -637,21 +690,29 @@ proc ::broscil::check_playback {args} {
     }
     set results [::broscil::jobs::run $jobs -label $label]
 
-    # Compare the delays
+    # Collect the delays
     set delays [dict create]
     foreach entry $plan {
         lassign $entry related edge kind divisor key
         set values [dict get $results $key]
         dict set delays $related $edge $kind/$divisor [expr {([dict get $values output] - [dict get $values input]) * 1e9}]
+        if {[dict exists $values load]} {
+            dict set delays $related $edge $kind/$divisor/load [expr {([dict get $values load] - [dict get $values input]) * 1e9}]
+            dict set delays $related $edge $kind/$divisor/slew [expr {abs([dict get $values load_upper] - [dict get $values load_lower]) * 1e9}]
+        }
     }
+
+    # Compare them
     set entries {}
     dict for {related edges} $delays {
         dict for {edge values} $edges {
             set full [dict get $values full/1]
             set ceff [dict get $values ceff/1]
             set figures [dict get $result ceff $related $edge]
-            set entry [dict merge [dict create net $name related $related edge $edge ceff [dict get $figures ceff] \
-                full $full played $ceff table [dict get $figures delay] \
+            set entry [dict merge [dict create net $name related $related edge $edge slew $slew \
+                ceff [dict get $figures ceff] full $full played $ceff table [dict get $figures delay] \
+                load_delay [dict get $values full/1/load] load_transition [dict get $values full/1/slew] \
+                cell [dict get $values cell/1] \
                 ramp_ceff [dict get $figures ramp_ceff] ramp_error [expr {[dict get $values ramp/1] - $full}]] \
                 [reduce::judge_playback $full $ceff]]
             if {[dict exists $values full/2]} {
@@ -662,6 +723,20 @@ proc ::broscil::check_playback {args} {
         }
     }
     return $entries
+}
+
+# Return the load pins' Liberty capacitance of one edge
+proc ::broscil::reduce::edge_pins {library net edge} {
+    set pins [dict create]
+    dict for {pin data} [dict get $net pins] {
+        if {$pin eq [lindex [dict keys [dict get $net pins]] 0]} {
+            continue
+        }
+        if {[dict exists $data cell] && !([dict exists $data port] && [dict get $data port])} {
+            dict set pins $pin [pin_capacitance $library [dict get $data cell] [lindex [split $pin :] 1] $edge]
+        }
+    }
+    return $pins
 }
 
 # Judge a played-back delay against the full RC's
@@ -680,11 +755,15 @@ proc ::broscil::reduce::judge_halving {full halved} {
     return [expr {abs($halved - $full) < 0.1 * $bound}]
 }
 
-# Judge OpenSTA's Ceff on the reduced SPEF against the full SPEF's
-# Returns the relative error and whether it lies within 1 %.
+# Judge a figure of OpenSTA's on the reduced SPEF against the full SPEF's
+# Returns the relative error and whether it lies within 1 %. Two zeros agree; a zero
+# against a nonzero value or a negative value fails.
 proc ::broscil::reduce::judge_reduced {full reduced} {
-    if {!($full > 0)} {
-        ::broscil::fail "check_reduced_spef: OpenSTA's Ceff on the full SPEF is '$full', not positive" REDUCE
+    if {$full == 0 && $reduced == 0} {
+        return [dict create error 0.0 pass 1]
+    }
+    if {!($full > 0) || $reduced < 0} {
+        ::broscil::fail "check_reduced_spef: OpenSTA gives '$full' on the full SPEF and '$reduced' on the reduced one; a ratio needs a positive full value" REDUCE
     }
     set error [expr {($reduced - $full) / $full}]
     return [dict create error $error pass [expr {abs($error) <= 0.01}]]
@@ -692,10 +771,11 @@ proc ::broscil::reduce::judge_reduced {full reduced} {
 
 # Write a SPEF net as SPICE elements
 # The driver pin is node drive; a zero-ohm resistor joins its two nodes into one. Each load
-# pin of a cell gets that cell, its other inputs held where the pin moves the output.
-proc ::broscil::reduce::network_load {net} {
-    set pins [dict get $net pins]
-    set driver [lindex [dict keys $pins] 0]
+# pin gets a capacitor where pins gives its femtofarads, else its cell, the other inputs
+# held where the pin moves the output. Returns the text and the node of each load pin.
+proc ::broscil::reduce::network_load {net {pins {}}} {
+    set net_pins [dict get $net pins]
+    set driver [lindex [dict keys $net_pins] 0]
 
     # Join the nodes of zero-ohm resistors
     set same [dict create]
@@ -711,7 +791,7 @@ proc ::broscil::reduce::network_load {net} {
     }
 
     # Name every node
-    set nodes [dict keys $pins]
+    set nodes [dict keys $net_pins]
     foreach cap [dict get $net caps] {
         lappend nodes [lindex $cap 0]
     }
@@ -727,7 +807,7 @@ proc ::broscil::reduce::network_load {net} {
         }
     }
 
-    # Write the resistors, capacitors and load cells
+    # Write the resistors and capacitors
     set lines {}
     set index 0
     foreach resistor [dict get $net resistors] {
@@ -743,15 +823,23 @@ proc ::broscil::reduce::network_load {net} {
             lappend lines "c[incr index] [dict get $names [root $same $node]] 0 [format %.9ge-15 $value]"
         }
     }
-    foreach pin [lrange [dict keys $pins] 1 end] {
-        set data [dict get $pins $pin]
-        if {![dict exists $data cell]} {
+
+    # Load each pin
+    set load_nodes [dict create]
+    foreach pin [lrange [dict keys $net_pins] 1 end] {
+        set node [dict get $names [root $same $pin]]
+        dict set load_nodes $pin $node
+        lassign [split $pin :] instance port
+        if {[dict exists $pins $pin]} {
+            lappend lines "cpin_$instance $node 0 [format %.9ge-15 [dict get $pins $pin]]"
             continue
         }
-        lassign [split $pin :] instance port
-        lappend lines [cell_line x_$instance [dict get $data cell] $port [dict get $names [root $same $pin]] out_$instance]
+        set data [dict get $net_pins $pin]
+        if {[dict exists $data cell]} {
+            lappend lines [cell_line x_$instance [dict get $data cell] $port $node out_$instance]
+        }
     }
-    return [join $lines \n]
+    return [list [join $lines \n] $load_nodes]
 }
 
 # Find the node that stands for a node's joined set
@@ -795,6 +883,7 @@ proc ::broscil::reduce::cell_line {instance cell_name input input_node output_no
 # Slew in ns; the step is the characteriser's, the shorter of the input ramp and the
 # output transition at Ceff over step_fraction, divided by the divisor.
 proc ::broscil::reduce::playback_deck {library result related edge figures load kind slew divisor} {
+    lassign $load load load_nodes
     set corner [::broscil::current_corner]
     set vdd [dict get $corner voltage]
     set cell_name [dict get $result cell]
@@ -821,11 +910,11 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
     set in_threshold [expr {[join [dict get $attributes input_threshold_pct_$in_edge]] / 100.0}]
 
     # Size the window and step
-    set total [expr {[dict get $figures total] * 1e-3}]
-    set settle [expr {[read_table [dict get $driver delay] $slew $total "$cell_name delay"] \
-        + [read_table [dict get $driver transition] $slew $total "$cell_name transition"]}]
+    # The window holds three times the driver's delay and transition at Ceff and four
+    # Elmore delays of the wire, which bound the load pin's settling.
+    set elmore [expr {1e-3 * [tcl::mathfunc::max 0.0 {*}[dict values [dict get $figures elmore]]]}]
     set t0 0.02
-    set tstop [expr {$t0 + $ramp + 3.0 * $settle}]
+    set tstop [expr {$t0 + $ramp + 3.0 * ([dict get $figures delay] + [dict get $figures transition]) + 4.0 * $elmore}]
     set step [expr {min($ramp, [dict get $figures transition]) / [::broscil::get_var step_fraction] / $divisor}]
 
     # Map the driver's ports
@@ -854,7 +943,7 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
         }
     }
     set mapping [dict create DRIVER $cell_name RELATED $related OUTPUT $output EDGE $edge \
-        LOAD_NAME [expr {$kind eq "full" ? "the full RC network" : "a capacitor"}] \
+        LOAD_NAME [dict get {full "the full RC network, load pins as capacitors" cell "the full RC network and the load cells" ceff "a capacitor of Ceff" ramp "a capacitor of the ramp driver's Ceff"} $kind] \
         SLEW [::broscil::decks::seconds $slew] PROCESS [dict get $corner process] \
         TEMPERATURE [dict get $corner temperature] NETLISTS [join $netlists \n] VDD $vdd \
         RAMP [::broscil::decks::seconds $ramp] T0 [::broscil::decks::seconds $t0] \
@@ -863,7 +952,19 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
         STEP [::broscil::decks::seconds $step] TSTOP [::broscil::decks::seconds $tstop] \
         IN_V [format %.6g [expr {$in_threshold * $vdd}]] DIR_IN $in_edge \
         OUT_V [format %.6g [expr {[dict get $driver threshold] * $vdd}]] DIR_OUT $edge]
-    return [::broscil::decks::fill reduction/playback.sp $mapping]
+
+    # Measure the first load pin on the full network
+    set measures {input output}
+    set lines {}
+    if {[dict size $load_nodes]} {
+        set node [lindex [dict values $load_nodes] 0]
+        foreach {measure level} [list load threshold load_lower lower load_upper upper] {
+            lappend lines ".meas tran $measure when v($node)=[format %.6g [expr {[dict get $driver $level] * $vdd}]] $edge=1"
+            lappend measures $measure
+        }
+    }
+    dict set mapping LOAD_MEASURES [expr {[llength $lines] ? [join $lines \n] : "* none: the load is one capacitor"}]
+    return [list [::broscil::decks::fill reduction/playback.sp $mapping] $measures]
 }
 
 # Run OpenSTA's delay calculation on one driver
@@ -871,8 +972,8 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
 # and whether the falling edge took a copy of the rising pi. Fails unless sta exits 0 with
 # no warning or error in its log and reports both edges.
 proc ::broscil::sta_dcalc {args} {
-    lassign [parse_args sta_dcalc $args {-liberty -verilog -spef -design -driver -related -slew -folder} {-reduced}] options positional
-    require_keys sta_dcalc $options {-liberty -verilog -spef -design -driver -related -slew -folder}
+    lassign [parse_args sta_dcalc $args {-liberty -verilog -spef -design -driver -related -load -slew -folder} {-reduced}] options positional
+    require_keys sta_dcalc $options {-liberty -verilog -spef -design -driver -related -load -slew -folder}
     if {[auto_execok sta] eq ""} {
         fail "sta_dcalc: sta (OpenSTA) is not on PATH"
     }
@@ -894,6 +995,7 @@ proc ::broscil::sta_dcalc {args} {
         "set design_name [list [dict get $options -design]]" \
         "set driver_pin [list [dict get $options -driver]]" \
         "set related_pin [list [dict get $options -related]]" \
+        "set load_pin [list [dict get $options -load]]" \
         "set input_slew [list [dict get $options -slew]]" \
         "set reduced [dict exists $options -reduced]" \
         "source [list $template]" ""] \n]
@@ -905,12 +1007,14 @@ proc ::broscil::sta_dcalc {args} {
     if {$status} {
         fail "sta_dcalc: sta failed on [dict get $options -spef] ($message); see $log"
     }
-    return [reduce::read_dcalc $text $log]
+    return [reduce::read_dcalc $text $log [dict get $options -load]]
 }
 
-# Read report_dcalc's pi models and Ceff
-# Capacitance is read in pF and resistance in kohm, the Liberty's units.
-proc ::broscil::reduce::read_dcalc {text log} {
+# Read report_dcalc's pi models and Ceff, and the paths through the load pin
+# Capacitance is read in pF and resistance in kohm, the Liberty's units. With a load pin,
+# each edge also gets the wire delay to it, its arrival and its slew in ns, from
+# report_checks.
+proc ::broscil::reduce::read_dcalc {text log {load ""}} {
     set flagged [lsearch -all -inline -regexp [split $text \n] {(?i)warning|error}]
     if {[llength $flagged]} {
         ::broscil::fail "sta_dcalc: $log has [llength $flagged] warning or error lines, the first: [lindex $flagged 0]" REDUCE
@@ -941,34 +1045,63 @@ proc ::broscil::reduce::read_dcalc {text log} {
             ::broscil::fail "sta_dcalc: $log has no pi model for the ${edge} output" REDUCE
         }
     }
+    if {$load eq ""} {
+        return $result
+    }
+
+    # Read the load pin's line of each path
+    set quoted [regsub -all {[][{}()*+?.\\^$|]} $load {\\&}]
+    set pattern "^\\s*(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\[v^\])\\s+$quoted\\s"
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line -> slew wire arrival sense]} {
+            foreach value [list $slew $wire $arrival] {
+                if {![::broscil::is_number $value]} {
+                    ::broscil::fail "sta_dcalc: $log has '$value' on the load pin's line of a path, not a number" REDUCE
+                }
+            }
+            set edge [expr {$sense eq "^" ? "rise" : "fall"}]
+            dict set result $edge wire $wire
+            dict set result $edge arrival $arrival
+            dict set result $edge load_slew $slew
+        }
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $result $edge wire]} {
+            ::broscil::fail "sta_dcalc: $log has no path through $load for the ${edge} output" REDUCE
+        }
+    }
     return $result
 }
 
 # Compare OpenSTA's Ceff on the reduced SPEF with the full SPEF's
 # Each output edge must agree within 1 %. Returns one entry an edge.
 proc ::broscil::check_reduced_spef {args} {
-    lassign [parse_args check_reduced_spef $args {-liberty -verilog -full -reduced -design -driver -related -slew -folder} {}] options positional
-    require_keys check_reduced_spef $options {-liberty -verilog -full -reduced -design -driver -related -slew -folder}
+    lassign [parse_args check_reduced_spef $args {-liberty -verilog -full -reduced -design -driver -related -load -slew -folder} {}] options positional
+    require_keys check_reduced_spef $options {-liberty -verilog -full -reduced -design -driver -related -load -slew -folder}
     set common [list -liberty [dict get $options -liberty] -verilog [dict get $options -verilog] \
         -design [dict get $options -design] -driver [dict get $options -driver] \
-        -related [dict get $options -related] -slew [dict get $options -slew]]
+        -related [dict get $options -related] -load [dict get $options -load] -slew [dict get $options -slew]]
     set full [sta_dcalc {*}$common -spef [dict get $options -full] -folder [file join [dict get $options -folder] full]]
     set reduced [sta_dcalc {*}$common -spef [dict get $options -reduced] -folder [file join [dict get $options -folder] reduced] -reduced]
     set entries {}
     foreach edge {rise fall} {
         set judged [reduce::judge_reduced [dict get $full $edge ceff] [dict get $reduced $edge ceff]]
+        set wire [reduce::judge_reduced [dict get $full $edge wire] [dict get $reduced $edge wire]]
         lappend entries [dict merge [dict create edge $edge full [dict get $full $edge] reduced [dict get $reduced $edge] \
-            copied [expr {$edge eq "fall" && [dict get $reduced copied]}]] $judged]
+            copied [expr {$edge eq "fall" && [dict get $reduced copied]}] \
+            wire_error [dict get $wire error] wire_pass [dict get $wire pass]] $judged]
     }
     return $entries
 }
 
 # Reduce the shuttle and check the reduction
-# Reduces each structure's net, writes its reduced SPEF and reads it in OpenSTA, computes
-# Ceff for the driver at the slew, compares OpenSTA's Ceff on the reduced and the full
-# SPEF of the highest-resistance net whose Ceff is inside the tables, and plays every Ceff
-# back in ngspice, with the step halved on that net. A net whose Ceff reads outside the
-# driver's tables is recorded with the message, not computed.
+# Reduces each structure's net, writes its reduced SPEF and reads it in OpenSTA, and
+# computes Ceff for the driver at the slew. On every net with a Ceff, OpenSTA's Ceff and
+# wire delay on the reduced SPEF are compared with the full SPEF's, and each Ceff is
+# played back in ngspice, with the step halved on the highest-resistance net. The
+# playback runs again at a slow slew: the slower of the net's own load-pin transitions at
+# the first slew, held inside the driver's slew index, as a ring stage on the structure
+# sees. A net whose Ceff reads outside the driver's tables is recorded with the message.
 proc ::broscil::check_reduction {args} {
     lassign [parse_args check_reduction $args {-spef -liberty -slew -driver} {}] options positional
     require_keys check_reduction $options {-spef -liberty -slew -driver}
@@ -993,11 +1126,11 @@ proc ::broscil::check_reduction {args} {
                 fail "check_reduction: cannot read $file; run flows/structures.tcl first"
             }
         }
-        set result [dict get [reduce_nets $full -nets wire] wire]
+        set result [dict get [reduce_nets -liberty $liberty $full -nets wire] wire]
         set outside ""
-        if {[catch {reduce_nets -liberty $liberty -slew $slew -nets wire $full} with_ceff options_caught]} {
-            if {[dict get $options_caught -errorcode] ne {BROSCIL TABLE}} {
-                return -options $options_caught $with_ceff
+        if {[catch {reduce_nets -liberty $liberty -slew $slew -nets wire $full} with_ceff caught]} {
+            if {[dict get $caught -errorcode] ne {BROSCIL TABLE}} {
+                return -options $caught $with_ceff
             }
             set outside $with_ceff
         } else {
@@ -1007,7 +1140,8 @@ proc ::broscil::check_reduction {args} {
         write_reduced_spef -design $name -spef $full -reduced [dict create wire $result] $reduced
         spef::sta_check $liberty $verilog $reduced $name [file join $folder sta $name]
         lappend rows [dict create name $name number [dict get $entry number] family [dict get $entry family] \
-            layer [expr {[dict exists $entry layer] ? [dict get $entry layer] : ""}] full $full verilog $verilog reduced $reduced result $result outside $outside]
+            layer [expr {[dict exists $entry layer] ? [dict get $entry layer] : ""}] full $full verilog $verilog \
+            reduced $reduced result $result outside $outside]
     }
 
     # Pick the highest-resistance net with a Ceff
@@ -1015,27 +1149,47 @@ proc ::broscil::check_reduction {args} {
     if {$chosen eq ""} {
         fail "check_reduction: no structure has a Ceff inside the tables of $driver_cell"
     }
+    set chosen [dict get $chosen name]
 
     # Compare OpenSTA on the reduced and the full SPEF
-    set name [dict get $chosen name]
-    set sta [check_reduced_spef -liberty $liberty -verilog [dict get $chosen verilog] \
-        -full [dict get $chosen full] -reduced [dict get $chosen reduced] -design $name \
-        -driver u_drive/$output -related u_drive/$related -slew $slew -folder [file join $folder dcalc $name]]
-
-    # Play every Ceff back
-    set playback {}
+    set sta {}
     foreach row $rows {
         if {[dict get $row outside] ne ""} {
             continue
         }
-        set halve [expr {[dict get $row name] eq $name ? {-halve} : {}}]
-        foreach entry [check_playback -spef [dict get $row full] -net wire -reduced [dict get $row result] \
-                -liberty $liberty -slew $slew -run [file join $folder jobs] -label "playback [dict get $row name]" {*}$halve] {
-            dict set entry lumped [dict get $row result pi lumped]
-            lappend playback [dict merge $entry [dict create name [dict get $row name] number [dict get $row number]]]
+        set name [dict get $row name]
+        foreach entry [check_reduced_spef -liberty $liberty -verilog [dict get $row verilog] \
+                -full [dict get $row full] -reduced [dict get $row reduced] -design $name \
+                -driver u_drive/$output -related u_drive/$related -load u_load/A -slew $slew \
+                -folder [file join $folder dcalc $name]] {
+            lappend sta [dict merge $entry [dict create name $name number [dict get $row number]]]
         }
     }
-    return [dict create rows $rows chosen $name sta $sta playback $playback slew $slew \
+
+    # Play every Ceff back at the first slew, then at the slow one
+    set playback {}
+    set table [reduce::driver [libread::read $liberty] $driver_cell $output $related rise]
+    set slews [dict get $table delay index_1]
+    foreach row $rows {
+        if {[dict get $row outside] ne ""} {
+            continue
+        }
+        set name [dict get $row name]
+        set halve [expr {$name eq $chosen ? {-halve} : {}}]
+        set first [check_playback -spef [dict get $row full] -net wire -reduced [dict get $row result] \
+            -liberty $liberty -slew $slew -run [file join $folder jobs] -label "playback $name" {*}$halve]
+        set slow [tcl::mathfunc::max {*}[lmap entry $first {dict get $entry load_transition}]]
+        set slow [expr {min(max($slow, [lindex $slews 0]), [lindex $slews end])}]
+        set slow [format %.6g $slow]
+        set result [dict get [reduce_nets -liberty $liberty -slew $slow -nets wire [dict get $row full]] wire]
+        set second [check_playback -spef [dict get $row full] -net wire -reduced $result \
+            -liberty $liberty -slew $slow -run [file join $folder jobs] -label "playback $name at $slow ns" {*}$halve]
+        foreach entry [concat $first $second] {
+            dict set entry lumped [dict get $row result pi lumped]
+            lappend playback [dict merge $entry [dict create name $name number [dict get $row number]]]
+        }
+    }
+    return [dict create rows $rows chosen $chosen sta $sta playback $playback slew $slew \
         driver [dict get $options -driver] liberty $liberty \
         runs [expr {[dict get [jobs::statistics] started] - [dict get $statistics started]}] \
         reused [expr {[dict get [jobs::statistics] reused] - [dict get $statistics reused]}]]
@@ -1054,14 +1208,11 @@ proc ::broscil::reduce::highest {rows} {
     return $chosen
 }
 
-# Pick the playback entry of a pi net nearest its bound
+# Pick the playback entry nearest its bound
 # The largest error over bound; ties keep the first entry listed.
 proc ::broscil::reduce::worst {entries} {
     set worst ""
     foreach entry $entries {
-        if {[dict get $entry lumped]} {
-            continue
-        }
         if {$worst eq "" || abs([dict get $entry error]) / [dict get $entry bound] > abs([dict get $worst error]) / [dict get $worst bound]} {
             set worst $entry
         }
@@ -1070,19 +1221,23 @@ proc ::broscil::reduce::worst {entries} {
 }
 
 # Judge the reduction check
-# Returns the failures: an OpenSTA edge off by more than 1 %, a net with a pi whose
-# playback misses its bound, and a halving that moves a delay by a tenth of it. A lumped
-# net's playback tests the load's pin capacitance, not a reduction, and is only reported.
+# Returns the failures: OpenSTA's Ceff or wire delay on a reduced SPEF off the full SPEF's
+# by more than 1 %, a playback that misses its bound, and a halving that moves a delay by
+# a tenth of it.
 proc ::broscil::reduction_failures {check} {
     set failures {}
     foreach entry [dict get $check sta] {
+        set name [dict get $entry name]
         if {![dict get $entry pass]} {
-            lappend failures "OpenSTA's [dict get $entry edge] Ceff on [dict get $check chosen]'s reduced SPEF, [format %.3f [dict get $entry reduced ceff]] fF, differs from the full SPEF's, [format %.3f [dict get $entry full ceff]] fF, by [format %+.2f [expr {100.0 * [dict get $entry error]}]] %, past 1 %"
+            lappend failures "OpenSTA's [dict get $entry edge] Ceff on $name's reduced SPEF, [format %.3f [dict get $entry reduced ceff]] fF, differs from the full SPEF's, [format %.3f [dict get $entry full ceff]] fF, by [format %+.2f [expr {100.0 * [dict get $entry error]}]] %, past 1 %"
+        }
+        if {![dict get $entry wire_pass]} {
+            lappend failures "OpenSTA's [dict get $entry edge] wire delay on $name's reduced SPEF, [format %.4f [dict get $entry reduced wire]] ns, differs from the full SPEF's, [format %.4f [dict get $entry full wire]] ns, by [format %+.2f [expr {100.0 * [dict get $entry wire_error]}]] %, past 1 %"
         }
     }
     foreach entry [dict get $check playback] {
-        set where "[dict get $entry name] [dict get $entry edge]"
-        if {![dict get $entry lumped] && ![dict get $entry pass]} {
+        set where "[dict get $entry name] [dict get $entry edge] at [dict get $entry slew] ns"
+        if {![dict get $entry pass]} {
             lappend failures "$where: the driver into Ceff [format %.2f [dict get $entry ceff]] fF is [format %+.2f [expr {1e3 * [dict get $entry error]}]] ps off the full RC, past [format %.2f [expr {1e3 * [dict get $entry bound]}]] ps"
         }
         if {[dict exists $entry halved_pass] && ![dict get $entry halved_pass]} {
@@ -1103,48 +1258,45 @@ proc ::broscil::write_reduction_report {args} {
     lassign [dict get $check driver] cell related output
     set corner [join [dict get [lindex [libread::read [dict get $check liberty]] 2] default_operating_conditions]]
     set slew [dict get $check slew]
+    set rows [dict get $check rows]
+    set first [lmap entry [dict get $check playback] {expr {[dict get $entry slew] == $slew ? $entry : [continue]}}]
+    set slow [lmap entry [dict get $check playback] {expr {[dict get $entry slew] != $slew ? $entry : [continue]}}]
 
     set lines {}
     lappend lines "# Reduction of the shuttle's nets" ""
     lappend lines "This report was written by `[dict get $options -command]`, run [run_stamp]; the reduction and its checks took [format %.1f [dict get $options -minutes]] minutes, with [dict get $check runs] ngspice runs and [dict get $check reused] finished runs of earlier jobs reused. Every figure below comes from that run." ""
     lappend lines "| Step | Rule |"
     lappend lines "|---|---|"
-    lappend lines "| moments | y1, y2, y3 of the driving-point admittance, one pass over the RC tree of Broscil's SPEF, the wire alone |"
+    lappend lines "| moments | y1, y2, y3 of the driving-point admittance, one pass over the RC tree of Broscil's SPEF |"
     lappend lines "| pi model | O'Brien and Savarino: Cfar = y2^2/y3, R = -y3^2/y2^3, Cnear = y1 - Cfar; a net under 1 ohm is a lumped C |"
-    lappend lines "| Elmore delay | driver pin to load pin on the full tree, the wire alone |"
-    lappend lines "| Ceff | $cell $related to $output at $corner, [format %g $slew] ns input slew, from Broscil's committed Liberty; the pi with the load pin's capacitance of each edge; Dartu, Menezes and Pileggi's Thevenin driver, iterated from the total C until a step moves it less than 0.1 %, at most 20 steps; a read outside the tables is an error |"
+    lappend lines "| Elmore delay | driver pin to load pin on the full tree |"
+    lappend lines "| Ceff | $cell $related to $output at $corner from Broscil's committed Liberty; the pi with the load pin's capacitance of each edge; Dartu, Menezes and Pileggi's Thevenin driver, iterated from the total C (or the last load index, if lower) until a step moves it less than 0.1 %, at most 20 steps; a read outside the tables is an error |"
     lappend lines "| Ceff, ramp driver | Qian, Pullela and Pillage: the same iteration with the driver a voltage ramp and the charge matched at the output threshold; reported, not used |"
-    lappend lines "| reduced SPEF | one *R_NET a structure, the pi by slot position, near capacitor first in *C2_R1_C1; read by OpenSTA with no warning |"
-    lappend lines "| OpenSTA | report_dcalc with dmp_ceff_elmore on the full and on the reduced SPEF of the highest-resistance net with a Ceff; 1 % |"
-    lappend lines "| playback | ngspice: $cell into a capacitor of each edge's Ceff against $cell into the full RC with the load cell at its end; driver delay within 5 % or 2 ps |"
+    lappend lines "| reduced SPEF | one *R_NET a structure, the pi by slot position, near capacitor first in *C2_R1_C1; the pi and *RC hold the load pin's larger capacitance of the two edges, since OpenSTA adds none to a pi it reads; read by OpenSTA with no warning |"
+    lappend lines "| OpenSTA | report_dcalc and report_checks with dmp_ceff_elmore on the full and on the reduced SPEF of every net with a Ceff, at [format %g $slew] ns: Ceff and wire delay within 1 % |"
+    lappend lines "| playback | ngspice: $cell into a capacitor of each edge's Ceff against $cell into the full RC, the load pin a capacitor of its Liberty capacitance; driver delay within 5 % or 2 ps, at [format %g $slew] ns and at the net's slow slew |"
     lappend lines ""
 
     # Tabulate the models
     lappend lines "## Moments, pi models and Elmore delays" ""
-    lappend lines "y2 is negative for every RC tree; its unit is fF ps, and y3's fF ps^2. R is the largest resistance from the driver to a node." ""
-    lappend lines "| No. | Family | Layer | R (ohm) | y1 = C (fF) | y2 | y3 | Cnear (fF) | R pi (ohm) | Cfar (fF) | Elmore (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
-    foreach row [dict get $check rows] {
+    lappend lines "The wire alone, as Broscil's full SPEF holds it. y2 is negative for every RC tree; its unit is fF ps, and y3's fF ps^2. R is the largest resistance from the driver to a node. The last three columns are what the reduced SPEF holds: the pi and Elmore delay with the load pin's [format %.3f [reduce::first_pin $rows]] fF." ""
+    lappend lines "| No. | Family | Layer | R (ohm) | y1 = C (fF) | y2 | y3 | Cnear (fF) | R pi (ohm) | Cfar (fF) | Elmore (ps) | written Cnear, R, Cfar | written Elmore (ps) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
         set result [dict get $row result]
-        set model [dict get $result pi]
         set moments [dict get $result moments]
-        set elmore [lindex [dict values [dict get $result elmore]] 0]
-        if {[dict get $model lumped]} {
-            set pi "lumped C | - | -"
-        } else {
-            set pi "[format %.3f [dict get $model near]] | [format %.1f [dict get $model resistance]] | [format %.3f [dict get $model far]]"
-        }
-        lappend lines "| [dict get $row number] | [dict get $row family] | [expr {[dict get $row layer] eq "" ? "-" : [dict get $row layer]}] | [format %.2f [dict get $result resistance]] | [format %.3f [dict get $moments y1]] | [format %.5g [dict get $moments y2]] | [format %.5g [dict get $moments y3]] | $pi | [format %.3f $elmore] |"
+        set written [dict get $result written]
+        lappend lines "| [dict get $row number] | [dict get $row family] | [expr {[dict get $row layer] eq "" ? "-" : [dict get $row layer]}] | [format %.2f [dict get $result resistance]] | [format %.3f [dict get $moments y1]] | [format %.5g [dict get $moments y2]] | [format %.5g [dict get $moments y3]] | [join [reduce::pi_cells [dict get $result pi]] { | }] | [format %.3f [lindex [dict values [dict get $result elmore]] 0]] | [join [reduce::pi_cells [dict get $written pi]] {, }] | [format %.3f [lindex [dict values [dict get $written elmore]] 0]] |"
     }
     lappend lines ""
 
     # Tabulate Ceff
-    lappend lines "## Ceff of $cell" ""
+    lappend lines "## Ceff of $cell at [format %g $slew] ns" ""
     lappend lines "C is the wire's and the load pin's capacitance of each edge together; shielding is Ceff over C. Steps count the table reads until Ceff settled." ""
     lappend lines "| No. | C rise (fF) | Ceff rise (fF) | shielding | steps | C fall (fF) | Ceff fall (fF) | shielding | steps | ramp Ceff rise | ramp Ceff fall |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     set outside {}
-    foreach row [dict get $check rows] {
+    foreach row $rows {
         if {[dict get $row outside] ne ""} {
             lappend lines "| [dict get $row number] | outside the tables | - | - | - | - | - | - | - | - | - |"
             lappend outside $row
@@ -1163,7 +1315,7 @@ proc ::broscil::write_reduction_report {args} {
     }
     lappend lines ""
     if {[llength $outside]} {
-        lappend lines "[llength $outside] structures have no Ceff: their total C lies past the last load index of $cell's tables, and a read outside a table is an error (design review DR-2). Each stands on signoff/pending as reduction:NAME:ceff until the index ranges are taken from the shuttle." ""
+        lappend lines "[llength $outside] structures have no Ceff: a read that the iteration needs lies past the last load index of $cell's tables, and a read outside a table is an error (design review DR-2). Each stands on signoff/pending as reduction:NAME:ceff until the index ranges are taken from the shuttle." ""
         lappend lines "| No. | Message |"
         lappend lines "|---|---|"
         foreach row $outside {
@@ -1174,44 +1326,86 @@ proc ::broscil::write_reduction_report {args} {
 
     # Show the OpenSTA comparison
     lappend lines "## OpenSTA on the reduced and the full SPEF" ""
-    lappend lines "Structure [dict get $check chosen], the highest-resistance net with a Ceff, read by OpenSTA once as Broscil's full SPEF and once as its reduced SPEF, $cell's $related to $output at [format %g $slew] ns, `report_dcalc` with dmp_ceff_elmore. OpenSTA reduces the full SPEF itself, with the load pin's capacitance at the load; it adds no pin capacitance to a pi read from *R_NET. OpenSTA keeps an *R_NET's pi under the rising edge only, so a falling output would see no wire; the script copies OpenSTA's own reading of the rising pi to the falling edge (sta/report_dcalc.tcl)." ""
-    lappend lines "| Edge | OpenSTA's pi from the full SPEF (fF, ohm, fF) | Ceff (fF) | pi read from the reduced SPEF | Ceff (fF) | Error | Limit | Verdict | Broscil's Ceff (fF) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
-    set chosen_row [lsearch -inline -index 1 -exact [lmap row [dict get $check rows] {list $row [dict get $row name]}] [dict get $check chosen]]
-    set chosen_row [lindex $chosen_row 0]
+    lappend lines "Each net with a Ceff, read by OpenSTA once as Broscil's full SPEF and once as its reduced SPEF, $cell's $related to $output at [format %g $slew] ns, dmp_ceff_elmore. OpenSTA reduces the full SPEF itself, with the load pin at the load. It keeps an *R_NET's pi under the rising edge only, so a falling output would see no wire; sta/reduced_spef.tcl copies OpenSTA's own reading of the rising pi to the falling edge ([reduce::copied_count [dict get $check sta]] of [llength [dict get $check sta]] edges took the copy). The wire delay is OpenSTA's, from the driver pin to the load pin. The last two columns put OpenSTA's arrival at the load pin on the reduced SPEF beside ngspice's on the full RC with the pin as a capacitor; the timing proof judges that, not this report." ""
+    lappend lines "| No. | Edge | Ceff full (fF) | Ceff reduced (fF) | Error | Wire full (ps) | Wire reduced (ps) | Error | Verdict | Broscil's Ceff (fF) | OpenSTA arrival (ps) | ngspice (ps) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach entry [dict get $check sta] {
-        set full [dict get $entry full]
-        set reduced [dict get $entry reduced]
         set edge [dict get $entry edge]
-        set own [dict get $chosen_row result ceff $related $edge ceff]
-        lappend lines "| $edge | [format %.3f [dict get $full near]], [format %.1f [dict get $full resistance]], [format %.3f [dict get $full far]] | [format %.3f [dict get $full ceff]] | [format %.3f [dict get $reduced near]], [format %.1f [dict get $reduced resistance]], [format %.3f [dict get $reduced far]][expr {[dict get $entry copied] ? " (copied from the rising edge)" : ""}] | [format %.3f [dict get $reduced ceff]] | [format %+.2f [expr {100.0 * [dict get $entry error]}]] % | 1 % | [expr {[dict get $entry pass] ? "pass" : "miss"}] | [format %.3f $own] |"
+        set row [reduce::row_named $rows [dict get $entry name]]
+        set own [dict get $row result ceff $related $edge ceff]
+        set played [reduce::entry_of $first [dict get $entry name] $edge]
+        set verdict [expr {[dict get $entry pass] && [dict get $entry wire_pass] ? "pass" : "miss"}]
+        lappend lines "| [dict get $entry number] | $edge | [format %.3f [dict get $entry full ceff]] | [format %.3f [dict get $entry reduced ceff]] | [format %+.2f [expr {100.0 * [dict get $entry error]}]] % | [format %.2f [expr {1e3 * [dict get $entry full wire]}]] | [format %.2f [expr {1e3 * [dict get $entry reduced wire]}]] | [format %+.2f [expr {100.0 * [dict get $entry wire_error]}]] % | $verdict | [format %.3f $own] | [format %.2f [expr {1e3 * [dict get $entry reduced arrival]}]] | [format %.2f [expr {1e3 * [dict get $played load_delay]}]] |"
     }
     lappend lines ""
-    set model [dict get $chosen_row result ceff $related rise pi]
-    lappend lines "Broscil's pi of the same net with the load pin, the one its Ceff uses, is [format %.3f [dict get $model near]] fF, [format %.1f [dict get $model resistance]] ohm, [format %.3f [dict get $model far]] fF for the rising edge: OpenSTA's own reduction of the full SPEF is the second computation of the moments. OpenSTA stops its Ceff iteration at 1 % on each parameter, so its Ceff is a second computation of Broscil's to about that." ""
+    lappend lines "OpenSTA's own reduction of each full SPEF gives the pi that Broscil computes with the load pin (the Ceff column's pi), to every printed digit: the second computation of the moments. OpenSTA stops its Ceff iteration at 1 % on each parameter; its Ceff on the full SPEF beside Broscil's is an agreement check of the same method, not an independent one." ""
 
     # Show the playback
-    lappend lines "## Ceff played back in ngspice" ""
-    lappend lines "Delay from the input's threshold to the driver pin's, $cell driven by a straight ramp of [format %g $slew] ns. The bound is the larger of 5 % and 2 ps. A lumped net's Ceff is its total C, so its playback tests the load's pin capacitance in the Liberty rather than a reduction; it is reported and not judged." ""
-    lappend lines "| No. | Edge | Ceff (fF) | full RC (ps) | into Ceff (ps) | Error | Bound (ps) | Verdict | Liberty at Ceff (ps) | ramp Ceff (fF) | its error |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
-    foreach entry [dict get $check playback] {
-        set full [dict get $entry full]
-        set verdict [expr {[dict get $entry lumped] ? "lumped, not judged" : ([dict get $entry pass] ? "pass" : "miss")}]
-        lappend lines "| [dict get $entry number] | [dict get $entry edge] | [format %.3f [dict get $entry ceff]] | [format %.2f [expr {1e3 * $full}]] | [format %.2f [expr {1e3 * [dict get $entry played]}]] | [format %+.2f [expr {100.0 * [dict get $entry error] / $full}]] % | [format %.2f [expr {1e3 * [dict get $entry bound]}]] | $verdict | [format %.2f [expr {1e3 * [dict get $entry table]}]] | [format %.3f [dict get $entry ramp_ceff]] | [format %+.2f [expr {100.0 * [dict get $entry ramp_error] / $full}]] % |"
-    }
-    set worst [reduce::worst [dict get $check playback]]
-    lappend lines ""
-    if {$worst ne ""} {
-        lappend lines "The worst net with a pi is structure [dict get $worst number], [dict get $worst edge], at [format %+.2f [expr {100.0 * [dict get $worst error] / [dict get $worst full]}]] %." ""
+    foreach {title entries} [list "at [format %g $slew] ns" $first "at each net's slow slew" $slow] {
+        lappend lines "## Ceff played back in ngspice $title" ""
+        lappend lines "Delay from the input's threshold to the driver pin's, $cell driven by a straight ramp. The full RC ends in a capacitor of the load pin's Liberty capacitance, as Ceff counts it; the bound is the larger of 5 % and 2 ps. The load-cell column runs the full RC with the load cell itself, which tests the Liberty's pin capacitance rather than the reduction, and is not judged. The load-pin columns are ngspice's on the full RC." ""
+        lappend lines "| No. | Edge | Slew (ns) | Ceff (fF) | full RC (ps) | into Ceff (ps) | Error | Bound (ps) | Verdict | Liberty at Ceff (ps) | load cell (ps) | its error | load pin delay (ps) | load pin transition (ps) | ramp Ceff (fF) | its error |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        foreach entry $entries {
+            set full [dict get $entry full]
+            lappend lines "| [dict get $entry number] | [dict get $entry edge] | [format %g [dict get $entry slew]] | [format %.3f [dict get $entry ceff]] | [format %.2f [expr {1e3 * $full}]] | [format %.2f [expr {1e3 * [dict get $entry played]}]] | [format %+.2f [expr {100.0 * [dict get $entry error] / $full}]] % | [format %.2f [expr {1e3 * [dict get $entry bound]}]] | [expr {[dict get $entry pass] ? "pass" : "miss"}] | [format %.2f [expr {1e3 * [dict get $entry table]}]] | [format %.2f [expr {1e3 * [dict get $entry cell]}]] | [format %+.2f [expr {100.0 * ($full - [dict get $entry cell]) / [dict get $entry cell]}]] % | [format %.2f [expr {1e3 * [dict get $entry load_delay]}]] | [format %.2f [expr {1e3 * [dict get $entry load_transition]}]] | [format %.3f [dict get $entry ramp_ceff]] | [format %+.2f [expr {100.0 * [dict get $entry ramp_error] / $full}]] % |"
+        }
+        lappend lines ""
+        set worst [reduce::worst $entries]
+        if {$worst ne ""} {
+            lappend lines "The worst is structure [dict get $worst number], [dict get $worst edge], at [format %+.2f [expr {100.0 * [dict get $worst error] / [dict get $worst full]}]] %." ""
+        }
     }
     foreach entry [dict get $check playback] {
         if {[dict exists $entry halved]} {
-            lappend lines "Halving the step on structure [dict get $entry number] moved the full RC's [dict get $entry edge] delay by [format %.4f [expr {1e3 * [dict get $entry halved]}]] ps; a tenth of the bound is [format %.3f [expr {100.0 * [dict get $entry bound]}]] ps." ""
+            lappend lines "Halving the step on structure [dict get $entry number] at [format %g [dict get $entry slew]] ns moved the full RC's [dict get $entry edge] delay by [format %.4f [expr {1e3 * [dict get $entry halved]}]] ps; a tenth of the bound is [format %.3f [expr {100.0 * [dict get $entry bound]}]] ps." ""
         }
     }
     write_text [lindex $positional 0] [join $lines \n]\n
     say "write_reduction_report: [lindex $positional 0]"
+}
+
+# Format a pi model's cells of a report row
+proc ::broscil::reduce::pi_cells {model} {
+    if {[dict get $model lumped]} {
+        return [list "lumped C of [format %.3f [dict get $model near]]" - -]
+    }
+    return [list [format %.3f [dict get $model near]] [format %.1f [dict get $model resistance]] [format %.3f [dict get $model far]]]
+}
+
+# Return the load pin capacitance of the first row that has one
+proc ::broscil::reduce::first_pin {rows} {
+    foreach row $rows {
+        if {[dict size [dict get $row result pins]]} {
+            return [lindex [dict values [dict get $row result pins]] 0]
+        }
+    }
+    return 0.0
+}
+
+# Count the edges that took the rising pi's copy
+proc ::broscil::reduce::copied_count {entries} {
+    return [llength [lmap entry $entries {expr {[dict get $entry copied] ? 1 : [continue]}}]]
+}
+
+# Find a row by name
+proc ::broscil::reduce::row_named {rows name} {
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    ::broscil::fail "reduction report: no row named $name" REDUCE
+}
+
+# Find a playback entry by net and edge
+proc ::broscil::reduce::entry_of {entries name edge} {
+    foreach entry $entries {
+        if {[dict get $entry name] eq $name && [dict get $entry edge] eq $edge} {
+            return $entry
+        }
+    }
+    ::broscil::fail "reduction report: no playback of $name $edge" REDUCE
 }
 
 # namespace ::broscil::reduce

@@ -28,7 +28,7 @@ The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tc
 | Yosys | the mapping test |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/broscil.toml` judges the written library against fresh ngspice runs and the kit's tables, and plants the project's fault (tests/faults/swapped_pi.patch, the pi's near and far capacitors swapped in the reduced SPEF), which tests/reduction.test must catch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending.
+`signoff run signoff/broscil.toml` judges the written library against fresh ngspice runs and the kit's tables, and plants the project's faults, which tests/reduction.test must catch: tests/faults/swapped_pi.patch swaps the pi's near and far capacitors in the reduced SPEF, and tests/faults/elmore_in_ps.patch writes its Elmore delays in ps under a ns time unit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on signoff/pending.
 
 ## Results
 
