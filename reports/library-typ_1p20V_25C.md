@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 561f4b9 on 2026-12-19 on 8 cores. Every figure below comes from that run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 6e5c268 on 2026-12-20 on 8 cores. Every figure below comes from that run.
 
 ## What was run
 
@@ -12,16 +12,16 @@ This report was written by the main job, `bin/broscil flows/main.tcl -refine`, r
 
 | ngspice runs | Count |
 |---|---|
-| started | 1661 |
-| reused: finished before, or a point that two uses share | 1 |
-| process time, summed | 1283 s |
-| wall time of char_library | 194 s |
+| started | 1199 |
+| reused: finished before, or a point that two uses share | 463 |
+| process time, summed | 937 s |
+| wall time of char_library | 146 s |
 
 ## Sign-off
 
 `signoff run signoff/broscil.toml` ended with:
 
-    SIGNOFF PASS broscil: 6 passed; not applicable: spec, goals, faults
+    SIGNOFF PASS broscil: 7 passed; not applicable: spec, goals
 
 | Figure | Value | Bound |
 |---|---|---|
