@@ -430,8 +430,8 @@ extraction, not accuracy gates of the models, so they stand on the list
 while their cause is open. The flow also stops when halving the grid moves a
 section's C by 1 % or more.
 
-In the main job that wrote reports/closed-form.md (commit 3b4a37a), the check
-took 3.8 minutes on one core. Every line's R lies within 0.2 % of its closed
+In the main job that wrote reports/closed-form.md (commit 6e5c268), the check
+took 4.8 minutes on one core. Every line's R lies within 0.2 % of its closed
 form. Thirteen structures miss in C against the 2-D solution: eight of the
 nine coupled lines, by +11 to +85 %, where Magic's sidewall rule is 87 to
 95 % over the 2-D coupling at the minimum spacing; and five Metal1 structures
@@ -585,6 +585,14 @@ driver pins, or read the full SPEF.
 
 The report's first input slew is 96.6 ps, the kit's second slew index.
 
+In the main job that wrote reports/reduction.md (commit 6e5c268), the
+reduction and its checks took 0.3 minutes on 8 cores, every ngspice run being
+reused from earlier runs of the same decks. OpenSTA's Ceff and wire delay on
+every reduced SPEF equal the full SPEF's to the printed 0.01 %. The worst
+playback is +2.8 % at 96.6 ps and +3.0 % at 1.31 ns, both on structure 1;
+the ramp driver's Ceff is 14 to 18 % fast there. Seven coupled lines have no
+Ceff, each on signoff/pending.
+
 Tests
 -----
 
@@ -687,15 +695,18 @@ CI
 ``.ci/run`` installs Debian's tcl and tcllib where they are missing, checks
 that the machine's tools are there, characterises on the committed grids,
 draws, checks and extracts every structure, checks each against its closed
-form and 2-D solution, runs the tests, runs
-``signoff run signoff/broscil.toml`` and prints signoff/pending. It fails on
-a test failure, a closed-form miss that signoff/pending does not list with
-its error, a signoff verdict other than PASS or OPEN, or a pending row that
-names an accuracy check.
+form and 2-D solution, reduces every net and checks the reduction against
+OpenSTA and ngspice, runs the tests, runs
+``signoff run signoff/broscil.toml`` (which plants both faults of
+tests/faults/) and prints signoff/pending. It fails on a test failure, a
+missed check of the reduction, a closed-form or reduction miss that
+signoff/pending does not list, a signoff verdict other than PASS or OPEN,
+or a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-6c64eaa with an empty HOME and a copy of shared/ beside it, 2026-12-20), it
-took 12 minutes: 360 tests passed and signoff ended SIGNOFF PASS. In that run
-the structures' drawing, DRC and extraction took 1.0 minute and the
-closed-form check 4.8 minutes, which its reports in build/structures/ state.
-Run times on this machine vary by a minute or more from run to run.
+df340fc with an empty HOME and a copy of shared/ beside it, 2026-12-20), it
+took 13.3 minutes: 422 tests passed and signoff ended SIGNOFF PASS, both
+planted faults caught. In that run the closed-form check took 4.4 minutes
+and the reduction 1.1 minutes with 340 ngspice runs, which their reports in
+build/ state; the reduction report equals the committed one but for its
+first lines. Run times on this machine vary by a minute or more from run to run.
