@@ -50,8 +50,8 @@ set outside [lmap row [dict get $check rows] {
     expr {[dict get $row outside] ne "" ? "reduction:[dict get $row name]:ceff" : [continue]}
 }]
 lassign [::broscil::pending::listed $rows reduction: $outside] unlisted stale
-set copied [lsearch -all -inline -index 1 -exact [lmap entry [dict get $check sta] {list [dict get $entry edge] [dict get $entry copied]}] 1]
-lassign [::broscil::pending::listed $rows opensta:r_net_fall [expr {[llength $copied] ? {opensta:r_net_fall} : {}}]] unlisted_tool stale_tool
+set copied [::broscil::reduce::copied_count [dict get $check sta]]
+lassign [::broscil::pending::listed $rows opensta:r_net_fall [expr {$copied ? {opensta:r_net_fall} : {}}]] unlisted_tool stale_tool
 foreach key [concat $unlisted $unlisted_tool] {
     ::broscil::say "reduction: $key is not on signoff/pending"
 }

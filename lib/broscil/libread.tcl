@@ -161,9 +161,9 @@ proc ::broscil::libread::children {group type {argument ""}} {
     return $found
 }
 
-# Return one table of a timing arc
-# Returns index_1, index_2 and rows; the index comes from the table or its template.
-proc ::broscil::libread::table {library cell pin related table} {
+# Return one pin group of a cell
+# The cell and the pin must each be there once.
+proc ::broscil::libread::pin {library cell pin} {
     set cells [children $library cell $cell]
     if {[llength $cells] != 1} {
         ::broscil::fail "read_liberty: the library has [llength $cells] cells named $cell" LIBERTY
@@ -172,8 +172,14 @@ proc ::broscil::libread::table {library cell pin related table} {
     if {[llength $pins] != 1} {
         ::broscil::fail "read_liberty: cell $cell has [llength $pins] pins named $pin" LIBERTY
     }
+    return [lindex $pins 0]
+}
+
+# Return one table of a timing arc
+# Returns index_1, index_2 and rows; the index comes from the table or its template.
+proc ::broscil::libread::table {library cell pin related table} {
     set groups {}
-    foreach timing [children [lindex $pins 0] timing] {
+    foreach timing [children [pin $library $cell $pin] timing] {
         set attributes [lindex $timing 2]
         if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $related
                 && ![dict exists $attributes when]} {

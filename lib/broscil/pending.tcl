@@ -76,17 +76,14 @@ proc ::broscil::pending::closed_form {rows misses} {
         lassign $miss name figure error
         dict set wanted "closed_form:$name:$figure" [list [string toupper [string index $figure 0]] [expr {100.0 * $error}]]
     }
+    lassign [listed $rows closed_form: [dict keys $wanted]] unlisted stale
     set listed [dict create]
     foreach row $rows {
-        if {[string match closed_form:* [lindex $row 0]]} {
-            dict set listed [lindex $row 0] [lindex $row 1]
-        }
+        dict set listed [lindex $row 0] [lindex $row 1]
     }
-    set unlisted {}
     set wrong {}
     dict for {key expected} $wanted {
-        if {![dict exists $listed $key]} {
-            lappend unlisted $key
+        if {$key in $unlisted} {
             continue
         }
         lassign $expected letter error
@@ -95,7 +92,6 @@ proc ::broscil::pending::closed_form {rows misses} {
             lappend wrong [list $key [format "%s %+.1f %%" $letter $error]]
         }
     }
-    set stale [lmap key [dict keys $listed] {expr {[dict exists $wanted $key] ? [continue] : $key}}]
     return [list $unlisted $stale $wrong]
 }
 

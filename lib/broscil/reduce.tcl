@@ -188,10 +188,10 @@ proc ::broscil::reduce::net {net {extra {}}} {
     return [dict create tree $tree moments $moments pi $model resistance $resistance]
 }
 
-# Read a driver's tables and thresholds from a Liberty
-# Returns the delay and transition tables of one output edge, with index_1 the input slew
-# in ns and index_2 the load in pF, and the thresholds as fractions.
-proc ::broscil::reduce::driver {library cell output related edge} {
+# Read a Liberty's thresholds of one edge
+# Returns the slew's lower and upper levels, the input and output thresholds as fractions,
+# and the slew derate. The Liberty must count time in ns and load in pF.
+proc ::broscil::reduce::thresholds {library edge} {
     set attributes [lindex $library 2]
     foreach {key wanted} {time_unit 1ns capacitive_load_unit {1 pf}} {
         if {![dict exists $attributes $key] || [string tolower [join [dict get $attributes $key]]] ne $wanted} {
@@ -200,7 +200,7 @@ proc ::broscil::reduce::driver {library cell output related edge} {
     }
     set result [dict create]
     foreach {name key} [list lower slew_lower_threshold_pct_$edge upper slew_upper_threshold_pct_$edge \
-            threshold output_threshold_pct_$edge] {
+            threshold output_threshold_pct_$edge input input_threshold_pct_$edge] {
         if {![dict exists $attributes $key] || ![::broscil::is_number [join [dict get $attributes $key]]]} {
             ::broscil::fail "reduce_nets: the Liberty has no number for $key" REDUCE
         }
@@ -211,6 +211,14 @@ proc ::broscil::reduce::driver {library cell output related edge} {
         set derate [join [dict get $attributes slew_derate_from_library]]
     }
     dict set result derate $derate
+    return $result
+}
+
+# Read a driver's tables and thresholds from a Liberty
+# Returns the delay and transition tables of one output edge, with index_1 the input slew
+# in ns and index_2 the load in pF, and the edge's thresholds.
+proc ::broscil::reduce::driver {library cell output related edge} {
+    set result [thresholds $library $edge]
     foreach {name table} [list delay cell_$edge transition ${edge}_transition] {
         dict set result $name [::broscil::libread::table $library $cell $output $related $table]
     }
@@ -413,40 +421,37 @@ proc ::broscil::reduce::ceff {name model driver slew {method thevenin}} {
         ::broscil::fail "net $name: the driver sees no capacitance, so no Ceff can be read from its tables" REDUCE
     }
 
+    # Take a lumped net's total C
+    if {[dict get $model lumped] || [dict get $model far] <= 0} {
+        return [ceff_result $name $driver $slew $total 1]
+    }
+
     # Start at the total C, or at the last load index below it
     # The start is a guess, not a load the net puts on the driver; the reads that follow are.
     set last [expr {1e3 * [lindex [dict get $driver transition index_2] end]}]
     set ceff [expr {min($total, $last)}]
     for {set step 1} {$step <= $ceff_steps} {incr step} {
-        if {[dict get $model lumped] || [dict get $model far] <= 0} {
-            read_table [dict get $driver transition] $slew [expr {$total * 1e-3}] "$name transition"
-            set next $total
-        } else {
-            set next [${method}_step $model $driver $slew $ceff $name]
-        }
+        set next [${method}_step $model $driver $slew $ceff $name]
         set moved [expr {abs($next - $ceff) / $ceff}]
         set ceff $next
         if {$moved < $ceff_tolerance} {
-            set load [expr {$ceff * 1e-3}]
-            return [dict create ceff $ceff steps $step \
-                delay [read_table [dict get $driver delay] $slew $load "$name delay"] \
-                transition [read_table [dict get $driver transition] $slew $load "$name transition"]]
+            return [ceff_result $name $driver $slew $ceff $step]
         }
     }
     ::broscil::fail "net $name: Ceff still moved [format %.3g [expr {100.0 * $moved}]] % at step $ceff_steps" REDUCE
 }
 
+# Return a settled Ceff with the table's delay and transition there
+proc ::broscil::reduce::ceff_result {name driver slew ceff steps} {
+    set load [expr {$ceff * 1e-3}]
+    return [dict create ceff $ceff steps $steps \
+        delay [read_table [dict get $driver delay] $slew $load "$name delay"] \
+        transition [read_table [dict get $driver transition] $slew $load "$name transition"]]
+}
+
 # Return a pin's capacitance for one edge
 proc ::broscil::reduce::pin_capacitance {library cell pin edge} {
-    set cells [::broscil::libread::children $library cell $cell]
-    if {[llength $cells] != 1} {
-        ::broscil::fail "reduce_nets: the Liberty has [llength $cells] cells named $cell" REDUCE
-    }
-    set pins [::broscil::libread::children [lindex $cells 0] pin $pin]
-    if {[llength $pins] != 1} {
-        ::broscil::fail "reduce_nets: $cell has [llength $pins] pins named $pin in the Liberty" REDUCE
-    }
-    set attributes [lindex $pins 0 2]
+    set attributes [lindex [::broscil::libread::pin $library $cell $pin] 2]
     foreach key [list ${edge}_capacitance capacitance] {
         if {[dict exists $attributes $key]} {
             set value [join [dict get $attributes $key]]
@@ -461,16 +466,8 @@ proc ::broscil::reduce::pin_capacitance {library cell pin edge} {
 
 # List the related pins of an output
 proc ::broscil::reduce::related_pins {library cell output} {
-    set cells [::broscil::libread::children $library cell $cell]
-    if {[llength $cells] != 1} {
-        ::broscil::fail "reduce_nets: the Liberty has [llength $cells] cells named $cell" REDUCE
-    }
-    set pins [::broscil::libread::children [lindex $cells 0] pin $output]
-    if {[llength $pins] != 1} {
-        ::broscil::fail "reduce_nets: $cell has [llength $pins] pins named $output in the Liberty" REDUCE
-    }
     set related {}
-    foreach timing [::broscil::libread::children [lindex $pins 0] timing] {
+    foreach timing [::broscil::libread::children [::broscil::libread::pin $library $cell $output] timing] {
         set attributes [lindex $timing 2]
         if {[dict exists $attributes related_pin]} {
             lappend related [join [dict get $attributes related_pin]]
@@ -480,6 +477,11 @@ proc ::broscil::reduce::related_pins {library cell output} {
         ::broscil::fail "reduce_nets: $cell $output has no timing arc in the Liberty" REDUCE
     }
     return [lsort -unique $related]
+}
+
+# Tell whether a pin of a net is an instance pin of a cell
+proc ::broscil::reduce::cell_pin {data} {
+    return [expr {[dict exists $data cell] && !([dict exists $data port] && [dict get $data port])}]
 }
 
 # Reduce the nets of a SPEF
@@ -531,7 +533,7 @@ proc ::broscil::reduce_nets {args} {
         set extra [dict create rise {} fall {}]
         foreach pin $loads {
             set load_data [dict get $pins $pin]
-            if {[dict exists $load_data cell] && !([dict exists $load_data port] && [dict get $load_data port])} {
+            if {[reduce::cell_pin $load_data]} {
                 foreach edge {rise fall} {
                     dict set extra $edge $pin [reduce::pin_capacitance $library [dict get $load_data cell] [lindex [split $pin :] 1] $edge]
                 }
@@ -546,7 +548,7 @@ proc ::broscil::reduce_nets {args} {
 
         # Compute Ceff for a cell driver at the slew
         set data [dict get $pins $driver]
-        if {$slew ne "" && [dict exists $data cell] && !([dict exists $data port] && [dict get $data port])} {
+        if {$slew ne "" && [reduce::cell_pin $data]} {
             set cell [dict get $data cell]
             set output [lindex [split $driver :] 1]
             dict set result cell $cell
@@ -732,7 +734,7 @@ proc ::broscil::reduce::edge_pins {library net edge} {
         if {$pin eq [lindex [dict keys [dict get $net pins]] 0]} {
             continue
         }
-        if {[dict exists $data cell] && !([dict exists $data port] && [dict get $data port])} {
+        if {[cell_pin $data]} {
             dict set pins $pin [pin_capacitance $library [dict get $data cell] [lindex [split $pin :] 1] $edge]
         }
     }
@@ -850,33 +852,37 @@ proc ::broscil::reduce::root {same node} {
     return $node
 }
 
+# Return a cell's arc from an input to an output
+# With no output named, the first arc from the input.
+proc ::broscil::reduce::arc_of {cell_name input {output ""}} {
+    foreach arc [::broscil::cell_arcs $cell_name] {
+        if {[dict get $arc related] eq $input && ($output eq "" || [dict get $arc output] eq $output)} {
+            return $arc
+        }
+    }
+    ::broscil::fail "reduce: $cell_name has no arc from $input[expr {$output eq "" ? "" : " to $output"}]" REDUCE
+}
+
+# List a cell's nodes in the order of its ports
+proc ::broscil::reduce::port_nodes {cell_name nodes} {
+    return [lmap port [dict get [::broscil::cell $cell_name] ports] {
+        if {![dict exists $nodes $port]} {
+            ::broscil::fail "reduce: $cell_name port $port has no node" REDUCE
+        }
+        dict get $nodes $port
+    }]
+}
+
 # Write one instance of a cell
 # The input is on the given node, the output on another, supplies on VDD and VSS, and every
 # other input held in the first side state in which the input moves the output.
 proc ::broscil::reduce::cell_line {instance cell_name input input_node output_node} {
-    set cell [::broscil::cell $cell_name]
-    set arc {}
-    foreach candidate [::broscil::cell_arcs $cell_name] {
-        if {[dict get $candidate related] eq $input} {
-            set arc $candidate
-            break
-        }
-    }
-    if {$arc eq ""} {
-        ::broscil::fail "reduce: $cell_name has no arc from $input" REDUCE
-    }
+    set arc [arc_of $cell_name $input]
     set nodes [dict create $input $input_node [dict get $arc output] $output_node VDD VDD VSS VSS]
     foreach {pin value} [dict get [lindex [dict get $arc sides] 0] side] {
         dict set nodes $pin [expr {$value ? "VDD" : "VSS"}]
     }
-    set words {}
-    foreach port [dict get $cell ports] {
-        if {![dict exists $nodes $port]} {
-            ::broscil::fail "reduce: $cell_name port $port has no node" REDUCE
-        }
-        lappend words [dict get $nodes $port]
-    }
-    return "$instance [join $words] $cell_name"
+    return "$instance [join [port_nodes $cell_name $nodes]] $cell_name"
 }
 
 # Build one playback deck
@@ -891,23 +897,12 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
     set cell [::broscil::cell $cell_name]
 
     # Choose the input edge from the arc's sense
-    set arc {}
-    foreach candidate [::broscil::cell_arcs $cell_name] {
-        if {[dict get $candidate related] eq $related && [dict get $candidate output] eq $output} {
-            set arc $candidate
-        }
-    }
-    if {$arc eq ""} {
-        ::broscil::fail "reduce: $cell_name has no arc from $related to $output" REDUCE
-    }
-    set side [lindex [dict get $arc sides] 0]
+    set side [lindex [dict get [arc_of $cell_name $related $output] sides] 0]
     set rising [expr {($edge eq "rise") == ([dict get $side sense] eq "positive")}]
     set in_edge [expr {$rising ? "rise" : "fall"}]
-    set driver [driver $library $cell_name $output $related $edge]
-    set attributes [lindex $library 2]
-    set input_driver [driver $library $cell_name $output $related $in_edge]
-    set ramp [expr {$slew / ([dict get $input_driver upper] - [dict get $input_driver lower])}]
-    set in_threshold [expr {[join [dict get $attributes input_threshold_pct_$in_edge]] / 100.0}]
+    set levels [thresholds $library $edge]
+    set input_levels [thresholds $library $in_edge]
+    set ramp [expr {$slew / ([dict get $input_levels upper] - [dict get $input_levels lower])}]
 
     # Size the window and step
     # The window holds three times the driver's delay and transition at Ceff and four
@@ -924,12 +919,7 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
         dict set nodes $pin side_$pin
         lappend sides "vside_$pin side_$pin 0 [expr {$value ? {{vdd}} : 0}]"
     }
-    set words [lmap port [dict get $cell ports] {
-        if {![dict exists $nodes $port]} {
-            ::broscil::fail "reduce: $cell_name port $port has no node" REDUCE
-        }
-        dict get $nodes $port
-    }]
+    set words [port_nodes $cell_name $nodes]
 
     # Collect the netlists of the driver and the load cells
     set netlists [list [dict get $cell netlist_text]]
@@ -950,8 +940,8 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
         START [expr {$rising ? 0 : {{vdd}}}] END [expr {$rising ? {{vdd}} : 0}] \
         SIDES [join $sides \n] DRIVER_NODES [join $words] LOAD $load \
         STEP [::broscil::decks::seconds $step] TSTOP [::broscil::decks::seconds $tstop] \
-        IN_V [format %.6g [expr {$in_threshold * $vdd}]] DIR_IN $in_edge \
-        OUT_V [format %.6g [expr {[dict get $driver threshold] * $vdd}]] DIR_OUT $edge]
+        IN_V [format %.6g [expr {[dict get $input_levels input] * $vdd}]] DIR_IN $in_edge \
+        OUT_V [format %.6g [expr {[dict get $levels threshold] * $vdd}]] DIR_OUT $edge]
 
     # Measure the first load pin on the full network
     set measures {input output}
@@ -959,7 +949,7 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
     if {[dict size $load_nodes]} {
         set node [lindex [dict values $load_nodes] 0]
         foreach {measure level} [list load threshold load_lower lower load_upper upper] {
-            lappend lines ".meas tran $measure when v($node)=[format %.6g [expr {[dict get $driver $level] * $vdd}]] $edge=1"
+            lappend lines ".meas tran $measure when v($node)=[format %.6g [expr {[dict get $levels $level] * $vdd}]] $edge=1"
             lappend measures $measure
         }
     }
@@ -1126,16 +1116,15 @@ proc ::broscil::check_reduction {args} {
                 fail "check_reduction: cannot read $file; run flows/structures.tcl first"
             }
         }
-        set result [dict get [reduce_nets -liberty $liberty $full -nets wire] wire]
         set outside ""
-        if {[catch {reduce_nets -liberty $liberty -slew $slew -nets wire $full} with_ceff caught]} {
+        if {[catch {reduce_nets -liberty $liberty -slew $slew -nets wire $full} result caught]} {
             if {[dict get $caught -errorcode] ne {BROSCIL TABLE}} {
-                return -options $caught $with_ceff
+                return -options $caught $result
             }
-            set outside $with_ceff
-        } else {
-            set result [dict get $with_ceff wire]
+            set outside $result
+            set result [reduce_nets -liberty $liberty -nets wire $full]
         }
+        set result [dict get $result wire]
         set reduced [file join $folder spef $name.spef]
         write_reduced_spef -design $name -spef $full -reduced [dict create wire $result] $reduced
         spef::sta_check $liberty $verilog $reduced $name [file join $folder sta $name]
@@ -1184,9 +1173,10 @@ proc ::broscil::check_reduction {args} {
         set result [dict get [reduce_nets -liberty $liberty -slew $slow -nets wire [dict get $row full]] wire]
         set second [check_playback -spef [dict get $row full] -net wire -reduced $result \
             -liberty $liberty -slew $slow -run [file join $folder jobs] -label "playback $name at $slow ns" {*}$halve]
-        foreach entry [concat $first $second] {
-            dict set entry lumped [dict get $row result pi lumped]
-            lappend playback [dict merge $entry [dict create name $name number [dict get $row number]]]
+        foreach run {first slow} entries [list $first $second] {
+            foreach entry $entries {
+                lappend playback [dict merge $entry [dict create name $name number [dict get $row number] run $run]]
+            }
         }
     }
     return [dict create rows $rows chosen $chosen sta $sta playback $playback slew $slew \
@@ -1259,8 +1249,8 @@ proc ::broscil::write_reduction_report {args} {
     set corner [join [dict get [lindex [libread::read [dict get $check liberty]] 2] default_operating_conditions]]
     set slew [dict get $check slew]
     set rows [dict get $check rows]
-    set first [lmap entry [dict get $check playback] {expr {[dict get $entry slew] == $slew ? $entry : [continue]}}]
-    set slow [lmap entry [dict get $check playback] {expr {[dict get $entry slew] != $slew ? $entry : [continue]}}]
+    set first [lmap entry [dict get $check playback] {expr {[dict get $entry run] eq "first" ? $entry : [continue]}}]
+    set slow [lmap entry [dict get $check playback] {expr {[dict get $entry run] eq "slow" ? $entry : [continue]}}]
 
     set lines {}
     lappend lines "# Reduction of the shuttle's nets" ""
