@@ -5,9 +5,10 @@ Broscil turns the kit's standard cells into Liberty from its own ngspice runs,
 draws, checks and extracts the wire structures that load its rings, and
 reduces each structure's net to a pi model and an effective capacitance. You
 write a run script in Tcl; ``bin/broscil SCRIPT.tcl`` loads the package in
-lib/broscil/ and sources it. flows/library.tcl characterises sg13g2_inv_1 and
-sg13g2_nand2_2 at typ_1p20V_25C; flows/structures.tcl draws, checks and
-extracts the shuttle; flows/reduction.tcl reduces its nets; flows/main.tcl
+lib/broscil/ and sources it. flows/library.tcl measures the driver waveform
+from the ring cells' own output edges and characterises sg13g2_inv_1 and
+sg13g2_nand2_2 at typ_1p20V_25C with it; flows/structures.tcl draws, checks
+and extracts the shuttle; flows/reduction.tcl reduces its nets; flows/main.tcl
 runs all three.
 
 Design
@@ -28,6 +29,11 @@ Design
      - ``read_cells -config signoff/broscil.toml``
      - kit GDS through ``signoff extract``
      - build/extracted/CELL.spice
+   * - Driver waveform
+     - ``measure_waveforms``, ``choose_waveform``, ``write_waveform``,
+       ``set_driver_waveform``
+     - decks/waveform/stages.sp
+     - liberty/waveform.tcl, signoff/waveform.toml, reports/waveform.md
    * - Characterisation
      - ``define_template``, ``define_cell``, ``char_library``
      - decks/char/arc.sp, decks/char/leakage.sp
@@ -38,8 +44,12 @@ Design
      - liberty/grids/CORNER.tcl
    * - Liberty
      - ``write_library``
-     - the tables
+     - the tables, the driver waveform
      - build/lib/broscil_CORNER.lib
+   * - Chain test
+     - ``time_chain``, ``judge_chain``
+     - tests/cases/chain.v, tests/cases/chain.sp, a Liberty
+     - build/chain/CORNER/
    * - Report
      - ``run_signoff``, ``write_report``
      - build/signoff/broscil/
@@ -54,6 +64,42 @@ states of the other inputs in which that input moves the output, and the
 sense in each. A nand2 input needs the other input high; a mux2 select is
 non-unate. Where several side states are allowed, each table holds the
 slowest, and the transition and energy come from the same state.
+
+Driver waveform
+---------------
+
+A stage in a real path is driven by a gate, whose edge has a long upper tail,
+not by a straight ramp. Broscil drives every related pin with one shape, the
+driver waveform, scaled so that its 20 to 80 % time is the index slew.
+
+The library flow measures it first. Each of the six ring cells drives a stage
+of its own kind and a lumped load of 5, 40 and 150 fF; the middle of three
+stages is timed at 1, 5, 10, 20, ... 90, 95 and 99 % of its swing on both
+edges. Each edge is normalised to its 50 % point and its 20 to 80 % time, and
+the shape is the median at each share; its ends at 0 and 100 % continue the
+first and last measured segments by a quarter of their length. The shape is
+never fitted to the kit's tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Holds
+   * - liberty/waveform.tcl
+     - ``set_driver_waveform broscil_gate -shares ... -times ...``, sourced by
+       the flow before characterisation
+   * - signoff/waveform.toml
+     - the same points as ``[models] waveform``, included by
+       signoff/broscil.toml, so that ``signoff run`` simulates the same edge
+   * - the Liberty
+     - ``normalized_driver_waveform`` with a row per index slew, named on every
+       input pin by ``driver_waveform_rise`` and ``driver_waveform_fall``
+
+The main job writes both files; CI measures the shape again and stops when it
+differs from liberty/waveform.tcl or signoff/waveform.toml by more than 1e-4
+of the 20 to 80 % time. reports/waveform.md gives the measured edges, the
+chosen shape with its scatter, the pin capacitance, the chains and the kit
+median before and after.
 
 Normal operation
 ----------------
@@ -89,9 +135,9 @@ Measurements
      - Input at ``delay_inp_*`` of VDD to output at ``delay_out_*`` (50 %).
    * - Transition
      - Output from ``slew_lower_*`` to ``slew_upper_*`` (20 % to 80 %).
-   * - Input ramp
-     - A straight ramp from rail to rail whose 20 % to 80 % time is the
-       index slew.
+   * - Input edge
+     - The driver waveform from rail to rail, scaled so that its 20 % to 80 %
+       time is the index slew.
    * - Internal energy
      - VDD times the supply charge over the edge's window, less the supply's
        leakage in the state the edge leads to over the same window, less the
@@ -100,18 +146,39 @@ Measurements
        output edges push charge back into the supply through the cell's
        coupling capacitance. Rise plus fall is what a cycle costs.
    * - Pin capacitance
-     - Charge from the input's source over the swing, at
-       ``capacitance_slew`` and ``capacitance_load``, the largest over side
-       states, for each input edge.
+     - For each input edge, the charge from the input's source while the
+       input moves from its 20 % to its 80 % point, over that part of the
+       swing, at ``capacitance_slew`` and ``capacitance_load``, the largest
+       over side states; written as ``rise_capacitance`` and
+       ``fall_capacitance``, and their mean as ``capacitance``. The Miller
+       charge that arrives as the input's tail settles is left out: the
+       driver's edge is past its upper threshold by then. Counting the whole
+       edge made chain stages that drive sg13g2_nand2_2 up to 12 % slow in
+       OpenSTA.
    * - Leakage
      - Power from every source at the operating point, the inputs' gate
        current included, for every input state.
 
 Each arc deck holds both edges: the related pin rises, settles, and falls.
-Each edge's window is its input ramp plus ``settle_constants`` output time
+Each edge's window is its input edge plus ``settle_constants`` output time
 constants, taken from two long estimate runs per side state at the smallest
-slew; the maximum step is the shorter of the input ramp and the estimated
-output slew over ``step_fraction``.
+slew; the maximum step is the shorter of a straight ramp of the same slew and
+the estimated output slew over ``step_fraction``. Decks integrate with Gear's
+method: the trapezoidal rule leaves a numerical supply current of tens of nA
+that decays over tens of ns after an edge, where Gear's settles on the
+leakage to 0.2 % with the same delays to 0.001 ps.
+
+Every window must end with the supply back at leakage: the excess current at
+its end, held for the window's length, must be under ``settle_share`` (1 %)
+of the edge's charge. A window that fails is doubled on that edge and run
+again, at most four times; then the step stops. sg13g2_nand2_2's stacked node
+charges by subthreshold current that falls as 1/t, so its charge grows with
+the log of the window and never quite ends; the bound holds what one more
+doubling would add under 0.7 %.
+
+Table points are kept by the job's key, which hashes the whole deck, so a
+corner redefined at another temperature in one process runs new jobs and
+gets new delays.
 
 Jobs
 ----
@@ -624,8 +691,29 @@ with a line ``N passed, N failed``.
      - leakage in both states of sg13g2_inv_1 against the supply and input
        currents of separate runs
    * - capacitance.test
-     - pin capacitance: an ideal capacitor of the measured value on the same
-       ramp draws the pin's charge
+     - pin capacitance per edge: an ideal capacitor of each measured value on
+       the same driver-waveform edges draws the pin's charge between the slew
+       thresholds, on a pin whose rise and fall differ
+   * - char.test
+     - the settling check just inside and past 1 % on each window and below
+       leakage, the doubling of the window that failed, pin capacitance of
+       each edge by hand; a corner redefined at 125 C under the same name
+       that must give new delays
+   * - waveform.test
+     - non-rising, missing and garbled shape points; interpolation between
+       points, in the last interval and past the rail; the slew scale and a
+       falling edge by hand; an RC edge's normalised shape by hand; the median
+       in both orders of three unequal edges, and the worst scatter; garbled
+       edges; signoff's TOML read back, and the committed TOML equal to the
+       committed shape; the arc deck's source in ngspice, 20 to 80 % in one
+       index slew on both edges
+   * - chain.test
+     - eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 at 5, 40 and
+       150 fF a stage, a 60 ps driver-waveform input, both edges, timed in
+       OpenSTA on the committed Liberty and in ngspice with the step halved
+       once; fails when a path is off by more than 10 % and prints every
+       stage's error against 5 % or 2 ps; the path bound just past 10 %, the
+       worst stage in both orders, garbled Verilog, decks and OpenSTA logs
    * - yosys.test
      - a four-bit adder mapped to each committed and built Liberty
    * - pending.test

@@ -24,11 +24,13 @@ proc setup_characteriser {} {
     foreach {name value} {
         delay_inp_rise 0.5 delay_inp_fall 0.5 delay_out_rise 0.5 delay_out_fall 0.5
         slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8
-        capacitance_slew 0.0966 capacitance_load 0.0234 settle_constants 10 step_fraction 50
+        capacitance_slew 0.0966 capacitance_load 0.0234 settle_constants 10 settle_share 0.01
+        step_fraction 50
     } {
         ::broscil::set_var $name $value
     }
     ::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
+    namespace eval ::broscil [list source [file join $::test_root liberty waveform.tcl]]
     ::broscil::define_template -type delay -index_1 {0.0186 0.0966 2.5074} -index_2 {0.001 0.0234 0.3} test_ds1
     ::broscil::define_cell -input {A} -output {Y} -function {Y "!A"} -template test_ds1 sg13g2_inv_1
     ::broscil::read_cells -config signoff/broscil.toml sg13g2_inv_1

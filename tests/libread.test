@@ -37,18 +37,29 @@ test libread-1.2 {a table gives its index and rows} -body {
     lsort [dict keys [::broscil::libread::table $generated sg13g2_inv_1 Y A cell_rise]]
 } -result {index_1 index_2 rows}
 
-test libread-1.3 {the inverter's cell_rise is 14 by 11} -body {
-    # 14 slews in index_1, 11 loads in index_2, 14 quoted rows of 11 values
+# Read the inverter's first cell_rise from the text
+# A plain regular expression, apart from the reader, gives the counts and corners.
+set text [::broscil::read_text [file join $test_root liberty broscil_typ_1p20V_25C.lib]]
+set start [string first "related_pin : \"A\"" [string range $text [string first "cell (sg13g2_inv_1)" $text] end]]
+set group [string range $text [expr {[string first "cell (sg13g2_inv_1)" $text] + $start}] end]
+regexp {cell_rise \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);} $group -> text_index_1 text_index_2 text_values
+set text_rows [regexp -all -inline {"[^"]*"} $text_values]
+set first_row [split [string trim [lindex $text_rows 0] {"}] ,]
+set last_row [split [string trim [lindex $text_rows end] {"}] ,]
+set expected_size [list [llength [split $text_index_1 ,]] [llength [split $text_index_2 ,]] [llength $text_rows] [llength $first_row]]
+set expected_corners [list [string trim [lindex $first_row 0]] [string trim [lindex $last_row end]]]
+puts "libread.test: the inverter's cell_rise in the text: [lrange $expected_size 0 1] by size, corners $expected_corners"
+
+test libread-1.3 {the inverter's cell_rise has the text's size} -body {
     set table [::broscil::libread::table $generated sg13g2_inv_1 Y A cell_rise]
     list [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
         [llength [dict get $table rows]] [lsort -unique [lmap row [dict get $table rows] {llength $row}]]
-} -result {14 11 14 11}
+} -result $expected_size
 
-test libread-1.4 {the inverter's cell_rise corners} -body {
-    # copied from the file: first row starts 0.019166, last row ends 1.9241
+test libread-1.4 {the inverter's cell_rise corners are the text's} -body {
     set rows [dict get [::broscil::libread::table $generated sg13g2_inv_1 Y A cell_rise] rows]
     list [lindex $rows 0 0] [lindex $rows end end]
-} -result {0.019166 1.9241}
+} -result $expected_corners
 
 test libread-1.5 {the inverter's cell_rise index ends} -body {
     # copied from the file: index_1 0.0186 to 2.5074, index_2 0.001 to 0.3

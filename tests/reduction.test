@@ -353,12 +353,19 @@ test reduction-5.1 {the reduced SPEF writes the near capacitor first} -body {
     lsearch -inline -glob [split [::broscil::read_text $path] \n] {\*C2_R1_C1 *}
 } -result {*C2_R1_C1 100 1000 10}
 
+# Work out the reduced line's C and Elmore delay by hand
+# The line's 200 fF and the pin's larger edge from the Liberty; its Elmore delay is
+# 3 kohm times 100 fF and the pin.
+set library [::broscil::libread::read $liberty]
+set pin_femtofarads [tcl::mathfunc::max {*}[lmap edge {rise fall} {::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A $edge}]]
+set line_total [format %.8g [expr {200.0 + $pin_femtofarads}]]
+set line_elmore [format %.8g [expr {3000.0 * (100.0 + $pin_femtofarads) * 1e-6}]]
+puts "reduction.test: the load pin's larger edge is [format %.6g $pin_femtofarads] fF"
+
 test reduction-5.2 {the reduced SPEF carries the C and Elmore delay with the load pin, in fF and ns} -body {
-    # The line's 200 fF and the pin's larger edge, 3.09502 fF; its Elmore delay 3 kohm times
-    # (100 fF + 3.09502 fF) = 0.309285 ns.
     set text [::broscil::read_text $line_file]
     list [lsearch -inline -glob [split $text \n] {\*R_NET wire *}] [lsearch -inline -glob [split $text \n] {\*RC u_load:A *}]
-} -result {{*R_NET wire 203.09502} {*RC u_load:A 0.30928506}}
+} -result [list "*R_NET wire $line_total" "*RC u_load:A $line_elmore"]
 
 test reduction-5.3 {OpenSTA reads the reduced SPEF with no warning and every driver annotated} -body {
     set read [::broscil::spef::sta_check $liberty $line_verilog $line_file line [file join $folder read_check]]

@@ -89,9 +89,11 @@ proc synthetic_arc {index_1 index_2} {
     foreach point [concat [::broscil::char::grid_points $grid] [::broscil::char::candidate_points $grid]] {
         lassign $point slew load
         set delay [expr {0.01 + 0.5 * $slew * $slew + 2.0 * $load}]
-        set ::broscil::char::points([list $id $slew $load]) [dict create \
+        set job [list synthetic $slew $load]
+        set ::broscil::char::figures_of($job) [dict create \
             delay_rise $delay delay_fall $delay transition_rise $delay transition_fall $delay \
             energy_rise 0.001 energy_fall 0.001]
+        set ::broscil::char::points([list $id $slew $load]) [list {} $job]
     }
     return [list [dict create id $id] $grid]
 }
@@ -125,20 +127,21 @@ foreach {name value} {slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.
         settle_constants 10 step_fraction 50} {
     ::broscil::set_var $name $value
 }
+::broscil::set_driver_waveform window_test -shares {0 0.2 0.8 1} -times {0 0.5 1.5 2.5}
 set case [dict create cell test_cell related A output Y side {} sense negative]
 set ::broscil::char::estimates($case) [dict create loads {0.001 0.3} rise {0.02 1.2} fall {0.01 0.9}]
 
 test window-1.1 {the falling output's slew is interpolated in load} -body {
-    # load 0.1505 pF is halfway: fall slew 0.455 ns, first window 0.1/0.6 + 10 * 0.455 / ln 4
+    # load 0.1505 pF is halfway: fall slew 0.455 ns; the input edge lasts 2.5 slews
     dict get [::broscil::char::window $case 0.1 0.1505] first
-} -match near -result [list [expr {0.1 / 0.6 + 10 * 0.455 / log(4.0)}] 1e-9]
+} -match near -result [list [expr {0.25 + 10 * 0.455 / log(4.0)}] 1e-9]
 
 test window-1.2 {the rising output's slew sets the second window} -body {
     dict get [::broscil::char::window $case 0.1 0.1505] second
-} -match near -result [list [expr {0.1 / 0.6 + 10 * 0.61 / log(4.0)}] 1e-9]
+} -match near -result [list [expr {0.25 + 10 * 0.61 / log(4.0)}] 1e-9]
 
 test window-1.3 {the step follows the shortest edge} -body {
-    # the input ramp 0.1667 ns is shorter than either output slew
+    # a straight ramp of the slew, 0.1667 ns, is shorter than either output slew
     dict get [::broscil::char::window $case 0.1 0.1505] step
 } -match near -result [list [expr {0.1 / 0.6 / 50}] 1e-9]
 

@@ -8,14 +8,15 @@
 @NETLIST@
 
 * ---- parameters
-* The related pin moves rail to rail in a straight ramp whose lower-to-upper time is the slew.
+* The related pin moves rail to rail in the driver waveform @WAVEFORM@, scaled so that its
+* lower-to-upper time is the slew; each edge lasts @EDGE_1@ s and @EDGE_2@ s. Its pin
+* charge is taken between the slew thresholds, and over the whole edge for comparison.
 .param vdd=@VDD@ slew=@SLEW@ load=@LOAD@
-.param ramp_1=@RAMP_1@ ramp_2=@RAMP_2@ t0=@T0@ t1=@T1@ tstop=@TSTOP@
 
 * ---- supplies and inputs
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vrelated @RELATED@ 0 pwl(0 @START@ {t0} @START@ {t0+ramp_1} @END@ {t1} @END@ {t1+ramp_2} @START@)
+vrelated @RELATED@ 0 pwl(@SOURCE@)
 @SIDES@
 
 * ---- circuit
@@ -23,6 +24,9 @@ xcell @PORTS@ @CELL@
 cload @OUTPUT@ 0 {load}
 
 * ---- analysis
+* Gear integration: the trapezoidal rule leaves a numerical supply current of tens of nA
+* that decays over tens of ns after an edge, so the supply never returns to leakage.
+.options method=gear
 .tran @STEP@ @TSTOP@ 0 @STEP@
 
 * ---- first edge: related pin moves from @START_NAME@
@@ -31,7 +35,9 @@ cload @OUTPUT@ 0 {load}
 .meas tran lower_1 when v(@OUTPUT@)=@LOWER_1_V@ @DIR_OUT_1@=1
 .meas tran upper_1 when v(@OUTPUT@)=@UPPER_1_V@ @DIR_OUT_1@=1
 .meas tran supply_1 integ i(vdd) from=@T0@ to=@T1@
-.meas tran pin_1 integ i(vrelated) from=@T0@ to=@T1@
+.meas tran pin_1 integ i(vrelated) from=@PIN_FROM_1@ to=@PIN_TO_1@
+.meas tran swing_1 integ i(vrelated) from=@T0@ to=@END_1@
+.meas tran settled_1 find i(vdd) at=@SETTLED_1@
 
 * ---- second edge: related pin returns
 .meas tran input_2 when v(@RELATED@)=@IN_2_V@ @DIR_IN_2@=1 td=@T1@
@@ -39,6 +45,8 @@ cload @OUTPUT@ 0 {load}
 .meas tran lower_2 when v(@OUTPUT@)=@LOWER_2_V@ @DIR_OUT_2@=1 td=@T1@
 .meas tran upper_2 when v(@OUTPUT@)=@UPPER_2_V@ @DIR_OUT_2@=1 td=@T1@
 .meas tran supply_2 integ i(vdd) from=@T1@ to=@TSTOP@
-.meas tran pin_2 integ i(vrelated) from=@T1@ to=@TSTOP@
+.meas tran pin_2 integ i(vrelated) from=@PIN_FROM_2@ to=@PIN_TO_2@
+.meas tran swing_2 integ i(vrelated) from=@T1@ to=@END_2@
+.meas tran settled_2 find i(vdd) at=@SETTLED_2@
 
 .end

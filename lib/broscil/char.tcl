@@ -9,15 +9,18 @@ namespace eval ::broscil {
 }
 
 namespace eval ::broscil::char {
-    variable measures {input_1 output_1 lower_1 upper_1 supply_1 pin_1
-        input_2 output_2 lower_2 upper_2 supply_2 pin_2}
+    variable measures {input_1 output_1 lower_1 upper_1 supply_1 pin_1 swing_1 settled_1
+        input_2 output_2 lower_2 upper_2 supply_2 pin_2 swing_2 settled_2}
     variable timing_tables {delay_rise delay_fall transition_rise transition_fall}
+    variable figures_of
+    array set figures_of {}
     variable points
     array set points {}
     variable estimates
     array set estimates {}
     variable supply
     array set supply {}
+    variable settle_doublings 4
 }
 
 # Characterise the defined cells at the current operating condition
@@ -45,6 +48,13 @@ proc ::broscil::char_library {args} {
     }
     set label "char $corner_name"
     set started [clock milliseconds]
+
+    # Forget the last call's points
+    # Figures stay keyed by job, whose hash holds the whole deck; the points of a table,
+    # its estimates and its leakage belong to this call's corner.
+    array unset char::points
+    array unset char::estimates
+    array unset char::supply
 
     # Gather the arcs and their grids
     if {[dict exists $options -grids]} {
@@ -129,9 +139,10 @@ proc ::broscil::char_library {args} {
     foreach name $names {
         dict set result $name [dict create name $name area [kit_cell $name] \
             arcs [dict get $cells_data $name] pins [dict get $pins $name] \
-            leakage [dict get $leakage $name] cell [cell $name]]
+            leakage [dict get $leakage $name] cell [cell $name] \
+            waveform [dict get [driver_waveform] name]]
     }
-    set library($corner_name) [dict create corner $corner cells $result]
+    set library($corner_name) [dict create corner $corner cells $result waveform [driver_waveform]]
     set statistics [jobs::statistics]
     dict set library($corner_name) statistics $statistics
     dict set library($corner_name) seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -170,30 +181,83 @@ proc ::broscil::char::arc_job {case corner slew load window run} {
 # each output edge's slew as a line in load; the windows and steps of the grid follow from it.
 proc ::broscil::char::estimate {arcs corner run workers label} {
     variable estimates
-    set jobs {}
-    set plan {}
+    set requests {}
     set window [dict create t0 0.02 first 40.0 second 40.0 step 0.02]
     foreach arc $arcs {
         set grid $::broscil::grids([dict get $arc id])
         set slew [lindex [dict get $grid index_1] 0]
         foreach case [cases $arc] {
             foreach load [list [lindex [dict get $grid index_2] 0] [lindex [dict get $grid index_2] end]] {
-                set job [arc_job $case $corner $slew $load $window $run]
-                lappend jobs $job
-                lappend plan [list $case $slew $load [dict get $job key]]
+                lappend requests [list $case $slew $load $window]
             }
         }
     }
-    set results [::broscil::jobs::run $jobs -workers $workers -label "$label estimate"]
-    foreach {low high} $plan {
-        lassign $low case slew load_low key_low
-        lassign $high - - load_high key_high
-        set figures_low [figures $case $corner $slew $load_low $window [dict get $results $key_low]]
-        set figures_high [figures $case $corner $slew $load_high $window [dict get $results $key_high]]
+    set found [run_requests $requests $corner $run $workers "$label estimate"]
+    foreach {low high} $found {
+        lassign $low case slew load_low - figures_low
+        lassign $high - - load_high - figures_high
         set estimates($case) [dict create loads [list $load_low $load_high] \
             rise [list [dict get $figures_low transition_rise] [dict get $figures_high transition_rise]] \
             fall [list [dict get $figures_low transition_fall] [dict get $figures_high transition_fall]]]
     }
+}
+
+# Run arc points until every window ends settled
+# Each request is a case, slew, load and window. A window whose supply has not returned
+# to leakage is doubled on that edge and run again, at most settle_doublings times.
+# Returns each request with its job key and figures, in order.
+proc ::broscil::char::run_requests {requests corner run workers label} {
+    variable figures_of
+    variable settle_doublings
+    set pending {}
+    foreach request $requests {
+        lappend pending [llength $pending] $request 0
+    }
+    set done [dict create]
+    while {[llength $pending]} {
+        set jobs {}
+        set plan {}
+        foreach {position request doublings} $pending {
+            lassign $request case slew load window
+            set job [arc_job $case $corner $slew $load $window $run]
+            lappend jobs $job
+            lappend plan $position $request $doublings $job
+        }
+        set results [::broscil::jobs::run $jobs -workers $workers -label $label]
+        set pending {}
+        foreach {position request doublings job} $plan {
+            lassign $request case slew load window
+            set key [dict get $job key]
+            if {![info exists figures_of($key)]} {
+                set status [catch {figures $case $corner $slew $load $window [dict get $results $key]} found options]
+                if {$status && [dict get $options -errorcode] eq {BROSCIL SETTLE}} {
+                    if {$doublings >= $settle_doublings} {
+                        ::broscil::fail "$found, after $doublings doublings of the window; job [dict get $job folder]" SETTLE
+                    }
+                    lappend pending $position [list $case $slew $load [longer $window $found]] [expr {$doublings + 1}]
+                    continue
+                } elseif {$status} {
+                    return -options $options $found
+                }
+                set figures_of($key) $found
+            }
+            dict set done $position [list $case $slew $load $key $figures_of($key)]
+        }
+        if {[llength $pending]} {
+            ::broscil::say "$label: [expr {[llength $pending] / 3}] windows doubled where the supply had not settled"
+        }
+    }
+    return [lmap position [lsort -integer [dict keys $done]] {dict get $done $position}]
+}
+
+# Double the edge windows that did not settle
+proc ::broscil::char::longer {window message} {
+    foreach {edge name} {1 first 2 second} {
+        if {[string match "*window $edge *" $message]} {
+            dict set window $name [expr {2.0 * [dict get $window $name]}]
+        }
+    }
+    return $window
 }
 
 # Choose the window and step of one point
@@ -209,16 +273,20 @@ proc ::broscil::char::window {case slew load} {
         lassign [dict get $estimate $edge] low high
         set output($edge) [expr {max(0.001, $low + $share * ($high - $low))}]
     }
+    set shape [::broscil::driver_waveform]
+    set edge_rise [::broscil::waveform::duration $shape $slew rise]
+    set edge_fall [::broscil::waveform::duration $shape $slew fall]
     set ramp_rise [expr {$slew / ([::broscil::get_var slew_upper_rise] - [::broscil::get_var slew_lower_rise])}]
     set ramp_fall [expr {$slew / ([::broscil::get_var slew_upper_fall] - [::broscil::get_var slew_lower_fall])}]
     set settle [::broscil::get_var settle_constants]
 
-    # Size each edge's window from the output's time constant
-    # An exponential edge takes ln 4 time constants from 20 % to 80 %.
+    # Size each edge's window from the input edge and the output's time constant
+    # An exponential edge takes ln 4 time constants from 20 % to 80 %. The step follows the
+    # input's 0 to 100 % time of a straight ramp of the same slew, as the grids were refined.
     set out_1 [expr {[dict get $case sense] eq "positive" ? "rise" : "fall"}]
     set out_2 [expr {$out_1 eq "rise" ? "fall" : "rise"}]
-    set first [expr {$ramp_rise + $settle * $output($out_1) / log(4.0)}]
-    set second [expr {$ramp_fall + $settle * $output($out_2) / log(4.0)}]
+    set first [expr {$edge_rise + $settle * $output($out_1) / log(4.0)}]
+    set second [expr {$edge_fall + $settle * $output($out_2) / log(4.0)}]
     set step [expr {min($ramp_rise, $ramp_fall, $output(rise), $output(fall)) / [::broscil::get_var step_fraction]}]
     return [dict create t0 0.02 first $first second $second step $step]
 }
@@ -241,6 +309,7 @@ proc ::broscil::char::figures {case corner slew load window results} {
     set rest(1) [supply_leakage $case 1]
     set rest(2) [supply_leakage $case 0]
     set figures [dict create]
+    set unsettled {}
     foreach edge {1 2} {
         set direction $out($edge)
         set delay [expr {($value(output_$edge) - $value(input_$edge)) * 1e9}]
@@ -253,14 +322,35 @@ proc ::broscil::char::figures {case corner slew load window results} {
         dict set figures delay_$direction $delay
         dict set figures transition_$direction $transition
         dict set figures energy_$direction [expr {$energy * 1e12}]
+
+        # Check the supply is back at leakage
+        # Its excess at the window's end, held for the window's length, must be under
+        # settle_share of the edge's charge. A stacked node charges by subthreshold current
+        # that falls as 1/t, so its charge grows with the log of the window and never ends;
+        # the share bounds what one more doubling of the window would add.
+        set excess [expr {-$value(settled_$edge) - $rest($edge)}]
+        set share [expr {abs($excess) * $width($edge) / max(abs($charge), 1e-30)}]
+        if {$share > [::broscil::get_var settle_share]} {
+            lappend unsettled "window $edge ends with the supply [format %.4g [expr {-$value(settled_$edge)}]] A against its leakage [format %.4g $rest($edge)] A ([format %.3g [expr {100.0 * $share}]] % of the edge's charge over the window)"
+        }
+    }
+    if {[llength $unsettled]} {
+        ::broscil::fail "$where: [join $unsettled {; }]" SETTLE
     }
 
-    # Take the related pin's charge over the swing
-    set rising [expr {-$value(pin_1) / $vdd * 1e12}]
-    set falling [expr {$value(pin_2) / $vdd * 1e12}]
+    # Take the related pin's charge between the slew thresholds
+    # The driver sees this charge while its edge moves between the thresholds that its
+    # slew is measured at; the Miller charge that arrives as the input's tail settles is
+    # counted only in the whole edge's figure, which is reported, not written.
+    set rise_share [expr {[::broscil::get_var slew_upper_rise] - [::broscil::get_var slew_lower_rise]}]
+    set fall_share [expr {[::broscil::get_var slew_upper_fall] - [::broscil::get_var slew_lower_fall]}]
+    set rising [expr {-$value(pin_1) / ($rise_share * $vdd) * 1e12}]
+    set falling [expr {$value(pin_2) / ($fall_share * $vdd) * 1e12}]
     if {$rising <= 0 || $falling <= 0} {
         ::broscil::fail "$where: pin capacitance $rising and $falling pF must be positive" MEASURE
     }
+    dict set figures capacitance_swing_rise [expr {-$value(swing_1) / $vdd * 1e12}]
+    dict set figures capacitance_swing_fall [expr {$value(swing_2) / $vdd * 1e12}]
     dict set figures capacitance_rise $rising
     dict set figures capacitance_fall $falling
     return $figures
@@ -325,33 +415,26 @@ proc ::broscil::char::candidate_points {grid} {
 # The value at a point is that of the slowest side state, for each output edge.
 proc ::broscil::char::simulate {wanted corner run workers label} {
     variable points
-    set jobs {}
-    set plan {}
+    set requests {}
+    array set asked {}
     foreach {arc list} $wanted {
         foreach point $list {
             lassign $point slew load
-            if {[info exists points([list [dict get $arc id] $slew $load])]} {
+            set point_key [list [dict get $arc id] $slew $load]
+            if {[info exists points($point_key)] || [info exists asked($point_key)]} {
                 continue
             }
-            set entry {}
+            set asked($point_key) 1
             foreach case [cases $arc] {
-                set window [window $case $slew $load]
-                set job [arc_job $case $corner $slew $load $window $run]
-                lappend jobs $job
-                lappend entry [list $case $window [dict get $job key]]
+                lappend requests [list $case $slew $load [window $case $slew $load]]
             }
-            lappend plan [list $arc $slew $load $entry]
         }
     }
-    set results [::broscil::jobs::run $jobs -workers $workers -label $label]
-    foreach item $plan {
-        lassign $item arc slew load entry
-        set per_side {}
-        foreach side $entry {
-            lassign $side case window key
-            lappend per_side [dict get $case side] [figures $case $corner $slew $load $window [dict get $results $key]]
-        }
-        set points([list [dict get $arc id] $slew $load]) [pick_worst $per_side]
+    set found [run_requests $requests $corner $run $workers $label]
+    foreach entry $found {
+        lassign $entry case slew load key
+        set arc_id [list [dict get $corner name] [dict get $case cell] [dict get $case output] [dict get $case related]]
+        lappend points([list $arc_id $slew $load]) [dict get $case side] $key
     }
 }
 
@@ -375,13 +458,19 @@ proc ::broscil::char::pick_worst {per_side} {
 }
 
 # Read a simulated point
+# A point holds the job key of each side state; the figures are the job's.
 proc ::broscil::char::point {id slew load name} {
     variable points
+    variable figures_of
     set key [list $id $slew $load]
     if {![info exists points($key)]} {
         ::broscil::fail "point [join $id /] at $slew ns, $load pF was not simulated" TABLE
     }
-    return [dict get $points($key) $name]
+    set per_side {}
+    foreach {side job} $points($key) {
+        lappend per_side $side $figures_of($job)
+    }
+    return [dict get [pick_worst $per_side] $name]
 }
 
 # Build an arc's tables on its grid
@@ -474,27 +563,22 @@ proc ::broscil::char::refine {arc grid limit} {
 }
 
 # Measure pin capacitance
-# Charge over swing from the related pin's source, at the capacitance slew and load, in every
-# sensitising side state; the largest is kept for each input edge.
+# The charge that the related pin's source delivers while it moves, over the swing, at the
+# capacitance slew and load, in every sensitising side state; the largest is kept for each
+# input edge.
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     set slew [::broscil::get_var capacitance_slew]
     set load [::broscil::get_var capacitance_load]
-    set jobs {}
-    set plan {}
+    set requests {}
     foreach arc $arcs {
         foreach case [cases $arc] {
-            set window [window $case $slew $load]
-            set job [arc_job $case $corner $slew $load $window $run]
-            lappend jobs $job
-            lappend plan [list $case $window [dict get $job key]]
+            lappend requests [list $case $slew $load [window $case $slew $load]]
         }
     }
-    set results [::broscil::jobs::run $jobs -workers $workers -label "$label capacitance"]
     set found [dict create]
-    foreach item $plan {
-        lassign $item case window key
-        set figures [figures $case $corner $slew $load $window [dict get $results $key]]
-        foreach edge {rise fall} {
+    foreach entry [run_requests $requests $corner $run $workers "$label capacitance"] {
+        lassign $entry case - - - figures
+        foreach edge {rise fall swing_rise swing_fall} {
             set pin [list [dict get $case cell] [dict get $case related] $edge]
             dict lappend found $pin [dict get $case side] [dict get $figures capacitance_$edge]
         }

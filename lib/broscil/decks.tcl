@@ -28,22 +28,34 @@ proc ::broscil::decks::seconds {nanoseconds} {
 
 # Build an arc deck
 # Slew and times in ns, load in pF; the window gives t0, both edge windows and the step.
+# The related pin rises at t0 and falls at t1 in the driver waveform.
 proc ::broscil::decks::arc {case corner slew load window} {
     set cell [::broscil::cell [dict get $case cell]]
     set vdd [dict get $corner voltage]
     set related [dict get $case related]
     set output [dict get $case output]
     set sense [dict get $case sense]
+    set shape [::broscil::driver_waveform]
 
     # Name both edges
     # The related pin rises first, so the output rises first on a positive sense.
     set out_1 [expr {$sense eq "positive" ? "rise" : "fall"}]
     set out_2 [expr {$sense eq "positive" ? "fall" : "rise"}]
-    set ramp_1 [expr {$slew / ([::broscil::get_var slew_upper_rise] - [::broscil::get_var slew_lower_rise])}]
-    set ramp_2 [expr {$slew / ([::broscil::get_var slew_upper_fall] - [::broscil::get_var slew_lower_fall])}]
     set t0 [dict get $window t0]
     set t1 [expr {$t0 + [dict get $window first]}]
     set tstop [expr {$t1 + [dict get $window second]}]
+    set edge_1 [::broscil::waveform::duration $shape $slew rise]
+    set edge_2 [::broscil::waveform::duration $shape $slew fall]
+    foreach {edge start direction} [list 1 $t0 rise 2 $t1 fall] {
+        set scale [::broscil::waveform::scale $shape $slew $direction]
+        foreach {key threshold} {from lower to upper} {
+            set share [::broscil::get_var slew_${threshold}_$direction]
+            set pin_${key}_$edge [expr {$start + $scale * [::broscil::waveform::time_at $shape $share]}]
+        }
+    }
+    if {$edge_1 >= [dict get $window first] || $edge_2 >= [dict get $window second]} {
+        ::broscil::fail "arc deck: the input edges of $edge_1 and $edge_2 ns do not fit the windows of [dict get $window first] and [dict get $window second] ns" DECK
+    }
 
     # Tie the side pins
     set sides {}
@@ -57,9 +69,15 @@ proc ::broscil::decks::arc {case corner slew load window} {
         SLEW [seconds $slew] LOAD [format %.6e [expr {$load * 1e-12}]] \
         PROCESS [dict get $corner process] NETLIST [dict get $cell netlist_text] \
         TEMPERATURE [dict get $corner temperature] VDD $vdd \
-        RAMP_1 [seconds $ramp_1] RAMP_2 [seconds $ramp_2] \
+        WAVEFORM [dict get $shape name] EDGE_1 [seconds $edge_1] EDGE_2 [seconds $edge_2] \
+        SOURCE [::broscil::waveform::pwl $shape $slew [list $t0 rise $t1 fall] $vdd] \
         T0 [seconds $t0] T1 [seconds $t1] TSTOP [seconds $tstop] \
-        START 0 END {{vdd}} START_NAME low \
+        END_1 [seconds [expr {$t0 + $edge_1}]] END_2 [seconds [expr {$t1 + $edge_2}]] \
+        PIN_FROM_1 [seconds $pin_from_1] PIN_TO_1 [seconds $pin_to_1] \
+        PIN_FROM_2 [seconds $pin_from_2] PIN_TO_2 [seconds $pin_to_2] \
+        SETTLED_1 [seconds [expr {$t1 - [dict get $window step]}]] \
+        SETTLED_2 [seconds [expr {$tstop - [dict get $window step]}]] \
+        START_NAME low \
         SIDES [join $sides \n] PORTS [dict get $cell ports] STEP [seconds [dict get $window step]] \
         IN_1_V [voltage delay_inp_rise $vdd] DIR_IN_1 rise \
         IN_2_V [voltage delay_inp_fall $vdd] DIR_IN_2 fall \

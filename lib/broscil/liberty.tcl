@@ -75,6 +75,7 @@ proc ::broscil::liberty::library {name data exclude} {
     lappend lines "    voltage : [number [dict get $corner voltage]];"
     lappend lines "  \}"
     lappend lines "  default_operating_conditions : $corner_name;"
+    lappend lines {*}[driver_waveform $data $exclude]
 
     # Write one template pair for each grid
     # ABC's Liberty reader needs every table's index to be as long as its template's.
@@ -116,6 +117,44 @@ proc ::broscil::liberty::library {name data exclude} {
     }
     lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# Write the driver waveform
+# The input edge of every table, at each index slew: the time in ns at which the edge
+# reaches each share of its swing.
+proc ::broscil::liberty::driver_waveform {data exclude} {
+    set shape [dict get $data waveform]
+    set slews {}
+    dict for {cell_name cell} [dict get $data cells] {
+        if {$cell_name ni $exclude} {
+            foreach arc [dict get $cell arcs] {
+                lappend slews {*}[dict get $arc index_1]
+            }
+        }
+    }
+    set slews [lsort -real -unique $slews]
+    set rows {}
+    foreach slew $slews {
+        set scale [::broscil::waveform::scale $shape $slew rise]
+        lappend rows [lmap time [dict get $shape times] {expr {$scale * $time}}]
+    }
+    set template "driver_waveform_[llength $slews]x[llength [dict get $shape shares]]"
+    set lines {}
+    lappend lines "  lu_table_template ($template) \{"
+    lappend lines "    variable_1 : input_net_transition;"
+    lappend lines "    variable_2 : normalized_voltage;"
+    lappend lines "    index_1 ([quoted $slews]);"
+    lappend lines "    index_2 ([quoted [dict get $shape shares]]);"
+    lappend lines "  \}"
+    lappend lines "  normalized_driver_waveform ($template) \{"
+    lappend lines "    driver_waveform_name : \"[dict get $shape name]\";"
+    lappend lines "    index_1 ([quoted $slews]);"
+    lappend lines "    index_2 ([quoted [dict get $shape shares]]);"
+    lappend lines "    values ( \\"
+    lappend lines "      [join [lmap row $rows {quoted $row}] ", \\\n      "] \\"
+    lappend lines "    );"
+    lappend lines "  \}"
+    return $lines
 }
 
 # Write one cell group
@@ -163,6 +202,8 @@ proc ::broscil::liberty::cell_group {cell} {
         lappend lines "      rise_capacitance : [number $rise];"
         lappend lines "      fall_capacitance : [number $fall];"
         lappend lines "      max_transition : [number [tcl::mathfunc::min {*}$slews]];"
+        lappend lines "      driver_waveform_rise : \"[dict get $cell waveform]\";"
+        lappend lines "      driver_waveform_fall : \"[dict get $cell waveform]\";"
         lappend lines "    \}"
     }
 

@@ -41,7 +41,9 @@ proc ::broscil::reference_split {csv corner} {
     set channel [open $csv r]
     set header [::csv::split [gets $channel]]
     set on {}
+    set on_signed {}
     set added {}
+    set all_signed {}
     while {[gets $channel line] >= 0} {
         if {[string trim $line] eq ""} {
             continue
@@ -59,16 +61,19 @@ proc ::broscil::reference_split {csv corner} {
         lassign $field(index) i j
         set grid $grids($id)
         set template [template [dict get [cell $field(cell)] template]]
-        set error [expr {abs($field(own_ps) / $field(kit_ps) - 1.0) * 100.0}]
+        set signed [expr {($field(own_ps) / $field(kit_ps) - 1.0) * 100.0}]
+        lappend all_signed $signed
         if {[lindex [dict get $grid index_1] $i] in [dict get $template index_1]
                 && [lindex [dict get $grid index_2] $j] in [dict get $template index_2]} {
-            lappend on $error
+            lappend on [expr {abs($signed)}]
+            lappend on_signed $signed
         } else {
-            lappend added $error
+            lappend added [expr {abs($signed)}]
         }
     }
     close $channel
-    return [dict create on [median $on] on_count [llength $on] added [median $added] added_count [llength $added]]
+    return [dict create on [median $on] on_count [llength $on] added [median $added] added_count [llength $added] \
+        on_signed [median $on_signed] signed [median $all_signed] whole [median [concat $on $added]]]
 }
 
 # Return the median of a list

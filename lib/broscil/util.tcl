@@ -101,7 +101,7 @@ proc ::broscil::set_var {name value} {
     set known {
         delay_inp_rise delay_inp_fall delay_out_rise delay_out_fall
         slew_lower_rise slew_lower_fall slew_upper_rise slew_upper_fall
-        capacitance_slew capacitance_load step_fraction settle_constants
+        capacitance_slew capacitance_load step_fraction settle_constants settle_share
     }
     if {$name ni $known} {
         fail "set_var: unknown variable $name (known: [join $known {, }])"

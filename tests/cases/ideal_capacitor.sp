@@ -1,18 +1,20 @@
-* Pin capacitance test: the related pin's ramp into an ideal capacitor
+* Pin capacitance test: the related pin's source into an ideal capacitor
 
 * ---- parameters
 .param vdd=@VDD@ capacitance=@CAPACITANCE@
-.param ramp_1=@RAMP_1@ ramp_2=@RAMP_2@ t0=@T0@ t1=@T1@
 
 * ---- supplies and inputs
-vrelated A 0 pwl(0 0 {t0} 0 {t0+ramp_1} {vdd} {t1} {vdd} {t1+ramp_2} 0)
+* The same driver-waveform edges as the arc deck's related pin, its charge taken between
+* the same slew thresholds.
+vrelated A 0 pwl(@SOURCE@)
 
 * ---- circuit
 cpin A 0 {capacitance}
 
 * ---- analysis
+.options method=gear
 .tran @STEP@ @TSTOP@ 0 @STEP@
-.meas tran pin_1 integ i(vrelated) from=@T0@ to=@T1@
-.meas tran pin_2 integ i(vrelated) from=@T1@ to=@TSTOP@
+.meas tran pin_1 integ i(vrelated) from=@PIN_FROM_1@ to=@PIN_TO_1@
+.meas tran pin_2 integ i(vrelated) from=@PIN_FROM_2@ to=@PIN_TO_2@
 
 .end

@@ -1,0 +1,646 @@
+# Chain test: a Liberty against ngspice on a chain of cells
+
+namespace eval ::broscil {
+    namespace export time_chain judge_chain
+}
+
+# Hold the chain test's bounds
+# A whole path must agree within path_bound; each stage is reported against the larger of
+# stage_share and stage_floor (ns). Halving the step must move every stage delay by less
+# than halving_share of its stage bound, so that the step moves no stage error by as much
+# as a tenth of its bound. Each net must sit within settled_share of its rail before the
+# next edge, and the input's slew within slew_share of the slew asked for.
+namespace eval ::broscil::chain {
+    variable path_bound 0.10
+    variable stage_share 0.05
+    variable stage_floor 0.002
+    variable halving_share 0.1
+    variable settled_share 0.01
+    variable slew_share 0.01
+}
+
+# Fill a deck template
+# As decks::fill, for a template outside decks/: every @NAME@ must have a value, and
+# every value a place.
+proc ::broscil::chain::fill {path mapping} {
+    set text [::broscil::read_text $path]
+    set pairs {}
+    dict for {name value} $mapping {
+        if {[string first @$name@ $text] < 0} {
+            ::broscil::fail "chain deck $path has no place for @$name@" CHAIN
+        }
+        lappend pairs @$name@ $value
+    }
+    set text [string map $pairs $text]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        ::broscil::fail "chain deck $path: $left has no value" CHAIN
+    }
+    return $text
+}
+
+# Read the chain's Verilog
+# One flat module of single-bit ports and wires, and instances with named pins; a side
+# pin may be tied to 1'b0 or 1'b1. Returns the design, its input and output ports, and
+# the stages in order from the input, each with its instance, cell, input pin and net,
+# output pin and net, tied pins and the sense of its arc.
+proc ::broscil::chain::read_verilog {path} {
+    set text [::broscil::read_text $path]
+    regsub -all {//[^\n]*} $text {} text
+    set statements [split $text ";"]
+    if {[string trim [lindex $statements end]] ne "endmodule"} {
+        ::broscil::fail "chain Verilog $path does not end with endmodule" CHAIN
+    }
+
+    # Read each statement
+    set design ""
+    set inputs {}
+    set outputs {}
+    set instances {}
+    foreach statement [lrange $statements 0 end-1] {
+        set statement [string trim [regsub -all {\s+} $statement " "]]
+        if {[regexp {^module (\w+) ?\([\w ,]*\)$} $statement -> name]} {
+            if {$design ne ""} {
+                ::broscil::fail "chain Verilog $path holds a second module $name" CHAIN
+            }
+            set design $name
+        } elseif {[regexp {^input (\w+)$} $statement -> name]} {
+            lappend inputs $name
+        } elseif {[regexp {^output (\w+)$} $statement -> name]} {
+            lappend outputs $name
+        } elseif {[regexp {^wire \w+( ?, ?\w+)*$} $statement]} {
+            continue
+        } elseif {[regexp {^(\w+) (\w+) ?\((.*)\)$} $statement -> cell instance body]} {
+            set pins [dict create]
+            foreach connection [split $body ,] {
+                if {![regexp {^\.(\w+) ?\( ?(\w+|1'b[01]) ?\)$} [string trim $connection] -> pin net]} {
+                    ::broscil::fail "chain Verilog $path: cannot read the connection '[string trim $connection]' of $instance" CHAIN
+                }
+                dict set pins $pin $net
+            }
+            lappend instances [stage_of $path $cell $instance $pins]
+        } else {
+            ::broscil::fail "chain Verilog $path: cannot read the statement '$statement'" CHAIN
+        }
+    }
+    if {$design eq "" || [llength $inputs] != 1 || [llength $outputs] != 1} {
+        ::broscil::fail "chain Verilog $path: give one module with one input and one output, not [llength $inputs] and [llength $outputs]" CHAIN
+    }
+
+    # Follow the chain from the input
+    set input [lindex $inputs 0]
+    set output [lindex $outputs 0]
+    set net $input
+    set stages {}
+    while {$net ne $output} {
+        set next [lsearch -all -inline -index 1 -exact [lmap stage $instances {list $stage [dict get $stage from]}] $net]
+        if {[llength $next] != 1} {
+            ::broscil::fail "chain Verilog $path: [llength $next] instances take net $net, not one" CHAIN
+        }
+        set stage [lindex $next 0 0]
+        if {[llength $stages] == [llength $instances]} {
+            ::broscil::fail "chain Verilog $path: the chain loops back at $net" CHAIN
+        }
+        lappend stages $stage
+        set net [dict get $stage to]
+    }
+    if {[llength $stages] != [llength $instances]} {
+        ::broscil::fail "chain Verilog $path: [expr {[llength $instances] - [llength $stages]}] instances lie off the chain from $input to $output" CHAIN
+    }
+    return [dict create design $design input $input output $output stages $stages]
+}
+
+# Read one stage's pins
+# The cell's one output and every input must be connected; exactly one input is not
+# tied, and the cell's arc from it must be sensitised by the tied pins.
+proc ::broscil::chain::stage_of {path cell_name instance pins} {
+    set cell [::broscil::cell $cell_name]
+    if {[llength [dict get $cell outputs]] != 1} {
+        ::broscil::fail "chain Verilog $path: $instance's cell $cell_name has [llength [dict get $cell outputs]] outputs, not one" CHAIN
+    }
+    set output [lindex [dict get $cell outputs] 0]
+    foreach pin [concat [dict get $cell inputs] $output] {
+        if {![dict exists $pins $pin]} {
+            ::broscil::fail "chain Verilog $path: $instance leaves pin $pin of $cell_name unconnected" CHAIN
+        }
+    }
+    if {[dict size $pins] != [llength [dict get $cell inputs]] + 1} {
+        ::broscil::fail "chain Verilog $path: $instance connects pins [dict keys $pins], not those of $cell_name" CHAIN
+    }
+
+    # Split the moving input from the tied ones
+    set moving {}
+    set ties {}
+    foreach pin [dict get $cell inputs] {
+        set net [dict get $pins $pin]
+        if {[regexp {^1'b([01])$} $net -> value]} {
+            lappend ties $pin $value
+        } else {
+            lappend moving $pin
+        }
+    }
+    if {[llength $moving] != 1} {
+        ::broscil::fail "chain Verilog $path: $instance has [llength $moving] inputs that are not tied, not one" CHAIN
+    }
+    set input [lindex $moving 0]
+
+    # Find the sense in the tied state
+    set sense ""
+    foreach arc [::broscil::cell_arcs $cell_name] {
+        if {[dict get $arc related] ne $input} {
+            continue
+        }
+        foreach side [dict get $arc sides] {
+            if {[lsort -stride 2 [dict get $side side]] eq [lsort -stride 2 $ties]} {
+                set sense [dict get $side sense]
+            }
+        }
+    }
+    if {$sense eq ""} {
+        ::broscil::fail "chain Verilog $path: with [expr {[llength $ties] ? $ties : "no pin"}] tied, $instance's $input does not move $output" CHAIN
+    }
+    return [dict create instance $instance cell $cell_name input $input from [dict get $pins $input] \
+        output $output to [dict get $pins $output] ties $ties sense $sense]
+}
+
+# Check the deck's stages and loads against the Verilog
+# The template, before it is filled, must hold each stage as one instance line with its
+# ports in the netlist's order and a load capacitor on each stage's output, and no other
+# instance.
+proc ::broscil::chain::check_deck {path stages} {
+    set lines [lmap line [split [::broscil::read_text $path] \n] {string trim $line}]
+    set instances [lsearch -all -inline -regexp $lines {^[xX]}]
+    foreach stage $stages {
+        set nodes [dict create [dict get $stage input] [dict get $stage from] [dict get $stage output] [dict get $stage to] VDD VDD VSS VSS]
+        foreach {pin value} [dict get $stage ties] {
+            dict set nodes $pin [expr {$value ? "VDD" : "VSS"}]
+        }
+        set words [lmap port [dict get [::broscil::cell [dict get $stage cell]] ports] {
+            if {![dict exists $nodes $port]} {
+                ::broscil::fail "chain deck $path: [dict get $stage cell] port $port has no net" CHAIN
+            }
+            dict get $nodes $port
+        }]
+        set line "x[dict get $stage instance] [join $words] [dict get $stage cell]"
+        if {$line ni $instances} {
+            ::broscil::fail "chain deck $path lacks the stage line '$line'" CHAIN
+        }
+        set load "cload_[dict get $stage to] [dict get $stage to] 0 {load}"
+        if {$load ni $lines} {
+            ::broscil::fail "chain deck $path lacks the load line '$load'" CHAIN
+        }
+    }
+    if {[llength $instances] != [llength $stages]} {
+        ::broscil::fail "chain deck $path has [llength $instances] instance lines for [llength $stages] stages" CHAIN
+    }
+}
+
+# List each net's direction on one edge of the input
+# The input's net first, then each stage's output.
+proc ::broscil::chain::directions {chain edge} {
+    set directions [list $edge]
+    foreach stage [dict get $chain stages] {
+        if {[dict get $stage sense] eq "negative"} {
+            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        }
+        lappend directions $edge
+    }
+    return $directions
+}
+
+# Read the Liberty's thresholds
+# The deck measures at the Liberty's thresholds, and the driver waveform is scaled by the
+# characteriser's, so the two must agree; the slew derate must be 1, since ngspice's
+# slews are compared with OpenSTA's as they stand. The Liberty's nominal voltage and
+# temperature must be the corner's.
+proc ::broscil::chain::levels {library path corner} {
+    set attributes [lindex $library 2]
+    foreach {key value} [list nom_voltage [dict get $corner voltage] nom_temperature [dict get $corner temperature]] {
+        if {![dict exists $attributes $key] || [join [dict get $attributes $key]] != $value} {
+            ::broscil::fail "time_chain: $path's $key is not the corner's $value" CHAIN
+        }
+    }
+    set levels [dict create]
+    foreach edge {rise fall} {
+        set found [::broscil::reduce::thresholds $library $edge]
+        if {[dict get $found derate] != 1} {
+            ::broscil::fail "time_chain: $path's slew derate is [dict get $found derate], not 1" CHAIN
+        }
+        foreach {key name} [list lower slew_lower_$edge upper slew_upper_$edge] {
+            if {abs([dict get $found $key] - [::broscil::get_var $name]) > 1e-9} {
+                ::broscil::fail "time_chain: $path's $name is [dict get $found $key], the characteriser's [::broscil::get_var $name]" CHAIN
+            }
+        }
+        dict set levels $edge $found
+    }
+    return $levels
+}
+
+# Time the chain in OpenSTA
+# Every stage's output net takes the load as wire capacitance and the input port the
+# slew; one unconstrained path is reported from each edge of the input, after a marker
+# line. Returns the report as read_sta reads it.
+proc ::broscil::chain::run_sta {liberty verilog chain load slew folder} {
+    if {[auto_execok sta] eq ""} {
+        ::broscil::fail "time_chain: sta (OpenSTA) is not on PATH" CHAIN
+    }
+    file mkdir $folder
+    set script [file join $folder chain.tcl]
+    set log [file join $folder chain.log]
+    set nets [lmap stage [dict get $chain stages] {dict get $stage to}]
+    set lines [list "# OpenSTA timing of [dict get $chain design] at $load pF a stage and $slew ns" \
+        "read_liberty [list $liberty]" "read_verilog [list $verilog]" "link_design [dict get $chain design]" \
+        "set_load [::broscil::number $load] \[get_nets [list $nets]\]" \
+        "set_input_transition [::broscil::number $slew] \[get_ports [dict get $chain input]\]"]
+    foreach edge {rise fall} {
+        lappend lines "puts {broscil: path $edge}" \
+            "report_checks -${edge}_from \[get_ports [dict get $chain input]\] -to \[get_ports [dict get $chain output]\] -unconstrained -fields {slew cap input_pins} -digits 6"
+    }
+    ::broscil::write_text $script [join $lines \n]\n
+
+    # Run OpenSTA
+    ::broscil::say "time_chain: sta at [::broscil::number $load] pF, log $log"
+    set status [catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} message]
+    if {$status} {
+        ::broscil::fail "time_chain: sta failed ($message); see $log" CHAIN
+    }
+    return [read_sta [::broscil::read_text $log] $log $chain $load $slew]
+}
+
+# Read OpenSTA's two paths
+# Every line must be a marker or a line that report_checks writes for an unconstrained
+# path; any other line, and any warning or error, fails. Returns, for each edge of the
+# input, each stage's delay and slew in ns and load in pF, and the path's arrival.
+proc ::broscil::chain::read_sta {text log chain load slew} {
+    set flagged [lsearch -all -inline -regexp [split $text \n] {(?i)warning|error}]
+    if {[llength $flagged]} {
+        ::broscil::fail "time_chain: $log has [llength $flagged] warning or error lines, the first: [lindex $flagged 0]" CHAIN
+    }
+
+    # Sort each line
+    set paths [dict create]
+    set edge ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regsub -all {\s+} [string trim $line] " "]
+        if {[regexp {^broscil: path (rise|fall)$} $words -> edge]} {
+            if {[dict exists $paths $edge]} {
+                ::broscil::fail "time_chain: $log line $number starts the $edge path a second time" CHAIN
+            }
+            dict set paths $edge rows [dict create]
+            continue
+        }
+        if {$words eq "" || $words eq "Cap Slew Delay Time Description" || $words eq "(Path is unconstrained)" \
+                || [regexp {^-+$} $words] || [regexp {^(Startpoint|Endpoint|Path Group|Path Type): } $words]} {
+            continue
+        }
+        if {$edge eq ""} {
+            ::broscil::fail "time_chain: $log line $number comes before any path: $line" CHAIN
+        }
+        if {[regexp {^(\S+) (\S+) [v^] input external delay$} $words -> delay time]} {
+            check_numbers $log $number [list $delay $time]
+            continue
+        }
+        if {[regexp {^(\S+) data arrival time$} $words -> arrival]} {
+            check_numbers $log $number [list $arrival]
+            dict set paths $edge arrival $arrival
+            continue
+        }
+        if {![regexp {^((?:\S+ ){3,4})([v^]) (\S+) \((\S+)\)$} $words -> figures sense name cell]} {
+            ::broscil::fail "time_chain: $log line $number cannot be read: $line" CHAIN
+        }
+        set figures [check_numbers $log $number $figures]
+        if {[llength $figures] == 3} {
+            set figures [linsert $figures 0 ""]
+        }
+        lassign $figures cap row_slew delay time
+        if {[dict exists $paths $edge rows $name]} {
+            ::broscil::fail "time_chain: $log line $number lists $name a second time in the $edge path" CHAIN
+        }
+        dict set paths $edge rows $name [dict create cap $cap slew $row_slew time $time \
+            direction [expr {$sense eq "^" ? "rise" : "fall"}] cell $cell]
+    }
+
+    # Read each stage from its pins
+    set result [dict create]
+    foreach edge {rise fall} {
+        if {![dict exists $paths $edge arrival]} {
+            ::broscil::fail "time_chain: $log has no $edge path with its arrival" CHAIN
+        }
+        set rows [dict get $paths $edge rows]
+        set directions [directions $chain $edge]
+        set start [row $log $edge $rows [dict get $chain input] [dict get $chain input] $edge]
+        if {abs([dict get $start slew] - $slew) > 1e-6} {
+            ::broscil::fail "time_chain: $log gives the input a slew of [dict get $start slew] ns, not $slew" CHAIN
+        }
+        set stages {}
+        foreach stage [dict get $chain stages] direction [lrange $directions 0 end-1] next [lrange $directions 1 end] {
+            set instance [dict get $stage instance]
+            set pin_in [row $log $edge $rows $instance/[dict get $stage input] [dict get $stage cell] $direction]
+            set pin_out [row $log $edge $rows $instance/[dict get $stage output] [dict get $stage cell] $next]
+            if {![::broscil::is_number [dict get $pin_out cap]] || [dict get $pin_out cap] < $load} {
+                ::broscil::fail "time_chain: $log loads $instance/[dict get $stage output] with '[dict get $pin_out cap]' pF, not at least $load" CHAIN
+            }
+            lappend stages [dict create delay [expr {[dict get $pin_out time] - [dict get $pin_in time]}] \
+                slew [dict get $pin_out slew] cap [dict get $pin_out cap]]
+        }
+        set end [row $log $edge $rows [dict get $chain output] [dict get $chain output] [lindex $directions end]]
+        if {abs([dict get $end time] - [dict get $paths $edge arrival]) > 1e-6} {
+            ::broscil::fail "time_chain: $log's $edge path arrives at [dict get $paths $edge arrival] ns, not at its output's [dict get $end time] ns" CHAIN
+        }
+        dict set result $edge [dict create stages $stages total [expr {[dict get $end time] - [dict get $start time]}]]
+    }
+    return $result
+}
+
+# Check a report line's numbers
+proc ::broscil::chain::check_numbers {log number values} {
+    foreach value $values {
+        if {![::broscil::is_number $value]} {
+            ::broscil::fail "time_chain: $log line $number has '$value', not a number" CHAIN
+        }
+    }
+    return $values
+}
+
+# Find one pin's row of a path
+# The row must name the cell and move in the expected direction.
+proc ::broscil::chain::row {log edge rows name cell direction} {
+    if {![dict exists $rows $name]} {
+        ::broscil::fail "time_chain: $log's $edge path has no arrival at $name" CHAIN
+    }
+    set found [dict get $rows $name]
+    if {[dict get $found cell] ne $cell || [dict get $found direction] ne $direction} {
+        ::broscil::fail "time_chain: $log's $edge path has $name ([dict get $found cell]) [dict get $found direction], not ($cell) $direction" CHAIN
+    }
+    return $found
+}
+
+# Build the chain deck
+# Times in ns, load in pF; the window gives both edges' starts and the stop. Returns the
+# deck and its measure names.
+proc ::broscil::chain::deck {template chain corner shape slew load step window levels} {
+    lassign $window start_1 start_2 stop
+    set vdd [dict get $corner voltage]
+    set nets [concat [dict get $chain input] [lmap stage [dict get $chain stages] {dict get $stage to}]]
+
+    # Collect the cells' netlists
+    set netlists {}
+    foreach stage [dict get $chain stages] {
+        set text [dict get [::broscil::cell [dict get $stage cell]] netlist_text]
+        if {$text ni $netlists} {
+            lappend netlists $text
+        }
+    }
+
+    # Measure every stage, net and the path on both edges
+    # Each delay and slew is one measure between two crossings, so ngspice prints the
+    # interval itself to six digits rather than two times past the first edge. Each net
+    # is also read before the next edge or the stop.
+    set lines {}
+    set names {}
+    foreach edge {rise fall} from [list $start_1 $start_2] settle [list $start_2 $stop] {
+        set td td=[::broscil::decks::seconds $from]
+        set directions [directions $chain $edge]
+        foreach stage [dict get $chain stages] direction [lrange $directions 0 end-1] next [lrange $directions 1 end] {
+            lappend lines [format ".meas tran %s_delay_%s trig v(%s) val=%s %s %s=1 targ v(%s) val=%s %s %s=1" \
+                $edge [dict get $stage instance] [dict get $stage from] [level $levels $direction input $vdd] $td $direction \
+                [dict get $stage to] [level $levels $next threshold $vdd] $td $next]
+            lappend names ${edge}_delay_[dict get $stage instance]
+        }
+        foreach net $nets direction $directions {
+            lassign [expr {$direction eq "rise" ? {lower upper} : {upper lower}}] first second
+            lappend lines [format ".meas tran %s_slew_%s trig v(%s) val=%s %s %s=1 targ v(%s) val=%s %s %s=1" \
+                $edge $net $net [level $levels $direction $first $vdd] $td $direction $net [level $levels $direction $second $vdd] $td $direction]
+            lappend lines ".meas tran settled_${edge}_$net find v($net) at=[::broscil::decks::seconds $settle]"
+            lappend names ${edge}_slew_$net settled_${edge}_$net
+        }
+        lappend lines [format ".meas tran %s_path trig v(%s) val=%s %s %s=1 targ v(%s) val=%s %s %s=1" \
+            $edge [dict get $chain input] [level $levels $edge input $vdd] $td $edge \
+            [dict get $chain output] [level $levels [lindex $directions end] threshold $vdd] $td [lindex $directions end]]
+        lappend names ${edge}_path
+    }
+    set mapping [dict create LOAD [format %.6e [expr {$load * 1e-12}]] PROCESS [dict get $corner process] \
+        TEMPERATURE [dict get $corner temperature] NETLISTS [join $netlists \n] VDD $vdd \
+        START_1 [::broscil::decks::seconds $start_1] START_2 [::broscil::decks::seconds $start_2] \
+        WAVEFORM [dict get $shape name] SLEW [::broscil::decks::seconds $slew] \
+        SOURCE [::broscil::waveform::pwl $shape $slew [list $start_1 rise $start_2 fall] $vdd] \
+        STEP [::broscil::decks::seconds $step] TSTOP [::broscil::decks::seconds $stop] MEASURES [join $lines \n]]
+    return [list [fill $template $mapping] $names]
+}
+
+# Return a threshold in volts
+proc ::broscil::chain::level {levels direction key vdd} {
+    return [format %.6g [expr {[dict get $levels $direction $key] * $vdd}]]
+}
+
+# Turn one run's measures into stage figures
+# Returns, for each edge of the input, the input's slew, each stage's delay and output
+# slew and the path's delay, in ns. A net off its rail before the next edge, or an input
+# slew off the one asked for, fails.
+proc ::broscil::chain::spice_figures {values chain vdd slew where} {
+    variable settled_share
+    variable slew_share
+    set nets [concat [dict get $chain input] [lmap stage [dict get $chain stages] {dict get $stage to}]]
+    set result [dict create]
+    foreach edge {rise fall} {
+
+        # Check every net's rail
+        foreach net $nets direction [directions $chain $edge] {
+            set level [measured $values settled_${edge}_$net $where]
+            set rail [expr {$direction eq "rise" ? $vdd : 0.0}]
+            if {abs($level - $rail) > $settled_share * $vdd} {
+                ::broscil::fail "time_chain: $where: after the input's $edge, net $net is at [format %.4g $level] V before the next edge, not within [expr {100 * $settled_share}] % of $rail V; the window is too short" CHAIN
+            }
+        }
+
+        # Check the input's slew
+        set input_slew [expr {[measured $values ${edge}_slew_[dict get $chain input] $where] * 1e9}]
+        if {abs($input_slew - $slew) > $slew_share * $slew} {
+            ::broscil::fail "time_chain: $where: the input's $edge slew is [format %.6g $input_slew] ns, not $slew ns" CHAIN
+        }
+
+        # Time each stage
+        set stages [lmap stage [dict get $chain stages] {
+            dict create delay [expr {[measured $values ${edge}_delay_[dict get $stage instance] $where] * 1e9}] \
+                slew [expr {[measured $values ${edge}_slew_[dict get $stage to] $where] * 1e9}]
+        }]
+        dict set result $edge [dict create input_slew $input_slew stages $stages \
+            total [expr {[measured $values ${edge}_path $where] * 1e9}]]
+    }
+    return $result
+}
+
+# Return one measure
+proc ::broscil::chain::measured {values name where} {
+    if {![dict exists $values $name] || ![::broscil::is_number [dict get $values $name]]} {
+        ::broscil::fail "time_chain: $where has no number for the measure $name" CHAIN
+    }
+    return [dict get $values $name]
+}
+
+# Time a chain in ngspice and OpenSTA
+# Each stage's output takes the load in pF and the input the slew in ns, in the driver
+# waveform in ngspice. One transient holds a rising and then a falling input edge; it
+# runs at the step and at half of it, and halving must move every stage delay by less
+# than a tenth of its stage bound. Returns the inputs, the step, the halving figure (the
+# largest change of a stage delay, and the stage nearest its bound) and, for each edge of
+# the input, each stage's cell, edges and figures from both tools, with the path totals.
+# Options -verilog and -deck name the chain, tests/cases/chain.v and chain.sp unless
+# given; -workers is 2, one for each step.
+proc ::broscil::time_chain {args} {
+    variable root
+    lassign [parse_args time_chain $args {-liberty -load -slew -run -verilog -deck -workers} {}] options positional
+    require_keys time_chain $options {-liberty -load -slew -run}
+    if {[llength $positional]} {
+        fail "time_chain: unexpected arguments '$positional'"
+    }
+    set load [check_positive time_chain -load [dict get $options -load]]
+    set slew [check_positive time_chain -slew [dict get $options -slew]]
+    set run [file normalize [dict get $options -run]]
+    set liberty [file normalize [dict get $options -liberty]]
+    set verilog [file normalize [expr {[dict exists $options -verilog] ? [dict get $options -verilog] : [file join $root tests cases chain.v]}]]
+    set template [file normalize [expr {[dict exists $options -deck] ? [dict get $options -deck] : [file join $root tests cases chain.sp]}]]
+    set workers [expr {[dict exists $options -workers] ? [dict get $options -workers] : 2}]
+    set corner [current_corner]
+    set shape [driver_waveform]
+    set vdd [dict get $corner voltage]
+
+    # Read the chain, the deck and the Liberty
+    set chain [chain::read_verilog $verilog]
+    chain::check_deck $template [dict get $chain stages]
+    set levels [chain::levels [libread::read $liberty] $liberty $corner]
+
+    # Time the chain in OpenSTA
+    set sta [chain::run_sta $liberty $verilog $chain $load $slew [file join $run sta [format %.6g_pF_%.6g_ns $load $slew]]]
+
+    # Size the window and the step
+    # Each half holds the input's edge, 1.25 times OpenSTA's path and three of its largest
+    # slews: a path up to 10 % slower in ngspice still leaves the last net three slews
+    # past its threshold, which brings even an RC tail within 1 % of its rail; the settled
+    # measures prove it. The step is the shortest of the input's and OpenSTA's slews over
+    # step_fraction, as the characteriser's.
+    set slews [list $slew]
+    set arrivals {}
+    foreach edge {rise fall} {
+        lappend arrivals [dict get $sta $edge total]
+        lappend slews {*}[lmap stage [dict get $sta $edge stages] {dict get $stage slew}]
+    }
+    set edge_time [expr {max([waveform::duration $shape $slew rise], [waveform::duration $shape $slew fall])}]
+    set half [expr {$edge_time + 1.25 * [tcl::mathfunc::max {*}$arrivals] + 3.0 * [tcl::mathfunc::max {*}$slews]}]
+    set start 0.05
+    set window [list $start [expr {$start + $half}] [expr {$start + 2.0 * $half}]]
+    set step [expr {[tcl::mathfunc::min {*}$slews] / [get_var step_fraction]}]
+
+    # Run ngspice at the step and at half of it
+    set jobs {}
+    foreach divisor {1 2} {
+        lassign [chain::deck $template $chain $corner $shape $slew $load [expr {$step / $divisor}] $window $levels] deck names
+        lappend jobs [jobs::prepare $run $deck $names]
+    }
+    set results [jobs::run $jobs -workers $workers -label "time_chain [number $load] pF"]
+    set figures {}
+    foreach job $jobs divisor {1 2} {
+        lappend figures [chain::spice_figures [dict get $results [dict get $job key]] $chain $vdd $slew "step [number [expr {$step / $divisor}]] ns, [dict get $job folder]"]
+    }
+    lassign $figures spice halved
+
+    # Collect both tools' figures
+    set edges [dict create]
+    set largest ""
+    set worst ""
+    foreach edge {rise fall} {
+        set rows {}
+        set directions [chain::directions $chain $edge]
+        foreach stage [dict get $chain stages] ours [dict get $spice $edge stages] finer [dict get $halved $edge stages] \
+                theirs [dict get $sta $edge stages] direction [lrange $directions 0 end-1] next [lrange $directions 1 end] {
+            set change [expr {[dict get $finer delay] - [dict get $ours delay]}]
+            set bound [expr {$::broscil::chain::halving_share * [dict get [chain::judge_stage [dict get $ours delay] [dict get $ours delay]] bound]}]
+            set here [dict create change $change ratio [expr {abs($change) / $bound}] bound $bound stage [dict get $stage instance] edge $edge]
+            if {$largest eq "" || abs($change) > abs([dict get $largest change])} {
+                set largest $here
+            }
+            if {$worst eq "" || [dict get $here ratio] > [dict get $worst ratio]} {
+                set worst $here
+            }
+            lappend rows [dict create instance [dict get $stage instance] cell [dict get $stage cell] \
+                input_edge $direction output_edge $next \
+                spice_delay [dict get $ours delay] spice_slew [dict get $ours slew] \
+                sta_delay [dict get $theirs delay] sta_slew [dict get $theirs slew] sta_cap [dict get $theirs cap] \
+                halved_delay [dict get $finer delay]]
+        }
+        dict set edges $edge [dict create stages $rows spice_total [dict get $spice $edge total] \
+            sta_total [dict get $sta $edge total] input_slew [dict get $spice $edge input_slew]]
+    }
+
+    # Refuse a step that halving moves
+    if {[dict get $worst ratio] >= 1.0} {
+        fail "time_chain: at [number $load] pF, halving the step from [number $step] ns moves [dict get $worst stage]'s delay after the input's [dict get $worst edge] by [format %.4f [expr {1e3 * [dict get $worst change]}]] ps, past [format %.4f [expr {1e3 * [dict get $worst bound]}]] ps" CHAIN
+    }
+    return [dict create liberty $liberty verilog $verilog deck $template waveform [dict get $shape name] \
+        load $load slew $slew step $step window $window halving [dict merge $largest [dict create worst $worst]] edges $edges]
+}
+
+# Judge one stage
+# The error is OpenSTA's delay less ngspice's in ns, the bound the larger of 5 % of
+# ngspice's delay and 2 ps, and the excess how far the error's size passes the bound
+# (below zero within it).
+proc ::broscil::chain::judge_stage {spice sta} {
+    variable stage_share
+    variable stage_floor
+    if {!($spice > 0)} {
+        ::broscil::fail "judge_chain: ngspice's stage delay '$spice' ns is not positive" CHAIN
+    }
+    set bound [expr {max($stage_share * $spice, $stage_floor)}]
+    set error [expr {$sta - $spice}]
+    return [dict create error $error relative [expr {$error / $spice}] bound $bound \
+        excess [expr {abs($error) - $bound}] within [expr {abs($error) <= $bound}]]
+}
+
+# Judge a whole path
+# The error is relative to ngspice's delay and must lie within 10 %.
+proc ::broscil::chain::judge_path {spice sta} {
+    variable path_bound
+    if {!($spice > 0)} {
+        ::broscil::fail "judge_chain: ngspice's path delay '$spice' ns is not positive" CHAIN
+    }
+    set error [expr {($sta - $spice) / double($spice)}]
+    return [dict create spice $spice sta $sta error $error bound $path_bound pass [expr {abs($error) <= $path_bound}]]
+}
+
+# Pick the worst stage
+# The stage whose error passes its bound by the most ns; within bounds, the nearest to it.
+proc ::broscil::chain::worst {stages} {
+    set worst ""
+    foreach stage $stages {
+        if {$worst eq "" || [dict get $stage excess] > [dict get $worst excess]} {
+            set worst $stage
+        }
+    }
+    return $worst
+}
+
+# Judge a timed chain
+# For each edge of the input, the path's relative error, which must lie within 10 %, and
+# each stage's error against its bound, which is reported only, with the worst stage.
+# Returns whether every path passed, one entry an edge, and a line for each failure.
+proc ::broscil::judge_chain {timing} {
+    set entries {}
+    set failures {}
+    foreach edge {rise fall} {
+        set figures [dict get $timing edges $edge]
+        set stages [lmap stage [dict get $figures stages] {
+            dict merge $stage [chain::judge_stage [dict get $stage spice_delay] [dict get $stage sta_delay]]
+        }]
+        set path [chain::judge_path [dict get $figures spice_total] [dict get $figures sta_total]]
+        if {![dict get $path pass]} {
+            lappend failures [format "input %s at %s pF: OpenSTA's path, %.4f ns, differs from ngspice's, %.4f ns, by %+.2f %%, past %.0f %%" \
+                $edge [number [dict get $timing load]] [dict get $path sta] [dict get $path spice] \
+                [expr {100.0 * [dict get $path error]}] [expr {100.0 * [dict get $path bound]}]]
+        }
+        lappend entries [dict create edge $edge path $path stages $stages worst [chain::worst $stages]]
+    }
+    return [dict create pass [expr {[llength $failures] == 0}] edges $entries failures $failures]
+}
+
+# namespace ::broscil::chain

@@ -1,0 +1,103 @@
+# Characteriser: settled windows and points keyed by their jobs
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+setup_characteriser
+set case [dict create cell sg13g2_inv_1 output Y related A side {} sense negative]
+set corner [::broscil::current_corner]
+set window [dict create t0 0.02 first 1.0 second 1.0 step 0.001]
+
+# Set the leakage of both input states
+array set ::broscil::char::supply [list [list sg13g2_inv_1 1] 5e-11 [list sg13g2_inv_1 0] 4e-11]
+
+# Build one run's measurements
+# Edge 1 charges 10 fC, edge 2 12 fC, each over a 1 ns window; the excess current at the
+# end of each window is given in A.
+proc raw {excess_1 excess_2} {
+    dict create input_1 1.0e-10 output_1 1.2e-10 lower_1 1.3e-10 upper_1 1.1e-10 \
+        supply_1 [expr {-(1e-14 + 5e-11 * 1e-9)}] pin_1 -3.6e-15 swing_1 -4.8e-15 settled_1 [expr {-(5e-11 + $excess_1)}] \
+        input_2 1.1e-9 output_2 1.13e-9 lower_2 1.12e-9 upper_2 1.14e-9 \
+        supply_2 [expr {-(1.2e-14 + 4e-11 * 1e-9)}] pin_2 3.5e-15 swing_2 4.2e-15 settled_2 [expr {-(4e-11 + $excess_2)}]
+}
+
+# Find the excess current at the settling bound
+# The excess held over the 1 ns window must stay under 1 % of the edge's charge.
+set bound_1 [expr {0.01 * 1e-14 / 1e-9}]
+set bound_2 [expr {0.01 * 1.2e-14 / 1e-9}]
+puts "char.test: settling bounds [format %.4g $bound_1] A and [format %.4g $bound_2] A above leakage"
+
+test char-1.1 {a window back at leakage passes} -body {
+    dict get [::broscil::char::figures $case $corner 0.02 0.001 $window [raw 0 0]] delay_fall
+} -match near -result {0.02 1e-9}
+
+test char-1.2 {the first window just past the bound fails} -body {
+    ::broscil::char::figures $case $corner 0.02 0.001 $window [raw [expr {1.01 * $bound_1}] 0]
+} -returnCodes error -match glob -result {*window 1 ends with the supply*}
+
+test char-1.3 {the second window just past the bound fails} -body {
+    ::broscil::char::figures $case $corner 0.02 0.001 $window [raw 0 [expr {1.01 * $bound_2}]]
+} -returnCodes error -match glob -result {*window 2 ends with the supply*}
+
+test char-1.4 {both windows just inside the bound pass} -body {
+    dict exists [::broscil::char::figures $case $corner 0.02 0.001 $window \
+        [raw [expr {0.99 * $bound_1}] [expr {0.99 * $bound_2}]]] energy_rise
+} -result 1
+
+test char-1.5 {a supply below leakage by more than the bound fails too} -body {
+    ::broscil::char::figures $case $corner 0.02 0.001 $window [raw [expr {-1.01 * $bound_1}] 0]
+} -returnCodes error -match glob -result {*window 1 ends*}
+
+test char-1.6 {an unsettled window fails with the settling error code} -body {
+    catch {::broscil::char::figures $case $corner 0.02 0.001 $window [raw [expr {2 * $bound_1}] 0]} - options
+    dict get $options -errorcode
+} -result {BROSCIL SETTLE}
+
+test char-1.7 {only the window that did not settle is doubled} -body {
+    ::broscil::char::longer $window "x: window 2 ends with the supply 1 A"
+} -result {t0 0.02 first 1.0 second 2.0 step 0.001}
+
+test char-1.8 {both windows are doubled when neither settled} -body {
+    ::broscil::char::longer $window "x: window 1 ends with the supply 1 A; window 2 ends with the supply 1 A"
+} -result {t0 0.02 first 2.0 second 2.0 step 0.001}
+
+test char-1.9 {pin capacitance is each edge's charge between 20 and 80 %, over 0.72 V} -body {
+    set figures [::broscil::char::figures $case $corner 0.02 0.001 $window [raw 0 0]]
+    list [format %.4g [dict get $figures capacitance_rise]] [format %.4g [dict get $figures capacitance_fall]]
+} -result {0.005 0.004861}
+
+test char-1.11 {the whole edge's capacitance is its charge over 1.2 V} -body {
+    set figures [::broscil::char::figures $case $corner 0.02 0.001 $window [raw 0 0]]
+    list [format %.4g [dict get $figures capacitance_swing_rise]] [format %.4g [dict get $figures capacitance_swing_fall]]
+} -result {0.004 0.0035}
+
+test char-1.10 {a missing measure fails} -body {
+    ::broscil::char::figures $case $corner 0.02 0.001 $window [dict remove [raw 0 0] settled_2]
+} -returnCodes error -match glob -result {*settled_2*}
+
+# Characterise one small grid twice, the corner redefined at 125 C in between
+# The points must come from new jobs, not from the first corner's.
+set run [file join $test_root build tests char]
+set grids [file join $run grids.tcl]
+file mkdir $run
+::broscil::write_text $grids "set_grid typ_1p20V_25C sg13g2_inv_1 Y A -index_1 {0.0186 0.0966} -index_2 {0.001 0.0234}\n"
+puts "char.test: sg13g2_inv_1 on a 2 by 2 grid at 25 C, then at 125 C under the same corner name"
+::broscil::char_library -grids $grids -cells sg13g2_inv_1 -run $run -workers 2
+set id {typ_1p20V_25C sg13g2_inv_1 Y A}
+set first [::broscil::char::point $id 0.0966 0.0234 delay_rise]
+::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 125
+::broscil::char_library -grids $grids -cells sg13g2_inv_1 -run $run -workers 2
+set second [::broscil::char::point $id 0.0966 0.0234 delay_rise]
+::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
+puts "char.test: rising delay [format %.5g $first] ns at 25 C, [format %.5g $second] ns at 125 C"
+
+test char-2.1 {a corner redefined at 125 C gives a new rising delay} -body {
+    # At 1.2 V this kit's cells run faster hot, so only the change is asked for.
+    expr {abs($second / $first - 1.0) > 0.01}
+} -result 1
+
+test char-2.2 {the redefined corner's library holds its own delays} -body {
+    set arc [lindex [dict get [::broscil::library_data typ_1p20V_25C] cells sg13g2_inv_1 arcs] 0]
+    lindex [dict get $arc tables delay_rise] 1 1
+} -match near -result [list $second 1e-12]
+
+cleanupTests

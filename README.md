@@ -1,10 +1,10 @@
 # Broscil
 
-Broscil characterises ring oscillators whose stages are loaded with deliberate wires on IHP SG13G2. It is a Tcl command set in the style of production characterisers: you write a run script of `set_var`, `set_operating_condition`, `define_template`, `define_cell`, `char_library` and `write_library`, and Broscil turns the kit's cells into Liberty from its own ngspice runs. Each transient is a deck from a template in decks/char/, run in its own job folder; a thin job pool keys every job by a hash of its inputs, so a rerun reuses finished jobs. The cells are the very netlists that `signoff` simulates: Magic's C-only extraction, written by `signoff extract`.
+Broscil characterises ring oscillators whose stages are loaded with deliberate wires on IHP SG13G2. It is a Tcl command set in the style of production characterisers: you write a run script of `set_var`, `set_operating_condition`, `define_template`, `define_cell`, `char_library` and `write_library`, and Broscil turns the kit's cells into Liberty from its own ngspice runs. Every related pin is driven by the driver waveform, a gate's output edge measured from the six ring cells and scaled so that its 20 to 80 % time is the index slew; the Liberty declares it as `normalized_driver_waveform`, and signoff simulates the same shape. Each transient is a deck from a template in decks/char/, run in its own job folder; a thin job pool keys every job by a hash of its inputs, so a rerun reuses finished jobs. The cells are the very netlists that `signoff` simulates: Magic's C-only extraction, written by `signoff extract`.
 
 The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with the kit's rules, and writes one SPEF a structure that OpenSTA reads, and `check_closed_form` compares each structure's R and C with closed forms from the kit's ITF stack and with Broscil's own 2-D Laplace solution of the wire's cross-section. `reduce_nets` then reduces each net to its moments, an O'Brien and Savarino pi model, Elmore delays and an effective capacitance for its driver from Broscil's own Liberty, and `write_reduced_spef` writes the pi in a reduced SPEF, near capacitor first; OpenSTA's Ceff on the reduced SPEF is checked against the full SPEF's, and every Ceff is played back in ngspice against the full RC.
 
-This step covers sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C, the structures, their closed-form check and their reduction. Every other part of the mission (the other four ring cells, the other five corners, rings, the timing proof and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference, and every structure whose Ceff lies outside sg13g2_inv_1's tables.
+This step covers the driver waveform, sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C, the chain test, the structures, their closed-form check and their reduction. Every other part of the mission (the other four ring cells, the other five corners, rings, the timing proof and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference, and every structure whose Ceff lies outside sg13g2_inv_1's tables.
 
 ## Commands
 
@@ -13,7 +13,7 @@ This step covers sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C, the structure
 | Main job: refine the grids, write the Liberty, sign off, draw, check and extract the structures, check them against closed forms, reduce their nets, and report | `bin/broscil flows/main.tcl -refine` |
 | Tests | `tclsh tests/all.tcl` |
 
-The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tcl. It writes liberty/grids/typ_1p20V_25C.tcl (the refined index lists), liberty/broscil_typ_1p20V_25C.lib (the committed sample), build/lib/, reports/library-typ_1p20V_25C.md, reports/structures.md, reports/closed-form.md and reports/reduction.md. Commit the grids, the sample and the reports after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it characterises on exactly the committed grids, draws, checks and extracts every structure and checks each against its closed form and 2-D solution, reduces every net and checks the reduction against OpenSTA and ngspice, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a closed-form miss is not listed there with its error, when OpenSTA's Ceff on a reduced SPEF is more than 1 % off the full SPEF's or a played-back Ceff misses 5 % or 2 ps, or when a row there names an accuracy check.
+The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tcl. It writes liberty/waveform.tcl and signoff/waveform.toml (the driver waveform), liberty/grids/typ_1p20V_25C.tcl (the refined index lists), liberty/broscil_typ_1p20V_25C.lib (the committed sample), build/lib/, reports/waveform.md, reports/library-typ_1p20V_25C.md, reports/structures.md, reports/closed-form.md and reports/reduction.md. Commit the waveform, the grids, the sample and the reports after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it measures the driver waveform again and stops when it differs from the committed one, characterises on exactly the committed grids, draws, checks and extracts every structure and checks each against its closed form and 2-D solution, reduces every net and checks the reduction against OpenSTA and ngspice, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a chain of the chain test is more than 10 % off ngspice on a whole path, when a closed-form miss is not listed there with its error, when OpenSTA's Ceff on a reduced SPEF is more than 1 % off the full SPEF's or a played-back Ceff misses 5 % or 2 ps, or when a row there names an accuracy check.
 
 ## Tools
 
@@ -24,7 +24,7 @@ The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tc
 | the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | models, cell SPICE, LEF and GDS, the ITF stack, Magic's extraction rules, the KLayout DRC deck |
 | Magic | cell extraction through `signoff extract`; structure capacitance |
 | KLayout 0.30, through the Python in $PYTHON_EXE (klayout.db, klayout.pex) | drawing the structures, their resistance, the kit's DRC deck |
-| OpenSTA (`sta`) | reading every SPEF with the Liberty; `report_dcalc` on the full and the reduced SPEF |
+| OpenSTA (`sta`) | reading every SPEF with the Liberty; `report_dcalc` on the full and the reduced SPEF; the chain test |
 | Yosys | the mapping test |
 | `signoff` | the project's sign-off |
 
@@ -32,6 +32,6 @@ The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tc
 
 ## Results
 
-reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result; reports/closed-form.md gives each structure's extracted R and C beside its closed form and 2-D solution, the errors per family, Magic's rules against the ITF, and the misses; reports/reduction.md gives each structure's moments, pi model, Elmore delay, Ceff for sg13g2_inv_1 and shielding ratio, OpenSTA's Ceff on the full and the reduced SPEF, and the ngspice playback. doc/guide.rst gives CI's minutes on 2 cores.
+reports/waveform.md gives the measured output edges, the chosen driver waveform and its scatter, the pin capacitance, the chains with the straight-ramp and the driver-waveform Liberty, and the kit median before and after; reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result; reports/closed-form.md gives each structure's extracted R and C beside its closed form and 2-D solution, the errors per family, Magic's rules against the ITF, and the misses; reports/reduction.md gives each structure's moments, pi model, Elmore delay, Ceff for sg13g2_inv_1 and shielding ratio, OpenSTA's Ceff on the full and the reduced SPEF, and the ngspice playback. doc/guide.rst gives CI's minutes on 2 cores.
 
 More: doc/guide.rst (user guide), doc/design_review.rst (the project's review table).
