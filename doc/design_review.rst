@@ -6,9 +6,10 @@ review, *Design review of the Broscil plan*, with the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it,
 or its pending row in signoff/pending where the part is not built yet.
 
-The built parts are the characteriser on sg13g2_inv_1 and sg13g2_nand2_2 at
-typ_1p20V_25C, the structures, drawn, checked and extracted to SPEF, the
-closed-form check of their extraction, and the reduction of their nets. They
+The built parts are the driver waveform, the characteriser on sg13g2_inv_1 and
+sg13g2_nand2_2 at typ_1p20V_25C, the chain test, the structures, drawn,
+checked and extracted to SPEF, the closed-form check of their extraction, and
+the reduction of their nets. They
 cover DR-1, DR-4, DR-6, DR-7 for the Liberty, DR-8 for the structure table,
 DR-9, and parts of DR-2 and DR-5; every other finding stands as a pending row
 until its part is built.

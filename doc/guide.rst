@@ -554,10 +554,12 @@ that the library flow read.
      - one ``*R_NET`` a reduced net: ``*DRIVER``, ``*CELL``, the pi in
        ``*C2_R1_C1`` by slot position, near capacitor first (design review
        DR-1), and each load's Elmore delay in ns in ``*RC``. The pi and the
-       Elmore delays hold the load pins' capacitance, the larger of each
-       pin's two edges, because OpenSTA adds none to a pi it reads; so the
-       file suits the Liberty it was reduced with. Nets not reduced (the
-       port nets) are written as they were read.
+       Elmore delays hold the load pins' rise capacitance, which a rising
+       output sees, because OpenSTA adds none to a pi it reads; so the file
+       suits the Liberty it was reduced with. A companion file beside it,
+       NAME.falling.tcl, gives each driver's falling pi and Elmore delays with
+       the pins' fall capacitance. Nets not reduced (the port nets) are
+       written as they were read.
 
 Ceff follows the Thevenin driver because the ramp driver, which the plan
 named, missed the ngspice playback: on structure 1 (3.2 kohm, 260 fF) its
@@ -579,7 +581,7 @@ point when the wire's resistance is near the driver's.
        related pin and edge
    * - ``write_reduced_spef -design -spef -reduced FILE``
      - the full SPEF and the result of ``reduce_nets`` with a Liberty
-     - the reduced SPEF
+     - the reduced SPEF and its companion file of falling pi models
    * - ``check_reduced_spef -liberty -verilog -full -reduced -design -driver -related -load -slew -folder``
      - a net's two SPEF files
      - OpenSTA's pi, Ceff, wire delay and arrival from each, an entry an
@@ -610,7 +612,7 @@ The flow's checks:
        on each edge
      - 1 %
    * - Playback
-     - ngspice: sg13g2_inv_1 driven by a straight ramp into a capacitor of
+     - ngspice: sg13g2_inv_1 driven by the driver waveform into a capacitor of
        each edge's Ceff, against the same driver into the full RC whose load
        pin is a capacitor of its Liberty capacitance, as Ceff counts it;
        delay from input to driver pin at the Liberty's thresholds, on every
@@ -620,8 +622,8 @@ The flow's checks:
      - 5 % or 2 ps, whichever is larger
    * - Step
      - the playback of the highest-resistance net again at half the step
-       (the characteriser's: the shorter of the input ramp and the
-       transition over ``step_fraction``)
+       (the characteriser's: the shorter of a straight ramp of the slew and
+       the transition over ``step_fraction``)
      - a tenth of the playback bound
    * - Reduced SPEF read
      - ``spef::sta_check`` on every reduced SPEF
@@ -639,16 +641,19 @@ arrival at the load pin beside ngspice's, for the timing proof to judge.
 The flow stops when a check misses, and when signoff/pending disagrees with
 the run: each net whose Ceff reads outside the driver's tables needs the row
 ``reduction:NAME:ceff``, and the row ``opensta:r_net_fall`` stands while
-OpenSTA needs the copy described below; a row with nothing under it stops
-the flow too.
+OpenSTA holds no falling pi of its own, as described below; a row with
+nothing under it stops the flow too.
 
 OpenSTA 3.1.0 keeps an ``*R_NET``'s pi under the rising edge only, and finds
 none for a falling output, which then sees no wire. sta/reduced_spef.tcl
-defines ``broscil_copy_rising_pi``, which copies OpenSTA's own reading of the
-rising pi and Elmore delays to the falling edge, for max and, where OpenSTA
-keeps it apart, for min. Any OpenSTA script of yours that reads a reduced
-SPEF must source it after ``read_spef`` and call it with the reduced nets'
-driver pins, or read the full SPEF.
+defines ``broscil_set_falling_pi``, and the reduced SPEF's companion file
+calls it for each driver with the falling pi and Elmore delays, for max and,
+where OpenSTA keeps it apart, for min. Any OpenSTA script of yours that reads
+a reduced SPEF must source sta/reduced_spef.tcl, then ``read_spef``, then the
+companion file, or read the full SPEF. The falling pi is Broscil's own, not a
+copy of the rising one, because the load pins' rise and fall capacitance
+differ: on structure 0, where the pin is the whole load, a copy was 1.09 %
+off the full SPEF's falling Ceff.
 
 The report's first input slew is 96.6 ps, the kit's second slew index.
 

@@ -44,14 +44,14 @@ if {[llength $failures]} {
 
 # Check the pending rows of this flow
 # A net with no Ceff stands as reduction:NAME:ceff; OpenSTA's falling edge without a pi
-# stands as opensta:r_net_fall while the copy is needed.
+# stands as opensta:r_net_fall while OpenSTA holds none of its own.
 set rows [::broscil::pending::read signoff/pending]
 set outside [lmap row [dict get $check rows] {
     expr {[dict get $row outside] ne "" ? "reduction:[dict get $row name]:ceff" : [continue]}
 }]
 lassign [::broscil::pending::listed $rows reduction: $outside] unlisted stale
-set copied [::broscil::reduce::copied_count [dict get $check sta]]
-lassign [::broscil::pending::listed $rows opensta:r_net_fall [expr {$copied ? {opensta:r_net_fall} : {}}]] unlisted_tool stale_tool
+set missing [::broscil::reduce::falling_count [dict get $check sta] falling_missing]
+lassign [::broscil::pending::listed $rows opensta:r_net_fall [expr {$missing ? {opensta:r_net_fall} : {}}]] unlisted_tool stale_tool
 foreach key [concat $unlisted $unlisted_tool] {
     ::broscil::say "reduction: $key is not on signoff/pending"
 }

@@ -2,7 +2,7 @@
 
 # Read the library, the netlist and the parasitics
 # ::broscil::sta_dcalc sets liberty_file, verilog_file, spef_file, design_name, driver_pin,
-# related_pin, load_pin, input_slew and reduced first.
+# related_pin, load_pin, input_slew, reduced and falling_file first.
 read_liberty $liberty_file
 read_verilog $verilog_file
 link_design $design_name
@@ -13,7 +13,7 @@ set_input_transition $input_slew [get_ports in]
 # Give a reduced net's falling edge its pi
 if {$reduced} {
     source [file join [file dirname [info script]] reduced_spef.tcl]
-    broscil_copy_rising_pi [list $driver_pin]
+    source $falling_file
 }
 
 # Report the driver's arcs

@@ -318,8 +318,14 @@ proc dcalc_text {fall_line} {
 
 test reduction-4.1 {report_dcalc's pi and Ceff are read in fF and ohm for each edge} -body {
     set result [::broscil::reduce::read_dcalc [dcalc_text "Pi model C2=0.05 Rpi=1.6 C1=0.3, Ceff=0.15"] test.log]
-    list [dict get $result fall] [dict get $result rise] [dict get $result copied]
+    list [dict get $result fall] [dict get $result rise] [dict get $result falling_set]
 } -result {{near 50.0 resistance 1600.0 far 300.0 ceff 150.0} {near 40.0 resistance 1500.0 far 200.0 ceff 170.0} 0}
+
+test reduction-4.1b {the falling pi's line tells whether OpenSTA held one of its own} -body {
+    set text "[dcalc_text {Pi model C2=0.05 Rpi=1.6 C1=0.3, Ceff=0.15}]\nbroscil: falling pi set for u_drive/Y in 1 analyses; OpenSTA held none in 1"
+    set result [::broscil::reduce::read_dcalc $text test.log]
+    list [dict get $result falling_set] [dict get $result falling_missing]
+} -result {1 1}
 
 test reduction-4.2 {a missing edge fails} -body {
     ::broscil::reduce::read_dcalc [dcalc_text "Table value = 0.1"] test.log
@@ -348,19 +354,21 @@ test reduction-5.1 {the reduced SPEF writes the near capacitor first} -body {
     set net [net_of u_load:A {{u_drive:Y 100.0} {u_load:A 10.0}} {{u_drive:Y u_load:A 1000.0}}]
     set spef [::broscil::write_spef [file join $folder pi.spef] -design pi [list $net]]
     set reduced [::broscil::reduce_nets -nets wire $spef]
-    dict set reduced wire written [dict create capacitance 110.0 pi [dict get $reduced wire pi] elmore [dict get $reduced wire elmore]]
+    foreach key {written falling} {
+        dict set reduced wire $key [dict create capacitance 110.0 pi [dict get $reduced wire pi] elmore [dict get $reduced wire elmore]]
+    }
     set path [::broscil::write_reduced_spef -design pi -spef $spef -reduced $reduced [file join $folder pi_reduced.spef]]
     lsearch -inline -glob [split [::broscil::read_text $path] \n] {\*C2_R1_C1 *}
 } -result {*C2_R1_C1 100 1000 10}
 
 # Work out the reduced line's C and Elmore delay by hand
-# The line's 200 fF and the pin's larger edge from the Liberty; its Elmore delay is
-# 3 kohm times 100 fF and the pin.
+# The line's 200 fF and the pin's rise capacitance from the Liberty, which a rising output
+# sees; its Elmore delay is 3 kohm times 100 fF and the pin.
 set library [::broscil::libread::read $liberty]
-set pin_femtofarads [tcl::mathfunc::max {*}[lmap edge {rise fall} {::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A $edge}]]
+set pin_femtofarads [::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A rise]
 set line_total [format %.8g [expr {200.0 + $pin_femtofarads}]]
 set line_elmore [format %.8g [expr {3000.0 * (100.0 + $pin_femtofarads) * 1e-6}]]
-puts "reduction.test: the load pin's larger edge is [format %.6g $pin_femtofarads] fF"
+puts "reduction.test: the load pin's rise capacitance is [format %.6g $pin_femtofarads] fF"
 
 test reduction-5.2 {the reduced SPEF carries the C and Elmore delay with the load pin, in fF and ns} -body {
     set text [::broscil::read_text $line_file]
@@ -379,14 +387,16 @@ test reduction-5.4 {OpenSTA's Ceff on the reduced SPEF is within 1 % of the full
     ::broscil::reduction_failures [dict create sta [lmap entry $entries {dict set entry name line}] playback {}]
 } -result {}
 
-test reduction-5.4b {a reduced SPEF without the load pin misses 1 % where the pin is a tenth of C} -body {
-    # A 1 kohm, 30 fF line behind sg13g2_inv_1 with its 3.1 fF load pin: written with the
-    # wire's pi alone, OpenSTA's Ceff on the reduced SPEF drops by about a tenth.
+test reduction-5.4b {a reduced SPEF without the load pin misses 1 % where the pin is a thirteenth of C} -body {
+    # A 1 kohm, 30 fF line behind sg13g2_inv_1 with its load pin of about 2.4 fF: written
+    # with the wire's pi alone, OpenSTA's Ceff on the reduced SPEF drops by over 5 %.
     set spef [::broscil::write_spef [file join $folder short.spef] -design short \
         [concat [list [line_net wire 20 1000.0 30.0]] [::broscil::spef::port_nets -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y}]]]
     set result [::broscil::reduce_nets -liberty $liberty -nets wire $spef]
     set bare [dict get $result wire]
-    dict set bare written [dict create capacitance [dict get $bare capacitance] pi [dict get $bare pi] elmore [dict get $bare elmore]]
+    foreach key {written falling} {
+        dict set bare $key [dict create capacitance [dict get $bare capacitance] pi [dict get $bare pi] elmore [dict get $bare elmore]]
+    }
     set path [::broscil::write_reduced_spef -design short -spef $spef -reduced [dict create wire $bare] [file join $folder short_bare.spef]]
     set entries [::broscil::check_reduced_spef -liberty $liberty -verilog $line_verilog_short -full $spef \
         -reduced $path -design short -driver u_drive/Y -related u_drive/A -load u_load/A -slew 0.0966 -folder [file join $folder dcalc_bare]]
@@ -411,17 +421,44 @@ test reduction-5.5 {Broscil's Thevenin Ceff is OpenSTA's to within 2 % on both e
     set errors
 } -result {1 1}
 
-test reduction-5.8 {the falling-edge copy fails when OpenSTA lacks its commands} -body {
+# Run OpenSTA on the reduced line with the companion file changed
+proc falling_run {name lines} {
+    set script [file join $::folder $name.tcl]
+    ::broscil::write_text $script [join [concat [list \
+        "read_liberty [list $::liberty]" "read_verilog [list $::line_verilog]" "link_design line" \
+        "read_spef [list $::line_file]"] $lines] \n]
+    return [exec sta -no_init -no_splash -exit $script 2>@1]
+}
+
+test reduction-5.8 {the falling pi fails when OpenSTA lacks its commands} -body {
     # Second run of OpenSTA with sta::find_pi_elmore renamed away.
-    set script [file join $folder missing.tcl]
-    ::broscil::write_text $script [join [list \
-        "read_liberty [list $liberty]" "read_verilog [list $line_verilog]" "link_design line" \
-        "read_spef [list $line_file]" "rename sta::find_pi_elmore {}" \
+    set output [falling_run missing [list "rename sta::find_pi_elmore {}" \
         "source [list [file join $test_root sta reduced_spef.tcl]]" \
-        "if {\[catch {broscil_copy_rising_pi u_drive/Y} message\]} {puts \"refused: \$message\"}"] \n]
-    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+        "if {\[catch {source [list [::broscil::falling_file $line_file]]} message\]} {puts \"refused: \$message\"}"]]
     string match "*refused: broscil: OpenSTA has no sta::find_pi_elmore*" $output
 } -result 1
+
+test reduction-5.8b {the falling pi fails when a load has no delay} -body {
+    set output [falling_run noload [list "source [list [file join $test_root sta reduced_spef.tcl]]" \
+        "if {\[catch {broscil_set_falling_pi u_drive/Y {40 1500 200} {}} message\]} {puts \"refused: \$message\"}"]]
+    string match "*refused: broscil: the falling Elmore delays of u_drive/Y name no delay for u_load/A*" $output
+} -result 1
+
+test reduction-5.8c {the falling pi fails when it is not three numbers} -body {
+    set output [falling_run garbled [list "source [list [file join $test_root sta reduced_spef.tcl]]" \
+        "if {\[catch {broscil_set_falling_pi u_drive/Y {40 1500} {u_load/A 0.3}} message\]} {puts \"refused: \$message\"}"]]
+    string match "*refused: broscil: the falling pi of u_drive/Y is '40 1500'*" $output
+} -result 1
+
+test reduction-5.8d {the companion file holds the falling pi with the pin's fall capacitance} -body {
+    # The line's 200 fF and the pin's fall capacitance; its Elmore delay 3 kohm times
+    # 100 fF and the pin.
+    set fall_pin [::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A fall]
+    set text [::broscil::read_text [::broscil::falling_file $line_file]]
+    set call [lsearch -inline -glob [split $text \n] {broscil_set_falling_pi *}]
+    list [expr {abs([tcl::mathfunc::double [lindex $call 2 0]] + [lindex $call 2 2] - 200.0 - $fall_pin) < 1e-4}] \
+        [lindex $call 3 0] [format %.6g [lindex $call 3 1]] 
+} -result [list 1 u_load/A [format %.6g [expr {3000.0 * (100.0 + [::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A fall]) * 1e-6}]]]
 
 test reduction-5.6 {a garbled SPEF net fails to reduce} -body {
     set text [::broscil::read_text $line_spef]

@@ -500,14 +500,22 @@ test sizing-1.19 {a capacitance with its unit fails} -body {
 puts "structures.test: driver_resistance"
 ::broscil::structure::clear
 
-# sg13g2_inv_1 Y from A in liberty/broscil_typ_1p20V_25C.lib, first slew row (0.0186 ns)
-# Last two loads 0.18 and 0.3 pF; cell_rise 0.51323 and 0.84349 ns, cell_fall 0.410961 and 0.673848 ns.
-#   rise slope 0.33026 / 0.12 = 2.75217 kohm, fall slope 0.262887 / 0.12 = 2.19073 kohm
-#   (2.75217 + 2.19073) / ln 2 / 2 = 3.56554 kohm = 3565.54 ohm
-# The figures follow the committed Liberty; a new main job changes them.
+# Work out sg13g2_inv_1's drive by hand from the committed Liberty
+# First slew row, last two loads: the slope of cell_rise and of cell_fall over the last
+# load interval, their mean over ln 2. The values are read with the tested reader.
+set library [::broscil::libread::read $liberty]
+foreach edge {rise fall} {
+    set table [::broscil::libread::table $library sg13g2_inv_1 Y A cell_$edge]
+    set loads [lrange [dict get $table index_2] end-1 end]
+    set delays [lrange [lindex [dict get $table rows] 0] end-1 end]
+    set slope($edge) [expr {([lindex $delays 1] - [lindex $delays 0]) / ([lindex $loads 1] - [lindex $loads 0])}]
+    puts "structures.test: cell_$edge at loads $loads pF is $delays ns, [format %.6g $slope($edge)] kohm"
+}
+set drive [expr {1000.0 * ($slope(rise) + $slope(fall)) / log(2.0) / 2.0}]
+
 test driver-1.1 {inverter drive from the last load interval} -body {
     ::broscil::driver_resistance $liberty sg13g2_inv_1 Y A
-} -match near -result [list [expr {1000.0 * ((0.84349 - 0.51323) / 0.12 + (0.673848 - 0.410961) / 0.12) / log(2.0) / 2.0}] 1e-6]
+} -match near -result [list $drive 1e-6]
 
 test driver-1.2 {a missing Liberty fails} -body {
     ::broscil::driver_resistance [file join $test_root liberty missing.lib] sg13g2_inv_1 Y A

@@ -8,13 +8,14 @@
 @NETLISTS@
 
 * ---- parameters
-* The related pin moves rail to rail in a straight ramp whose lower-to-upper time is the slew.
-.param vdd=@VDD@ ramp=@RAMP@ t0=@T0@
+* The related pin moves rail to rail in the driver waveform @WAVEFORM@, the characteriser's
+* input edge, scaled so that its lower-to-upper time is the slew.
+.param vdd=@VDD@
 
 * ---- supplies and input
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vrelated related 0 pwl(0 @START@ {t0} @START@ {t0+ramp} @END@)
+vrelated related 0 pwl(@SOURCE@)
 @SIDES@
 
 * ---- driver and its load

@@ -19,25 +19,6 @@ namespace eval ::broscil::chain {
     variable slew_share 0.01
 }
 
-# Fill a deck template
-# As decks::fill, for a template outside decks/: every @NAME@ must have a value, and
-# every value a place.
-proc ::broscil::chain::fill {path mapping} {
-    set text [::broscil::read_text $path]
-    set pairs {}
-    dict for {name value} $mapping {
-        if {[string first @$name@ $text] < 0} {
-            ::broscil::fail "chain deck $path has no place for @$name@" CHAIN
-        }
-        lappend pairs @$name@ $value
-    }
-    set text [string map $pairs $text]
-    if {[regexp {@[A-Z0-9_]+@} $text left]} {
-        ::broscil::fail "chain deck $path: $left has no value" CHAIN
-    }
-    return $text
-}
-
 # Read the chain's Verilog
 # One flat module of single-bit ports and wires, and instances with named pins; a side
 # pin may be tied to 1'b0 or 1'b1. Returns the design, its input and output ports, and
@@ -426,7 +407,7 @@ proc ::broscil::chain::deck {template chain corner shape slew load step window l
         WAVEFORM [dict get $shape name] SLEW [::broscil::decks::seconds $slew] \
         SOURCE [::broscil::waveform::pwl $shape $slew [list $start_1 rise $start_2 fall] $vdd] \
         STEP [::broscil::decks::seconds $step] TSTOP [::broscil::decks::seconds $stop] MEASURES [join $lines \n]]
-    return [list [fill $template $mapping] $names]
+    return [list [::broscil::decks::fill [file normalize $template] $mapping] $names]
 }
 
 # Return a threshold in volts

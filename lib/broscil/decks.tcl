@@ -3,7 +3,8 @@
 namespace eval ::broscil::decks {}
 
 # Fill a deck template
-# Every @NAME@ in the template must have a value, and every value a place.
+# Every @NAME@ in the template must have a value, and every value a place. A relative
+# template lies under decks/.
 proc ::broscil::decks::fill {template mapping} {
     set path [file join $::broscil::root decks $template]
     set text [::broscil::read_text $path]
