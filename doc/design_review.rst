@@ -121,6 +121,122 @@ yet: you find each one as a pending row in signoff/pending.
      - Not built yet
      - Die and replicate columns in the CSV for simulated and silicon data; deltas against structure 0 of the same die; missing or duplicate keys are rejected. Pending ``mission:variation:csv_keys``.
 
+Review of the driver waveform
+-----------------------------
+
+The characteriser's findings CR-1 and CR-4 to CR-6 of the plan's review are
+built here: every arc is simulated with the driver waveform, a gate's output
+edge measured from the six ring cells; pin capacitance is taken per edge;
+table points are kept by their jobs; every window is checked for settling.
+The build departs from the plan twice. Pin capacitance is the charge while
+the input moves between its 20 and 80 % points, over that part of the swing,
+not over the whole swing: the gate's edge takes about 3.07 slews from 0 to
+100 %, so a whole-edge window still counted nearly all the Miller charge, and
+chain stages that drive sg13g2_nand2_2 came out up to 12 % slow in OpenSTA.
+And a stacked node's subthreshold tail falls as 1/t, so no window ends with
+the supply exactly at leakage; the check bounds the excess current instead.
+Decks integrate with Gear's method, because the trapezoidal rule left a
+numerical supply current of tens of nA after every edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - ID
+     - Failing case
+     - Status
+     - Fix and where it stands
+   * - CR-1
+     - A straight-ramp input: chains of sg13g2_inv_1 and sg13g2_nand2_2 ran 3 to 8 % fast on paths and up to 9.8 % on stages in OpenSTA.
+     - Built
+     - The driver waveform, declared as ``normalized_driver_waveform`` in the Liberty and as ``[models] waveform`` in signoff/waveform.toml. tests/chain.test gates the paths at 10 % in CI; reports/waveform.md gives both Liberties' chains.
+   * - CR-4
+     - Pin charge over the whole window made rise and fall equal and counted Miller charge.
+     - Built
+     - Charge between the input's 20 and 80 % points, per edge; capacitance.test against an ideal capacitor on a pin whose edges differ; the whole edge's figure is reported beside it.
+   * - CR-5
+     - Points keyed by corner name, slew and load.
+     - Built
+     - Figures are kept by the job's key and the settling bound; points, estimates and leakage are cleared on each call; char-2.1 redefines a corner at 125 C and must see a new delay.
+   * - CR-6
+     - The window ended while nand2_2's stack node still settled.
+     - Built at typ_1p20V_25C
+     - The supply's excess over leakage at each window's end, held for the window's length, must be under 1 % of the edge's supply charge; a window that fails is doubled, at most four times. char-1.2 to 1.6 and 1.12. WR-2 and WR-3 below stand against it.
+
+One fresh reader took commit 3b96c38: the waveform, characteriser, Liberty,
+chain and test code, the decks, signoff/waveform.toml and the author's notes,
+with the plan's Cell netlists and characterisation, Runs and jobs, and
+Checks and where they run, and CR-1 and CR-4 to CR-6. It ran the waveform's
+measurement, a characterisation on the committed grids, ``signoff run
+--only rebuilt``, 27 chain timings (chains of inv_1 alone, of nand2_2 through
+B, 1 to 150 fF, 20 to 300 ps), window sweeps from one to 64 windows at typ and
+to 16 at slow_1p08V_125C and fast_1p65V_m40C, Gear against the trapezoidal
+rule, and four of the test files. Run means the reader ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR-1
+     - The committed Liberty of 3b96c38 held the whole-edge pin capacitance of an earlier state of the code (inv_1 A 3.054 and 2.956 fF against 2.418 and 2.392); ``signoff run --only rebuilt`` failed on 9 entries, and reports/waveform.md was missing (run).
+     - high
+     - The main job ran again at the fix's commit; its Liberty, grids, waveform and reports are committed together.
+     - ``[[rebuilt]]`` in CI.
+   * - WR-2
+     - At slow_1p08V_125C, nand2_2 B at 18.6 ps and 1 fF ends at 1.98, 1.41, 1.20, 1.09 and 1.03 % of its charge through four doublings: a 1/t tail makes the excess times the window a constant, so the slow corner can't pass the 1 % bound (run).
+     - high
+     - Not fixed here: this issue builds typ_1p20V_25C only. A settling rule that a 1/t tail can meet at every corner is a part not built yet.
+     - Pending ``mission:char:settling_rule``, before the slow corner is characterised.
+   * - WR-3
+     - The bound is taken against the whole supply charge, the load's C VDD^2 included, while the Liberty holds internal energy: nand2_2 B at 96.6 ps and 23.4 fF passes at 0.36 %, yet its rise energy grows 2.8 % from one to sixteen windows and 3.9 % to 64 (run), as CR-6 found.
+     - medium
+     - Not fixed here, with WR-2: a rule for the energy of a node that never settles (a stated window, or the ring's half period) belongs with it.
+     - Pending ``mission:char:settling_rule``.
+   * - WR-4
+     - The chain deck read each net's level at the stop itself, and ngspice refused it in 4 of 16 chain runs (run).
+     - medium
+     - The level is read one step before the stop.
+     - chain.test's timed chains.
+   * - WR-5
+     - The shape is measured behind a 60 ps first stage only: behind 300 ps, a chain of inv_1 at 5 fF has stages 8.7 and 9.2 % slow and the mixed chain 9.2 %, past 5 % or 2 ps; paths stay within 2.1 % (run).
+     - medium
+     - Not fixed here: the stage bound is the timing proof's gate, which is not built. The shape's dependence on the driving slew is a part not built yet.
+     - Pending ``mission:char:waveform_input_slews``.
+   * - WR-6
+     - chain.test gates whole paths only; with whole-edge pin capacitance it passed at +7.9 % while stages were 12 % slow (run).
+     - low
+     - None here: the issue asks the chain test to report stages, and the timing proof gates them at unseen points.
+     - ``mission:timing_proof``.
+   * - WR-7
+     - No case just past several limits: the doubling cap, the chain's halving bound, the edge that must fit its window, the flow's 1e-4 waveform comparison, the chain's threshold, derate and voltage checks (read).
+     - low
+     - Cases added for the doubling cap (char-1.12), the edge that overruns its window (waveform-6.4), the comparison just either side of 1e-4 (waveform-5.5, 5.6) and a Liberty's threshold, derate and voltage (chain-4.6 to 4.8). The chain's halving bound has no case past it.
+     - The tests named.
+   * - WR-8
+     - Gear's delays differ from the trapezoidal rule's by up to 0.010 ps, not 0.001 ps (run).
+     - low
+     - The guide says 0.01 ps.
+     - The reader's run.
+   * - WR-9
+     - Figures were kept by the job alone, so a lowered settling bound reused figures checked against the old one; the Liberty's waveform rows take the rise thresholds only (read).
+     - low
+     - Figures are kept by the job and the bound; the Liberty refuses rise and fall slew thresholds that differ.
+     - waveform-5.8 for the thresholds; the key by the bound has no test.
+
+The reader found these sound: the shape measured again equal to the
+committed one, taken from ngspice gate edges only, never from the kit's
+tables; the Liberty's waveform rows and the deck's source spanning one slew
+from 20 to 80 %; OpenSTA reading the Liberty with no warning and ABC mapping
+it; the 20 to 80 % pin window across eight other chains (paths within -1.0 to
++3.7 %, against +5.4 to +8.6 % with whole-edge values); Gear's slews and
+energies (0.01 ps, 0.02 to 0.04 %) and its step halving (0.01 ps); and CR-5's
+redefined corner.
+
 Review of the structures
 ------------------------
 
@@ -286,7 +402,7 @@ Run means the reader ran it.
    * - RD-1
      - OpenSTA adds no load pin capacitance to a pi it reads, and the reduced SPEF held the wire alone. The 1 % check ran on structure 1 only, where the pin is 1.2 % of C and the error -0.6 %; on structures 22 and 6 OpenSTA's Ceff on the reduced SPEF was 10.3 % under the full SPEF's, structure 22's driver 6 % fast, and structure 0's pi had no capacitance (run).
      - high
-     - The written pi and ``*RC`` hold the load pins' capacitance, the larger of each pin's two edges; OpenSTA's check runs on every net with a Ceff.
+     - The written pi and ``*RC`` hold the load pins' rise capacitance, and the companion file's falling pi their fall capacitance (RF rows below); OpenSTA's check runs on every net with a Ceff.
      - In the run that wrote reports/reduction.md every net agrees to 0.00 %. reduction-5.2 (the C and Elmore delay with the pin by hand), 5.4b (a reduced SPEF without the pin, where it is a tenth of C, must miss 1 %), 5.4c (a net reduced without a Liberty is refused).
    * - RD-2
      - Both checks judged the driver pin only. On structure 1 OpenSTA's arrival at the load pin on the reduced SPEF was 6.0 % (rise) and 5.3 % (fall) early against ngspice with the load cell, its wire delay 11 to 15 % short; an ``*RC`` 1000 times off would have passed (run).
@@ -306,8 +422,8 @@ Run means the reader ran it.
    * - RD-5
      - The copy of the rising pi to the falling edge lived in one script, covered max only, and called OpenSTA commands that ``help`` does not list; another script would time a falling stage of structure 1 at 3.1 fF.
      - medium
-     - sta/reduced_spef.tcl holds the copy as one procedure for every script, for max and, where OpenSTA keeps it apart, min; it fails when OpenSTA lacks a command or answers otherwise. The pending row ``opensta:r_net_fall`` says every script must source it.
-     - reduction-5.4 (both edges within 1 % through the procedure) and 5.8 (the procedure fails with a command removed). Min is not tested apart: with one corner OpenSTA holds no min pi of its own here.
+     - sta/reduced_spef.tcl reads a reduced SPEF with its companion file, which sets the falling pi from Broscil's own falling model, and gives min the wire where OpenSTA holds none; it fails when OpenSTA lacks a command or a driver ends without a pi. The pending row ``opensta:r_net_fall`` says every script must read a reduced SPEF so.
+     - reduction-5.4 (both edges within 1 %), 5.8 to 5.8f (refusals), 5.8g (min paths within 1 % on both edges).
    * - RD-6
      - The fixed-point iteration took 15 of its 20 steps behind sg13g2_nand2_2 on structure 1, and the cap was tested with the ramp driver only (run).
      - medium
@@ -323,6 +439,60 @@ Run means the reader ran it.
      - low
      - The departure is recorded here and in the guide; the plan is the shared architecture, which this project does not edit. The ngspice playback at two slews is Ceff's second computation; OpenSTA's Ceff is reported beside Broscil's as an agreement check, not judged.
      - reduction-6.3 and 6.4, the flow's playback.
+
+A second fresh reader took commit e7e2889, which gave the reduced SPEF a pi
+of each edge: the diff of the library, OpenSTA scripts, decks, flow and
+tests, with the plan's Reduction section and RD-1 to RD-8. It ran the
+reduction tests, OpenSTA probes of the min and max pi before and after the
+companion file, a net with no wire, ten mutations of the code through the
+tests, and the test line's playback at two slews with both input shapes; it
+did not run the flow. Run means the reader ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RF-1
+     - OpenSTA keeps an ``*R_NET``'s pi for max only, so min saw no wire on either edge: the test line's min arrival was 46.6 ps against 333.1 ps on the full SPEF (run).
+     - medium
+     - The falling pi is set for max and min, and min's rising pi from OpenSTA's max where min holds none.
+     - reduction-5.8g: min arrivals at the load pin within 1 % of the full SPEF's on both edges.
+   * - RF-2
+     - A script that read a reduced SPEF without the companion file got a falling edge with no wire and no complaint; ``spef::sta_check`` was such a script (run).
+     - medium
+     - One entry point, ``broscil_read_reduced_spef``, reads the SPEF and its companion and fails when a driver ends without a pi on either edge in either analysis; both of the project's OpenSTA scripts use it, and ``spef::sta_check`` refuses a reduced SPEF without its companion.
+     - reduction-5.3, 5.4 and 5.8g read through it.
+   * - RF-3
+     - A rise and fall swap inside the pin capacitance reader passed every reduction test, since the line is too large for the 1 % check to see 0.026 fF (run).
+     - medium
+     - Each edge's pin capacitance is compared with the Liberty's text read apart from the reader. A net with no wire, where the swap shows in OpenSTA, is checked by the flow on structure 0, not by a test.
+     - reduction-5.8h.
+   * - RF-4
+     - A wrong driver name failed with OpenSTA's own TypeError; a delay to a pin off the net was ignored (run).
+     - low
+     - Both are refused with Broscil's message.
+     - reduction-5.8e and 5.8f.
+   * - RF-5
+     - The playback's verdict moves about 2 points with the input shape at the slow slew: the test line at 1.31 ns plays back at +1.06 % (rise) with the driver waveform and +3.37 % with a straight ramp (run).
+     - low
+     - The playback drives the related pin with the driver waveform, the input the Liberty was made for; the straight ramp's figure is not reported.
+     - The reader's run.
+   * - RF-6
+     - RD-1 and RD-5 still described the larger pin capacitance and the copy of the rising pi (read).
+     - low
+     - Both rows are rewritten above.
+     - This table.
+
+The second reader found these sound: the pin capacitance of the output's own
+edge (a rising output sees each load's rise capacitance, for any sense), the
+units through the companion file against OpenSTA's own reduction of the full
+SPEF, eight of the ten mutations caught by the tests, and the playback driven
+by the driver waveform.
 
 The reader found these sound: the moment recursion and its units, the O'Brien
 and Savarino formulas, Broscil's pi with the load pin against OpenSTA's own

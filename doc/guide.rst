@@ -107,16 +107,18 @@ Normal operation
 Run the main job, then commit what it wrote::
 
     bin/broscil flows/main.tcl -refine
-    git add liberty/ reports/
+    git add liberty/ signoff/waveform.toml reports/
 
-The main job starts every table on the kit's index range, simulates the
+The main job first measures the driver waveform and writes it (see Driver
+waveform below). It then starts every table on the kit's index range, simulates the
 midpoint of each interval and the centre of each grid cell, and adds a point
 where the simulated value differs from the bilinear interpolation by more than
 the larger of 2 % and 1 ps. It stops when no grid grows, or an axis reaches 14
 points; a capped axis is named in the report, and the main job stops unless
 signoff/pending lists it as ``char:capped:CORNER/CELL/OUTPUT/RELATED`` with
 its measured miss. It then writes the refined index lists, the Liberty, runs
-``signoff run`` and writes the report.
+``signoff run``, times the chains of the chain test with the new Liberty and
+with the straight-ramp one, and writes the library and waveform reports.
 
 CI runs ``bin/broscil flows/main.tcl`` without ``-refine``: it simulates
 exactly the committed grids, so the Liberty it writes must equal the
@@ -166,15 +168,17 @@ slew; the maximum step is the shorter of a straight ramp of the same slew and
 the estimated output slew over ``step_fraction``. Decks integrate with Gear's
 method: the trapezoidal rule leaves a numerical supply current of tens of nA
 that decays over tens of ns after an edge, where Gear's settles on the
-leakage to 0.2 % with the same delays to 0.001 ps.
+leakage to 0.2 % with the same delays to 0.01 ps.
 
 Every window must end with the supply back at leakage: the excess current at
 its end, held for the window's length, must be under ``settle_share`` (1 %)
-of the edge's charge. A window that fails is doubled on that edge and run
-again, at most four times; then the step stops. sg13g2_nand2_2's stacked node
-charges by subthreshold current that falls as 1/t, so its charge grows with
-the log of the window and never quite ends; the bound holds what one more
-doubling would add under 0.7 %.
+of the edge's supply charge. A window that fails is doubled on that edge and
+run again, at most four times; then the step stops. sg13g2_nand2_2's stacked
+node charges by subthreshold current that falls as 1/t, so its charge grows
+with the log of the window and never quite ends: its B arc's rise energy at
+96.6 ps and 23.4 fF grows 2.8 % from one window to sixteen, and at
+slow_1p08V_125C the bound can't be met. A settling rule for such a node is
+not built yet (``mission:char:settling_rule``).
 
 Table points are kept by the job's key, which hashes the whole deck, so a
 corner redefined at another temperature in one process runs new jobs and
@@ -701,15 +705,19 @@ with a line ``N passed, N failed``.
        thresholds, on a pin whose rise and fall differ
    * - char.test
      - the settling check just inside and past 1 % on each window and below
-       leakage, the doubling of the window that failed, pin capacitance of
-       each edge by hand; a corner redefined at 125 C under the same name
-       that must give new delays
+       leakage, the doubling of the window that failed, a window that never
+       settles stopping after four doublings, pin capacitance of each edge in
+       closed form; a corner redefined at 125 C under the same name that must
+       give new delays
    * - waveform.test
      - non-rising, missing and garbled shape points; interpolation between
        points, in the last interval and past the rail; the slew scale and a
-       falling edge by hand; an RC edge's normalised shape by hand; the median
-       in both orders of three unequal edges, and the worst scatter; garbled
-       edges; signoff's TOML read back, and the committed TOML equal to the
+       falling edge in closed form; an RC edge's normalised shape in closed
+       form; the median in both orders of three unequal edges, and the worst
+       scatter; garbled edges; a measured shape just either side of 1e-4 off
+       the committed one; rise and fall thresholds that differ refused by the
+       Liberty; an input edge longer than its window; signoff's TOML read
+       back, and the committed TOML equal to the
        committed shape; the arc deck's source in ngspice, 20 to 80 % in one
        index slew on both edges
    * - chain.test
@@ -718,7 +726,9 @@ with a line ``N passed, N failed``.
        OpenSTA on the committed Liberty and in ngspice with the step halved
        once; fails when a path is off by more than 10 % and prints every
        stage's error against 5 % or 2 ps; the path bound just past 10 %, the
-       worst stage in both orders, garbled Verilog, decks and OpenSTA logs
+       worst stage in both orders, garbled Verilog, decks and OpenSTA logs;
+       a Liberty whose slew threshold, slew derate or voltage is not the
+       characteriser's
    * - yosys.test
      - a four-bit adder mapped to each committed and built Liberty
    * - pending.test
@@ -778,23 +788,27 @@ with a line ``N passed, N failed``.
        SPEF's, and a reduced SPEF without the load pin that must miss;
        Broscil's Ceff against OpenSTA's within 2 %; the Thevenin resistance
        by hand, its Ceff at step 20 and past it, a start past the last load
-       index, and a strong shielding; the falling-edge copy failing when
-       OpenSTA lacks its commands; a garbled SPEF net; a playback in
-       ngspice with its step halved
+       index, and a strong shielding; the companion file's falling pi and
+       Elmore delay with the pin's fall capacitance, and the falling pi
+       failing when OpenSTA lacks its commands, when a load has no delay and
+       when the pi is garbled; a garbled SPEF net; a playback in ngspice,
+       driven by the driver waveform, with its step halved
 
 CI
 --
 
 ``.ci/run`` installs Debian's tcl and tcllib where they are missing, checks
-that the machine's tools are there, characterises on the committed grids,
-draws, checks and extracts every structure, checks each against its closed
-form and 2-D solution, reduces every net and checks the reduction against
-OpenSTA and ngspice, runs the tests, runs
+that the machine's tools are there, measures the driver waveform again,
+characterises on the committed grids, draws, checks and extracts every
+structure, checks each against its closed form and 2-D solution, reduces
+every net and checks the reduction against OpenSTA and ngspice, runs the
+tests (the chain test among them), runs
 ``signoff run signoff/broscil.toml`` (which plants both faults of
-tests/faults/) and prints signoff/pending. It fails on a test failure, a
-missed check of the reduction, a closed-form or reduction miss that
-signoff/pending does not list, a signoff verdict other than PASS or OPEN,
-or a pending row that names an accuracy check.
+tests/faults/) and prints signoff/pending. It fails on a driver waveform
+that differs from the committed one, a test failure (a chain path more than
+10 % off ngspice among them), a missed check of the reduction, a closed-form
+or reduction miss that signoff/pending does not list, a signoff verdict
+other than PASS or OPEN, or a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
 df340fc with an empty HOME and a copy of shared/ beside it, 2026-12-20), it

@@ -76,10 +76,7 @@ if {$refine} {
 source liberty/waveform.tcl
 set committed [::broscil::waveform::read_toml signoff/waveform.toml]
 foreach {label shape} [list "the measured shape" $measured "signoff/waveform.toml" $committed] {
-    set difference [::broscil::waveform::difference [driver_waveform] $shape]
-    if {$difference > 1e-4} {
-        ::broscil::fail "library: liberty/waveform.tcl differs from $label by [format %.3g $difference] in normalised time; rerun the main job"
-    }
+    ::broscil::waveform::require_same [driver_waveform] $shape $label
 }
 ::broscil::say "library: driver waveform [dict get [driver_waveform] name] from [llength $edges] measured edges"
 

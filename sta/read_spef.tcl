@@ -1,13 +1,21 @@
 # OpenSTA read check of a SPEF
 
 # Read the library and the netlist
-# ::broscil::spef::sta_check sets liberty_file, verilog_file, spef_file and design_name first.
+# ::broscil::spef::sta_check sets liberty_file, verilog_file, spef_file, falling_file and
+# design_name first.
 read_liberty $liberty_file
 read_verilog $verilog_file
 link_design $design_name
 
 # Read the parasitics
-read_spef $spef_file
+# ::broscil::spef::sta_check sets falling_file for a reduced SPEF, whose companion file
+# gives the falling edge its pi, and leaves it empty for a full one.
+if {$falling_file ne ""} {
+    source [file join [file dirname [info script]] reduced_spef.tcl]
+    broscil_read_reduced_spef $spef_file $falling_file
+} else {
+    read_spef $spef_file
+}
 set_delay_calculator dmp_ceff_elmore
 
 # Report the path

@@ -6,15 +6,16 @@
 read_liberty $liberty_file
 read_verilog $verilog_file
 link_design $design_name
-read_spef $spef_file
-set_delay_calculator dmp_ceff_elmore
-set_input_transition $input_slew [get_ports in]
-
-# Give a reduced net's falling edge its pi
+# Read the parasitics
+# A reduced SPEF comes with its companion file, which gives the falling edge its pi.
 if {$reduced} {
     source [file join [file dirname [info script]] reduced_spef.tcl]
-    source $falling_file
+    broscil_read_reduced_spef $spef_file $falling_file
+} else {
+    read_spef $spef_file
 }
+set_delay_calculator dmp_ceff_elmore
+set_input_transition $input_slew [get_ports in]
 
 # Report the driver's arcs
 report_dcalc -from $related_pin -to $driver_pin -digits 6

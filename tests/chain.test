@@ -248,6 +248,32 @@ puts "chain.test: timing the chains in ngspice and OpenSTA"
 
 # Print a timed chain
 # Every stage's error against its bound, the worst stage and the path, for each edge.
+# Read the committed Liberty with one attribute changed
+proc changed_library {from to} {
+    set text [string map [list $from $to] [::broscil::read_text $::liberty]]
+    if {$text eq [::broscil::read_text $::liberty]} {
+        error "the Liberty holds no '$from'"
+    }
+    set path [file join $::folder changed.lib]
+    ::broscil::write_text $path $text
+    return [list [::broscil::libread::read $path] $path]
+}
+
+test chain-4.6 {a Liberty whose slew threshold is not the characteriser's fails} -body {
+    lassign [changed_library "slew_lower_threshold_pct_rise : 20;" "slew_lower_threshold_pct_rise : 30;"] library path
+    ::broscil::chain::levels $library $path [::broscil::current_corner]
+} -returnCodes error -match glob -result {*slew_lower_rise is 0.3, the characteriser's 0.2}
+
+test chain-4.7 {a Liberty with a slew derate fails} -body {
+    lassign [changed_library "slew_derate_from_library : 1;" "slew_derate_from_library : 0.5;"] library path
+    ::broscil::chain::levels $library $path [::broscil::current_corner]
+} -returnCodes error -match glob -result {*slew derate is 0.5, not 1}
+
+test chain-4.8 {a Liberty of another voltage fails} -body {
+    lassign [changed_library "nom_voltage : 1.2;" "nom_voltage : 1.08;"] library path
+    ::broscil::chain::levels $library $path [::broscil::current_corner]
+} -returnCodes error -match glob -result {*nom_voltage is not the corner's 1.2}
+
 proc print_timing {timing judged} {
     set load [expr {1e3 * [dict get $timing load]}]
     set halving [dict get $timing halving]

@@ -70,6 +70,16 @@ test char-1.11 {the whole edge's capacitance is its charge over 1.2 V} -body {
     list [format %.4g [dict get $figures capacitance_swing_rise]] [format %.4g [dict get $figures capacitance_swing_fall]]
 } -result {0.004 0.0035}
 
+test char-1.12 {a window that never settles stops after four doublings} -body {
+    # Every run of sg13g2_inv_1 is refused by a bound no supply can meet; the window is
+    # doubled four times, then the step stops.
+    ::broscil::set_var settle_share 1e-12
+    set status [catch {::broscil::char::run_requests [list [list $case 0.0186 0.001 \
+        [dict create t0 0.02 first 0.3 second 0.3 step 0.0005]]] $corner [file join $test_root build tests char_settle] 2 "test settle"} message]
+    ::broscil::set_var settle_share 0.01
+    list $status [string match "*window 1 ends with the supply*after 4 doublings of the window*" $message]
+} -result {1 1}
+
 test char-1.10 {a missing measure fails} -body {
     ::broscil::char::figures $case $corner 0.02 0.001 $window [dict remove [raw 0 0] settled_2]
 } -returnCodes error -match glob -result {*settled_2*}

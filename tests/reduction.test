@@ -361,10 +361,11 @@ test reduction-5.1 {the reduced SPEF writes the near capacitor first} -body {
     lsearch -inline -glob [split [::broscil::read_text $path] \n] {\*C2_R1_C1 *}
 } -result {*C2_R1_C1 100 1000 10}
 
-# Work out the reduced line's C and Elmore delay by hand
+# Work out the reduced line's C and Elmore delay in closed form
 # The line's 200 fF and the pin's rise capacitance from the Liberty, which a rising output
 # sees; its Elmore delay is 3 kohm times 100 fF and the pin.
 set library [::broscil::libread::read $liberty]
+set text_liberty [::broscil::read_text $liberty]
 set pin_femtofarads [::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A rise]
 set line_total [format %.8g [expr {200.0 + $pin_femtofarads}]]
 set line_elmore [format %.8g [expr {3000.0 * (100.0 + $pin_femtofarads) * 1e-6}]]
@@ -449,6 +450,51 @@ test reduction-5.8c {the falling pi fails when it is not three numbers} -body {
         "if {\[catch {broscil_set_falling_pi u_drive/Y {40 1500} {u_load/A 0.3}} message\]} {puts \"refused: \$message\"}"]]
     string match "*refused: broscil: the falling pi of u_drive/Y is '40 1500'*" $output
 } -result 1
+
+test reduction-5.8e {the falling pi fails on a driver that is not a pin} -body {
+    set output [falling_run nopin [list "source [list [file join $test_root sta reduced_spef.tcl]]" \
+        "if {\[catch {broscil_set_falling_pi u_none/Y {40 1500 200} {u_load/A 0.3}} message\]} {puts \"refused: \$message\"}"]]
+    string match "*refused: broscil: the falling pi names u_none/Y, which is not one pin of the design*" $output
+} -result 1
+
+test reduction-5.8f {the falling pi fails on a delay to a pin off the net} -body {
+    set output [falling_run extra [list "source [list [file join $test_root sta reduced_spef.tcl]]" \
+        "if {\[catch {broscil_set_falling_pi u_drive/Y {40 1500 200} {u_load/A 0.3 u_drive/A 0.1}} message\]} {puts \"refused: \$message\"}"]]
+    string match "*refused: broscil: the falling Elmore delays of u_drive/Y name u_drive/A, which is not a load of its net*" $output
+} -result 1
+
+# Time the line's min paths in OpenSTA on the full and the reduced SPEF
+# OpenSTA keeps an *R_NET's pi for max only; the reduced read gives min the same wire.
+proc min_arrivals {name spef reduced} {
+    set read [expr {$reduced ? [list "source [list [file join $::test_root sta reduced_spef.tcl]]" \
+        "broscil_read_reduced_spef [list $spef] [list [::broscil::falling_file $spef]]"] : [list "read_spef [list $spef]"]}]
+    set script [file join $::folder $name.tcl]
+    ::broscil::write_text $script [join [concat [list "read_liberty [list $::liberty]" \
+        "read_verilog [list $::line_verilog]" "link_design line"] $read [list \
+        "set_delay_calculator dmp_ceff_elmore" "set_input_transition 0.0966 \[get_ports in\]" \
+        "report_checks -path_delay min -rise_through u_load/A -unconstrained -digits 6" \
+        "report_checks -path_delay min -fall_through u_load/A -unconstrained -digits 6"]] \n]
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    return [lmap {- value} [regexp -all -inline {(\S+)\s+data arrival time} $output] {set value}]
+}
+set full_min [min_arrivals min_full $line_spef 0]
+set reduced_min [min_arrivals min_reduced $line_file 1]
+puts "reduction.test: min arrivals at the load pin, full SPEF $full_min ns, reduced $reduced_min ns"
+
+test reduction-5.8g {the min paths on the reduced SPEF are within 1 % of the full SPEF's, both edges} -body {
+    lmap full $full_min reduced $reduced_min {expr {abs($reduced / $full - 1.0) < 0.01}}
+} -result {1 1}
+
+# Read the inverter's pin capacitance from the Liberty's text
+# A plain regular expression, apart from the Liberty reader, in pF.
+set inverter [string range $text_liberty [string first "cell (sg13g2_inv_1)" $text_liberty] end]
+regexp {pin \(A\) \{[^\}]*rise_capacitance : ([0-9.e-]+);[^\}]*fall_capacitance : ([0-9.e-]+);} $inverter -> text_rise text_fall
+
+test reduction-5.8h {the pin capacitance of each edge is the Liberty's, in fF} -body {
+    list [expr {abs([::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A rise] - 1e3 * $text_rise) < 1e-9}] \
+        [expr {abs([::broscil::reduce::pin_capacitance $library sg13g2_inv_1 A fall] - 1e3 * $text_fall) < 1e-9}] \
+        [expr {$text_rise != $text_fall}]
+} -result {1 1 1}
 
 test reduction-5.8d {the companion file holds the falling pi with the pin's fall capacitance} -body {
     # The line's 200 fF and the pin's fall capacitance; its Elmore delay 3 kohm times

@@ -500,7 +500,7 @@ test sizing-1.19 {a capacitance with its unit fails} -body {
 puts "structures.test: driver_resistance"
 ::broscil::structure::clear
 
-# Work out sg13g2_inv_1's drive by hand from the committed Liberty
+# Work out sg13g2_inv_1's drive from the committed Liberty's tables
 # First slew row, last two loads: the slope of cell_rise and of cell_fall over the last
 # load interval, their mean over ln 2. The values are read with the tested reader.
 set library [::broscil::libread::read $liberty]

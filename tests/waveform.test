@@ -75,7 +75,7 @@ test waveform-2.8 {overlapping edges fail} -body {
     ::broscil::waveform::pwl $uneven 0.7 {0.1 rise 1.0 fall} 1.2
 } -returnCodes error -match glob -result {*starts before the last one ends*}
 
-# Choose a shape from exponential edges, against the hand calculation
+# Choose a shape from exponential edges, against the closed form
 # Normalised to its 20 to 80 % time, an RC edge reaches share s at
 # (ln 0.5 - ln(1 - s)) / ln 4 from its 50 % point, whatever its time constant.
 set edges [list [dict create cell rc load 0.01 direction rise times [exponential_times 0.2]] \
@@ -83,11 +83,11 @@ set edges [list [dict create cell rc load 0.01 direction rise times [exponential
 set chosen [::broscil::choose_waveform exponential $edges]
 set centre [::broscil::waveform::time_at $chosen 0.5]
 
-test waveform-3.1 {an RC edge's 90 % point, by hand: 1.161 units after its 50 % point} -body {
+test waveform-3.1 {an RC edge's 90 % point in closed form: 1.161 units after its 50 % point} -body {
     expr {[::broscil::waveform::time_at $chosen 0.9] - $centre}
 } -match near -result [list [expr {(log(0.5) - log(0.1)) / log(4.0)}] 1e-5]
 
-test waveform-3.2 {an RC edge's 10 % point, by hand: 0.424 units before its 50 % point} -body {
+test waveform-3.2 {an RC edge's 10 % point in closed form: 0.424 units before its 50 % point} -body {
     expr {[::broscil::waveform::time_at $chosen 0.1] - $centre}
 } -match near -result [list [expr {(log(0.5) - log(0.9)) / log(4.0)}] 1e-5]
 
@@ -118,7 +118,7 @@ test waveform-4.1 {the median shape does not depend on the edges' order} -body {
     ::broscil::waveform::difference $forward $backward
 } -result 0.0
 
-# Work out the median at 90 % and the ramp's worst scatter by hand
+# Work out the median at 90 % and the ramp's worst scatter in the test
 set normalised [lmap edge $three {::broscil::waveform::normalise [dict get $edge times]}]
 foreach share {0.2 0.8 0.9} {
     set at [lsearch -exact $::broscil::waveform::shares $share]
@@ -185,6 +185,32 @@ test waveform-5.4 {the committed waveform names the main job that made it} -body
     string match "bin/broscil flows/*-refine*" [dict get [::broscil::driver_waveform] source]
 } -result 1
 
+test waveform-5.8 {the Liberty refuses rise and fall slew thresholds that differ} -body {
+    ::broscil::set_var slew_lower_fall 0.3
+    set status [catch {::broscil::liberty::driver_waveform [dict create waveform $forward cells {}] {}} message]
+    ::broscil::set_var slew_lower_fall 0.2
+    list $status $message
+} -result {1 {write_library: slew_lower_rise and slew_lower_fall differ, so one normalized_driver_waveform can't describe both input edges}}
+
+# Move one point of a shape by a normalised time
+proc moved {shape position offset} {
+    set times [dict get $shape times]
+    lset times $position [expr {[lindex $times $position] + $offset}]
+    ::broscil::waveform::check moved [dict get $shape shares] $times
+}
+
+test waveform-5.5 {a measured shape 1.01e-4 off the committed one fails} -body {
+    ::broscil::waveform::require_same $forward [moved $forward 7 1.01e-4] "the test's shape"
+} -returnCodes error -match glob -result {*differs from the test's shape by 0.000101*}
+
+test waveform-5.6 {a measured shape 0.99e-4 off the committed one passes} -body {
+    format %.3g [::broscil::waveform::require_same $forward [moved $forward 7 -0.99e-4] "the test's shape"]
+} -result 9.9e-05
+
+test waveform-5.7 {shapes on different shares fail} -body {
+    ::broscil::waveform::difference $forward $uneven
+} -returnCodes error -match glob -result {*different shares*}
+
 # Measure the deck's source edges in ngspice
 # The arc deck's related pin must pass 20 % and 80 % one index slew apart on both edges.
 set run [file join $test_root build tests waveform_deck]
@@ -206,6 +232,11 @@ test waveform-6.1 {the rising source takes one slew from 20 to 80 %} -body {
 test waveform-6.2 {the falling source takes one slew from 80 to 20 %} -body {
     expr {([dict get $found low_fall] - [dict get $found high_fall]) * 1e9}
 } -match near -result [list $slew 1e-4]
+
+test waveform-6.4 {an input edge longer than its window fails} -body {
+    ::broscil::decks::arc [dict get $point case] [dict get $point corner] $slew 0.0234 \
+        [dict merge $window [dict create first [expr {0.99 * [::broscil::waveform::duration [::broscil::driver_waveform] $slew rise]}]]]
+} -returnCodes error -match glob -result {*do not fit the windows*}
 
 test waveform-6.3 {the deck names the driver waveform} -body {
     string match "*driver waveform [dict get [::broscil::driver_waveform] name]*" [dict get $point deck]

@@ -377,10 +377,11 @@ proc ::broscil::chain::deck {template chain corner shape slew load step window l
     # Measure every stage, net and the path on both edges
     # Each delay and slew is one measure between two crossings, so ngspice prints the
     # interval itself to six digits rather than two times past the first edge. Each net
-    # is also read before the next edge or the stop.
+    # is also read before the next edge, or one step before the stop, since ngspice refuses
+    # a find at the stop itself when the last step ends short of it.
     set lines {}
     set names {}
-    foreach edge {rise fall} from [list $start_1 $start_2] settle [list $start_2 $stop] {
+    foreach edge {rise fall} from [list $start_1 $start_2] settle [list $start_2 [expr {$stop - $step}]] {
         set td td=[::broscil::decks::seconds $from]
         set directions [directions $chain $edge]
         foreach stage [dict get $chain stages] direction [lrange $directions 0 end-1] next [lrange $directions 1 end] {

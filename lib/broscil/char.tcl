@@ -227,9 +227,11 @@ proc ::broscil::char::run_requests {requests corner run workers label} {
         set pending {}
         foreach {position request doublings job} $plan {
             lassign $request case slew load window
-            set key [dict get $job key]
+
+            # Key the figures by the job and the settling bound they were checked against
+            set key [list [dict get $job key] [::broscil::get_var settle_share]]
             if {![info exists figures_of($key)]} {
-                set status [catch {figures $case $corner $slew $load $window [dict get $results $key]} found options]
+                set status [catch {figures $case $corner $slew $load $window [dict get $results [lindex $key 0]]} found options]
                 if {$status && [dict get $options -errorcode] eq {BROSCIL SETTLE}} {
                     if {$doublings >= $settle_doublings} {
                         ::broscil::fail "$found, after $doublings doublings of the window; job [dict get $job folder]" SETTLE

@@ -124,6 +124,15 @@ proc ::broscil::liberty::library {name data exclude} {
 # reaches each share of its swing.
 proc ::broscil::liberty::driver_waveform {data exclude} {
     set shape [dict get $data waveform]
+
+    # Refuse edges scaled apart
+    # One table serves both edges, so the rising and falling slew thresholds must agree.
+    foreach threshold {lower upper} {
+        if {[::broscil::get_var slew_${threshold}_rise] != [::broscil::get_var slew_${threshold}_fall]} {
+            ::broscil::fail "write_library: slew_${threshold}_rise and slew_${threshold}_fall differ, so one normalized_driver_waveform can't describe both input edges" LIBERTY
+        }
+    }
+
     set slews {}
     dict for {cell_name cell} [dict get $data cells] {
         if {$cell_name ni $exclude} {

@@ -601,6 +601,16 @@ proc ::broscil::spef::sta_check {liberty verilog spef design folder} {
         ::broscil::fail "spef::sta_check: cannot read the OpenSTA script $template" SPEF
     }
 
+    # Find a reduced SPEF's companion file
+    # A SPEF with an *R_NET is reduced, and OpenSTA must read its companion file with it.
+    set falling ""
+    if {[regexp -line {^\*R_NET\s} [::broscil::read_text $spef]]} {
+        set falling [file normalize [::broscil::falling_file $spef]]
+        if {![file readable $falling]} {
+            ::broscil::fail "spef::sta_check: the reduced SPEF $spef has no companion file $falling" SPEF
+        }
+    }
+
     # Write the run script
     file mkdir $folder
     set script [file join [file normalize $folder] read_spef.tcl]
@@ -610,6 +620,7 @@ proc ::broscil::spef::sta_check {liberty verilog spef design folder} {
         "set liberty_file [list [file normalize $liberty]]" \
         "set verilog_file [list [file normalize $verilog]]" \
         "set spef_file [list [file normalize $spef]]" \
+        "set falling_file [list $falling]" \
         "set design_name [list $design]" \
         "source [list $template]" ""] \n]
 

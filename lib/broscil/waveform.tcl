@@ -1,11 +1,14 @@
 # Driver waveform
 
 namespace eval ::broscil {
-    namespace export set_driver_waveform driver_waveform
+    namespace export set_driver_waveform driver_waveform measure_waveforms choose_waveform \
+        write_waveform write_waveform_report
     variable driver_waveform {}
 }
 
-namespace eval ::broscil::waveform {}
+namespace eval ::broscil::waveform {
+    variable shares {0.01 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.99}
+}
 
 # Set the driver waveform
 # Shares of the swing from 0 to 1, each with its time in units of the 20 to 80 % time; the
@@ -126,15 +129,6 @@ proc ::broscil::waveform::pwl {shape slew edges vdd} {
     return [join $words]
 }
 
-# namespace ::broscil::waveform
-
-namespace eval ::broscil {
-    namespace export measure_waveforms choose_waveform write_waveform
-}
-
-namespace eval ::broscil::waveform {
-    variable shares {0.01 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.99}
-}
 
 # Name a share's measure
 proc ::broscil::waveform::measure_name {direction share} {
@@ -356,10 +350,26 @@ proc ::broscil::waveform::read_toml {path} {
     return [check toml $shares $times]
 }
 
+# Require a measured waveform to be the committed one
+# The largest difference in normalised time must be at most 1e-4 of the 20 to 80 % time.
+proc ::broscil::waveform::require_same {committed measured label} {
+    set difference [difference $committed $measured]
+    if {$difference > 1e-4} {
+        ::broscil::fail "the driver waveform [dict get $committed name] differs from $label by [format %.3g $difference] in normalised time; rerun the main job" WAVEFORM
+    }
+    return $difference
+}
+
 # Compare two waveforms point by point
 # Returns the largest difference in normalised time; different shares are an error.
 proc ::broscil::waveform::difference {first second} {
-    if {[dict get $first shares] ne [dict get $second shares]} {
+    set same [expr {[llength [dict get $first shares]] == [llength [dict get $second shares]]}]
+    foreach one [dict get $first shares] other [dict get $second shares] {
+        if {$same && abs($one - $other) > 1e-9} {
+            set same 0
+        }
+    }
+    if {!$same} {
         ::broscil::fail "waveforms [dict get $first name] and [dict get $second name] have different shares: [dict get $first shares] against [dict get $second shares]" WAVEFORM
     }
     set largest 0.0
@@ -367,10 +377,6 @@ proc ::broscil::waveform::difference {first second} {
         set largest [expr {max($largest, abs($one - $other))}]
     }
     return $largest
-}
-
-namespace eval ::broscil {
-    namespace export write_waveform_report
 }
 
 # Write the waveform report
@@ -500,3 +506,5 @@ proc ::broscil::write_waveform_report {args} {
     say "write_waveform_report: [lindex $positional 0]"
     return [lindex $positional 0]
 }
+
+# namespace ::broscil::waveform
