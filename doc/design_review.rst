@@ -413,7 +413,7 @@ Run means the reader ran it.
      - The full-RC deck ended in the load cell while Ceff counts the Liberty's pin capacitance, which draws as about 2.2 fF, not 3.095, up to the 50 % point: every judged row leaned slow by up to 1.7 %, and structure 0 (10.5 % off) could not fail (run).
      - medium
      - The judged full-RC deck ends in a capacitor of the load pin's Liberty capacitance of the edge, so the playback tests the reduction alone, structure 0 included; the run with the load cell is reported beside it as the pin capacitance's figure.
-     - Structure 0 now plays back at 0.00 % in the flow. The pin capacitance's miss is ``mission:char:pin_capacitance_window`` (design review CR-4), with the run's figures.
+     - Structure 0 plays back at 0.00 % in the flow. With pin capacitance taken between the slew thresholds (CR-4, built), the driver into it is 3.1 % (rise) and 2.3 % (fall) slower than into the load cell in the main job at d64cebd, against 10.5 and 9.3 % before.
    * - RD-4
      - Every Ceff was played back at 96.6 ps only, while a ring stage on structure 1 sees 1.0 to 1.3 ns; at 0.95 ns the falling Ceff is 9.7 % higher (run).
      - medium

@@ -635,12 +635,13 @@ The flow's checks:
 
 The playback also runs the full RC with the load cell itself at its pin,
 and the ramp driver's Ceff; the report gives both without a verdict. The
-first measures the Liberty's pin capacitance rather than the reduction: on
-structure 0 the driver into 3.09 fF is 10.5 % (rise) and 9.3 % (fall)
-slower than into the load cell, because the pin capacitance counts the
-charge that arrives after the input has settled (design review CR-4;
-``mission:char:pin_capacitance_window``). The report also puts OpenSTA's
-arrival at the load pin beside ngspice's, for the timing proof to judge.
+first measures the Liberty's pin capacitance rather than the reduction: in
+the main job at d64cebd, on structure 0 the driver into the pin's 2.418 fF
+(rise) and 2.392 fF (fall) is 3.1 % and 2.3 % slower than into the load cell,
+where the whole edge's charge, 3.09 fF, made it 10.5 % and 9.3 % slower
+before pin capacitance was taken between the slew thresholds (design review
+CR-4). The report also puts OpenSTA's arrival at the load pin beside
+ngspice's, for the timing proof to judge.
 
 The flow stops when a check misses, and when signoff/pending disagrees with
 the run: each net whose Ceff reads outside the driver's tables needs the row
@@ -661,13 +662,13 @@ off the full SPEF's falling Ceff.
 
 The report's first input slew is 96.6 ps, the kit's second slew index.
 
-In the main job that wrote reports/reduction.md (commit 6e5c268), the
-reduction and its checks took 0.3 minutes on 8 cores, every ngspice run being
-reused from earlier runs of the same decks. OpenSTA's Ceff and wire delay on
-every reduced SPEF equal the full SPEF's to the printed 0.01 %. The worst
-playback is +2.8 % at 96.6 ps and +3.0 % at 1.31 ns, both on structure 1;
-the ramp driver's Ceff is 14 to 18 % fast there. Seven coupled lines have no
-Ceff, each on signoff/pending.
+In the main job that wrote reports/reduction.md (commit d64cebd), the
+reduction and its checks took 1.0 minutes on 8 cores with 340 ngspice runs.
+OpenSTA's Ceff and wire delay on every reduced SPEF equal the full SPEF's to
+the printed 0.01 %, structure 0 included. The worst playback is +2.7 % at
+96.6 ps and +1.7 % at 1.31 ns, both on structure 1; the ramp driver's Ceff is
+14 to 17 % fast there at 96.6 ps. Seven coupled lines have no Ceff, each on
+signoff/pending.
 
 Tests
 -----

@@ -2,7 +2,7 @@
 
 Broscil characterises ring oscillators whose stages are loaded with deliberate wires on IHP SG13G2. It is a Tcl command set in the style of production characterisers: you write a run script of `set_var`, `set_operating_condition`, `define_template`, `define_cell`, `char_library` and `write_library`, and Broscil turns the kit's cells into Liberty from its own ngspice runs. Every related pin is driven by the driver waveform, a gate's output edge measured from the six ring cells and scaled so that its 20 to 80 % time is the index slew; the Liberty declares it as `normalized_driver_waveform`, and signoff simulates the same shape. Each transient is a deck from a template in decks/char/, run in its own job folder; a thin job pool keys every job by a hash of its inputs, so a rerun reuses finished jobs. The cells are the very netlists that `signoff` simulates: Magic's C-only extraction, written by `signoff extract`.
 
-The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with the kit's rules, and writes one SPEF a structure that OpenSTA reads, and `check_closed_form` compares each structure's R and C with closed forms from the kit's ITF stack and with Broscil's own 2-D Laplace solution of the wire's cross-section. `reduce_nets` then reduces each net to its moments, an O'Brien and Savarino pi model, Elmore delays and an effective capacitance for its driver from Broscil's own Liberty, and `write_reduced_spef` writes the pi in a reduced SPEF, near capacitor first; OpenSTA's Ceff on the reduced SPEF is checked against the full SPEF's, and every Ceff is played back in ngspice against the full RC.
+The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with the kit's rules, and writes one SPEF a structure that OpenSTA reads, and `check_closed_form` compares each structure's R and C with closed forms from the kit's ITF stack and with Broscil's own 2-D Laplace solution of the wire's cross-section. `reduce_nets` then reduces each net to its moments, an O'Brien and Savarino pi model, Elmore delays and an effective capacitance for its driver from Broscil's own Liberty, and `write_reduced_spef` writes the pi in a reduced SPEF, near capacitor first, with a companion file that gives OpenSTA the falling edge's pi (sta/reduced_spef.tcl reads both); OpenSTA's Ceff on the reduced SPEF is checked against the full SPEF's, and every Ceff is played back in ngspice against the full RC.
 
 This step covers the driver waveform, sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C, the chain test, the structures, their closed-form check and their reduction. Every other part of the mission (the other four ring cells, the other five corners, rings, the timing proof and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference, and every structure whose Ceff lies outside sg13g2_inv_1's tables.
 

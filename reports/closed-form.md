@@ -1,6 +1,6 @@
 # Closed-form check of the extraction
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 6e5c268 on 2026-12-20 on 8 cores; the check took 4.8 minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with the kit's rules) with values computed from the kit's typical ITF stack. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit d64cebd on 2026-12-20 on 8 cores; the check took 4.6 minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with the kit's rules) with values computed from the kit's typical ITF stack. Every figure below comes from that run.
 
 | Figure | Reference | Limit |
 |---|---|---|

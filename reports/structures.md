@@ -1,6 +1,6 @@
 # Shuttle structures
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 6e5c268 on 2026-12-20 on 8 cores; drawing, DRC and extraction took 1.0 minutes. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit d64cebd on 2026-12-20 on 8 cores; drawing, DRC and extraction took 1.2 minutes. Every figure below comes from that run.
 
 | Step | Tool | Result |
 |---|---|---|
