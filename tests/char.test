@@ -47,17 +47,22 @@ test char-1.5 {a supply below leakage by more than the bound fails too} -body {
     ::broscil::char::figures $case $corner 0.02 0.001 $window [raw [expr {-1.01 * $bound_1}] 0]
 } -returnCodes error -match glob -result {*window 1 ends*}
 
-test char-1.6 {an unsettled window fails with the settling error code} -body {
+test char-1.6 {an unsettled window fails with the settling error code, naming its window} -body {
     catch {::broscil::char::figures $case $corner 0.02 0.001 $window [raw [expr {2 * $bound_1}] 0]} - options
     dict get $options -errorcode
-} -result {BROSCIL SETTLE}
+} -result {BROSCIL SETTLE 1}
+
+test char-1.6b {both unsettled windows are named} -body {
+    catch {::broscil::char::figures $case $corner 0.02 0.001 $window [raw [expr {2 * $bound_1}] [expr {2 * $bound_2}]]} - options
+    dict get $options -errorcode
+} -result {BROSCIL SETTLE {1 2}}
 
 test char-1.7 {only the window that did not settle is doubled} -body {
-    ::broscil::char::longer $window "x: window 2 ends with the supply 1 A"
+    ::broscil::char::longer $window 2
 } -result {t0 0.02 first 1.0 second 2.0 step 0.001}
 
 test char-1.8 {both windows are doubled when neither settled} -body {
-    ::broscil::char::longer $window "x: window 1 ends with the supply 1 A; window 2 ends with the supply 1 A"
+    ::broscil::char::longer $window {1 2}
 } -result {t0 0.02 first 2.0 second 2.0 step 0.001}
 
 test char-1.9 {pin capacitance is each edge's charge between 20 and 80 %, over 0.72 V} -body {

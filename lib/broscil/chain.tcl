@@ -5,15 +5,13 @@ namespace eval ::broscil {
 }
 
 # Hold the chain test's bounds
-# A whole path must agree within path_bound; each stage is reported against the larger of
-# stage_share and stage_floor (ns). Halving the step must move every stage delay by less
-# than halving_share of its stage bound, so that the step moves no stage error by as much
-# as a tenth of its bound. Each net must sit within settled_share of its rail before the
-# next edge, and the input's slew within slew_share of the slew asked for.
+# A whole path must agree within path_bound; each stage is reported against the stage
+# bound of reduce::judge_playback, 5 % or 2 ps. Halving the step must move every stage
+# delay by less than halving_share of its stage bound, so that the step moves no stage
+# error by as much as a tenth of its bound. Each net must sit within settled_share of its
+# rail before the next edge, and the input's slew within slew_share of the slew asked for.
 namespace eval ::broscil::chain {
     variable path_bound 0.10
-    variable stage_share 0.05
-    variable stage_floor 0.002
     variable halving_share 0.1
     variable settled_share 0.01
     variable slew_share 0.01
@@ -568,15 +566,14 @@ proc ::broscil::time_chain {args} {
 # ngspice's delay and 2 ps, and the excess how far the error's size passes the bound
 # (below zero within it).
 proc ::broscil::chain::judge_stage {spice sta} {
-    variable stage_share
-    variable stage_floor
     if {!($spice > 0)} {
         ::broscil::fail "judge_chain: ngspice's stage delay '$spice' ns is not positive" CHAIN
     }
-    set bound [expr {max($stage_share * $spice, $stage_floor)}]
-    set error [expr {$sta - $spice}]
+    set judged [::broscil::reduce::judge_playback $spice $sta]
+    set error [dict get $judged error]
+    set bound [dict get $judged bound]
     return [dict create error $error relative [expr {$error / $spice}] bound $bound \
-        excess [expr {abs($error) - $bound}] within [expr {abs($error) <= $bound}]]
+        excess [expr {abs($error) - $bound}] within [dict get $judged pass]]
 }
 
 # Judge a whole path

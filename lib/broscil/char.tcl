@@ -232,11 +232,12 @@ proc ::broscil::char::run_requests {requests corner run workers label} {
             set key [list [dict get $job key] [::broscil::get_var settle_share]]
             if {![info exists figures_of($key)]} {
                 set status [catch {figures $case $corner $slew $load $window [dict get $results [lindex $key 0]]} found options]
-                if {$status && [dict get $options -errorcode] eq {BROSCIL SETTLE}} {
+                set code [expr {$status ? [dict get $options -errorcode] : {}}]
+                if {[lrange $code 0 1] eq {BROSCIL SETTLE}} {
                     if {$doublings >= $settle_doublings} {
                         ::broscil::fail "$found, after $doublings doublings of the window; job [dict get $job folder]" SETTLE
                     }
-                    lappend pending $position [list $case $slew $load [longer $window $found]] [expr {$doublings + 1}]
+                    lappend pending $position [list $case $slew $load [longer $window [lindex $code 2]]] [expr {$doublings + 1}]
                     continue
                 } elseif {$status} {
                     return -options $options $found
@@ -253,11 +254,11 @@ proc ::broscil::char::run_requests {requests corner run workers label} {
 }
 
 # Double the edge windows that did not settle
-proc ::broscil::char::longer {window message} {
-    foreach {edge name} {1 first 2 second} {
-        if {[string match "*window $edge *" $message]} {
-            dict set window $name [expr {2.0 * [dict get $window $name]}]
-        }
+# Edges are the figures' window numbers, 1 and 2.
+proc ::broscil::char::longer {window edges} {
+    foreach edge $edges {
+        set name [dict get {1 first 2 second} $edge]
+        dict set window $name [expr {2.0 * [dict get $window $name]}]
     }
     return $window
 }
@@ -333,11 +334,11 @@ proc ::broscil::char::figures {case corner slew load window results} {
         set excess [expr {-$value(settled_$edge) - $rest($edge)}]
         set share [expr {abs($excess) * $width($edge) / max(abs($charge), 1e-30)}]
         if {$share > [::broscil::get_var settle_share]} {
-            lappend unsettled "window $edge ends with the supply [format %.4g [expr {-$value(settled_$edge)}]] A against its leakage [format %.4g $rest($edge)] A ([format %.3g [expr {100.0 * $share}]] % of the edge's charge over the window)"
+            dict set unsettled $edge "window $edge ends with the supply [format %.4g [expr {-$value(settled_$edge)}]] A against its leakage [format %.4g $rest($edge)] A ([format %.3g [expr {100.0 * $share}]] % of the edge's charge over the window)"
         }
     }
     if {[llength $unsettled]} {
-        ::broscil::fail "$where: [join $unsettled {; }]" SETTLE
+        return -code error -errorcode [list BROSCIL SETTLE [dict keys $unsettled]] "$where: [join [dict values $unsettled] {; }]"
     }
 
     # Take the related pin's charge between the slew thresholds
@@ -565,9 +566,9 @@ proc ::broscil::char::refine {arc grid limit} {
 }
 
 # Measure pin capacitance
-# The charge that the related pin's source delivers while it moves, over the swing, at the
-# capacitance slew and load, in every sensitising side state; the largest is kept for each
-# input edge.
+# The charge that the related pin's source delivers while it moves between the slew
+# thresholds, over that part of the swing, at the capacitance slew and load, in every
+# sensitising side state; the largest is kept for each input edge.
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     set slew [::broscil::get_var capacitance_slew]
     set load [::broscil::get_var capacitance_load]

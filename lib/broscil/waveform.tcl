@@ -129,7 +129,6 @@ proc ::broscil::waveform::pwl {shape slew edges vdd} {
     return [join $words]
 }
 
-
 # Name a share's measure
 proc ::broscil::waveform::measure_name {direction share} {
     return [format %s_%02d $direction [expr {round($share * 100)}]]
