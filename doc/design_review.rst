@@ -8,8 +8,8 @@ or its pending row in signoff/pending where the part is not built yet.
 
 The built parts are the driver waveform, the characteriser on sg13g2_inv_1 and
 sg13g2_nand2_2 at typ_1p20V_25C, the chain test, the structures, drawn,
-checked and extracted to SPEF, the closed-form check of their extraction, and
-the reduction of their nets. They
+checked and extracted to SPEF with sidewall rules fitted to the 2-D solution,
+the closed-form check of their extraction, and the reduction of their nets. They
 cover DR-1, DR-4, DR-6, DR-7 for the Liberty, DR-8 for the structure table,
 DR-9, and parts of DR-2 and DR-5; every other finding stands as a pending row
 until its part is built.
@@ -53,7 +53,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - For a 0.2 um Metal2 line at 0.21 um spacing, Sakurai and Tamaru give 0.117 fF/um a side, the bare parallel plate 0.085 and Magic's rule 0.232; at 4 times the spacing the formula falls below the parallel plate, as spacing over height (0.09 to 0.35) is outside its fitted range. A 15 % family bound would fail CI without saying which side is wrong.
      - medium
      - Each formula is used only inside its published range; a 2-D Laplace solution of the ITF cross-section is the reference for coupled lines (Closed-form check).
-     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um by hand and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. In the main job that wrote reports/closed-form.md, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines miss; each stands on signoff/pending as ``closed_form:NAME:capacitance``. The closed-form check's own review is below (CF-1 to CF-8).
+     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um by hand and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2), and in the main job that wrote reports/closed-form.md two coupled lines miss, each on signoff/pending as ``closed_form:NAME:capacitance``. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
    * - DR-7
      - For sg13g2_inv_1 at 18.6 ps and 108 fF, C VDD^2 is 0.156 pJ against kit internal energies of about 0.002 pJ. Subtracting it on a falling output gives -0.154 pJ, fails signoff's factor of 1.35, and would make OpenSTA's ring IA about 40 times low.
      - medium
@@ -373,6 +373,99 @@ plates, the coupled section's charge as the coupling to one neighbour, the
 array pitches, the corner squares and via count, the open side (doubling it
 moved an isolated line 0.1 to 0.5 %, run), and the plane's 2 um margin (2.8 %
 of a tile edge over the plane, 0.3 % of structure 24).
+
+Review of the extraction of record
+----------------------------------
+
+The extraction of record adds what the plan did not spell out: Magic's
+reading of an offset (truncated toward zero to 0.01 um, and a negative one on
+that grid read one step nearer zero), so the fit takes its offset on that
+grid and the writer writes it half a step further out; a pair of lines per
+layer through Magic that proves the written rules read as fitted; the kit's
+rules as a second Magic run, reported and never read downstream; and the
+closed-form check reading the written rules back. One fresh reader took the
+change on top of commit ac964d9: the diff, lib/broscil/sidewall.tcl, its
+tests, the changed parts of extract.tcl and closedform.tcl, the kit's Magic
+files, the architecture's Extraction, Closed-form check and Checks and where
+they run, XR-1 and XR-2, and a structure flow's reports. It ran
+tests/sidewall.test on a copy, Magic pairs over offsets from -0.15 to
++0.60 um, 2-D solutions at 1 to 10 times the minimum spacing on Metal1 to
+Metal3, alternative fits, and Magic on the run's GDS with refitted rules. It
+did not rerun the structure or reduction flows or the other tests, read
+Magic's source, or measure offsets on layers other than Metal2. Run means the
+reader ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - XR-1
+     - The plan's case: a rule fitted on two isolated lines leaves Magic 8 to 15 % high on four of six Metal1 and Metal2 coupled sections, since one side of the alternating section couples about 10 % less.
+     - high
+     - Built. ``fit_sidewall_rules`` fits each layer's rule to the coupling per side of the shuttle's alternating section; the extraction with it is the extraction of record.
+     - The closed-form check through Magic with the fitted rules: seven of the nine coupled lines within 10 % of the 2-D solution in the structure flow's run; structures 10 and 13 miss (SR-1) and stand on signoff/pending.
+   * - XR-2
+     - The plan's case: fitted to the solver, the coupled lines would pass by construction, and no solver test placed two conductors side by side.
+     - medium
+     - Built. The fit takes 1.5, 3, 6 and 10 times the minimum spacing and refuses a factor the shuttle draws; the check judges the drawn 1x, 2x and 4x. The solver's side coupling is tested against two thin coplanar strips in closed form (conformal mapping, a ratio of complete elliptic integrals).
+     - laplace-4.3 (+0.38 %) and 4.4, the gap doubled (+0.33 %), both within 1 %; sidewall-1.11; the fit's spacings in reports/closed-form.md.
+   * - SR-1
+     - value / (spacing + offset), fitted at 1.5 to 10 times the minimum, lands 7.6 % (Metal1), 13.4 % (Metal2) and 15.8 % (Metal3) under the 2-D coupling at the drawn minimum, with offsets of +0.13 to +0.30 um; structures 10 and 13 miss at -13.0 and -15.6 % (run). Fitting at 1.25, 1.5, 3 and 5 times the minimum puts all nine coupled lines within -7.5 to +5.1 %, at the cost of 3 to 14 % low per-side coupling at 10 times (run).
+     - high
+     - Not done: the issue and the plan set the fit spacings, and nearer spacings would bring the fit back toward the drawn ones that XR-2 keeps out. Structures 10 and 13 stand on signoff/pending as ``closed_form:NAME:capacitance`` with their errors, as the issue directs; the report names the fitted rule at 0.21 um as the suspect.
+     - reports/closed-form.md, Misses and Sidewall rules.
+   * - SR-2
+     - Magic reads a negative offset that lies on its 0.01 um grid one step nearer zero: -0.03 applies as -0.02, 5.3 % less coupling at 0.21 um than the rule states; the pair tests at 0.63 um with a 2 % bound could not see it (run).
+     - medium
+     - The writer writes each offset half a step further from zero (-0.035 for -0.03), and ``check_magic_tech`` extracts a pair per layer at the minimum spacing with the written and the kit's rules and stops the run beyond 0.5 %.
+     - sidewall-1.3b, 1.3c, 3.3 (pairs at 0.21 um with -0.03 and +0.24), 3.5, and 3.6 (a technology that does not hold the fit must fail); the pair table in reports/closed-form.md.
+   * - SR-3
+     - signoff/pending kept the reduction rows of the kit's C (679.1 fF on structure 7, rows for 12 to 14), and the structure row's 0.97 pF (reasoned).
+     - medium
+     - Rows rewritten from the reduction of record; structures 12 to 14 now have a Ceff.
+     - flows/reduction.tcl's pending check in every run.
+   * - SR-4
+     - No test fixed the per-side coupling that the fit, the report and the pair check all take from ``closed::solve``; a doubled coupling would pass every test (reasoned).
+     - medium
+     - A charge-balance case on the Metal2 section at 0.21 um.
+     - closedform-1.12: the two ground lines' charges within 0.1 %, twice the coupling under the total by a positive amount below an isolated line's C.
+   * - SR-5
+     - Nothing tied the rules Magic read to the fit that the report prints (reasoned).
+     - low
+     - ``check_closed_form -rules`` reads the written rules back, as Magic applies them, and stops when they are not the fit's.
+     - closedform-6.6c.
+   * - SR-6
+     - The written technology keeps the kit's corner sidewall lines (hrhc, lrhc, hrlc, lrlc) beside the fitted nominal ones: an ``ngspice(hrhc)`` extraction would give Metal1 245 aF/um at 0.18 um against 111 nominal (run, by arithmetic on the file).
+     - low
+     - Not done: nothing extracts at a corner yet, and how the corners scale is the variation work's to set. Pending ``mission:extraction:corner_sidewall``.
+     - none yet.
+   * - SR-7
+     - The kit's column applied the kit's offsets as written: Metal1 at 0.18 um was reported at 233.62 aF/um where Magic applies -0.05 and gives 221.0 (run).
+     - low
+     - One procedure, ``sidewall::magic_offset``, gives Magic's reading for both columns and for the read-back.
+     - closedform-1.11, 8.7; sidewall-3.2 (the kit's rule through Magic at 0.21 um within 0.5 %).
+   * - SR-8
+     - Only a block headed exactly ``variants ()`` counted as nominal; a sidewall line in ``variants (),(lvs)`` or ``variants *`` would stay beside the fitted one (reasoned; the kit has none).
+     - low
+     - The writer parses the variant list and stops on a Metal1 to Metal3 sidewall line in a block that the nominal style shares with others.
+     - sidewall-2.7b.
+
+The reader found these sound: only the three sidewall lines and the include
+paths differ from the kit's files, every structure without coupled lines has
+the same C with both technologies to 1e-4, the record and the kit's column
+are not swapped downstream (extraction-5.5, closedform-7.4 and 8.7 would
+catch it), a missing include crashes Magic loudly, and the fit's algebra.
+
+Building the coplanar-strip test showed that ``laplace::mesh`` grades each
+key interval from 400 equal steps, so a long interval beside a fine line
+comes out coarse at that line: the test adds keys growing threefold from the
+strip. The sections of the closed-form check were left as they are; their
+halving moves (under 0.6 %, reports/closed-form.md) bound the effect.
 
 Review of the reduction
 -----------------------

@@ -245,9 +245,13 @@ structures/shuttle.tcl is the shuttle's table; each line is a
      - ``check_structures -gds GDS FOLDER``
      - the kit's run_drc.py, ``--no_density``
      - FOLDER/drc/
+   * - Sidewall rules
+     - ``fit_sidewall_rules``, ``write_magic_tech -rules FIT FOLDER``
+     - Broscil's 2-D solver
+     - FOLDER/tech/ihp-sg13g2.tech, FOLDER/tech/ihp-sg13g2-extract.tech
    * - Extraction
-     - ``extract_structures -list -gds -liberty -driver -load FOLDER``
-     - KLayout pex (R), Magic (C), OpenSTA (read check)
+     - ``extract_structures -list -gds -liberty -driver -load -tech FOLDER``
+     - KLayout pex (R), Magic twice (C), OpenSTA (read check)
      - FOLDER/spef/NAME.spef, FOLDER/spef/NAME.v
    * - Sizing
      - ``driver_resistance``, ``check_sizing``
@@ -300,8 +304,8 @@ Running the structure flow
 
 ``bin/broscil flows/structures.tcl`` runs every step: the rank test, the
 drawing, the kit's DRC deck on the GDS (every structure is a cell of it), the
-extraction, the sizing check, the closed-form check and two reports in
-build/structures/. The main job writes them to reports/structures.md and
+sidewall fit, the extraction, the sizing check, the closed-form check and two
+reports in build/structures/. The main job writes them to reports/structures.md and
 reports/closed-form.md. Each SPEF is read back by
 Broscil's reader and by OpenSTA with a Verilog of the driver and the load
 (sg13g2_inv_1 both) and Broscil's committed Liberty; a warning or an
@@ -327,12 +331,19 @@ unannotated driver fails the run.
        exceed the count, each finger folds into its branch point, which keeps
        the Elmore delay at the load. A net outside 10 to 200 sections stops
        the run.
-   * - Capacitance
-     - Magic with the kit's extraction rules, ``extract all``,
-       ``ext2spice cthresh 0``: the signal's total C to every other node,
-       grounded neighbours and planes included. It is spread over the
-       resistor nodes by the metal area and edge length each node stands
-       for, at the kit's area and fringe rates of the layer.
+   * - Capacitance of record
+     - Magic with the technology that ``write_magic_tech`` wrote: the
+       kit's, but for the sidewall rules of Metal1 to Metal3, which are
+       fitted to the 2-D solution (see Sidewall rules below).
+       ``extract all``, ``ext2spice cthresh 0``: the signal's total C to
+       every other node, grounded neighbours and planes included. It is
+       spread over the resistor nodes by the metal area and edge length each
+       node stands for, at the kit's area and fringe rates of the layer.
+       The SPEF and every later step read it.
+   * - Capacitance, kit's rules
+     - the same Magic run with the kit's technology unchanged, kept as
+       ``kit_capacitance`` for the reports' second column; no later step
+       reads it
    * - Resistance ratio
      - R from driver pin to load pin over sg13g2_inv_1's resistance at
        typ_1p20V_25C, taken from Broscil's own Liberty: the delay's slope
@@ -353,8 +364,10 @@ reports/structures.md (each tool on one core but the DRC deck):
      - 20 to 30 s
    * - KLayout resistance of 27 structures
      - about 35 s, most of it meshing corners, junctions and via stacks
-   * - Magic capacitance of 27 structures
-     - about 1 s
+   * - the sidewall fit, twelve 2-D sections
+     - about 25 s
+   * - Magic capacitance of 27 structures, twice
+     - about 2 s
    * - SPEF write, read back and OpenSTA, 28 structures
      - a few seconds
 
@@ -378,6 +391,70 @@ references.
 A DRC violation stops the flow and names the structure's cell. Density and
 slit density are chip rules met by fill; the deck runs with ``--no_density``
 and the report says they were not checked.
+
+Sidewall rules
+~~~~~~~~~~~~~~
+
+The kit's Magic rules put the sidewall coupling of minimum-spaced lines at
+about twice Broscil's 2-D solution of the ITF cross-section. So the structure
+flow fits its own rules before it extracts, and the extraction with them is
+the extraction of record: the SPEF, the reduction and every later step read
+it. The kit's rules run beside it as a comparison column.
+
+Magic couples facing edges of one layer at value / (spacing + offset) aF per
+um (``defaultsidewall``). For each of Metal1 to Metal3, ``fit_sidewall_rules``
+solves the shuttle's own alternating section (minimum-width signal and ground
+lines over the substrate, the ``coupled`` section below) at 1.5, 3, 6 and 10
+times the minimum spacing, and fits value and offset to the coupling per side
+by least squares in relative error. The shuttle draws coupled lines at 1, 2
+and 4 times the minimum; the fit never uses those spacings, so the
+closed-form check judges the rules where they were not fitted (design review
+XR-1, XR-2). Magic truncates an offset toward zero to 0.01 um, and reads a
+negative offset that lies on that grid one step nearer zero (-0.03 as
+-0.02); so the fit takes its offset on the grid, the writer writes it half a
+step further from zero, and the kit's rules are applied as Magic reads them
+(-0.057 as -0.05).
+
+``write_magic_tech`` then writes two files under build/structures/tech/: the
+kit's extraction rules with only the nominal (``variants ()``) sidewall lines
+of Metal1 to Metal3 replaced, and the kit's main technology file with its
+include lines naming the kit's files by full path and the written rules in
+place of the kit's. Each file says that it is generated and from what; the
+kit is not edited. ``check_magic_tech`` then extracts two minimum-width lines
+at the minimum spacing on each layer with Magic, once with the written and
+once with the kit's technology, and stops the run when a coupling lies more
+than 0.5 % off its rule as Magic applies it. Magic applies no sidewall
+between a net's own folds, fingers or tiles, so serpentines, combs and plates
+keep the kit's C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Takes
+     - Returns
+   * - ``fit_sidewall_rules ?-layers LAYERS? ?-factors FACTORS?``
+     - the layers (Metal1 to Metal3) and the fit spacings in minimum
+       spacings (1.5 3 6 10)
+     - per layer: the fitted value and offset, the 2-D couplings, each
+       spacing's error, the worst, and the kit's rule at the same spacings
+   * - ``write_magic_tech -rules FIT ?-extract FILE? ?-tech FILE? FOLDER``
+     - the fit, and the kit's rules and main file unless given
+     - the written main file (``tech``), rules (``extract``) and the
+       replaced lines
+   * - ``check_magic_tech -rules FIT -tech FILE FOLDER``
+     - the fit and the written main file
+     - the fit with each layer's pair figures (``pair_record``,
+       ``pair_kit``)
+
+The fit stops on fewer than two spacings, a spacing below the layer's
+minimum, a factor the shuttle draws, a coupling that is not a positive
+number, or a best offset at the edge of its search. The writer stops when a
+layer has no nominal sidewall line, has two, or has a garbled one, when a
+block that the nominal style shares with other variants (``variants *`` or
+``(),(lvs)``) holds one, when an offset is off Magic's grid, and when the
+main file does not include the rules exactly once. ``check_closed_form``
+reads the written rules back and stops when they are not the fit's.
 
 Closed-form check
 ~~~~~~~~~~~~~~~~~
@@ -477,20 +554,25 @@ squares between two ports, which is how a comb finger's root is counted.
    * - Command
      - Takes
      - Returns
-   * - ``check_closed_form -results RESULTS ?-halve KINDS?``
-     - the result of ``extract_structures``; the kinds whose first section
-       is solved again on a halved grid
+   * - ``check_closed_form -results RESULTS -sidewall FIT -rules FILE ?-halve KINDS?``
+     - the result of ``extract_structures`` (the record's and the kit's C);
+       the fit of ``fit_sidewall_rules`` and the rules file that
+       ``write_magic_tech`` wrote; the kinds whose first section is solved
+       again on a halved grid
      - a row per structure, the halving proofs, the misses
    * - ``write_closed_form_report -command -check -minutes FILE``
      - the command line, the check and its minutes
      - the report
 
 The report gives each structure's extracted, closed-form and 2-D values with
-their errors, each family's median and worst, text histograms of the errors,
-each formula with its range and the structure's own ratios, the
-cross-section table, Magic's area, fringe, overlap, side-overlap and sidewall
-rules beside the ITF's parallel plate and the 2-D solution, the grid proofs,
-and the misses with the side suspected of each.
+their errors, and the kit's rules' C with its error against the same
+reference; each family's median and worst for both; text histograms of the
+errors; the sidewall fit per layer and per spacing, fitted and kit's rules
+beside the 2-D coupling; each formula with its range and the structure's own
+ratios; the cross-section table; Magic's area, fringe, overlap, side-overlap
+and sidewall rules, the record's and the kit's, beside the ITF's parallel
+plate and the 2-D solution; the grid proofs; and the misses with the side
+suspected of each. Only the record is judged.
 
 A miss is a structure outside its limit. Each one needs the row
 ``closed_form:NAME:FIGURE`` on signoff/pending, whose reason starts with the

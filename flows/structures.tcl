@@ -29,10 +29,16 @@ if {[dict size [dict get $drc violations]]} {
     ::broscil::fail "structures: DRC violations in [join [dict keys [dict get $drc violations]] {, }]; see [dict get $drc database]"
 }
 
+# Fit the sidewall rules and write Magic's technology (design review XR-1, XR-2)
+# A pair of lines per layer proves that Magic reads the written rules as fitted.
+set sidewall [fit_sidewall_rules]
+set tech [write_magic_tech -rules $sidewall [file join $folder tech]]
+set sidewall [check_magic_tech -rules $sidewall -tech [dict get $tech tech] [file join $folder tech-check]]
+
 # Extract to SPEF
 # The driver and the load are sg13g2_inv_1, from Broscil's own committed Liberty.
 set results [extract_structures -list [dict get $drawn list] -gds [dict get $drawn gds] -liberty $liberty \
-    -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y} $folder]
+    -driver {sg13g2_inv_1 A Y} -load {sg13g2_inv_1 A Y} -tech [dict get $tech tech] $folder]
 
 # Check the sizing (design review DR-2)
 set driver [driver_resistance $liberty sg13g2_inv_1 Y A]
@@ -45,7 +51,8 @@ write_structure_report -command $command -results $results -drc $drc -rank $rank
 
 # Check against closed forms and the 2-D solution (design review DR-6, DR-9)
 set started [clock milliseconds]
-set closed [check_closed_form -results $results -halve {isolated interior edge coupled tile gap}]
+set closed [check_closed_form -results $results -sidewall $sidewall -rules [dict get $tech extract] \
+    -halve {isolated interior edge coupled tile gap}]
 set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
 write_closed_form_report -command $command -check $closed -minutes $minutes $closed_report
 

@@ -1,7 +1,14 @@
 # Magic capacitance extraction of the structures
 
+# Load the technology
+# extract_structures sets tech_file, gds_file and cells before sourcing this script; an
+# empty tech_file keeps the kit's technology that the kit's magicrc loaded.
+if {$tech_file ne ""} {
+    tech load $tech_file
+    puts "capacitance.tcl: technology [tech filename]"
+}
+
 # Read the layout
-# extract_structures sets gds_file and cells before sourcing this script.
 gds read $gds_file
 
 # Extract each structure

@@ -30,10 +30,42 @@ proc alone {args} {
     return [::broscil::structure::get [lindex $args 0]]
 }
 
+# Make up a sidewall fit of Metal1 to Metal3
+# The record's rule is 0.6 times the kit's value at the kit's offset, fitted to points of
+# that rule itself; the kit's rule sits beside it, 67 % high.
+proc made_up_sidewall {} {
+    set sidewall [dict create]
+    foreach layer {Metal1 Metal2 Metal3} {
+        lassign [::broscil::closed::magic_sidewall $layer] value kit_offset
+        set offset [expr {round($kit_offset / 0.01) * 0.01}]
+        lassign [::broscil::structure::rules $layer] width minimum
+        set factors {1.5 3 6 10}
+        set spacings [lmap factor $factors {expr {$factor * $minimum}}]
+        set couplings [lmap spacing $spacings {expr {0.6 * $value / ($spacing + $offset)}}]
+        set fit [::broscil::sidewall::fit $spacings $couplings $minimum]
+        set kit [::broscil::sidewall::errors $spacings $couplings $value $kit_offset]
+        dict set sidewall $layer [dict merge $fit [dict create layer $layer width $width minimum $minimum factors $factors \
+            spacings $spacings couplings $couplings kit_value $value kit_offset $kit_offset kit_values [dict get $kit values] \
+            kit_errors [dict get $kit errors] kit_worst [dict get $kit worst] kit_worst_spacing [dict get $kit worst_spacing]]]
+    }
+    return $sidewall
+}
+set sidewall [made_up_sidewall]
+set written_rules [dict get [::broscil::write_magic_tech -rules $sidewall [file join $scratch tech]] extract]
+
+# Make up extraction results
+# The kit's rules give the same C unless told.
+proc results {name resistance capacitance {kit ""}} {
+    if {$kit eq ""} {
+        set kit $capacitance
+    }
+    return [dict create $name [dict create resistance $resistance capacitance $capacitance kit_capacitance $kit]]
+}
+
 # Check one structure with made-up extracted figures
-proc checked {resistance capacitance} {
+proc checked {resistance capacitance {kit ""}} {
     set name [dict get [lindex [::broscil::structure::all] 0] name]
-    set check [::broscil::check_closed_form -results [dict create $name [dict create resistance $resistance capacitance $capacitance]]]
+    set check [::broscil::check_closed_form -results [results $name $resistance $capacitance $kit] -sidewall $::sidewall -rules $::written_rules]
     return [lindex [dict get $check rows] 0]
 }
 
@@ -101,11 +133,25 @@ test closedform-1.10 {a 25 um Metal1 plate: plate, edge fringe and leads by hand
     lindex [::broscil::closed::capacitance $stack [::broscil::closed::parts $entry] closed] 0
 } -match near -result {22.80299 1e-5}
 
-test closedform-1.11 {Magic's Metal2 sidewall rule at 0.21 um} -body {
-    # defaultsidewall allm2 metal2 40.981 -0.033: 40.981 / (0.21 - 0.033) = 231.531 aF/um
+test closedform-1.11 {Magic's Metal2 sidewall rule at 0.21 um as Magic applies it} -body {
+    # defaultsidewall allm2 metal2 40.981 -0.033, the offset truncated to -0.03:
+    # 40.981 / (0.21 - 0.03) = 227.672 aF/um
     lassign [::broscil::closed::magic_sidewall Metal2] value offset
-    expr {$value / (0.21 + $offset)}
-} -match near -result {231.531 1e-5}
+    expr {$value / (0.21 + [::broscil::sidewall::magic_offset $offset])}
+} -match near -result {227.672 1e-5}
+
+test closedform-1.12 {the coupled section's charges balance (XR-2)} -body {
+    # Metal2 at 0.21 um: the ground half lines at each wall take equal charge, and twice the
+    # coupling per side leaves a small positive C to the substrate, under an isolated line's.
+    set section [::broscil::closed::solve $stack {coupled Metal2 0.2 substrate 0.21}]
+    set isolated [dict get [::broscil::closed::solve $stack {isolated Metal2 0.2 substrate}] value]
+    set left [dict get $section charges left]
+    set right [dict get $section charges right]
+    set rest [expr {[dict get $section value] - 2.0 * [dict get $section coupling]}]
+    puts [format "  coupling %.5f and %.5f fF/um a side, total %.5f, to the substrate %.5f" [expr {-$left}] [expr {-$right}] [dict get $section value] $rest]
+    list [expr {abs($left / $right - 1.0) < 0.001}] [expr {$rest > 0 && $rest < $isolated}] \
+        [expr {abs([dict get $section coupling] + $left) < 1e-12}]
+} -result {1 1 1}
 
 puts "closedform.test: second computation"
 
@@ -210,7 +256,7 @@ test closedform-4.6 {C 10.01 % under misses} -body {
 } -result miss
 
 test closedform-4.7 {a miss is listed with its structure, figure and error} -body {
-    set check [::broscil::check_closed_form -results [dict create s01 [dict create resistance 80.0 capacitance $wire_c]]]
+    set check [::broscil::check_closed_form -results [results s01 80.0 $wire_c] -sidewall $sidewall -rules $written_rules]
     lmap miss [dict get $check misses] {list [lindex $miss 0] [lindex $miss 1] [format %.4f [lindex $miss 2]]}
 } -result {{s01 resistance 0.0579}}
 
@@ -306,12 +352,26 @@ test closedform-6.3 {an ITF without Via2 fails on a Metal3 structure} -body {
 
 test closedform-6.4 {results without a structure fail} -body {
     alone 1 -family serpentine -layer Metal1 -width_factor 1 -runs 1 -run_length 100
-    ::broscil::check_closed_form -results [dict create s02 [dict create resistance 1.0 capacitance 1.0]]
+    ::broscil::check_closed_form -results [results s02 1.0 1.0] -sidewall $sidewall -rules $written_rules
 } -returnCodes error -result {check_closed_form: the extraction has no result for s01}
 
 test closedform-6.5 {a garbled figure fails} -body {
-    ::broscil::check_closed_form -results [dict create s01 [dict create resistance 75.6 capacitance nan]]
+    ::broscil::check_closed_form -results [results s01 75.6 nan] -sidewall $sidewall -rules $written_rules
 } -returnCodes error -result {check_closed_form: s01 has no capacitance figure}
+
+test closedform-6.5b {a result without the kit's rules' C fails} -body {
+    ::broscil::check_closed_form -results [dict create s01 [dict create resistance 75.6 capacitance 20.0]] -sidewall $sidewall -rules $written_rules
+} -returnCodes error -result {check_closed_form: s01 has no kit_capacitance figure}
+
+test closedform-6.6b {a check without the sidewall fit fails} -body {
+    ::broscil::check_closed_form -results [results s01 75.6 20.0] -rules $written_rules
+} -returnCodes error -result {check_closed_form: needs -sidewall from fit_sidewall_rules and -rules, the extraction rules that write_magic_tech wrote}
+
+test closedform-6.6c {written rules that differ from the fit fail} -body {
+    set other [dict get [::broscil::write_magic_tech -rules [dict replace $sidewall Metal2 {value 40.0 offset -0.03}] \
+        [file join $scratch other]] extract]
+    ::broscil::check_closed_form -results [results s01 75.6 20.0] -sidewall $sidewall -rules $other
+} -returnCodes error -match glob -result {check_closed_form: */ihp-sg13g2-extract.tech gives Metal2 40.0000 / (s + -0.03) as Magic reads it, not the fit's *}
 
 test closedform-6.6 {no results fail} -body {
     ::broscil::check_closed_form
@@ -347,12 +407,21 @@ test closedform-7.2c {a row without its error is wrong} -body {
 
 test closedform-7.3 {the report marks an out-of-range closed form and lists the miss} -body {
     alone 9 -family coupled -layer Metal1 -spacing_factor 4 -runs 2 -run_length 20
-    set check [::broscil::check_closed_form -results [dict create s09 [dict create resistance 35.5 capacitance 20.0]]]
+    set check [::broscil::check_closed_form -results [results s09 35.5 20.0 33.0] -sidewall $sidewall -rules $written_rules]
     set path [::broscil::write_closed_form_report -command test -check $check -minutes 0.1 [file join $scratch closed-form.md]]
     set text [::broscil::read_text $path]
     list [regexp {\| 9 \| coupled \| Metal1 \|[^\n]*out of range\)[^\n]*\| 2-D \| C miss \|} $text] \
         [regexp {\| s09 \| capacitance \| [^\n]*sidewall rule at 0.72 um} $text]
 } -result {1 1}
+
+test closedform-7.4 {the report sets the kit's rules' C and error beside the record's} -body {
+    # 33 fF against the same 2-D reference as the record's 20 fF
+    set row [lindex [dict get $check rows] 0]
+    set reference [dict get $row capacitance solved]
+    set kit_error [format "%+.1f %%" [expr {100.0 * (33.0 / $reference - 1.0)}]]
+    list [expr {[string first "| 33.00 | $kit_error |" $text] > 0}] [regexp {## Sidewall rules} $text] \
+        [regexp {\| Metal1 \| 0.27, 0.54, 1.08, 1.8 \| [^\n]*\| 28.735 \| -0.057 \(-0.05\) \|} $text]
+} -result {1 1 1}
 
 puts "closedform.test: plates, junctions and suspects"
 
@@ -396,7 +465,7 @@ proc miss_row {name family layer under space error} {
 
 test closedform-8.4 {a plate over a plane points at the overlap and side-overlap rules} -body {
     alone 24 -family plate -layer Metal2 -tiles 3 -tile 25 -under plane
-    set rules [::broscil::closed::magic_rules $stack]
+    set rules [::broscil::closed::magic_rules $stack $sidewall]
     set text [::broscil::closed::suspect [miss_row s24 plate Metal2 Metal1 0.0 -0.12] $rules]
     list [regexp {overlap rate to a Metal1 plane -7 %} $text] [regexp {side-overlap rate to a Metal1 plane, beside a tile's open edge -3\d %} $text] \
         [regexp {to the substrate} $text]
@@ -404,15 +473,35 @@ test closedform-8.4 {a plate over a plane points at the overlap and side-overlap
 
 test closedform-8.5 {a plate over the substrate points at the area rate and the tile's edge} -body {
     alone 22 -family plate -layer Metal1 -tiles 1 -tile 25 -under substrate
-    set rules [::broscil::closed::magic_rules $stack]
+    set rules [::broscil::closed::magic_rules $stack $sidewall]
     set text [::broscil::closed::suspect [miss_row s22 plate Metal1 substrate 0.0 -0.12] $rules]
     list [regexp {area rate to the substrate \+22 %} $text] [regexp {beside a tile's open edge -34 %} $text]
 } -result {1 1}
 
-test closedform-8.6 {coupled lines point at the sidewall rule at their own spacing} -body {
+test closedform-8.6 {coupled lines point at the record's sidewall rule at their own spacing} -body {
+    # The made-up record is 0.6 * 28.735 / (0.72 - 0.06) = 26.12 aF/um against the 2-D 40.06:
+    # -35 %; the kit's rule would be +8 %.
     alone 9 -family coupled -layer Metal1 -spacing_factor 4 -runs 2 -run_length 20
-    set rules [::broscil::closed::magic_rules $stack]
+    set rules [::broscil::closed::magic_rules $stack $sidewall]
     ::broscil::closed::suspect [miss_row s09 coupled Metal1 substrate 0.72 0.2] $rules
-} -match glob -result {Magic's sidewall rule at 0.72 um +8 %}
+} -result {Magic's sidewall rule at 0.72 um -35 %, fitted as value / (spacing + offset) at 1.5 to 10 times the minimum spacing}
+
+test closedform-8.7 {a sidewall rule holds the record's and the kit's values} -body {
+    # Kit: 28.735 / (0.72 - 0.05) = 42.888 aF/um, the offset as Magic applies it;
+    # record: 0.6 * 28.735 / 0.66 = 26.123
+    set rules [::broscil::closed::magic_rules $stack $sidewall]
+    set rule [lindex $rules [lsearch -exact [lmap rule $rules {dict get $rule tag}] sidewall:0.72]]
+    list [format %.3f [dict get $rule magic]] [format %.3f [dict get $rule kit]]
+} -result {26.123 42.888}
+
+test closedform-8.8 {coupled lines on a layer with no fitted rule fail} -body {
+    ::broscil::closed::magic_rules $stack [dict remove $sidewall Metal1]
+} -returnCodes error -result {closed form: no fitted sidewall rule for Metal1}
+
+test closedform-8.9 {a Metal1 miss over the substrate names the Trench question} -body {
+    alone 1 -family serpentine -layer Metal1 -width_factor 1 -runs 2 -run_length 20
+    set rules [::broscil::closed::magic_rules $stack $sidewall]
+    ::broscil::closed::suspect [miss_row s01 serpentine Metal1 substrate 2.0 0.14] $rules
+} -match glob -result {Magic's area rate to the substrate +22 %;*; open: which side of the ITF's Trench layer the substrate lies}
 
 cleanupTests

@@ -12,6 +12,19 @@ file mkdir $scratch
 set liberty [file join $test_root liberty broscil_typ_1p20V_25C.lib]
 set inverter {sg13g2_inv_1 A Y}
 
+# Write a Magic technology with scaled sidewall rules
+# The kit's values times the scale, each offset on Magic's 0.01 um grid.
+proc sidewall_tech {name scale} {
+    set rules [dict create]
+    foreach layer {Metal1 Metal2 Metal3} {
+        lassign [::broscil::closed::magic_sidewall $layer] value offset
+        dict set rules $layer [dict create value [expr {$scale * $value}] offset [expr {round($offset / 0.01) * 0.01}]]
+    }
+    return [dict get [::broscil::write_magic_tech -rules $rules [file join $::scratch tech-$name]] tech]
+}
+set kit_like [sidewall_tech kit 1.0]
+set lower [sidewall_tech lower 0.6]
+
 # Run KLayout's resistance on a hand-written structure list
 # Returns the resistance from drive to load of the fine network.
 proc pex_case {name layer shapes pins cuts mesh} {
@@ -244,7 +257,7 @@ puts "== extraction of one structure a family, at N and N/2 sections"
 ::broscil::define_structure 9 -family serpentine -layer Metal2 -width_factor 1 -runs 1 -run_length 20 -sections 10
 set drawn [::broscil::write_structures [file join $scratch family]]
 set results [::broscil::extract_structures -list [dict get $drawn list] -gds [dict get $drawn gds] \
-    -liberty $liberty -driver $inverter -load $inverter [file join $scratch family]]
+    -liberty $liberty -driver $inverter -load $inverter -tech $lower [file join $scratch family]]
 
 foreach {full half family} {s01 s02 serpentine s03 s04 coupled s05 s06 comb s07 s08 plate} {
     test extraction-4.$family {halving the sections moves R, C and the Elmore delay by under 0.5 % (DR-5)} -body {
@@ -281,6 +294,26 @@ test extraction-5.3 {a Metal2 line with its two via stacks against squares and v
     dict get $results s09 resistance
 } -match near -result {17.084 0.02}
 
+test extraction-5.4 {lower sidewall rules lower the coupled lines' C alone} -body {
+    # Magic applies no sidewall between a net's own folds, fingers or tiles, so the
+    # serpentine, the comb and the plate keep the kit's C, but for Magic's fifth digit.
+    set same {}
+    foreach name {s01 s05 s07} {
+        lappend same [expr {abs([dict get $results $name capacitance] / [dict get $results $name kit_capacitance] - 1.0) < 1e-4}]
+    }
+    set coupled [expr {[dict get $results s03 capacitance] / [dict get $results s03 kit_capacitance]}]
+    puts "  coupled: [dict get $results s03 capacitance] fF with 0.6 times the kit's sidewall, [dict get $results s03 kit_capacitance] fF with the kit's"
+    list $same [expr {$coupled > 0.6 && $coupled < 0.9}]
+} -result {{1 1 1} 1}
+
+test extraction-5.5 {the SPEF holds the C of Magic's run with the written rules} -body {
+    # The SPEF net's C against each Magic run's netlist
+    set record [::broscil::extract::read_magic [file join $scratch family magic s03.spice]]
+    set kit [::broscil::extract::read_magic [file join $scratch family magic-kit s03.spice]]
+    set spef [dict get $results s03 capacitance]
+    list [expr {abs($spef / $record - 1.0) < 1e-4}] [expr {abs($spef / $kit - 1.0) < 1e-4}]
+} -result {1 0}
+
 test extraction-5.2 {every SPEF written reads back and names the inverter pins} -body {
     set net [dict get [::broscil::read_spef [dict get $results s03 spef]] nets wire]
     dict keys [dict get $net pins]
@@ -300,8 +333,18 @@ test extraction-6.1 {a structure above 1.5 pF is refused (DR-2)} -body {
     ::broscil::define_structure 1 -family coupled -layer Metal2 -spacing_factor 1 -runs 30 -run_length 150
     set drawn [::broscil::write_structures [file join $scratch large]]
     ::broscil::extract_structures -list [dict get $drawn list] -gds [dict get $drawn gds] \
-        -liberty $liberty -driver $inverter -load $inverter [file join $scratch large]
+        -liberty $liberty -driver $inverter -load $inverter -tech $kit_like [file join $scratch large]
 } -returnCodes error -match glob -result {*s01 has * fF, above the 1500.0 fF limit of a structure (DR-2)*}
+
+test extraction-6.2 {an extraction without a technology fails} -body {
+    ::broscil::extract_structures -list [dict get $drawn list] -gds [dict get $drawn gds] \
+        -liberty $liberty -driver $inverter -load $inverter [file join $scratch large]
+} -returnCodes error -result {extract_structures: -tech is needed}
+
+test extraction-6.3 {an unreadable technology fails} -body {
+    ::broscil::extract_structures -list [dict get $drawn list] -gds [dict get $drawn gds] \
+        -liberty $liberty -driver $inverter -load $inverter -tech [file join $scratch none.tech] [file join $scratch large]
+} -returnCodes error -match glob -result {extract_structures: cannot read the Magic technology */none.tech}
 
 puts "== the kit's DRC deck"
 

@@ -24,6 +24,56 @@ proc plates {} {
         conductors {{top 1 {box 0 0.6 1 0.7}} {bottom_plate 0 {box 0 0 1 0.1}}}]
 }
 
+# Return the complete elliptic integral of the first kind
+# K(k) = pi / (2 AGM(1, k')). The mean converges quadratically: ten steps reach double
+# precision for any modulus up to 0.999999.
+proc elliptic_k {modulus} {
+    set arithmetic 1.0
+    set geometric [expr {sqrt(1.0 - $modulus * $modulus)}]
+    for {set step 0} {$step < 10} {incr step} {
+        lassign [list [expr {($arithmetic + $geometric) / 2.0}] [expr {sqrt($arithmetic * $geometric)}]] \
+            arithmetic geometric
+    }
+    return [expr {acos(-1) / (2.0 * $arithmetic)}]
+}
+
+# Return the capacitance between two thin coplanar strips in fF/um
+# Conformal mapping: C = epsilon K(k') / K(k), k = s / (s + 2 w), for strips of zero thickness.
+proc coplanar_capacitance {width gap permittivity} {
+    set modulus [expr {double($gap) / ($gap + 2.0 * $width)}]
+    set complement [expr {sqrt(1.0 - $modulus * $modulus)}]
+    return [expr {$permittivity * $::epsilon0 * [elliptic_k $complement] / [elliptic_k $modulus]}]
+}
+
+# Make a quarter section of two coplanar strips in a dielectric of 3.9
+# The strips lie in the plane x = 0 at +1 V and -1 V, the gap centred on z = 0. Their plane is
+# a mirror and the mid-plane an equipotential, so the quarter holds one strip at 1 V over
+# the grounded bottom, and the strip's charge is the pair's C. The far walls stand 50 um off.
+proc coplanar_strips {width gap} {
+    set far 50.0
+    set low [expr {$gap / 2.0}]
+    set high [expr {$low + $width}]
+
+    # Add keys at distances growing threefold
+    # mesh grades each key interval in 400 equal steps, so a long interval beside a fine
+    # line comes out coarse at that line; shorter intervals keep the grading.
+    set xkeys [list 0.0 $far]
+    set zkeys [list 0.0 $low $high $far]
+    for {set distance 0.01} {$high + $distance < $far} {set distance [expr {3.0 * $distance}]} {
+        lappend xkeys $distance
+        lappend zkeys [expr {$high + $distance}]
+    }
+
+    # Draw the strip with no thickness
+    # Its box lies beyond the mirror wall, so that only its face on the wall holds nodes,
+    # as the closed form assumes. A strip w/100 thick read 1.7 % high at the 0.21 um gap.
+    return [dict create \
+        x [::broscil::laplace::mesh $xkeys {0.0} 0.001 2.0 1.15] \
+        z [::broscil::laplace::mesh $zkeys [list $low $high] 0.001 2.0 1.15] \
+        layers [list [list 0.0 $far 3.9]] ground_bottom 1 \
+        conductors [list [list strip 1 [list box -0.001 $low 0.0 $high]]]]
+}
+
 puts "laplace.test: analytic cases"
 
 test laplace-1.1 {two plates through two dielectrics give the series parallel plate} -body {
@@ -176,5 +226,32 @@ test laplace-3.7 {a line outside the section's width fails} -body {
 test laplace-3.8 {a layer the ITF lacks fails} -body {
     ::broscil::laplace::wire_section $stack -layer Metal9 -width 1 -lines {{line 1 0 0.1}}
 } -returnCodes error -match glob -result {the ITF * has no conductor Metal9}
+
+puts "laplace.test: coplanar strips in closed form"
+
+test laplace-4.1 {the elliptic integral K(0) is pi / 2} -body {
+    elliptic_k 0.0
+} -match near -result [list [expr {acos(-1) / 2.0}] 1e-12]
+
+test laplace-4.2 {the elliptic integral K(1 / sqrt 2) is 1.854074677} -body {
+    elliptic_k [expr {sqrt(0.5)}]
+} -match near -result {1.854074677 1e-9}
+
+test laplace-4.3 {coplanar strips 0.2 um wide, 0.21 um apart, match the closed form within 1 %} -body {
+    # Measured 0.05344 fF/um against 0.05323, 0.38 % high: 0.14 % on a halved grid, and far
+    # walls at 100 um moved it 0.001 %.
+    set solved [dict get [::broscil::laplace::solve [coplanar_strips 0.2 0.21]] charges strip]
+    puts [format "laplace.test: strips 0.21 um apart %.5f fF/um, closed form %.5f" \
+        $solved [coplanar_capacitance 0.2 0.21 3.9]]
+    set solved
+} -match near -result [list [coplanar_capacitance 0.2 0.21 3.9] 0.01]
+
+test laplace-4.4 {coplanar strips 0.2 um wide at twice the gap match the closed form within 1 %} -body {
+    # Measured 0.04370 fF/um against 0.04356, 0.33 % high: 0.12 % on a halved grid.
+    set solved [dict get [::broscil::laplace::solve [coplanar_strips 0.2 0.42]] charges strip]
+    puts [format "laplace.test: strips 0.42 um apart %.5f fF/um, closed form %.5f" \
+        $solved [coplanar_capacitance 0.2 0.42 3.9]]
+    set solved
+} -match near -result [list [coplanar_capacitance 0.2 0.42 3.9] 0.01]
 
 cleanupTests

@@ -213,8 +213,8 @@ proc ::broscil::closed::solve {stack key {halve 0}} {
     ::broscil::say [format "check_closed_form: 2-D %s%s: %.5g fF/um, %d nodes, %d iterations, %.1f s" \
         [describe $key] [expr {$halve ? ", halved" : ""}] $value [dict get $result nodes] [dict get $result iterations] $seconds]
     set coupling [expr {$kind eq "coupled" ? -[dict get [dict get $result charges] left] : 0.0}]
-    set solved($index) [dict create value $value coupling $coupling nodes [dict get $result nodes] \
-        iterations [dict get $result iterations] seconds $seconds]
+    set solved($index) [dict create value $value coupling $coupling charges [dict get $result charges] \
+        nodes [dict get $result nodes] iterations [dict get $result iterations] seconds $seconds]
     return $solved($index)
 }
 
@@ -554,11 +554,15 @@ proc ::broscil::closed::resistance {stack entry} {
 # 2-D solution for coupled lines and for lines outside every range (DR-6). -halve proves
 # one section of each kind by halving its grid; a move of 1 % or more fails.
 proc ::broscil::check_closed_form {args} {
-    lassign [parse_args check_closed_form $args {-results -halve} {}] options positional
+    lassign [parse_args check_closed_form $args {-results -sidewall -rules -halve} {}] options positional
     if {![dict exists $options -results]} {
         fail "check_closed_form: needs -results from extract_structures"
     }
+    if {![dict exists $options -sidewall] || ![dict exists $options -rules]} {
+        fail "check_closed_form: needs -sidewall from fit_sidewall_rules and -rules, the extraction rules that write_magic_tech wrote"
+    }
     set results [dict get $options -results]
+    closed::same_rules [dict get $options -sidewall] [dict get $options -rules]
     set halve [expr {[dict exists $options -halve] ? [dict get $options -halve] : {}}]
     set stack [kit_stack]
     set rows {}
@@ -568,7 +572,7 @@ proc ::broscil::check_closed_form {args} {
             fail "check_closed_form: the extraction has no result for $name"
         }
         set figures [dict get $results $name]
-        foreach key {resistance capacitance} {
+        foreach key {resistance capacitance kit_capacitance} {
             if {![dict exists $figures $key] || ![is_number [dict get $figures $key]]} {
                 fail "check_closed_form: $name has no $key figure"
             }
@@ -587,6 +591,12 @@ proc ::broscil::check_closed_form {args} {
         dict set row under [expr {$plane eq "" ? "substrate" : [dict get $plane layer]}]
         dict set row resistance [closed::compare_resistance $stack $entry [dict get $figures resistance]]
         dict set row capacitance [closed::compare_capacitance $stack $entry [dict get $figures capacitance]]
+
+        # Set the kit's rules beside it, against the same reference
+        set kit [dict get $figures kit_capacitance]
+        set reference [dict get $row capacitance [dict get $row capacitance reference]]
+        dict set row capacitance kit_extracted $kit
+        dict set row capacitance kit_error [expr {($kit - $reference) / $reference}]
         lappend rows $row
     }
 
@@ -612,7 +622,22 @@ proc ::broscil::check_closed_form {args} {
         }
     }
     say "check_closed_form: [llength $rows] structures, [llength $misses] misses"
-    return [dict create rows $rows proofs $proofs misses $misses]
+    return [dict create rows $rows proofs $proofs misses $misses sidewall [dict get $options -sidewall]]
+}
+
+# Check that the written rules hold the fit
+# The extraction of record used the written file; the report's record column is the fit's.
+proc ::broscil::closed::same_rules {sidewall path} {
+    if {![file readable $path]} {
+        ::broscil::fail "check_closed_form: cannot read the written rules $path"
+    }
+    dict for {layer fit} $sidewall {
+        lassign [magic_sidewall $layer $path] value offset
+        set applied [::broscil::sidewall::magic_offset $offset]
+        if {abs($value / [dict get $fit value] - 1.0) > 1e-4 || abs($applied - [dict get $fit offset]) > 1e-9} {
+            ::broscil::fail "check_closed_form: $path gives $layer $value / (s + $applied) as Magic reads it, not the fit's [dict get $fit value] / (s + [dict get $fit offset])"
+        }
+    }
 }
 
 # Judge a grid halving
@@ -754,7 +779,8 @@ proc ::broscil::closed::histogram {errors} {
 }
 
 # Read Magic's sidewall rule of a layer
-# Magic couples facing edges at value / (separation + offset) aF per um of length.
+# Magic couples facing edges at value / (separation + offset) aF per um of length; the
+# offset is returned as written (sidewall::magic_offset gives the one Magic applies).
 proc ::broscil::closed::magic_sidewall {layer {path ""}} {
     return [::broscil::extract::magic_rule [concat defaultsidewall [::broscil::extract::magic_types $layer]] 2 $path]
 }
@@ -764,8 +790,10 @@ proc ::broscil::closed::magic_sidewall {layer {path ""}} {
 # substrate; the fringe rate against a minimum line's 2-D edge and, where a plate lies on
 # the substrate, a tile's; for a plane below, the overlap and side-overlap rates against
 # the parallel plate to it and the 2-D edges over it; the sidewall rule against the 2-D
-# coupling per side at each coupled spacing drawn. A tag names each for the suspect text.
-proc ::broscil::closed::magic_rules {stack} {
+# coupling per side at each coupled spacing drawn. Each rule has the value of the extraction
+# of record (the fitted sidewall rules of the sidewall dict, the kit's other rules) and the
+# kit's. A tag names each for the suspect text.
+proc ::broscil::closed::magic_rules {stack sidewall} {
     set rules {}
     set keys [section_keys]
     set layers [lsort -unique [lmap entry [::broscil::structure::all] {
@@ -814,19 +842,30 @@ proc ::broscil::closed::magic_rules {stack} {
             }
         }
 
-        # Compare the sidewall rule at each coupled spacing
-        lassign [magic_sidewall $layer] value offset
-        foreach key [lsort -unique $keys] {
-            if {[lindex $key 0] ne "coupled" || [lindex $key 1] ne $layer} {
-                continue
-            }
+        # Compare the sidewall rules at each coupled spacing
+        lassign [magic_sidewall $layer] kit_value kit_offset
+        set kit_offset [::broscil::sidewall::magic_offset $kit_offset]
+        set coupled [lmap key [lsort -unique $keys] {
+            expr {[lindex $key 0] eq "coupled" && [lindex $key 1] eq $layer ? $key : [continue]}
+        }]
+        if {[llength $coupled] && ![dict exists $sidewall $layer]} {
+            ::broscil::fail "closed form: no fitted sidewall rule for $layer"
+        }
+        foreach key $coupled {
             set space [lindex $key 4]
+            set fitted [dict get $sidewall $layer]
             lappend rules [dict create layer $layer tag sidewall:[format %g $space] rule "sidewall rule at [format %g $space] um" \
-                magic [expr {$value / ($space + $offset)}] reference [expr {1000.0 * [dict get [solve $stack $key] coupling]}] \
-                unit "aF/um" source "2-D coupling to one ground line"]
+                magic [expr {[dict get $fitted value] / ($space + [dict get $fitted offset])}] \
+                kit [expr {$kit_value / ($space + $kit_offset)}] \
+                reference [expr {1000.0 * [dict get [solve $stack $key] coupling]}] \
+                unit "aF/um" source "2-D coupling per side in the alternating section"]
         }
     }
-    return $rules
+
+    # Give the other rules the kit's value as their own
+    return [lmap rule $rules {
+        expr {[dict exists $rule kit] ? $rule : [dict replace $rule kit [dict get $rule magic]]}
+    }]
 }
 
 # Name the side suspected of a capacitance miss
@@ -861,6 +900,12 @@ proc ::broscil::closed::suspect {row rules} {
     if {[dict get $row family] in {serpentine comb}} {
         append text "; Magic's fringe shielding between the net's own [expr {[dict get $row family] eq "comb" ? "fingers" : "folds"}]"
     }
+    if {[dict get $row family] eq "coupled"} {
+        append text ", fitted as value / (spacing + offset) at 1.5 to 10 times the minimum spacing"
+    }
+    if {[dict get $row layer] eq "Metal1" && $under eq "substrate" && [dict get $row family] ne "coupled"} {
+        append text "; open: which side of the ITF's Trench layer the substrate lies"
+    }
     return $text
 }
 
@@ -877,12 +922,13 @@ proc ::broscil::write_closed_form_report {args} {
     }
     set check [dict get $options -check]
     set stack [kit_stack]
-    set rules [closed::magic_rules $stack]
+    set sidewall [dict get $check sidewall]
+    set rules [closed::magic_rules $stack $sidewall]
     set rows [dict get $check rows]
 
     set lines {}
     lappend lines "# Closed-form check of the extraction" ""
-    lappend lines "This report was written by `[dict get $options -command]`, run [run_stamp]; the check took [format %.1f [dict get $options -minutes]] minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with the kit's rules) with values computed from the kit's typical ITF stack. Every figure below comes from that run." ""
+    lappend lines "This report was written by `[dict get $options -command]`, run [run_stamp]; the check took [format %.1f [dict get $options -minutes]] minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run." ""
     lappend lines "| Figure | Reference | Limit |"
     lappend lines "|---|---|---|"
     set in_range [llength [lmap row $rows {expr {[dict get $row family] ne "none" && [dict get $row capacitance reference] eq "closed" ? 1 : [continue]}}]]
@@ -896,13 +942,14 @@ proc ::broscil::write_closed_form_report {args} {
 
     # Tabulate every structure
     lappend lines "## Structures" ""
-    lappend lines "| No. | Family | Layer | R (ohm) | R closed | R error | C (fF) | C closed | closed error | C 2-D | 2-D error | Reference | Verdict |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "C is the extraction of record; the kit's rules' C and its error against the same reference are the comparison." ""
+    lappend lines "| No. | Family | Layer | R (ohm) | R closed | R error | C (fF) | C closed | closed error | C 2-D | 2-D error | C, kit's rules | its error | Reference | Verdict |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         set r [dict get $row resistance]
         set c [dict get $row capacitance]
         if {[dict get $row family] eq "none"} {
-            lappend lines "| [dict get $row number] | none | - | - | - | not compared: no wire | - | - | - | - | - | none | not compared |"
+            lappend lines "| [dict get $row number] | none | - | - | - | not compared: no wire | - | - | - | - | - | - | - | none | not compared |"
             continue
         }
         if {[dict get $r status] eq "not compared"} {
@@ -921,23 +968,26 @@ proc ::broscil::write_closed_form_report {args} {
             }
         }
         set verdict [expr {[llength $verdicts] ? [join $verdicts {, }] : "pass"}]
-        lappend lines [format "| %d | %s | %s | %s | %s | %s | %.2f | %.2f | %s | %.2f | %+.1f %% | %s | %s |" \
+        lappend lines [format "| %d | %s | %s | %s | %s | %s | %.2f | %.2f | %s | %.2f | %+.1f %% | %.2f | %+.1f %% | %s | %s |" \
             [dict get $row number] [dict get $row family] [dict get $row layer] {*}$rtext \
             [dict get $c extracted] [dict get $c closed] $closed_error [dict get $c solved] \
-            [expr {100.0 * [dict get $c solved_error]}] [expr {[dict get $c reference] eq "closed" ? "closed form" : "2-D"}] $verdict]
+            [expr {100.0 * [dict get $c solved_error]}] [dict get $c kit_extracted] [expr {100.0 * [dict get $c kit_error]}] \
+            [expr {[dict get $c reference] eq "closed" ? "closed form" : "2-D"}] $verdict]
     }
     lappend lines ""
 
     # Summarise each family
     lappend lines "## Families" ""
     lappend lines "Median of the absolute errors, and the worst error with its structure." ""
-    lappend lines "| Family | Structures | R median | R worst | C reference | C median | C worst |"
-    lappend lines "|---|---|---|---|---|---|---|"
+    lappend lines "| Family | Structures | R median | R worst | C reference | C median | C worst | C median, kit's rules | C worst, kit's rules |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
     set all_r {}
     set all_c {}
+    set all_kit {}
     foreach family {serpentine coupled comb plate} {
         set r_pairs {}
         set c_pairs {}
+        set kit_pairs {}
         set references {}
         foreach row $rows {
             if {[dict get $row family] ne $family} {
@@ -949,6 +999,8 @@ proc ::broscil::write_closed_form_report {args} {
             }
             lappend c_pairs [list [dict get $row name] [dict get $row capacitance error]]
             lappend all_c [dict get $row capacitance error]
+            lappend kit_pairs [list [dict get $row name] [dict get $row capacitance kit_error]]
+            lappend all_kit [dict get $row capacitance kit_error]
             lappend references [expr {[dict get $row capacitance reference] eq "closed" ? "closed form" : "2-D"}]
         }
         if {![llength $c_pairs]} {
@@ -961,13 +1013,58 @@ proc ::broscil::write_closed_form_report {args} {
             set r_text {"not compared" "not compared"}
         }
         set summary [closed::summarise $c_pairs]
-        lappend lines [format "| %s | %d | %s | %s | %s | %.1f %% | %+.1f %% (%s) |" $family [llength $c_pairs] {*}$r_text \
+        set kit [closed::summarise $kit_pairs]
+        lappend lines [format "| %s | %d | %s | %s | %s | %.1f %% | %+.1f %% (%s) | %.1f %% | %+.1f %% (%s) |" $family [llength $c_pairs] {*}$r_text \
             [join [lsort -unique $references] {, }] [expr {100.0 * [dict get $summary median]}] \
-            [expr {100.0 * [dict get $summary worst]}] [dict get $summary worst_name]]
+            [expr {100.0 * [dict get $summary worst]}] [dict get $summary worst_name] \
+            [expr {100.0 * [dict get $kit median]}] [expr {100.0 * [dict get $kit worst]}] [dict get $kit worst_name]]
     }
     lappend lines ""
     lappend lines "Errors of R against the closed form, in percent:" "" "```" [closed::histogram $all_r] "```" ""
     lappend lines "Errors of C against each structure's reference, in percent:" "" "```" [closed::histogram $all_c] "```" ""
+    lappend lines "The same with the kit's rules:" "" "```" [closed::histogram $all_kit] "```" ""
+
+    # Show the sidewall fit
+    lappend lines "## Sidewall rules" ""
+    lappend lines "Magic couples facing edges of one layer at value / (spacing + offset) aF per um. For each layer, Broscil's rule is fitted by least squares in relative error to the coupling per side of the 2-D solution of the shuttle's alternating section: minimum-width signal and ground lines over the substrate, at 1.5, 3, 6 and 10 times the minimum spacing. The shuttle draws coupled lines at 1, 2 and 4 times the minimum, which the fit never sees; the structures above judge it there (design review XR-1, XR-2). Only the nominal sidewall lines of Metal1 to Metal3 differ from the kit's rules in the technology this run wrote." ""
+    lappend lines "Magic truncates an offset toward zero to 0.01 um, and reads a negative one that lies on that grid one step nearer zero; the fit takes its offset on the grid, the written file holds it half a step further out, and the kit's offsets are applied as Magic reads them (in brackets)." ""
+    lappend lines "| Layer | Fit spacings (um) | Fitted value (aF) | Fitted offset (um) | Worst error over the fit | Kit's value (aF) | Kit's offset (um) | Kit's worst error there |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    dict for {layer fit} $sidewall {
+        lappend lines [format "| %s | %s | %.3f | %+.2f | %+.2f %% at %g um | %.3f | %+.3f (%+.2f) | %+.1f %% at %g um |" $layer \
+            [join [lmap spacing [dict get $fit spacings] {format %g $spacing}] {, }] [dict get $fit value] [dict get $fit offset] \
+            [expr {100.0 * [dict get $fit worst]}] [dict get $fit worst_spacing] [dict get $fit kit_value] [dict get $fit kit_offset] \
+            [sidewall::magic_offset [dict get $fit kit_offset]] [expr {100.0 * [dict get $fit kit_worst]}] [dict get $fit kit_worst_spacing]]
+    }
+    lappend lines ""
+
+    # Show Magic's reading of each rule
+    if {[llength [lmap {layer fit} $sidewall {expr {[dict exists $fit pair_record] ? 1 : [continue]}}]]} {
+        lappend lines "Magic on two minimum-width lines at the minimum spacing, with the written and with the kit's rules, against each rule as Magic applies it; a pair more than 0.5 % off stops the run." ""
+        lappend lines "| Layer | Spacing (um) | Length (um) | Magic, written rules (fF) | Fitted rule (fF) | Difference | Magic, kit's rules (fF) | Kit's rule (fF) | Difference |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|"
+        dict for {layer fit} $sidewall {
+            if {![dict exists $fit pair_record]} {
+                continue
+            }
+            set record [dict get $fit pair_record]
+            set kit [dict get $fit pair_kit]
+            lappend lines [format "| %s | %g | %g | %.4f | %.4f | %+.3f %% | %.4f | %.4f | %+.3f %% |" $layer [dict get $record spacing] \
+                [dict get $record length] [dict get $record magic] [dict get $record rule] [expr {100.0 * [dict get $record error]}] \
+                [dict get $kit magic] [dict get $kit rule] [expr {100.0 * [dict get $kit error]}]]
+        }
+        lappend lines ""
+    }
+    lappend lines "| Layer | Spacing (um) | Minimum spacings | 2-D coupling per side (aF/um) | Fitted rule | its error | Kit's rule | its error |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    dict for {layer fit} $sidewall {
+        foreach spacing [dict get $fit spacings] factor [dict get $fit factors] coupling [dict get $fit couplings] \
+            value [dict get $fit values] error [dict get $fit errors] kit [dict get $fit kit_values] kit_error [dict get $fit kit_errors] {
+            lappend lines [format "| %s | %g | %g | %.2f | %.2f | %+.2f %% | %.2f | %+.1f %% |" $layer $spacing $factor $coupling \
+                $value [expr {100.0 * $error}] $kit [expr {100.0 * $kit_error}]]
+        }
+    }
+    lappend lines ""
 
     # Name the formulas and their ranges
     lappend lines "## Formulas and ranges" ""
@@ -1000,13 +1097,15 @@ proc ::broscil::write_closed_form_report {args} {
 
     # Compare Magic's rules
     lappend lines "## Magic's rules" ""
-    lappend lines "The kit's Magic rules set the extracted C. Each rule beside the value it stands for, from the ITF or from the 2-D solution of this run." ""
-    lappend lines "| Layer | Rule | Magic | Reference | Source | Difference |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "Magic's rules set the extracted C. Each rule of the extraction of record and of the kit's technology beside the value it stands for, from the ITF or from the 2-D solution of this run. Only the sidewall rules differ between the two." ""
+    lappend lines "| Layer | Rule | Record | Kit's | Reference | Source | Record's difference | Kit's difference |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
     foreach rule $rules {
-        lappend lines [format "| %s | %s | %.2f %s | %.2f %s | %s | %+.0f %% |" [dict get $rule layer] [dict get $rule rule] \
-            [dict get $rule magic] [dict get $rule unit] [dict get $rule reference] [dict get $rule unit] [dict get $rule source] \
-            [expr {100.0 * ([dict get $rule magic] - [dict get $rule reference]) / [dict get $rule reference]}]]
+        set unit [dict get $rule unit]
+        lappend lines [format "| %s | %s | %.2f %s | %.2f %s | %.2f %s | %s | %+.0f %% | %+.0f %% |" [dict get $rule layer] [dict get $rule rule] \
+            [dict get $rule magic] $unit [dict get $rule kit] $unit [dict get $rule reference] $unit [dict get $rule source] \
+            [expr {100.0 * ([dict get $rule magic] - [dict get $rule reference]) / [dict get $rule reference]}] \
+            [expr {100.0 * ([dict get $rule kit] - [dict get $rule reference]) / [dict get $rule reference]}]]
     }
     lappend lines ""
 

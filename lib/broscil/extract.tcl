@@ -194,11 +194,13 @@ proc ::broscil::extract::read_lyrdb {path} {
 }
 
 # Extract every structure
-# Resistance from KLayout's pex on the GDS, capacitance from Magic with the kit's rules,
-# spread over the resistor nodes; one SPEF a structure, each read back and by OpenSTA.
+# Resistance from KLayout's pex on the GDS; capacitance from Magic twice: with the fitted
+# sidewall rules of -tech (the extraction of record, spread over the resistor nodes and
+# written as SPEF, one a structure, each read back and by OpenSTA) and with the kit's
+# rules (kit_capacitance, a comparison).
 proc ::broscil::extract_structures {args} {
-    lassign [parse_args extract_structures $args {-list -gds -liberty -driver -load} {}] options positional
-    foreach key {-list -gds -liberty -driver -load} {
+    lassign [parse_args extract_structures $args {-list -gds -liberty -driver -load -tech} {}] options positional
+    foreach key {-list -gds -liberty -driver -load -tech} {
         if {![dict exists $options $key]} {
             fail "extract_structures: $key is needed"
         }
@@ -217,7 +219,8 @@ proc ::broscil::extract_structures {args} {
     file delete -force $pex
     file mkdir $pex
     extract::run_tool $pex resistance [list [extract::python] [file join $::broscil::root layout structures.py] resistance $list $gds $pex]
-    set capacitance [extract::magic $folder $gds $structures]
+    set capacitance [extract::magic [file join $folder magic] $gds $structures [dict get $options -tech]]
+    set kit_capacitance [extract::magic [file join $folder magic-kit] $gds $structures ""]
 
     # Build and write each net
     set results [dict create]
@@ -227,7 +230,7 @@ proc ::broscil::extract_structures {args} {
         set name [dict get $entry name]
         if {[dict get $entry family] eq "none"} {
             set net [extract::direct_net [dict get $options -driver] [dict get $options -load]]
-            set figures [dict create sections 0 resistance 0.0 capacitance 0.0 elmore 0.0]
+            set figures [dict create sections 0 resistance 0.0 capacitance 0.0 elmore 0.0 kit_capacitance 0.0]
         } else {
             set fine [extract::read_network [file join $pex $name.rnet]]
             if {![dict exists $capacitance $name]} {
@@ -242,6 +245,7 @@ proc ::broscil::extract_structures {args} {
             extract::check_sections $name [llength [dict get $coarse resistors]]
             set net [extract::spef_net $coarse $total [dict get $options -driver] [dict get $options -load]]
             set figures [extract::figures $net]
+            dict set figures kit_capacitance [dict get $kit_capacitance $name]
         }
 
         # Write the SPEF, read it back and read it in OpenSTA
@@ -270,8 +274,11 @@ proc ::broscil::extract::check_sections {name count} {
 
 # Extract capacitance with Magic
 # One Magic run extracts every cell; coupling to grounded neighbours and planes is ground.
-proc ::broscil::extract::magic {folder gds structures} {
-    set magic [file join $folder magic]
+# A technology file replaces the kit's when given.
+proc ::broscil::extract::magic {magic gds structures tech} {
+    if {$tech ne "" && ![file readable $tech]} {
+        ::broscil::fail "extract_structures: cannot read the Magic technology $tech"
+    }
     file delete -force $magic
     file mkdir $magic
     set names {}
@@ -284,6 +291,7 @@ proc ::broscil::extract::magic {folder gds structures} {
     ::broscil::write_text $script [join [list \
         "# Magic capacitance extraction, written by extract_structures" \
         "set gds_file [list $gds]" \
+        "set tech_file [list [expr {$tech eq "" ? "" : [file normalize $tech]}]]" \
         "set cells [list $names]" \
         "source [list [file join $::broscil::root layout capacitance.tcl]]" ""] \n]
     run_tool $magic magic [list magic -dnull -noconsole -rcfile [::broscil::kit_file magicrc] $script]

@@ -44,6 +44,7 @@ proc ::broscil::load_kit {args} {
         verilog [file join $cells verilog sg13g2_stdcell.v] \
         itf [file join $top libs.tech parasitics itf sg13g2_typ.itf] \
         magicrc [file join $top libs.tech magic ihp-sg13g2.magicrc] \
+        magic_tech [file join $top libs.tech magic ihp-sg13g2.tech] \
         magic_extract [file join $top libs.tech magic ihp-sg13g2-extract.tech] \
         drc [file join $top libs.tech klayout tech drc run_drc.py]]
     dict for {role path} $files {

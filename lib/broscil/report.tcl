@@ -235,12 +235,13 @@ proc ::broscil::write_structure_report {args} {
     lappend lines "| drawing | KLayout [klayout_version] (klayout.db), layout/structures.py | $drawn structures, one cell each; structure 0 has no wire |"
     lappend lines "| DRC | the kit's deck, run_drc.py --no_density, [dict get $drc rules] rules run | [expr {[dict size $violations] ? "[dict size $violations] cells with violations" : "no violation"}] |"
     lappend lines "| resistance | KLayout pex, RNetExtractor, polygon ports across the lead, cuts along the path | sheet resistance from the kit's ITF |"
-    lappend lines "| capacitance | Magic with the kit's extraction rules, `extract all`, `ext2spice cthresh 0` | coupling to grounded neighbours and planes counted as ground |"
+    lappend lines "| capacitance, of record | Magic [magic_version] with the kit's extraction rules but for the sidewall rules of Metal1 to Metal3, fitted to Broscil's 2-D solution (reports/closed-form.md), `extract all`, `ext2spice cthresh 0` | coupling to grounded neighbours and planes counted as ground; every SPEF and later step reads it |"
+    lappend lines "| capacitance, kit's rules | the same Magic run with the kit's technology unchanged | a comparison column, read by no later step |"
     lappend lines "| SPEF | Broscil's writer, read back by its reader and by OpenSTA | every file read with no warning |"
     lappend lines ""
     lappend lines "Density (and the slit density that the kit's density deck checks) is a chip rule met by fill; it was not checked here. R/Rd is the wire's resistance from driver pin to load pin over the resistance of sg13g2_inv_1 at typ_1p20V_25C, [format %.0f $driver] ohm: the slope of its delay with load over the last load interval at the first slew of Broscil's own Liberty, over ln 2, averaged over the rising and falling output. The Elmore delay is from driver pin to load pin on the full RC." ""
-    lappend lines "| No. | Family | Layer | Geometry | Sections | R (ohm) | C (fF) | Elmore (ps) | R/Rd | DRC |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| No. | Family | Layer | Geometry | Sections | R (ohm) | C (fF) | C, kit's rules (fF) | kit's over record | Elmore (ps) | R/Rd | DRC |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach entry [structure::all] {
         set name [dict get $entry name]
         set figures [dict get $results $name]
@@ -249,9 +250,12 @@ proc ::broscil::write_structure_report {args} {
         if {[dict get $entry family] eq "none"} {
             set check "nothing drawn"
         }
-        lappend lines [format "| %d | %s | %s | %s | %d | %.2f | %.2f | %.3f | %.4f | %s |" [dict get $entry number] \
+        set capacitance [dict get $figures capacitance]
+        set kit [dict get $figures kit_capacitance]
+        set change [expr {$capacitance > 0 ? [format "%+.1f %%" [expr {100.0 * ($kit / $capacitance - 1.0)}]] : "-"}]
+        lappend lines [format "| %d | %s | %s | %s | %d | %.2f | %.2f | %.2f | %s | %.3f | %.4f | %s |" [dict get $entry number] \
             [dict get $entry family] $layer [structure_geometry $entry] [dict get $figures sections] \
-            [dict get $figures resistance] [dict get $figures capacitance] [expr {1000.0 * [dict get $figures elmore]}] \
+            [dict get $figures resistance] $capacitance $kit $change [expr {1000.0 * [dict get $figures elmore]}] \
             [expr {[dict get $figures resistance] / $driver}] $check]
     }
     lappend lines ""
@@ -278,6 +282,14 @@ proc ::broscil::write_structure_report {args} {
     write_text [lindex $positional 0] [join $lines \n]\n
     say "write_structure_report: [lindex $positional 0]"
     return [lindex $positional 0]
+}
+
+# Return Magic's version
+proc ::broscil::magic_version {} {
+    if {[catch {exec magic --version} version]} {
+        fail "cannot read Magic's version: $version" TOOL
+    }
+    return [string trim $version]
 }
 
 # Return KLayout's version

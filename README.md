@@ -2,9 +2,9 @@
 
 Broscil characterises ring oscillators whose stages are loaded with deliberate wires on IHP SG13G2. It is a Tcl command set in the style of production characterisers: you write a run script of `set_var`, `set_operating_condition`, `define_template`, `define_cell`, `char_library` and `write_library`, and Broscil turns the kit's cells into Liberty from its own ngspice runs. Every related pin is driven by the driver waveform, a gate's output edge measured from the six ring cells and scaled so that its 20 to 80 % time is the index slew; the Liberty declares it as `normalized_driver_waveform`, and signoff simulates the same shape. Each transient is a deck from a template in decks/char/, run in its own job folder; a thin job pool keys every job by a hash of its inputs, so a rerun reuses finished jobs. The cells are the very netlists that `signoff` simulates: Magic's C-only extraction, written by `signoff extract`.
 
-The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with the kit's rules, and writes one SPEF a structure that OpenSTA reads, and `check_closed_form` compares each structure's R and C with closed forms from the kit's ITF stack and with Broscil's own 2-D Laplace solution of the wire's cross-section. `reduce_nets` then reduces each net to its moments, an O'Brien and Savarino pi model, Elmore delays and an effective capacitance for its driver from Broscil's own Liberty, and `write_reduced_spef` writes the pi in a reduced SPEF, near capacitor first, with a companion file that gives OpenSTA the falling edge's pi (sta/reduced_spef.tcl reads both); OpenSTA's Ceff on the reduced SPEF is checked against the full SPEF's, and every Ceff is played back in ngspice against the full RC.
+The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, `fit_sidewall_rules` fits Magic's sidewall rules of Metal1 to Metal3 to Broscil's own 2-D Laplace solution of the shuttle's coupled cross-section at spacings the shuttle does not draw, `write_magic_tech` writes the kit's Magic technology with only those lines replaced, `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with those fitted rules (the extraction of record) and again with the kit's rules (a comparison column), and writes one SPEF a structure from the extraction of record that OpenSTA reads, and `check_closed_form` compares each structure's R and C with closed forms from the kit's ITF stack and with Broscil's own 2-D Laplace solution of the wire's cross-section. `reduce_nets` then reduces each net to its moments, an O'Brien and Savarino pi model, Elmore delays and an effective capacitance for its driver from Broscil's own Liberty, and `write_reduced_spef` writes the pi in a reduced SPEF, near capacitor first, with a companion file that gives OpenSTA the falling edge's pi (sta/reduced_spef.tcl reads both); OpenSTA's Ceff on the reduced SPEF is checked against the full SPEF's, and every Ceff is played back in ngspice against the full RC.
 
-This step covers the driver waveform, sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C, the chain test, the structures, their closed-form check and their reduction. Every other part of the mission (the other four ring cells, the other five corners, rings, the timing proof and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference, and every structure whose Ceff lies outside sg13g2_inv_1's tables.
+This step covers the driver waveform, sg13g2_inv_1 and sg13g2_nand2_2 at typ_1p20V_25C, the chain test, the structures, their extraction of record with fitted sidewall rules, their closed-form check and their reduction. Every other part of the mission (the other four ring cells, the other five corners, rings, the timing proof and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference, and every structure whose Ceff lies outside sg13g2_inv_1's tables.
 
 ## Commands
 
@@ -22,7 +22,7 @@ The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tc
 | tclsh 8.6 with tcllib (Debian's tcl and tcllib) | Broscil itself and its tests |
 | ngspice 45 | every simulation |
 | the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | models, cell SPICE, LEF and GDS, the ITF stack, Magic's extraction rules, the KLayout DRC deck |
-| Magic | cell extraction through `signoff extract`; structure capacitance |
+| Magic | cell extraction through `signoff extract`; structure capacitance with the fitted and with the kit's rules |
 | KLayout 0.30, through the Python in $PYTHON_EXE (klayout.db, klayout.pex) | drawing the structures, their resistance, the kit's DRC deck |
 | OpenSTA (`sta`) | reading every SPEF with the Liberty; `report_dcalc` on the full and the reduced SPEF; the chain test |
 | Yosys | the mapping test |
@@ -32,6 +32,6 @@ The main job runs flows/library.tcl, flows/structures.tcl and flows/reduction.tc
 
 ## Results
 
-reports/waveform.md gives the measured output edges, the chosen driver waveform and its scatter, the pin capacitance, the chains with the straight-ramp and the driver-waveform Liberty, and the kit median before and after; reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result; reports/closed-form.md gives each structure's extracted R and C beside its closed form and 2-D solution, the errors per family, Magic's rules against the ITF, and the misses; reports/reduction.md gives each structure's moments, pi model, Elmore delay, Ceff for sg13g2_inv_1 and shielding ratio, OpenSTA's Ceff on the full and the reduced SPEF, and the ngspice playback. doc/guide.rst gives CI's minutes on 2 cores.
+reports/waveform.md gives the measured output edges, the chosen driver waveform and its scatter, the pin capacitance, the chains with the straight-ramp and the driver-waveform Liberty, and the kit median before and after; reports/library-typ_1p20V_25C.md gives the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C of record and C with the kit's rules, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result; reports/closed-form.md gives each structure's extracted R and C beside its closed form and 2-D solution, the kit's rules' C beside it, the errors per family, the sidewall fit per layer, Magic's rules against the ITF, and the misses; reports/reduction.md gives each structure's moments, pi model, Elmore delay, Ceff for sg13g2_inv_1 and shielding ratio, OpenSTA's Ceff on the full and the reduced SPEF, and the ngspice playback. doc/guide.rst gives CI's minutes on 2 cores.
 
 More: doc/guide.rst (user guide), doc/design_review.rst (the project's review table).
