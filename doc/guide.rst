@@ -360,7 +360,7 @@ reports/structures.md (each tool on one core but the DRC deck):
      - Time
    * - drawing 27 structures (layout/structures.py draw)
      - 0.4 s
-   * - the kit's DRC deck on the whole GDS
+   * - the kit's DRC deck on the whole GDS, one thread
      - 20 to 30 s
    * - KLayout resistance of 27 structures
      - about 35 s, most of it meshing corners, junctions and via stacks
@@ -390,7 +390,11 @@ references.
 
 A DRC violation stops the flow and names the structure's cell. Density and
 slit density are chip rules met by fill; the deck runs with ``--no_density``
-and the report says they were not checked.
+and the report says they were not checked. The deck runs on one thread
+(``--density_thr=1``, which also sets its main deck's threads): with a thread
+a CPU, KLayout 0.30 crashed once (signal 11) and hung once in it, and a DRC
+run that leaves no result database stops the flow. One thread took the same
+23 s on the shuttle.
 
 Sidewall rules
 ~~~~~~~~~~~~~~

@@ -128,7 +128,10 @@ proc ::broscil::extract::microns {values} {
 }
 
 # Check every structure with the kit's DRC deck
-# Density is a chip rule met by fill, so the deck runs with --no_density.
+# Density is a chip rule met by fill, so the deck runs with --no_density. Its
+# --density_thr switch also sets the threads of the main deck: with a thread a CPU, KLayout
+# 0.30 once crashed (signal 11) and once hung in it, so it runs on one thread, which took
+# the same 23 s on the shuttle.
 proc ::broscil::check_structures {args} {
     lassign [parse_args check_structures $args {-gds} {}] options positional
     if {[llength $positional] != 1 || ![dict exists $options -gds]} {
@@ -141,7 +144,7 @@ proc ::broscil::check_structures {args} {
     }
     file delete -force $folder
     set deck [kit_file drc]
-    set command [list [extract::python] $deck --path=$gds --topcell=shuttle --run_dir=$folder --no_density --mp=1]
+    set command [list [extract::python] $deck --path=$gds --topcell=shuttle --run_dir=$folder --no_density --mp=1 --density_thr=1]
     set log [file join $folder drc.log]
     file mkdir $folder
     say "check_structures: the kit's DRC deck on $gds"

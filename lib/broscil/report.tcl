@@ -233,7 +233,7 @@ proc ::broscil::write_structure_report {args} {
     lappend lines "|---|---|---|"
     set drawn [llength [lmap entry [structure::all] {expr {[dict get $entry family] eq "none" ? [continue] : 1}}]]
     lappend lines "| drawing | KLayout [klayout_version] (klayout.db), layout/structures.py | $drawn structures, one cell each; structure 0 has no wire |"
-    lappend lines "| DRC | the kit's deck, run_drc.py --no_density, [dict get $drc rules] rules run | [expr {[dict size $violations] ? "[dict size $violations] cells with violations" : "no violation"}] |"
+    lappend lines "| DRC | the kit's deck, run_drc.py --no_density --density_thr=1, [dict get $drc rules] rules run | [expr {[dict size $violations] ? "[dict size $violations] cells with violations" : "no violation"}] |"
     lappend lines "| resistance | KLayout pex, RNetExtractor, polygon ports across the lead, cuts along the path | sheet resistance from the kit's ITF |"
     lappend lines "| capacitance, of record | Magic [magic_version] with the kit's extraction rules but for the sidewall rules of Metal1 to Metal3, fitted to Broscil's 2-D solution (reports/closed-form.md), `extract all`, `ext2spice cthresh 0` | coupling to grounded neighbours and planes counted as ground; every SPEF and later step reads it |"
     lappend lines "| capacitance, kit's rules | the same Magic run with the kit's technology unchanged | a comparison column, read by no later step |"
