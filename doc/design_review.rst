@@ -33,7 +33,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
      - high
      - Structure lengths give a wire-to-driver resistance ratio of 0.02 to 1 for sg13g2_inv_1 at the typical corner and at most 1.5 pF; index ranges come from the shuttle at every corner, down to 5 ps; any read outside a table is an error (Structures; Cell netlists and characterisation).
-     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Sizing is built: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty (3566 ohm), the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures.test has cases just past each limit in both orders and tests/extraction.test a 2 pF structure that must be refused. reports/structures.md gives the span. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; until then the Ceff of the seven coupled lines whose iteration reads past sg13g2_inv_1's last load index fails as a read outside the table, each pending as ``reduction:NAME:ceff``.
+     - Partly. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Sizing is built: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty (3566 ohm), the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures.test has cases just past each limit in both orders and tests/extraction.test a 2 pF structure that must be refused. reports/structures.md gives the span. Not built yet: shuttle-derived index ranges down to 5 ps, pending ``mission:char:shuttle_ranges``; until then the Ceff of the four coupled lines whose iteration reads past sg13g2_inv_1's last load index on the extraction of record fails as a read outside the table, each pending as ``reduction:NAME:ceff``.
    * - DR-3
      - A Metal1 plate of about 105 fF and 0.2 ohm behind sg13g2_inv_1 gives d ln f / d ln R of about 1e-5, so the equal-f and equal-IA contours cross at 0.004 to 0.06 degrees and the plan's 10 degree rule stopped the inversion at the first plate. Its linearised delta R of -1.2 to +0.5 kohm was refused as out of range.
      - high

@@ -587,13 +587,63 @@ extraction, not accuracy gates of the models, so they stand on the list
 while their cause is open. The flow also stops when halving the grid moves a
 section's C by 1 % or more.
 
-In the main job that wrote reports/closed-form.md (commit 6e5c268), the check
-took 4.8 minutes on one core. Every line's R lies within 0.2 % of its closed
-form. Thirteen structures miss in C against the 2-D solution: eight of the
-nine coupled lines, by +11 to +85 %, where Magic's sidewall rule is 87 to
-95 % over the 2-D coupling at the minimum spacing; and five Metal1 structures
-over the substrate, by +12 to +15 %, where Magic's area rate is 22 % over the
-ITF's parallel plate.
+In the main job that wrote reports/closed-form.md (commit 82d0ac6), the check
+took 5.1 minutes on one core. Every line's R lies within 0.2 % of its closed
+form.
+
+.. list-table:: Sidewall rules of that run
+   :header-rows: 1
+
+   * - Layer
+     - Fitted rule (aF, um)
+     - Worst over the fit
+     - At the drawn minimum
+     - Kit's rule, as Magic applies it
+     - Kit's worst over the fit
+   * - Metal1
+     - 34.345 / (s + 0.13)
+     - +2.25 %
+     - -8 %
+     - 28.735 / (s - 0.05)
+     - +51.4 %
+   * - Metal2
+     - 47.279 / (s + 0.24)
+     - +4.47 %
+     - -13 %
+     - 40.981 / (s - 0.03)
+     - +63.8 %
+   * - Metal3
+     - 52.363 / (s + 0.30)
+     - +6.12 %
+     - -16 %
+     - 37.679 / (s - 0.04)
+     - +54.8 %
+
+With the fitted rules, seven of the nine coupled lines lie within 10 % of the
+2-D solution (-6.5 to +6.0 %), and seven structures miss in C: structures 10
+and 13, at -13.0 and -15.6 %, where the two-term rule fitted at 1.5 to 10
+times the minimum falls 13 and 16 % under the 2-D coupling at the minimum
+spacing (design review SR-1); and five Metal1 structures over the substrate,
+by +12 to +15 %, where Magic's area rate is 22 % over the ITF's parallel
+plate, and which side of the ITF's Trench layer the substrate lies is open.
+With the kit's rules eight of the nine coupled lines miss, by +11 to +85 %.
+The coupled lines' C of record against the kit's rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - C of record (fF)
+     - C, kit's rules (fF)
+   * - 7, Metal1, 1x
+     - 422.23
+     - 820.01
+   * - 10, Metal2, 1x
+     - 458.51
+     - 974.89
+   * - 13, Metal3, 1x
+     - 253.52
+     - 539.86
 
 Reduction
 ---------
@@ -748,13 +798,19 @@ off the full SPEF's falling Ceff.
 
 The report's first input slew is 96.6 ps, the kit's second slew index.
 
-In the main job that wrote reports/reduction.md (commit d64cebd), the
-reduction and its checks took 1.0 minutes on 8 cores with 340 ngspice runs.
+In the main job that wrote reports/reduction.md (commit 82d0ac6), on the
+extraction of record, the reduction and its checks took 0.4 minutes on 8
+cores; its 388 ngspice runs were reused from an earlier run on the same nets.
 OpenSTA's Ceff and wire delay on every reduced SPEF equal the full SPEF's to
 the printed 0.01 %, structure 0 included. The worst playback is +2.7 % at
-96.6 ps and +1.7 % at 1.31 ns, both on structure 1; the ramp driver's Ceff is
-14 to 17 % fast there at 96.6 ps. Seven coupled lines have no Ceff, each on
-signoff/pending.
+96.6 ps and +1.7 % at 1.31 ns, both on structure 1, as on the kit's rules;
+the ramp driver's Ceff is 14 to 17 % fast there at 96.6 ps. The fitted rules
+lowered the coupled lines' C, so structures 12, 13 and 14 now have a Ceff
+(278.0, 243.0 and 256.8 fF rising, shielding 0.87, 0.95 and 0.92), structure
+9's fell from 279.2 to 267.4 fF and 15's from 229.9 to 224.9 fF with their
+shielding unchanged, and four coupled lines (7, 8, 10 and 11) still read past
+sg13g2_inv_1's last load index, each on signoff/pending. Nets without coupled
+lines moved by under 0.01 %.
 
 Tests
 -----
@@ -841,14 +897,32 @@ with a line ``N passed, N failed``.
        L corner, a via stack; merged networks and Elmore sums by hand;
        halving the sections of one structure a family; Magic's plate against
        the ITF's parallel plate; a structure over 1.5 pF; the DRC deck on a
-       spacing 5 nm under the minimum
+       spacing 5 nm under the minimum; lower sidewall rules lowering the
+       coupled line's C alone, the SPEF holding the record's C, and an
+       extraction without or with an unreadable technology
+   * - sidewall.test
+     - the fit recovering a made-up value and offset of each sign, its
+       offset on Magic's grid; Magic's reading of written offsets and the
+       written offset that reads back; a rule's error in closed form; the
+       worst error in both orders; one spacing, a spacing just below the
+       minimum, a garbled coupling, rising couplings and a drawn spacing
+       factor refused; the writer replacing exactly the three nominal
+       lines, the main file's includes, and failing on a missing, doubled,
+       shared-block or garbled sidewall line and an offset off the grid;
+       Magic with the written rules on a Metal2 pair at a fitted spacing
+       within 2 % of the fitted rule, the kit's rule at 0.21 um, written
+       offsets of each sign at 0.21 um, the ground C left as the kit's, and
+       ``check_magic_tech`` passing the written rules and failing a
+       technology that does not hold the fit
    * - laplace.test
      - the 2-D solver against two plates through two dielectrics and a
        coaxial line (within 2 %), a thin strip against Hammerstad and
        Jensen, a sheet's L corner against 0.559 squares and a straight
        sheet; a halved grid on a coupled Metal2 section (under 1 %); a wide
-       plate against the ITF's parallel plate; garbled grids, shapes and
-       layers
+       plate against the ITF's parallel plate; two thin coplanar strips
+       against the closed form of conformal mapping within 1 %, and with
+       the gap doubled; the complete elliptic integral at two known values;
+       garbled grids, shapes and layers
    * - closedform.test
      - each closed form, the squares and the via arrays against values worked
        by hand from the ITF; Sakurai and Tamaru's line within its stated 6 %
@@ -857,8 +931,12 @@ with a line ``N passed, N failed``.
        the 2-D solution; a halving just past 1 %; the median and worst in
        both orders; two tiles' open and facing edges; a comb finger's root;
        the suspected Magic rule over a plane and over the substrate; an ITF
-       without Metal2 or Via2, garbled Magic rules and results; the pending
-       rows' keys and errors; the report's out-of-range mark
+       without Metal2 or Via2, garbled Magic rules and results; the coupled
+       section's charge balance; results without the kit's rules' C, a check
+       without the fit, and written rules that differ from the fit; the
+       record's and the kit's sidewall rule; a layer with no fitted rule;
+       the Trench question on a Metal1 miss; the pending rows' keys and
+       errors; the report's out-of-range mark and the kit's column
    * - reduction.test
      - the uniform line's pi by hand (C/6, 12R/25, 5C/6), a two-branch tree's
        moments and Elmore delays by hand in both branch orders, a pi network
@@ -886,8 +964,9 @@ CI
 
 ``.ci/run`` installs Debian's tcl and tcllib where they are missing, checks
 that the machine's tools are there, measures the driver waveform again,
-characterises on the committed grids, draws, checks and extracts every
-structure, checks each against its closed form and 2-D solution, reduces
+characterises on the committed grids, draws and checks every structure,
+fits the sidewall rules and extracts every structure with them and with the
+kit's, checks each against its closed form and 2-D solution, reduces
 every net and checks the reduction against OpenSTA and ngspice, runs the
 tests (the chain test among them), runs
 ``signoff run signoff/broscil.toml`` (which plants both faults of

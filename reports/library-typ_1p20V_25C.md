@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c64e25b on 2026-12-20 on 8 cores. Every figure below comes from that run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 82d0ac6 on 2026-12-20 on 8 cores. Every figure below comes from that run.
 
 ## What was run
 
@@ -15,7 +15,7 @@ This report was written by the main job, `bin/broscil flows/main.tcl -refine`, r
 | started | 0 |
 | reused: finished before, or a point that two uses share | 1725 |
 | process time, summed | 0 s |
-| wall time of char_library | 30 s |
+| wall time of char_library | 22 s |
 
 ## Sign-off
 
