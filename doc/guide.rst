@@ -899,7 +899,8 @@ with a line ``N passed, N failed``.
        the ITF's parallel plate; a structure over 1.5 pF; the DRC deck on a
        spacing 5 nm under the minimum; lower sidewall rules lowering the
        coupled line's C alone, the SPEF holding the record's C, and an
-       extraction without or with an unreadable technology
+       extraction without or with an unreadable technology, and one that
+       Magic cannot load
    * - sidewall.test
      - the fit recovering a made-up value and offset of each sign, its
        offset on Magic's grid; Magic's reading of written offsets and the

@@ -6,6 +6,13 @@
 if {$tech_file ne ""} {
     tech load $tech_file
     puts "capacitance.tcl: technology [tech filename]"
+
+    # Stop before any netlist when the load did not take
+    # extract_structures then finds no netlist and fails.
+    if {[file normalize [tech filename]] ne [file normalize $tech_file]} {
+        puts "capacitance.tcl: Magic kept [tech filename], not $tech_file"
+        quit -noprompt
+    }
 }
 
 # Read the layout

@@ -346,6 +346,12 @@ test extraction-6.3 {an unreadable technology fails} -body {
         -liberty $liberty -driver $inverter -load $inverter -tech [file join $scratch none.tech] [file join $scratch large]
 } -returnCodes error -match glob -result {extract_structures: cannot read the Magic technology */none.tech}
 
+test extraction-6.4 {a technology that Magic cannot load leaves no netlist and fails} -body {
+    # Magic keeps no technology of this name, so capacitance.tcl stops before extracting.
+    set bad [::broscil::write_text [file join $scratch bad.tech] "tech\n  format 35\n  broken\nend\n"]
+    ::broscil::extract::magic [file join $scratch badtech] [dict get $drawn gds] [::broscil::structure::all] $bad
+} -returnCodes error -match glob -result {Magic wrote no netlist */badtech/s01.spice}
+
 puts "== the kit's DRC deck"
 
 # Draw two cells: lines at the minimum spacing and 5 nm closer
