@@ -978,10 +978,10 @@ or reduction miss that signoff/pending does not list, a signoff verdict
 other than PASS or OPEN, or a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-16bec4e with an empty HOME and a copy of shared/ beside it, 2026-12-20), it
-took 22.3 minutes: 519 tests passed and signoff ended SIGNOFF PASS, both
-planted faults caught. In that run the closed-form check took 4.7 minutes
-and the reduction 1.8 minutes with 340 ngspice runs, which their reports in
-build/ state; the reduction report equals the committed one but for its
-first lines, and the chain test's paths equal the waveform report's. Run
+8e9d346 with an empty HOME and a copy of shared/ beside it, 2026-12-20), it
+took 16.1 minutes: 568 tests passed and signoff ended SIGNOFF PASS, both
+planted faults caught. In that run the closed-form check, with the sidewall
+fit, took 3.6 minutes and the reduction 1.3 minutes with 388 ngspice runs,
+which their reports in build/ state; the closed-form and reduction reports
+equal the committed ones but for their first lines. Run
 times on this machine vary by a minute or more from run to run.
