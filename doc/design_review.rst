@@ -53,7 +53,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - For a 0.2 um Metal2 line at 0.21 um spacing, Sakurai and Tamaru give 0.117 fF/um a side, the bare parallel plate 0.085 and Magic's rule 0.232; at 4 times the spacing the formula falls below the parallel plate, as spacing over height (0.09 to 0.35) is outside its fitted range. A 15 % family bound would fail CI without saying which side is wrong.
      - medium
      - Each formula is used only inside its published range; a 2-D Laplace solution of the ITF cross-section is the reference for coupled lines (Closed-form check).
-     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um by hand and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2), and in the main job that wrote reports/closed-form.md two coupled lines miss, each on signoff/pending as ``closed_form:NAME:capacitance``. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
+     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um in closed form and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2), and in the main job that wrote reports/closed-form.md two coupled lines miss, each on signoff/pending as ``closed_form:NAME:capacitance``. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
    * - DR-7
      - For sg13g2_inv_1 at 18.6 ps and 108 fF, C VDD^2 is 0.156 pJ against kit internal energies of about 0.002 pJ. Subtracting it on a falling output gives -0.154 pJ, fails signoff's factor of 1.35, and would make OpenSTA's ring IA about 40 times low.
      - medium
