@@ -79,9 +79,15 @@ test sidewall-1.4 {a rule's error at one spacing in closed form} -body {
 } -match near -result {0.111111 1e-5}
 
 test sidewall-1.5 {the worst error is the largest by size, in both orders} -body {
-    list [::broscil::sidewall::worst {0.3 0.6} {0.02 -0.05}] [::broscil::sidewall::worst {0.6 0.3} {-0.05 0.02}] \
-        [::broscil::sidewall::worst {0.3 0.6} {0.05 -0.02}] [::broscil::sidewall::worst {0.6 0.3} {-0.02 0.05}]
-} -result {{-0.05 0.6} {-0.05 0.6} {0.05 0.3} {0.05 0.3}}
+    # Rule 1 / s against couplings 2 % and 5 % off, each order of spacings and of sizes
+    proc worst_of {spacings errors} {
+        set couplings [lmap spacing $spacings error $errors {expr {1.0 / $spacing / (1.0 + $error)}}]
+        set found [::broscil::sidewall::errors $spacings $couplings 1.0 0.0]
+        list [format %.4f [dict get $found worst]] [dict get $found worst_spacing]
+    }
+    list [worst_of {0.3 0.6} {0.02 -0.05}] [worst_of {0.6 0.3} {-0.05 0.02}] \
+        [worst_of {0.3 0.6} {0.05 -0.02}] [worst_of {0.6 0.3} {-0.02 0.05}]
+} -result {{-0.0500 0.6} {-0.0500 0.6} {0.0500 0.3} {0.0500 0.3}}
 
 test sidewall-1.6 {a fit with one spacing is refused} -body {
     ::broscil::sidewall::fit {0.63} {75.0} 0.21

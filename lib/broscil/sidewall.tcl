@@ -9,10 +9,6 @@ namespace eval ::broscil::sidewall {
     variable factors {1.5 3 6 10}
     variable layers {Metal1 Metal2 Metal3}
 
-    # Offset search: a scan of the range, then golden-section steps about the best point
-    variable scan_points 400
-    variable golden_steps 80
-
     # Magic truncates a sidewall offset toward zero to a hundredth of a um, and reads a
     # negative offset that lies on that grid one step nearer zero (-0.03 as -0.02; measured
     # with Magic 8.3.629 on Metal2 pairs). The fit takes its offset on the grid, and the
@@ -27,10 +23,9 @@ namespace eval ::broscil::sidewall {
 # Fit Magic's sidewall rule to couplings per side
 # Magic couples facing edges at value / (spacing + offset) aF per um. The fit minimises the
 # sum of squared relative errors; for a given offset the best value is linear, so only the
-# offset is searched. Spacings are in um, couplings in aF/um.
+# offset is searched, over every point of Magic's offset grid from -0.95 of the closest
+# spacing to twice the farthest. Spacings are in um, couplings in aF/um.
 proc ::broscil::sidewall::fit {spacings couplings minimum} {
-    variable scan_points
-    variable golden_steps
     variable offset_step
     if {[llength $spacings] != [llength $couplings]} {
         ::broscil::fail "sidewall fit: [llength $spacings] spacings against [llength $couplings] couplings"
@@ -53,52 +48,22 @@ proc ::broscil::sidewall::fit {spacings couplings minimum} {
         ::broscil::fail "sidewall fit: a spacing is given twice in $spacings"
     }
 
-    # Scan the offset range
+    # Score every offset of the grid
     set closest [tcl::mathfunc::min {*}$spacings]
-    set low [expr {-0.95 * $closest}]
-    set high [expr {2.0 * [tcl::mathfunc::max {*}$spacings]}]
+    set first [expr {int(floor(-0.95 * $closest / $offset_step)) + 1}]
+    set last [expr {int(ceil(2.0 * [tcl::mathfunc::max {*}$spacings] / $offset_step))}]
     set best ""
-    for {set point 0} {$point <= $scan_points} {incr point} {
-        set offset [expr {$low + ($high - $low) * $point / double($scan_points)}]
-        set score [lindex [score $spacings $couplings $offset] 1]
-        if {$best eq "" || $score < [lindex $best 1]} {
-            set best [list $point $score]
-        }
-    }
-    set point [lindex $best 0]
-    if {$point == 0 || $point == $scan_points} {
-        ::broscil::fail "sidewall fit: the best offset lies at the edge of its search, [format %.4g [expr {$point ? $high : $low}]] um"
-    }
-
-    # Refine between the neighbouring scan points
-    set step [expr {($high - $low) / double($scan_points)}]
-    set a [expr {$low + ($point - 1) * $step}]
-    set b [expr {$low + ($point + 1) * $step}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set count 0} {$count < $golden_steps} {incr count} {
-        set c [expr {$b - $ratio * ($b - $a)}]
-        set d [expr {$a + $ratio * ($b - $a)}]
-        if {[lindex [score $spacings $couplings $c] 1] < [lindex [score $spacings $couplings $d] 1]} {
-            set b $d
-        } else {
-            set a $c
-        }
-    }
-    set offset [expr {($a + $b) / 2.0}]
-
-    # Take the better neighbour on Magic's offset grid
-    set best ""
-    foreach step [list [expr {floor($offset / $offset_step)}] [expr {ceil($offset / $offset_step)}]] {
-        set candidate [expr {$step * $offset_step}]
-        if {$candidate + $closest <= 0} {
-            continue
-        }
-        set score [score $spacings $couplings $candidate]
+    for {set step $first} {$step <= $last} {incr step} {
+        set score [score $spacings $couplings [expr {$step * $offset_step}]]
         if {$best eq "" || [lindex $score 1] < [lindex $best 2]} {
-            set best [list $candidate {*}$score]
+            set best [list $step {*}$score]
         }
     }
-    lassign $best offset value
+    if {[lindex $best 0] == $first || [lindex $best 0] == $last} {
+        ::broscil::fail "sidewall fit: the best offset lies at the edge of its search, [format %.4g [expr {[lindex $best 0] * $offset_step}]] um"
+    }
+    lassign $best step value
+    set offset [expr {$step * $offset_step}]
     return [dict create value $value offset $offset {*}[errors $spacings $couplings $value $offset]]
 }
 
@@ -148,26 +113,10 @@ proc ::broscil::sidewall::errors {spacings couplings value offset} {
         lappend values $rule
         lappend errors [expr {($rule - $coupling) / $coupling}]
     }
-    lassign [worst $spacings $errors] error spacing
-    return [dict create values $values errors $errors worst $error worst_spacing $spacing]
-}
 
-# Pick the largest error by size
-# Returns the signed error and its spacing; the first of equal sizes wins.
-proc ::broscil::sidewall::worst {spacings errors} {
-    if {![llength $errors] || [llength $errors] != [llength $spacings]} {
-        ::broscil::fail "sidewall rule: [llength $errors] errors against [llength $spacings] spacings"
-    }
-    set found ""
-    foreach spacing $spacings error $errors {
-        if {![::broscil::is_number $error]} {
-            ::broscil::fail "sidewall rule: the error at $spacing um is '$error', not a number"
-        }
-        if {$found eq "" || abs($error) > abs([lindex $found 0])} {
-            set found [list $error $spacing]
-        }
-    }
-    return $found
+    # Pick the worst by size, the first of equal sizes
+    set summary [::broscil::closed::summarise [lmap spacing $spacings error $errors {list $spacing $error}]]
+    return [dict create values $values errors $errors worst [dict get $summary worst] worst_spacing [dict get $summary worst_name]]
 }
 
 # Fit the sidewall rules of Metal1 to Metal3 (design review XR-1, XR-2)
