@@ -8,13 +8,6 @@
 set refine [expr {"-refine" in $argv}]
 set command [expr {[info exists main_command] ? $main_command : "bin/broscil flows/library.tcl -refine"}]
 
-# Name the corners: process, supply (V) and temperature (C)
-set corners {
-    typ_1p20V_25C   {tt 1.2 25}
-    slow_1p08V_125C {ss 1.08 125}
-    fast_1p32V_m40C {ff 1.32 -40}
-}
-
 # Name each corner's sample
 # Every sample library holds inv_1, nand2_2 and a third cell, since ABC refuses a library
 # of fewer than three cell classes, and each other cell is rebuilt at one corner (design
@@ -36,44 +29,8 @@ set waveform_slew 0.06
 set ramp_medians [dict create whole 6.25 signed -2.18 on 4.62 on_signed -4.00 \
     run "`signoff run signoff/broscil.toml --only reference` on the Liberty of commit 9905ecf, written by the main job at 6e5c268 with a straight-ramp input, split by reference_split on 2026-12-20"]
 
-# Load the kit
-load_kit ihp-sg13g2
-
-# Set the thresholds
-set_var delay_inp_rise 0.5
-set_var delay_inp_fall 0.5
-set_var delay_out_rise 0.5
-set_var delay_out_fall 0.5
-set_var slew_lower_rise 0.2
-set_var slew_upper_rise 0.8
-set_var slew_lower_fall 0.2
-set_var slew_upper_fall 0.8
-
-# Set the measurement conditions
-# Pin capacitance is taken at 96.6 ps and 23.4 fF, the kit's second slew and load of inv_1.
-set_var capacitance_slew 0.0966
-set_var capacitance_load 0.0234
-set_var settle_constants 10
-set_var settle_share 0.01
-set_var step_fraction 50
-
-# Define the kit's grid as the template
-# The main job starts every table from the shuttle's ranges instead.
-define_template -type delay \
-    -index_1 {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} \
-    -index_2 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3} \
-    delay_kit
-
-# Define the ring cells
-define_cell -input {A} -output {Y} -function {Y "!A"} -template delay_kit sg13g2_inv_1
-define_cell -input {A B} -output {Y} -function {Y "!(A&B)"} -template delay_kit sg13g2_nand2_2
-define_cell -input {A B} -output {Y} -function {Y "!(A|B)"} -template delay_kit sg13g2_nor2_1
-define_cell -input {A1 A2 B1} -output {Y} -function {Y "!((A1&A2)|B1)"} -template delay_kit sg13g2_a21oi_1
-define_cell -input {A0 A1 S} -output {X} -function {X "(A0&!S)|(A1&S)"} -template delay_kit sg13g2_mux2_1
-define_cell -input {A} -output {X} -function {X "A"} -template delay_kit sg13g2_buf_4
-
-# Extract the netlists that signoff simulates
-read_cells -config signoff/broscil.toml
+# Load the kit and the ring cells
+source flows/cells.tcl
 
 # Choose the driver waveform at the typical corner
 # The main job writes it; CI measures it again and must find the committed shape.

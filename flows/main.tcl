@@ -25,3 +25,7 @@ source flows/structures.tcl
 # Reduce the structures' nets
 set argv [expr {$main ? {-report} : {}}]
 source flows/reduction.tcl
+
+# Simulate the rings
+set argv [expr {$main ? {-report} : {}}]
+source flows/rings.tcl

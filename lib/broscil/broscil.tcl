@@ -6,7 +6,7 @@ namespace eval ::broscil {
 }
 
 # Load one file a step
-foreach part {util itf laplace kit cells jobs decks measure table waveform char liberty libread pending report spef structures extract closedform sidewall reduce chain ranges} {
+foreach part {util itf laplace kit cells jobs decks measure table waveform char liberty libread pending report spef structures extract closedform sidewall reduce chain ranges rings} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -1,0 +1,1150 @@
+# Rings: wire-loaded ring oscillators simulated short and predicted long
+
+namespace eval ::broscil {
+    namespace export simulate_rings predict_ring check_ring_tables ring_figures write_ring_table write_rings_report
+}
+
+namespace eval ::broscil::rings {
+    # Name each cell's ring pin and its tied inputs (the plan's cell table)
+    # sg13g2_mux2_1 holds A1 low beside S, so that its tied state is one of the Liberty's.
+    variable ring_pins {
+        sg13g2_inv_1   {A {}}
+        sg13g2_nand2_2 {A {B 1}}
+        sg13g2_nor2_1  {A {B 0}}
+        sg13g2_a21oi_1 {A1 {A2 1 B1 0}}
+        sg13g2_mux2_1  {A0 {A1 0 S 0}}
+        sg13g2_buf_4   {A {}}
+    }
+
+    # Name the enable NAND: its ring input and its enable input
+    variable enable {sg13g2_nand2_2 A B}
+
+    # Set the ring's counts
+    # A ring runs settling_periods whole periods before the measured ones; its window holds
+    # them all at guard times the estimated period, so that a ring up to guard times slower
+    # than its estimate still ends its count, and a ring further off stops the step.
+    variable stages 11
+    variable settling_periods 1
+    variable measured_periods 2
+    variable guard 3.0
+
+    # Set the step: the plan's bound is a 400th of the estimated period
+    # The rule takes an 800th: at a 400th, halving the step moved f and IA by 0.035 to
+    # 0.049 %, too close to the 0.05 % bound (sg13g2_inv_1 at typ_1p20V_25C, structures
+    # 0, 1 and 5). No step exceeds a 20th of the fastest estimated stage transition either:
+    # sg13g2_buf_4 on structure 1's lumped load, at 10 steps a transition, ran 0.8 % fast.
+    variable largest_step 400
+    variable steps_a_period 800
+    variable steps_a_transition 20
+
+    # Set the load models
+    variable models {full pi lumped}
+
+    # Set the prediction
+    variable predicted_stages 51
+}
+
+# Return a cell's ring case
+# The arc from the ring pin with the side inputs tied as in the cell table.
+proc ::broscil::rings::ring_case {cell_name} {
+    variable ring_pins
+    if {![dict exists $ring_pins $cell_name]} {
+        ::broscil::fail "simulate_rings: $cell_name has no ring pin in the cell table" RINGS
+    }
+    lassign [dict get $ring_pins $cell_name] pin ties
+    return [case_of $cell_name $pin $ties]
+}
+
+# Return the enable NAND's case: the ring input, the enable high
+proc ::broscil::rings::enable_case {} {
+    variable enable
+    lassign $enable cell_name pin enable_pin
+    return [case_of $cell_name $pin [list $enable_pin 1]]
+}
+
+# Find the characterised case of a pin with its other inputs tied
+proc ::broscil::rings::case_of {cell_name pin ties} {
+    set arc [::broscil::reduce::arc_of $cell_name $pin]
+    dict set arc cell $cell_name
+    foreach case [::broscil::char::cases $arc] {
+        if {[lsort -stride 2 [dict get $case side]] eq [lsort -stride 2 $ties]} {
+            return $case
+        }
+    }
+    ::broscil::fail "simulate_rings: $cell_name $pin with {$ties} tied is no state in which $pin moves the output" RINGS
+}
+
+# Tell whether a case inverts
+proc ::broscil::rings::inverts {case} {
+    return [expr {[dict get $case sense] eq "negative"}]
+}
+
+# List a ring's stage cases, the enable NAND first
+proc ::broscil::rings::stage_cases {case count} {
+    set cases [list [enable_case]]
+    for {set index 1} {$index < $count} {incr index} {
+        lappend cases $case
+    }
+    return $cases
+}
+
+# Write one stage of the ring
+# The stage's supply and its tied inputs are on its own node supply_K; the enable NAND's
+# enable input is on node enable.
+proc ::broscil::rings::stage_line {index case input output} {
+    set cell_name [dict get $case cell]
+    set supply supply_$index
+    set nodes [dict create [dict get $case related] $input [dict get $case output] $output VDD $supply VSS VSS]
+    foreach {pin value} [dict get $case side] {
+        dict set nodes $pin [expr {$index == 0 ? "enable" : ($value ? $supply : "VSS")}]
+    }
+    return "xstage_$index [join [::broscil::reduce::port_nodes $cell_name $nodes]] $cell_name"
+}
+
+# Write a stage's load as the body of subcircuit wire (drive, far)
+# full: the SPEF's network without its load pin; pi: the net's own pi, near capacitor at
+# the driver; lumped: the net's total C at the driver; none: a short (structure 0 only).
+proc ::broscil::rings::load_text {model wire} {
+    if {[dict get $wire direct]} {
+        if {$model ne "none"} {
+            ::broscil::fail "simulate_rings: structure 0 has no wire, so its only load model is none, not $model" RINGS
+        }
+        return "vshort drive far 0"
+    }
+    set net [dict get $wire net]
+    switch -- $model {
+        full {
+            set load_pin [lindex [dict keys [dict get $net pins]] 1]
+            lassign [::broscil::reduce::network_load $net [dict create $load_pin 0.0]] text load_nodes
+            set lines [lsearch -all -inline -not -glob [split $text \n] cpin_*]
+            lappend lines "vfar [dict get $load_nodes $load_pin] far 0"
+            return [join $lines \n]
+        }
+        pi {
+            set model [dict get [::broscil::reduce::net $net] pi]
+            if {[dict get $model lumped]} {
+                return "cnear drive 0 [format %.9ge-15 [dict get $model near]]\nvfar drive far 0"
+            }
+            return [join [list "cnear drive 0 [format %.9ge-15 [dict get $model near]]" \
+                "rpi drive far [format %.9g [dict get $model resistance]]" \
+                "cfar far 0 [format %.9ge-15 [dict get $model far]]"] \n]
+        }
+        lumped {
+            set total [dict get [::broscil::reduce::net $net] moments y1]
+            return "ctotal drive 0 [format %.9ge-15 $total]\nvfar drive far 0"
+        }
+        none {
+            ::broscil::fail "simulate_rings: a structure with a wire has no load model none" RINGS
+        }
+        default {
+            ::broscil::fail "simulate_rings: unknown load model '$model'; use full, pi, lumped or none" RINGS
+        }
+    }
+}
+
+# Return the step for an estimated period and fastest transition
+proc ::broscil::rings::step_for {period transition divisor} {
+    variable steps_a_period
+    variable steps_a_transition
+    return [expr {min($period / $steps_a_period, $transition / $steps_a_transition) / $divisor}]
+}
+
+# Check a step against the estimated period
+# The step is at most a 400th of the period (design review DR-5).
+proc ::broscil::rings::check_step {step period} {
+    variable largest_step
+    if {!($step > 0) || $step > $period / $largest_step * (1.0 + 1e-9)} {
+        ::broscil::fail "simulate_rings: a step of [format %.6g $step] ns is more than a ${largest_step}th of the estimated period [format %.6g $period] ns" RINGS
+    }
+}
+
+# Return the net of a load model
+# The pi and the lumped C as nets between the record's driver and load pins, so that the
+# estimate reads each model as the ring holds it.
+proc ::broscil::rings::model_net {model wire} {
+    set net [dict get $wire net]
+    if {$model in {full none}} {
+        return $net
+    }
+    lassign [dict keys [dict get $net pins]] driver load
+    set reduced [::broscil::reduce::net $net]
+    if {$model eq "lumped" || [dict get $reduced pi lumped]} {
+        set total [dict get $reduced moments y1]
+        return [dict replace $net caps [list [list $driver $total]] resistors [list [list $driver $load 0]]]
+    }
+    set pi [dict get $reduced pi]
+    return [dict replace $net caps [list [list $driver [dict get $pi near]] [list $load [dict get $pi far]]] \
+        resistors [list [list $driver $load [dict get $pi resistance]]]]
+}
+
+# Estimate a ring's period from the Liberty
+# Each stage's table delay at its Ceff and input slew plus its wire's Elmore delay, since
+# the driver's R times C alone is 5 to 11 times low (design review RV-2). Slews go round
+# the ring three times from the first index at the total C; Ceff is then taken once for
+# each kind of stage at the slews reached, and the slews go round three more times. Each
+# far-end slew is the table's transition widened by ln 4 times the Elmore delay. The estimate only sizes the window and the step,
+# so a slew past a table's index is held at its end here; the measured slews are checked
+# against the tables after the run. Returns the period and the fastest stage transition in
+# ns, and each stage's Ceff and total C of each output edge in fF.
+proc ::broscil::rings::estimate {library cases net pins name} {
+    set count [llength $cases]
+    set load_pin [lindex [dict keys [dict get $net pins]] 1]
+
+    # Reduce each stage's load with the next input's capacitance
+    # Stages of one cell driving one pin share their load, driver and Ceff.
+    set stages {}
+    set shared [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        set case [lindex $cases $index]
+        set next [lindex $cases [expr {($index + 1) % $count}]]
+        set key [list [dict get $case cell] [dict get $case related] [dict get $next cell] [dict get $next related]]
+        if {![dict exists $shared $key]} {
+            set entry [dict create case $case]
+            foreach edge {rise fall} {
+                set pin [dict get $pins [dict get $next cell] [dict get $next related] $edge]
+                set reduced [::broscil::reduce::net $net [list $load_pin $pin]]
+                set model [dict get $reduced pi]
+                dict set entry $edge driver [::broscil::reduce::driver $library [dict get $case cell] [dict get $case output] [dict get $case related] $edge]
+                dict set entry $edge model $model
+                dict set entry $edge total [expr {[dict get $model near] + [dict get $model far]}]
+                dict set entry $edge ceff [expr {[dict get $model near] + [dict get $model far]}]
+                dict set entry $edge elmore [expr {1e-3 * [dict get $reduced moments elmore $load_pin]}]
+            }
+            dict set shared $key $entry
+        }
+        lappend stages $key
+    }
+
+    # Go round the ring: three laps at the total C, then Ceff, then three laps at Ceff
+    set slew [dict create]
+    foreach edge {rise fall} {
+        dict set slew $edge [lindex [dict get $shared [lindex $stages 0] $edge driver transition index_1] 0]
+    }
+    foreach pass {total ceff} {
+        if {$pass eq "ceff"} {
+            dict for {key entry} $shared {
+                foreach edge {rise fall} {
+                    set figures [::broscil::reduce::ceff "$name [lindex $key 0] $edge" [dict get $entry $edge model] \
+                        [dict get $entry $edge driver] [dict get $entry $edge slew]]
+                    dict set shared $key $edge ceff [dict get $figures ceff]
+                }
+            }
+        }
+        for {set lap 0} {$lap < 3} {incr lap} {
+            set period 0.0
+            set fastest inf
+            set loads {}
+            foreach key $stages {
+                set entry [dict get $shared $key]
+                set next_slew [dict create]
+                set stage_loads [dict create]
+                foreach edge {rise fall} {
+                    set input_edge [expr {[inverts [dict get $entry case]] ? [opposite $edge] : $edge}]
+                    set driver [dict get $entry $edge driver]
+                    set index_1 [dict get $driver transition index_1]
+                    set input_slew [expr {min(max([dict get $slew $input_edge], [lindex $index_1 0]), [lindex $index_1 end])}]
+                    dict set shared $key $edge slew $input_slew
+                    set load [expr {1e-3 * [dict get $entry $edge ceff]}]
+                    set delay [::broscil::reduce::read_table [dict get $driver delay] $input_slew $load "$name delay"]
+                    set transition [::broscil::reduce::read_table [dict get $driver transition] $input_slew $load "$name transition"]
+                    set elmore [dict get $entry $edge elmore]
+                    set period [expr {$period + $delay + $elmore}]
+                    set fastest [expr {min($fastest, $transition)}]
+                    dict set next_slew $edge [expr {hypot($transition, log(4.0) * $elmore)}]
+                    dict set stage_loads $edge [dict create ceff [dict get $entry $edge ceff] total [dict get $entry $edge total]]
+                }
+                set slew $next_slew
+                lappend loads $stage_loads
+            }
+        }
+    }
+    if {!($period > 0)} {
+        ::broscil::fail "simulate_rings: $name has an estimated period of [format %.6g $period] ns" RINGS
+    }
+    return [dict create period $period transition $fastest loads $loads]
+}
+
+# Return the other edge
+proc ::broscil::rings::opposite {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# List the ring's nodes in the order an edge passes them
+# From the output of the enable NAND to the far end that feeds it, each with its stage and
+# whether it is a driver pin (near) or a far end.
+proc ::broscil::rings::walk_nodes {count} {
+    set nodes {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend nodes [list near_$index $index near] [list far_$index $index far]
+    }
+    return $nodes
+}
+
+# Write the measurement commands
+# The reference node is the far end that feeds the enable NAND. Its rising mid-level
+# crossings after settling bound the measured periods; each stage's charge is its supply's
+# integral over them. An edge is then followed node by node round the ring twice from the
+# first of those crossings, each node's crossing sought from just before the one before
+# it, so that every stage gives both edges: the mid-level time, and the lower and upper
+# slew levels sought from half a period before it. Returns the lines and the names printed.
+proc ::broscil::rings::measure_lines {cases vdd lower upper} {
+    variable settling_periods
+    variable measured_periods
+    set count [llength $cases]
+    set reference far_[expr {$count - 1}]
+    set mid [format %.9g [expr {0.5 * $vdd}]]
+    set low [format %.9g [expr {$lower * $vdd}]]
+    set high [format %.9g [expr {$upper * $vdd}]]
+    set lines {}
+    set names {}
+
+    # Bound the measured periods
+    set first [expr {$settling_periods + 1}]
+    set last [expr {$settling_periods + $measured_periods + 1}]
+    for {set crossing $first} {$crossing <= $last} {incr crossing} {
+        lappend lines "meas tran m_cross_$crossing when v($reference)=$mid rise=$crossing"
+        lappend lines "let cross_$crossing = m_cross_$crossing"
+        lappend names cross_$crossing
+    }
+    lappend lines "let period_mean = (m_cross_$last - m_cross_$first) / $measured_periods"
+
+    # Integrate each stage's supply over the measured periods
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "meas tran m_supply_$index integ i(vstage_$index) from=\$&m_cross_$first to=\$&m_cross_$last"
+        lappend lines "let charge_$index = -m_supply_$index"
+        lappend names charge_$index
+    }
+
+    # Follow an edge round the ring twice
+    set previous m_cross_$first
+    set step 0
+    foreach entry [walk $cases] {
+        lassign $entry name index kind direction
+        set tag walk_$step
+        lappend lines "let t_$tag = $previous - period_mean / 100"
+        lappend lines "meas tran m_$tag when v($name)=$mid $direction=1 td=\$&t_$tag"
+        lappend lines "let s_$tag = m_$tag - period_mean / 2"
+        foreach {label level} [list lower $low upper $high] {
+            lappend lines "meas tran m_${tag}_$label when v($name)=$level $direction=1 td=\$&s_$tag"
+        }
+        lappend lines "let ${tag}_mid = m_$tag" "let ${tag}_lower = m_${tag}_lower" "let ${tag}_upper = m_${tag}_upper"
+        lappend names ${tag}_mid ${tag}_lower ${tag}_upper
+        set previous m_$tag
+        incr step
+    }
+    lappend lines "print [join $names]"
+    return [list $lines $names]
+}
+
+# Write the transient that runs a period at a time
+# It stops at the end of each estimated period and goes on while the reference node has
+# risen fewer than the periods' count of times and the window has room. The rises are
+# counted as steps of the node's level above mid-swing from one saved point to the next.
+proc ::broscil::rings::oscillation_lines {count vdd step tstop start period periods} {
+    set reference far_[expr {$count - 1}]
+    set mid [format %.9g [expr {0.5 * $vdd}]]
+    set chunks [expr {int(ceil(($tstop - $start) / $period))}]
+    set counting [list "let above = v($reference) gt $mid" "let points = length(above)" "let last_point = points - 1" \
+        "let next_last = points - 2" "let rises = mean((above\[1,\$&last_point\] - above\[0,\$&next_last\]) gt 0.5) * (points - 1)"]
+    set lines [list "stop when time > [::broscil::decks::seconds [expr {$start + $period}]]" \
+        "tran [::broscil::decks::seconds $step] [::broscil::decks::seconds $tstop] 0 [::broscil::decks::seconds $step]" \
+        "let chunk = 1"]
+    lappend lines {*}$counting
+    lappend lines "while rises lt $periods and chunk lt $chunks" "  let chunk = chunk + 1" \
+        "  let chunk_end = [::broscil::decks::seconds $start] + chunk * [::broscil::decks::seconds $period]" \
+        "  delete all" "  stop when time > \$&chunk_end" "  resume"
+    lappend lines {*}[lmap line $counting {string cat "  " $line}]
+    lappend lines "end" "delete all"
+    return $lines
+}
+
+# Write the quiescent current commands
+# Each stage's supply current at the operating point, enable low.
+proc ::broscil::rings::quiescent_lines {count} {
+    set lines {}
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "let quiescent_$index = -i(vstage_$index)"
+        lappend names quiescent_$index
+    }
+    lappend lines "print [join $names]"
+    return [list $lines $names]
+}
+
+# Build one ring deck
+# Returns the deck and the names it prints. Times in ns.
+proc ::broscil::rings::deck {case structure model wire corner estimate {divisor 1}} {
+    variable settling_periods
+    variable measured_periods
+    variable guard
+    set count [expr {[dict exists $case stages] ? [dict get $case stages] : $::broscil::rings::stages}]
+    set cases [stage_cases $case $count]
+    set vdd [dict get $corner voltage]
+
+    # Size the window and the step
+    set period [dict get $estimate period]
+    set step [step_for $period [dict get $estimate transition] $divisor]
+    check_step [expr {$step * $divisor}] $period
+    set enable 0.01
+    set edge [expr {max(0.001, $period / 1000.0)}]
+    set periods [expr {$settling_periods + $measured_periods + 1}]
+    set tstop [expr {$enable + $edge + ($guard * $periods + 0.5) * $period}]
+
+    # Chain the stages
+    set supplies {}
+    set stages {}
+    set saved {}
+    for {set index 0} {$index < $count} {incr index} {
+        set input far_[expr {($index + $count - 1) % $count}]
+        lappend supplies "vstage_$index supply_$index 0 {vdd}"
+        lappend stages [stage_line $index [lindex $cases $index] $input near_$index] "xwire_$index near_$index far_$index wire"
+        lappend saved v(near_$index) v(far_$index) i(vstage_$index)
+    }
+
+    # Measure
+    lassign [quiescent_lines $count] quiescent quiescent_names
+    lassign [measure_lines $cases $vdd [::broscil::get_var slew_lower_rise] [::broscil::get_var slew_upper_rise]] measures names
+
+    set netlists [list [dict get [::broscil::cell [dict get [lindex $cases 0] cell]] netlist_text]]
+    if {[dict get $case cell] ne [dict get [lindex $cases 0] cell]} {
+        lappend netlists [dict get [::broscil::cell [dict get $case cell]] netlist_text]
+    }
+    set oscillation [oscillation_lines $count $vdd $step $tstop [expr {$enable + $edge}] $period $periods]
+    set mapping [dict create STAGES_COUNT $count CELL [dict get $case cell] PIN [dict get $case related] \
+        SIDE [expr {[llength [dict get $case side]] ? [dict get $case side] : "none"}] STRUCTURE $structure \
+        LOAD $model PROCESS [dict get $corner process] TEMPERATURE [dict get $corner temperature] \
+        NETLISTS [join $netlists \n] WIRE [load_text $model $wire] VDD $vdd \
+        ENABLE [::broscil::decks::seconds $enable] ENABLE_TOP [::broscil::decks::seconds [expr {$enable + $edge}]] \
+        SUPPLIES [join $supplies \n] STAGES [join $stages \n] PERIODS $periods \
+        QUIESCENT [join $quiescent \n] SAVED [join $saved] STEP [::broscil::decks::seconds $step] \
+        OSCILLATION [join $oscillation \n] MEASURES [join $measures \n]]
+    return [list [::broscil::decks::fill ring/ring.sp $mapping] [concat $quiescent_names $names]]
+}
+
+# Plan the walk of an edge round the ring twice
+# Returns each step's node, stage, kind and the direction in which it crosses, starting
+# from a rising edge on the far end that feeds the enable NAND.
+proc ::broscil::rings::walk {cases} {
+    set count [llength $cases]
+    set direction rise
+    set steps {}
+    foreach lap {1 2} {
+        foreach node [walk_nodes $count] {
+            lassign $node name index kind
+            if {$kind eq "near" && [inverts [lindex $cases $index]]} {
+                set direction [opposite $direction]
+            }
+            lappend steps [list $name $index $kind $direction]
+        }
+    }
+    return $steps
+}
+
+# Read one printed figure
+proc ::broscil::rings::value {values name where} {
+    if {![dict exists $values $name] || ![::broscil::is_number [dict get $values $name]]} {
+        ::broscil::fail "simulate_rings: ring $where has no number for $name" RINGS
+    }
+    return [dict get $values $name]
+}
+
+# Turn a ring's printed figures into its figures
+# Times in ns, charge in fC a period, currents in uA. Every stage gives its delay from
+# its input pin to its far end and to its own output pin, and the slews at its input,
+# output pin and far end, each by its output's edge. The walk must come back to the next
+# rising crossing of the reference node, which proves that no crossing was skipped.
+proc ::broscil::ring_figures {values cases where} {
+    set count [llength $cases]
+    set first [expr {$rings::settling_periods + 1}]
+    set last [expr {$rings::settling_periods + $rings::measured_periods + 1}]
+
+    # Take the periods
+    set crossings {}
+    for {set crossing $first} {$crossing <= $last} {incr crossing} {
+        lappend crossings [expr {1e9 * [rings::value $values cross_$crossing $where]}]
+    }
+    set periods {}
+    foreach earlier [lrange $crossings 0 end-1] later [lrange $crossings 1 end] {
+        if {!($later > $earlier)} {
+            fail "simulate_rings: ring $where has crossings out of order ([format %.6g $earlier] ns then [format %.6g $later] ns)" RINGS
+        }
+        lappend periods [expr {$later - $earlier}]
+    }
+    set window [expr {[lindex $crossings end] - [lindex $crossings 0]}]
+    set period [expr {$window / [llength $periods]}]
+    set spread [expr {([tcl::mathfunc::max {*}$periods] - [tcl::mathfunc::min {*}$periods]) / $period}]
+
+    # Add up the charge and the quiescent current
+    set charges {}
+    set quiescents {}
+    set total_charge 0.0
+    set quiescent 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set charge [expr {1e15 * [rings::value $values charge_$index $where] / [llength $periods]}]
+        set stage_quiescent [expr {1e6 * [rings::value $values quiescent_$index $where]}]
+        lappend charges $charge
+        lappend quiescents $stage_quiescent
+        set total_charge [expr {$total_charge + $charge}]
+        set quiescent [expr {$quiescent + $stage_quiescent}]
+    }
+    if {!($total_charge > 0)} {
+        fail "simulate_rings: ring $where draws [format %.6g $total_charge] fC a period" RINGS
+    }
+
+    # Read the walk
+    set steps [rings::walk $cases]
+    set crossed {}
+    set tag 0
+    foreach step $steps {
+        lassign $step name index kind direction
+        set times [dict create]
+        foreach level {mid lower upper} {
+            dict set times $level [expr {1e9 * [rings::value $values walk_${tag}_$level $where]}]
+        }
+        set slew [expr {$direction eq "rise" ? [dict get $times upper] - [dict get $times lower] : [dict get $times lower] - [dict get $times upper]}]
+        if {!($slew > 0)} {
+            fail "simulate_rings: ring $where has a $direction slew of [format %.6g $slew] ns at $name" RINGS
+        }
+        lappend crossed [dict create name $name index $index kind $kind direction $direction mid [dict get $times mid] slew $slew]
+        incr tag
+    }
+    set back [dict get [lindex $crossed end] mid]
+    if {abs($back - [lindex $crossings 1]) > 1e-6 * $period} {
+        fail "simulate_rings: ring $where walked round twice to [format %.9g $back] ns, not to the next crossing at [format %.9g [lindex $crossings 1]] ns; a crossing was skipped" RINGS
+    }
+
+    # Gather each stage's edges
+    # Stage 0's input on the first lap is the reference crossing; its slew is taken one
+    # period later, at the walk's end.
+    set anchor [dict create mid [lindex $crossings 0] slew [dict get [lindex $crossed end] slew]]
+    set stages {}
+    for {set index 0} {$index < $count} {incr index} {
+        set stage [dict create cell [dict get [lindex $cases $index] cell] charge [lindex $charges $index] \
+            quiescent [lindex $quiescents $index]]
+        foreach lap {0 1} {
+            set offset [expr {2 * $count * $lap}]
+            set near [lindex $crossed [expr {$offset + 2 * $index}]]
+            set far [lindex $crossed [expr {$offset + 2 * $index + 1}]]
+            set input [expr {$offset + 2 * $index - 1 < 0 ? $anchor : [lindex $crossed [expr {$offset + 2 * $index - 1}]]}]
+            set edge [dict get $near direction]
+            dict set stage delay $edge [expr {[dict get $far mid] - [dict get $input mid]}]
+            dict set stage cell_delay $edge [expr {[dict get $near mid] - [dict get $input mid]}]
+            dict set stage input_slew $edge [dict get $input slew]
+            dict set stage near_slew $edge [dict get $near slew]
+            dict set stage far_slew $edge [dict get $far slew]
+        }
+        foreach key {delay cell_delay} {
+            foreach edge {rise fall} {
+                if {![dict exists $stage $key $edge]} {
+                    fail "simulate_rings: ring $where stage $index has no $edge edge" RINGS
+                }
+            }
+        }
+        lappend stages $stage
+    }
+    return [dict create count $count period $period frequency [expr {1e3 / $period}] \
+        active [expr {$total_charge / $period}] quiescent $quiescent charge $total_charge spread $spread stages $stages]
+}
+
+# Check a ring's period against its estimate
+# A period more than guard times off its estimate, either way, stops the step (design
+# review RV-2).
+proc ::broscil::rings::check_period {period estimate where} {
+    variable guard
+    set ratio [expr {$period / $estimate}]
+    if {$ratio > $guard || $ratio < 1.0 / $guard} {
+        ::broscil::fail "simulate_rings: ring $where has a period of [format %.6g $period] ns, [format %.3f $ratio] times its estimate of [format %.6g $estimate] ns, past the bound of $guard times" RINGS
+    }
+    return $ratio
+}
+
+# Predict a longer ring from a short one
+# The period is the sum of the measured stages plus the added stages times the interior
+# stage, and so is the charge (design review DR-11); the quiescent current adds pairs of
+# interior stages, since an inverting ring alternates their states. The interior stage is
+# the middle one. Times in ns, charge in fC, currents in uA.
+proc ::broscil::predict_ring {figures count} {
+    set stages [dict get $figures stages]
+    set measured [llength $stages]
+    set added [expr {$count - $measured}]
+    if {$added < 0 || $added % 2} {
+        fail "predict_ring: $count stages can't be predicted from $measured; add an even number" RINGS
+    }
+    set interior [expr {$measured / 2}]
+    if {$interior < 2 || $interior + 1 > $measured - 2} {
+        fail "predict_ring: a ring of $measured stages has no interior pair" RINGS
+    }
+    set period 0.0
+    set charge 0.0
+    set quiescent 0.0
+    foreach stage $stages {
+        set period [expr {$period + [dict get $stage delay rise] + [dict get $stage delay fall]}]
+        set charge [expr {$charge + [dict get $stage charge]}]
+        set quiescent [expr {$quiescent + [dict get $stage quiescent]}]
+    }
+    set middle [lindex $stages $interior]
+    set after [lindex $stages $interior+1]
+    set period [expr {$period + $added * ([dict get $middle delay rise] + [dict get $middle delay fall])}]
+    set charge [expr {$charge + $added * [dict get $middle charge]}]
+    set quiescent [expr {$quiescent + $added / 2 * ([dict get $middle quiescent] + [dict get $after quiescent])}]
+    return [dict create count $count period $period frequency [expr {1e3 / $period}] \
+        active [expr {$charge / $period}] quiescent $quiescent charge $charge]
+}
+
+# Read one structure's wire from its SPEF
+# With a multiple of sections, the net is merged again from KLayout's fine network with
+# that many times its sections, keeping the total C of record.
+proc ::broscil::rings::wire {name folder {multiple 1}} {
+    set entry [::broscil::structure::get $name]
+    set path [file join $folder spef $name.spef]
+    if {![file readable $path]} {
+        ::broscil::fail "simulate_rings: no SPEF for $name at $path; run flows/structures.tcl first" RINGS
+    }
+    set nets [dict get [::broscil::read_spef $path] nets]
+    if {![dict exists $nets wire]} {
+        ::broscil::fail "simulate_rings: $path has no net wire" RINGS
+    }
+    set net [dict get $nets wire]
+    set direct [expr {[dict get $entry family] eq "none"}]
+    if {$multiple != 1 && !$direct} {
+        set total [dict get [::broscil::reduce::net $net] moments y1]
+        set fine [::broscil::extract::read_network [file join $folder pex $name.rnet]]
+        set weights [::broscil::extract::weights [dict get $entry layer] $fine]
+        set coarse [::broscil::extract::coarsen $fine $weights [expr {$multiple * [dict get $entry sections]}]]
+        set pins [dict keys [dict get $net pins]]
+        set driver [list [dict get $net pins [lindex $pins 0] cell] - [lindex [split [lindex $pins 0] :] 1]]
+        set load [list [dict get $net pins [lindex $pins 1] cell] [lindex [split [lindex $pins 1] :] 1] -]
+        set net [::broscil::extract::spef_net $coarse $total $driver $load]
+    }
+    set figures [expr {$direct ? [dict create sections 0 resistance 0.0 capacitance 0.0 elmore 0.0] : [::broscil::extract::figures $net]}]
+    return [dict merge $figures [dict create name $name net $net direct $direct family [dict get $entry family]]]
+}
+
+# Simulate rings
+# For each structure and cell, an 11-stage ring at the current corner on each load model
+# (structure 0: none). The Liberty of the corner gives the estimate. -stages sets another
+# count, -divisor cuts the step, -sections multiplies the sections; all three serve the
+# checks of the prediction, the step and the sections. Returns one dict a ring.
+proc ::broscil::simulate_rings {args} {
+    lassign [parse_args simulate_rings $args {-structures -liberty -cells -loads -run -workers -stages -divisor -sections} {}] options positional
+    require_keys simulate_rings $options {-structures -liberty -cells -run}
+    set folder [lindex $positional 0]
+    if {[llength $positional] != 1} {
+        fail "simulate_rings: give the structures' run folder, which holds spef/ and pex/"
+    }
+    set corner [current_corner]
+    set corner_name [dict get $corner name]
+    set liberty [dict get $options -liberty]
+    set library [libread::read $liberty]
+    libread::require_corner $library $liberty $corner simulate_rings RINGS
+    set run [dict get $options -run]
+    set workers [expr {[dict exists $options -workers] ? [dict get $options -workers] : [jobs::cores]}]
+    set models [expr {[dict exists $options -loads] ? [dict get $options -loads] : $rings::models}]
+    set count [expr {[dict exists $options -stages] ? [dict get $options -stages] : $rings::stages}]
+    set divisor [expr {[dict exists $options -divisor] ? [dict get $options -divisor] : 1}]
+    set multiple [expr {[dict exists $options -sections] ? [dict get $options -sections] : 1}]
+    foreach {key value} [list -stages $count -divisor $divisor -sections $multiple] {
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "simulate_rings: $key must be a whole number of at least 1, not '$value'"
+        }
+    }
+    if {$count < 5 || $count % 2 == 0} {
+        fail "simulate_rings: a ring needs an odd count of at least 5 stages, not $count"
+    }
+
+    # Read the ring pins' capacitance
+    set pins [dict create]
+    foreach case [concat [list [rings::enable_case]] [lmap name [dict get $options -cells] {rings::ring_case $name}]] {
+        foreach edge {rise fall} {
+            dict set pins [dict get $case cell] [dict get $case related] $edge \
+                [reduce::pin_capacitance $library [dict get $case cell] [dict get $case related] $edge]
+        }
+    }
+
+    # Build the decks
+    set jobs {}
+    set plan {}
+    foreach structure [dict get $options -structures] {
+        set wire [rings::wire $structure $folder $multiple]
+        set loads [expr {[dict get $wire direct] ? {none} : $models}]
+        foreach name [dict get $options -cells] {
+            set case [dict merge [rings::ring_case $name] [dict create stages $count]]
+            set cases [rings::stage_cases $case $count]
+            set where "$name on $structure at $corner_name"
+            foreach model $loads {
+                set estimate [rings::estimate $library $cases [rings::model_net $model $wire] $pins "$where, load $model"]
+                lassign [rings::deck $case $structure $model $wire $corner $estimate $divisor] deck expected
+                set job [jobs::prepare $run $deck $expected]
+                lappend jobs $job
+                lappend plan [dict create structure $structure cell $name corner $corner_name load $model \
+                    divisor $divisor sections $multiple cases $cases estimate $estimate \
+                    wire [dict remove $wire net] job $job where "$where, load $model"]
+            }
+        }
+    }
+    set results [jobs::run $jobs -workers $workers -label "rings $corner_name"]
+
+    # Read the figures
+    set rings {}
+    foreach entry $plan {
+        set job [dict get $entry job]
+        set where "[dict get $entry where] (job [dict get $job folder])"
+        set figures [ring_figures [dict get $results [dict get $job key]] [dict get $entry cases] $where]
+        set ratio [rings::check_period [dict get $figures period] [dict get $entry estimate period] $where]
+        lappend rings [dict merge [dict remove $entry cases job] $figures \
+            [dict create ratio $ratio folder [dict get $job folder]]]
+    }
+    return $rings
+}
+# Check that every slew and load of a ring's stages lies inside its cell's tables
+# Each stage's measured input slew, and its Ceff and total C, of each output edge against
+# the indices of its arc's delay and transition tables (design review DR-2, RV-4); the
+# enable NAND is a stage too. Returns one miss a value outside, as a dict.
+proc ::broscil::check_ring_tables {rings library} {
+    set misses {}
+    foreach ring $rings {
+        set cases [rings::stage_cases [rings::ring_case [dict get $ring cell]] [dict get $ring count]]
+        set index 0
+        foreach stage [dict get $ring stages] case $cases loads [dict get $ring estimate loads] {
+            foreach edge {rise fall} {
+                set values [list slew index_1 [dict get $stage input_slew $edge] \
+                    ceff index_2 [expr {1e-3 * [dict get $loads $edge ceff]}] \
+                    total index_2 [expr {1e-3 * [dict get $loads $edge total]}]]
+                foreach table [list cell_$edge ${edge}_transition] {
+                    set found [libread::table $library [dict get $case cell] [dict get $case output] [dict get $case related] $table]
+                    foreach {what axis value} $values {
+                        set indices [dict get $found $axis]
+                        set first [lindex $indices 0]
+                        set last [lindex $indices end]
+                        set tolerance [expr {1e-9 * ($last - $first)}]
+                        if {$value < $first - $tolerance || $value > $last + $tolerance} {
+                            lappend misses [dict create structure [dict get $ring structure] cell [dict get $ring cell] \
+                                corner [dict get $ring corner] load [dict get $ring load] stage $index stage_cell [dict get $case cell] \
+                                edge $edge table $table what $what value $value first $first last $last]
+                        }
+                    }
+                }
+            }
+            incr index
+        }
+    }
+    return $misses
+}
+
+# Compare a ring's quiescent current with its cells' leakage
+# With the enable low the NAND's output is high and each stage follows its function; the
+# Liberty's leakage_power of each stage's state over VDD, summed, is a second computation
+# of IQ. Returns the Liberty's figure in uA and the ring's error against it.
+proc ::broscil::rings::leakage {ring library vdd} {
+    variable enable
+    set cases [stage_cases [ring_case [dict get $ring cell]] [dict get $ring count]]
+    set count [llength $cases]
+
+    # Settle each stage's inputs
+    set level 1
+    set states [dict create]
+    for {set index 1} {$index <= $count} {incr index} {
+        set position [expr {$index % $count}]
+        set case [lindex $cases $position]
+        set pins [dict merge [dict get $case side] [dict create [dict get $case related] $level]]
+        if {$position == 0} {
+            dict set pins [lindex $enable 2] 0
+        }
+        dict set states $position $pins
+        set cell [::broscil::cell [dict get $case cell]]
+        set level [::broscil::evaluate [dict get $cell functions [dict get $case output]] \
+            {*}[::broscil::pairs_to_lists [dict get $cell inputs] $pins]]
+    }
+
+    # Sum the states' leakage
+    set total 0.0
+    dict for {position pins} $states {
+        set cell_name [dict get [lindex $cases $position] cell]
+        set when [join [lmap input [dict get [::broscil::cell $cell_name] inputs] {
+            expr {[dict get $pins $input] ? $input : "!$input"}
+        }] &]
+        set found {}
+        foreach group [::broscil::libread::children [lindex [::broscil::libread::children $library cell $cell_name] 0] leakage_power] {
+            set attributes [lindex $group 2]
+            if {[dict exists $attributes when] && [string map {" " ""} [join [dict get $attributes when]]] eq $when} {
+                lappend found [join [dict get $attributes value]]
+            }
+        }
+        if {[llength $found] != 1 || ![::broscil::is_number [lindex $found 0]]} {
+            ::broscil::fail "simulate_rings: the Liberty has [llength $found] leakage_power groups of $cell_name with the when \"$when\"" RINGS
+        }
+        set total [expr {$total + [lindex $found 0]}]
+    }
+    set unit [string tolower [join [dict get [lindex $library 2] leakage_power_unit]]]
+    if {$unit ne "1pw"} {
+        ::broscil::fail "simulate_rings: the Liberty's leakage_power_unit must be 1pW, not $unit" RINGS
+    }
+    set liberty [expr {1e-6 * $total / $vdd}]
+    return [dict create liberty $liberty error [expr {([dict get $ring quiescent] - $liberty) / $liberty}]]
+}
+
+# Return the row of a ring or a prediction
+# f in Hz, IA and IQ in A; die and replicate are 0 for the simulated shuttle.
+proc ::broscil::rings::row {ring figures source} {
+    return [list 0 0 [dict get $ring structure] [dict get $ring cell] [dict get $ring corner] [dict get $ring load] \
+        [dict get $figures count] $source [format %.9g [expr {1e9 / [dict get $figures period]}]] \
+        [format %.9g [expr {1e-6 * [dict get $figures active]}]] [format %.9g [expr {1e-6 * [dict get $figures quiescent]}]]]
+}
+
+# Write the ring table and its stage table
+# rings.csv holds every simulated ring and its prediction to predicted_stages; stages.csv
+# every stage of every simulated ring, times in s, charge in C a period, current in A.
+proc ::broscil::write_ring_table {rings folder} {
+    variable rings::predicted_stages
+    file mkdir $folder
+    set lines [list "die,replicate,structure,cell,corner,load,N,source,f,IA,IQ"]
+    set stage_lines [list "die,replicate,structure,cell,corner,load,stage,stage_cell,delay_rise,delay_fall,cell_delay_rise,cell_delay_fall,input_slew_rise,input_slew_fall,near_slew_rise,near_slew_fall,far_slew_rise,far_slew_fall,charge,IQ"]
+    foreach ring $rings {
+        lappend lines [join [rings::row $ring $ring simulated] ,]
+        if {[dict get $ring count] < $rings::predicted_stages} {
+            lappend lines [join [rings::row $ring [predict_ring $ring $rings::predicted_stages] predicted] ,]
+        }
+        set index 0
+        foreach stage [dict get $ring stages] {
+            set values [list 0 0 [dict get $ring structure] [dict get $ring cell] [dict get $ring corner] [dict get $ring load] $index [dict get $stage cell]]
+            foreach key {delay cell_delay input_slew near_slew far_slew} {
+                foreach edge {rise fall} {
+                    lappend values [format %.9g [expr {1e-9 * [dict get $stage $key $edge]}]]
+                }
+            }
+            lappend values [format %.9g [expr {1e-15 * [dict get $stage charge]}]] [format %.9g [expr {1e-6 * [dict get $stage quiescent]}]]
+            lappend stage_lines [join $values ,]
+            incr index
+        }
+    }
+    write_text [file join $folder rings.csv] [join $lines \n]\n
+    write_text [file join $folder stages.csv] [join $stage_lines \n]\n
+    say "write_ring_table: [llength $rings] rings in [file join $folder rings.csv], their stages in [file join $folder stages.csv]"
+}
+
+# Write the CI sample's figures
+# One row a ring: structure, cell, corner, load, N, f (Hz), IA and IQ (A).
+proc ::broscil::rings::write_sample {rings path command} {
+    set lines [list "# Generated by `$command` (flows/rings.tcl), run [::broscil::run_stamp]; do not edit." \
+        "# CI simulates these rings again and compares f, IA and IQ within 0.1 %." \
+        "structure,cell,corner,load,N,f,IA,IQ"]
+    foreach ring $rings {
+        lappend lines [join [lreplace [lrange [row $ring $ring simulated] 2 end] 5 5] ,]
+    }
+    ::broscil::write_text $path [join $lines \n]\n
+    ::broscil::say "rings: CI's sample in $path"
+}
+
+# Read the CI sample's figures
+# A row that lacks a field, repeats a ring or holds no positive number fails.
+proc ::broscil::rings::read_sample {path} {
+    set text [::broscil::read_text $path]
+    set rows [dict create]
+    set header ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            continue
+        }
+        set fields [split $line ,]
+        if {$header eq ""} {
+            set header $fields
+            if {$header ne {structure cell corner load N f IA IQ}} {
+                ::broscil::fail "rings: $path line $number is not the header structure,cell,corner,load,N,f,IA,IQ" RINGS
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            ::broscil::fail "rings: $path line $number has [llength $fields] fields, not [llength $header]" RINGS
+        }
+        lassign $fields structure cell corner load count
+        set key [list $structure $cell $corner $load $count]
+        if {[dict exists $rows $key]} {
+            ::broscil::fail "rings: $path line $number repeats the ring $key" RINGS
+        }
+        set figures [dict create]
+        foreach name {f IA IQ} value [lrange $fields 5 end] {
+            if {![::broscil::is_number $value] || $value <= 0} {
+                ::broscil::fail "rings: $path line $number has $name '$value', not a positive number" RINGS
+            }
+            dict set figures $name $value
+        }
+        dict set rows $key $figures
+    }
+    if {$header eq "" || [dict size $rows] == 0} {
+        ::broscil::fail "rings: $path holds no ring" RINGS
+    }
+    return $rows
+}
+
+# Compare rings with the committed sample
+# Every committed ring must have been simulated, and f, IA and IQ must lie within the
+# bound; returns one line a miss.
+proc ::broscil::rings::compare_sample {rings committed bound} {
+    set misses {}
+    set seen [dict create]
+    foreach ring $rings {
+        lassign [lrange [row $ring $ring simulated] 2 end] structure cell corner load count source f active quiescent
+        set key [list $structure $cell $corner $load $count]
+        if {![dict exists $committed $key]} {
+            continue
+        }
+        dict set seen $key 1
+        foreach name {f IA IQ} value [list $f $active $quiescent] {
+            set reference [dict get $committed $key $name]
+            set error [expr {($value - $reference) / $reference}]
+            if {abs($error) > $bound} {
+                lappend misses "$key: $name [format %.9g $value] against the committed [format %.9g $reference], [format %+.4f [expr {100.0 * $error}]] %"
+            }
+        }
+    }
+    foreach key [dict keys $committed] {
+        if {![dict exists $seen $key]} {
+            lappend misses "$key: committed but not simulated"
+        }
+    }
+    return $misses
+}
+
+# Pick the entry of largest size of a figure
+# Ties keep the first; a figure that is not a number fails.
+proc ::broscil::rings::worst {entries key} {
+    set worst {}
+    foreach entry $entries {
+        set value [dict get $entry $key]
+        if {![::broscil::is_number $value]} {
+            ::broscil::fail "rings: $key '$value' is not a number" RINGS
+        }
+        if {$worst eq "" || abs($value) > abs([dict get $worst $key])} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# Pick a ring's slowest stage
+# Returns its index and its rise plus fall delay in ns.
+proc ::broscil::rings::slowest_stage {ring} {
+    set entries {}
+    set index 0
+    foreach stage [dict get $ring stages] {
+        lappend entries [dict create index $index delay [expr {[dict get $stage delay rise] + [dict get $stage delay fall]}]]
+        incr index
+    }
+    set slowest [worst $entries delay]
+    return [list [dict get $slowest index] [dict get $slowest delay]]
+}
+
+# Draw a text histogram
+# Values and bin edges in one unit; a value on an edge goes to the bin above it. Returns
+# Markdown table lines.
+proc ::broscil::rings::histogram {values edges unit} {
+    set lines [list "| $unit | Count | |" "|---|---|---|"]
+    set bounds [concat [list -inf] $edges [list inf]]
+    foreach low [lrange $bounds 0 end-1] high [lrange $bounds 1 end] {
+        set count 0
+        foreach value $values {
+            if {($low eq "-inf" || $value >= $low) && ($high eq "inf" || $value < $high)} {
+                incr count
+            }
+        }
+        set label [expr {$low eq "-inf" ? "below $high" : ($high eq "inf" ? "$low and above" : "$low to $high")}]
+        lappend lines "| $label | $count | [string repeat # $count] |"
+    }
+    return $lines
+}
+
+# Pair each pi and lumped ring with its full-RC ring
+# Returns one entry a model ring: structure, cell, corner, load, and the relative errors
+# of f and IA against the full RC.
+proc ::broscil::rings::model_errors {rings} {
+    set full [dict create]
+    foreach ring $rings {
+        if {[dict get $ring load] eq "full"} {
+            dict set full [list [dict get $ring structure] [dict get $ring cell] [dict get $ring corner]] $ring
+        }
+    }
+    set errors {}
+    foreach ring $rings {
+        if {[dict get $ring load] ni {pi lumped}} {
+            continue
+        }
+        set key [list [dict get $ring structure] [dict get $ring cell] [dict get $ring corner]]
+        if {![dict exists $full $key]} {
+            ::broscil::fail "rings: $key has a [dict get $ring load] ring but no full-RC ring" RINGS
+        }
+        set reference [dict get $full $key]
+        lappend errors [dict create structure [dict get $ring structure] cell [dict get $ring cell] \
+            corner [dict get $ring corner] load [dict get $ring load] \
+            f [expr {[dict get $ring frequency] / [dict get $reference frequency] - 1.0}] \
+            IA [expr {[dict get $ring active] / [dict get $reference active] - 1.0}]]
+    }
+    return $errors
+}
+
+# Format a range of values
+proc ::broscil::rings::span {values format} {
+    return "[format $format [tcl::mathfunc::min {*}$values]] to [format $format [tcl::mathfunc::max {*}$values]]"
+}
+
+# Write the ring report
+# Checks hold the in-table misses, the quiescent comparison, the direct runs, the halving,
+# the driver resistances and the run's counts; a part not run is said to be so.
+proc ::broscil::write_rings_report {args} {
+    lassign [parse_args write_rings_report $args {-rings -checks -command -minutes} {}] options positional
+    if {[llength $positional] != 1} {
+        fail "write_rings_report: give one file"
+    }
+    require_keys write_rings_report $options {-rings -checks -command -minutes}
+    set rings [dict get $options -rings]
+    set checks [dict get $options -checks]
+    set reference [lmap ring $rings {expr {[dict get $ring load] in {full none} ? $ring : [continue]}}]
+    set corners [lsort -unique [lmap ring $rings {dict get $ring corner}]]
+    set cells [lsort -unique [lmap ring $rings {dict get $ring cell}]]
+    set structures [lsort -unique [lmap ring $rings {dict get $ring structure}]]
+    set errors [rings::model_errors $rings]
+
+    set lines {}
+    lappend lines "# Rings of the shuttle" ""
+    lappend lines "This report was written by `[dict get $options -command]`, run [run_stamp]. The ring step took [format %.1f [dict get $options -minutes]] minutes: [dict get $checks runs started] ngspice runs, and [dict get $checks runs reused] finished runs of earlier jobs reused, [format %.0f [dict get $checks runs seconds]] s of process time summed. Every figure below comes from that run." ""
+    lappend lines "| Part | What was run |"
+    lappend lines "|---|---|"
+    lappend lines "| ring | $rings::stages stages: sg13g2_nand2_2 (A in the ring, B the enable) and [expr {$rings::stages - 1}] stages of the cell under test, each driving one copy of the structure's load, whose far end is the next stage's input; side inputs tied as in the cell table: [join [lmap {cell entry} $rings::ring_pins {expr {[llength [lindex $entry 1]] ? "$cell [lindex $entry 0] with [join [lmap {pin value} [lindex $entry 1] {string cat $pin=$value}] { }]" : "$cell [lindex $entry 0]"}}] {; }] |"
+    lappend lines "| supplies | one source a stage, which also holds its tied inputs; IA is the charge of all stages over the measured periods, IQ the operating point with the enable low |"
+    lappend lines "| window | the enable rises at 10 ps; $rings::settling_periods settling period and $rings::measured_periods measured periods, counted by rising crossings of the far end that feeds the NAND, in a window of $rings::guard times that count of estimated periods |"
+    lappend lines "| estimate | each stage's delay from Broscil's Liberty of the corner at its Ceff (Thevenin driver on the pi with the next pin) and input slew, plus the wire's Elmore delay; the slews go round the ring three times |"
+    lappend lines "| step | 1/$rings::steps_a_period of the estimated period, or 1/$rings::steps_a_transition of the fastest estimated stage transition if less, within the plan's bound of 1/$rings::largest_step of the period; Gear integration, reltol 1e-4; the transient stops at the end of the estimated period in which the count is met |"
+    lappend lines "| stage figures | each stage's delay from its input pin to its far end and to its own output pin, and the slews at its input, output pin and far end (20 to 80 %), by its output's edge, from one measured period |"
+    lappend lines "| load models | full: Broscil's SPEF of record; pi: its O'Brien and Savarino pi, near capacitor at the driver; lumped: its total C at the driver; none: structure 0 |"
+    lappend lines "| prediction | $rings::predicted_stages stages: the $rings::stages measured stages plus [expr {$rings::predicted_stages - $rings::stages}] times the middle stage, for the period and the charge; IQ adds pairs of the middle stages |"
+    lappend lines "| wires | the kit's typical stack at every corner; its ITF has no temperature coefficient, so wire resistance does not follow temperature |"
+    lappend lines ""
+
+    # Summarise each cell and corner
+    lappend lines "## Summary per cell and corner" "" 
+    lappend lines "On the full RC and on structure 0. The ratio is the measured period over its estimate; the period guard stops the step past $rings::guard times either way. The pi and lumped errors are those of f against the full RC, the worst over the structures; IQ is compared with the Liberty's leakage of each stage's state over VDD." ""
+    lappend lines "| Cell | Corner | Rings | f (MHz) | IA (uA) | IQ (nA) | IQ against the Liberty | Period over estimate | Worst pi error in f | Worst lumped error in f |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach cell $cells {
+            set group [lmap ring $reference {expr {[dict get $ring cell] eq $cell && [dict get $ring corner] eq $corner ? $ring : [continue]}}]
+            if {[llength $group] == 0} {
+                continue
+            }
+            set model_group [lmap entry $errors {expr {[dict get $entry cell] eq $cell && [dict get $entry corner] eq $corner ? $entry : [continue]}}]
+            set worst_text [dict create]
+            foreach model {pi lumped} {
+                set entries [lmap entry $model_group {expr {[dict get $entry load] eq $model ? $entry : [continue]}}]
+                dict set worst_text $model [expr {[llength $entries] ? "[format %+.2f [expr {100.0 * [dict get [rings::worst $entries f] f]}]] % on [dict get [rings::worst $entries f] structure]" : "-"}]
+            }
+            set leakage [lmap entry [dict get $checks leakage] {expr {[dict get $entry cell] eq $cell && [dict get $entry corner] eq $corner ? [dict get $entry error] : [continue]}}]
+            lappend lines "| $cell | $corner | [llength $group] | [rings::span [lmap ring $group {dict get $ring frequency}] %.2f] | [rings::span [lmap ring $group {dict get $ring active}] %.1f] | [format %.4g [expr {1e3 * [dict get [lindex $group 0] quiescent]}]] | [expr {[llength $leakage] ? "[format %+.3f [expr {100.0 * [dict get [rings::worst [lmap value $leakage {dict create error $value}] error] error]}]] %" : "-"}] | [rings::span [lmap ring $group {dict get $ring ratio}] %.3f] | [dict get $worst_text pi] | [dict get $worst_text lumped] |"
+        }
+    }
+    lappend lines ""
+
+    # Write the direct runs
+    lappend lines "## $rings::predicted_stages stages: prediction against a direct run" ""
+    set direct [dict get $checks direct]
+    if {[llength $direct] == 0} {
+        lappend lines "No direct run was made in this run." ""
+    } else {
+        lappend lines "The prediction from the $rings::stages-stage ring against a direct $rings::predicted_stages-stage ring on the full RC; the bound is 1 % in f and IA (design review DR-11). The slowest stage of the short ring shows why the stages next to the enable are kept apart from the interior one." ""
+        lappend lines "| Cell | Corner | Structure | f predicted (MHz) | f direct (MHz) | Error | IA predicted (uA) | IA direct (uA) | Error | IQ error | Slowest short-ring stage (ps, rise plus fall) | Interior stage (ps) |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        foreach entry $direct {
+            set short [dict get $entry short]
+            set predicted [predict_ring $short $rings::predicted_stages]
+            set long [dict get $entry long]
+            lassign [rings::slowest_stage $short] slowest delay
+            set middle [lindex [dict get $short stages] [expr {[dict get $short count] / 2}]]
+            lappend lines "| [dict get $short cell] | [dict get $short corner] | [dict get $short structure] | [format %.4f [dict get $predicted frequency]] | [format %.4f [dict get $long frequency]] | [format %+.3f [expr {100.0 * [dict get $entry f]}]] % | [format %.3f [dict get $predicted active]] | [format %.3f [dict get $long active]] | [format %+.3f [expr {100.0 * [dict get $entry IA]}]] % | [format %+.3f [expr {100.0 * [dict get $entry IQ]}]] % | stage $slowest, [format %.2f [expr {1e3 * $delay}]] | [format %.2f [expr {1e3 * ([dict get $middle delay rise] + [dict get $middle delay fall])}]] |"
+        }
+        lappend lines ""
+    }
+
+    # Write the halving
+    lappend lines "## Step and sections" ""
+    set halving [dict get $checks halving]
+    if {[llength $halving] == 0} {
+        lappend lines "No halving was run in this run." ""
+    } else {
+        lappend lines "Once per family, on its most resistive structure at typ_1p20V_25C and on the full RC: each cell's ring again at half the step, and sg13g2_inv_1's again on a net merged from KLayout's fine network with twice the sections. f and IA must move less than 0.05 % (design review DR-5)." ""
+        lappend lines "| Family | Structure | Cell | Change | Sections | f move | IA move |"
+        lappend lines "|---|---|---|---|---|---|---|"
+        foreach entry $halving {
+            lappend lines "| [dict get $entry family] | [dict get $entry structure] | [dict get $entry cell] | [dict get $entry change] | [dict get $entry sections] | [format %+.4f [expr {100.0 * [dict get $entry f]}]] % | [format %+.4f [expr {100.0 * [dict get $entry IA]}]] % |"
+        }
+        lappend lines ""
+    }
+
+    # Write the in-table check
+    lappend lines "## Slews and loads inside the tables" ""
+    set misses [dict get $checks tables]
+    set points [dict get $checks table_points]
+    lappend lines "Every stage of every full-RC and structure-0 ring, the enable NAND's included: its measured input slew and its Ceff and total C of each output edge against the indices of its arc's delay and transition tables (design review DR-2, RV-4). $points stage edges were checked; [expr {[llength $misses] ? "[llength $misses] values lie outside" : "none lies outside"}]." ""
+    foreach miss [lrange $misses 0 19] {
+        lappend lines "- [dict get $miss cell] on [dict get $miss structure] at [dict get $miss corner], stage [dict get $miss stage] ([dict get $miss stage_cell]) [dict get $miss edge]: [dict get $miss what] [format %.6g [dict get $miss value]] outside [dict get $miss first] to [dict get $miss last] of [dict get $miss table]"
+    }
+    if {[llength $misses]} {
+        lappend lines ""
+    }
+
+    # Draw the histograms
+    lappend lines "## Resistive shielding" ""
+    lappend lines "The error of the pi and lumped loads against the full RC over every structure with a wire, cell and corner, in percent." ""
+    foreach model {pi lumped} {
+        foreach figure {f IA} {
+            set values [lmap entry $errors {expr {[dict get $entry load] eq $model ? 100.0 * [dict get $entry $figure] : [continue]}}]
+            if {[llength $values] == 0} {
+                continue
+            }
+            lappend lines "### $model load, $figure ([llength $values] rings, [rings::span $values %+.2f] %)" ""
+            lappend lines {*}[rings::histogram $values {-10 -5 -2 -1 -0.5 -0.1 0.1 0.5 1 2 5 10} "error (%)"] ""
+        }
+    }
+
+    # Tabulate the resistance ratio
+    lappend lines "## Wire over driver resistance" ""
+    set drivers [dict get $checks drivers]
+    lappend lines "R is the wire's resistance from driver pin to load pin; Rd is each cell's driver resistance from Broscil's Liberty of the corner (the delay's slope with load over the last load interval at the first slew, over ln 2, averaged over both edges, on the ring pin's arc). The ratio R/Rd decides whether the wire's resistance can be seen at all." ""
+    foreach corner $corners {
+        set corner_cells [lmap cell $cells {expr {[dict exists $drivers [list $cell $corner]] ? $cell : [continue]}}]
+        lappend lines "### R/Rd at $corner" ""
+        lappend lines "| Structure | Family | R (ohm) | C (fF) | [join [lmap cell $corner_cells {string map {sg13g2_ {}} $cell}] { | }] |"
+        lappend lines "|---|---|---|---|[string repeat ---| [llength $corner_cells]]"
+        lappend lines "| Rd (ohm) | | | | [join [lmap cell $corner_cells {format %.0f [dict get $drivers [list $cell $corner]]}] { | }] |"
+        foreach structure $structures {
+            set ring [lindex [lmap ring $reference {expr {[dict get $ring structure] eq $structure ? $ring : [continue]}}] 0]
+            set wire [dict get $ring wire]
+            set resistance [dict get $wire resistance]
+            lappend lines "| $structure | [dict get $wire family] | [format %.2f $resistance] | [format %.2f [dict get $wire capacitance]] | [join [lmap cell $corner_cells {format %.4f [expr {$resistance / [dict get $drivers [list $cell $corner]]}]}] { | }] |"
+        }
+        lappend lines ""
+    }
+
+    # Tabulate every ring
+    foreach corner $corners {
+        lappend lines "## Rings at $corner" ""
+        lappend lines "f (MHz) and IA (uA) of each $rings::stages-stage ring on the full RC (structure 0: no wire)." ""
+        set corner_cells [lmap cell $cells {expr {[llength [lmap ring $reference {expr {[dict get $ring cell] eq $cell && [dict get $ring corner] eq $corner ? 1 : [continue]}}]] ? $cell : [continue]}}]
+        lappend lines "| Structure | [join [lmap cell $corner_cells {string map {sg13g2_ {}} $cell}] { | }] |"
+        lappend lines "|---|[string repeat ---| [llength $corner_cells]]"
+        foreach structure $structures {
+            set cells_text {}
+            foreach cell $corner_cells {
+                set found [lmap ring $reference {expr {[dict get $ring cell] eq $cell && [dict get $ring corner] eq $corner && [dict get $ring structure] eq $structure ? $ring : [continue]}}]
+                lappend cells_text [expr {[llength $found] ? "[format %.2f [dict get [lindex $found 0] frequency]] / [format %.1f [dict get [lindex $found 0] active]]" : "-"}]
+            }
+            lappend lines "| $structure | [join $cells_text { | }] |"
+        }
+        lappend lines ""
+    }
+    lappend lines "The ring table, with every load model, stage and the $rings::predicted_stages-stage prediction, is build/rings/rings.csv and build/rings/stages.csv of the run; it is not committed."
+    write_text [lindex $positional 0] [join $lines \n]\n
+    say "write_rings_report: [lindex $positional 0]"
+    return [lindex $positional 0]
+}
+
+# namespace ::broscil::rings
