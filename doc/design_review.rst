@@ -712,3 +712,60 @@ no flow, no test file and no full signoff. Run means the reader ran it.
      - low
      - Measured on a clean clone on 2 cores and stated in the user guide.
      - The user guide's CI paragraph.
+
+Review of the rings
+-------------------
+
+One fresh reader took the plan's Rings, Runs and jobs and Budgets, design
+review DR-2, DR-5, DR-11, RV-2 and RV-4, and the ring step as first committed
+(f93a781): lib/broscil/rings.tcl, decks/ring/ring.sp, flows/rings.tcl and
+tests/rings.test. It ran seven rings in ngspice on one thread (sg13g2_inv_1 on
+structure 5 at typ, once in chunks and once as one plain transient;
+sg13g2_nor2_1 and sg13g2_a21oi_1 on structure 10 at slow; sg13g2_buf_4 on
+structure 1 at fast at the step and at half of it), computed the estimate and
+step of all 504 full-RC and structure-0 rings without ngspice, and read the
+rest. Run means the reader ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RG-1
+     - CI fails at f93a781: tests/cases/rings_sample.csv is not committed, and the CI run of flows/rings.tcl reads it (read).
+     - high
+     - The main job writes it and it is committed with its report; CI stops first with a message naming the main job when it is missing.
+     - .ci/run on a clean clone.
+   * - RG-2
+     - The synthetic ring gave every node equal rise and fall delays and equal slews, so naming a stage's figures by its input edge, or swapping rise and fall, would pass; and it ran one plain transient, so the transient run a period at a time had no known answer (read; the naming and the chunking were right in the reader's runs: a chunked and a plain transient agreed to all seven printed digits, run).
+     - medium
+     - The synthetic ring now has 50 ps rising and 100 ps falling edges and second edges shifted off half a period, so every stage's rise and fall differ, and it runs a period at a time as a ring does.
+     - tests/rings.test rings-2.2, 2.3 and 2.5.
+   * - RG-3
+     - The bound of a 400th of the period was only checked against the estimate, whose rule gives at most an 800th; a ring may run up to three times faster than its estimate, a step of a 267th of its period (read).
+     - medium
+     - After the run, the step is checked against a 400th of the measured period too.
+     - tests/rings.test rings-4.5: a ring at 0.45 times its estimate fails.
+   * - RG-4
+     - The halving proof covered only full-RC and structure-0 rings, though the lumped load is where ten steps a transition ran 0.8 % fast (read).
+     - medium
+     - sg13g2_buf_4 on structure 1's pi and lumped loads is halved too.
+     - The halving table of reports/rings.md.
+   * - RG-5
+     - The plan's Budgets table counts 450 short rings and 2.3 s for an 11-stage ring; the main job runs 1,476, and the transition term sets the step on 335 of the 504 full-RC and structure-0 rings, up to about 22,500 steps and 60 s for sg13g2_buf_4 on structure 1 at fast (run).
+     - medium
+     - The guide states the main job's ring count, process time and wall time; the plan is not this project's to edit, so its table stands as written.
+     - The user guide's Rings section.
+   * - RG-6
+     - The report called the window three times the count of estimated periods where it is 12.5, called the estimate's Ceff the stage's Ceff, did not report the spread of the measured periods, and did not say that a stage's IQ holds the next input's gate current, so that only the ring's total matches the Liberty (inv_1 at typ: 45.0 and 51.6 pA a stage against the Liberty's 65.4 and 31.2 pA, the totals 541.16 and 541.1 pA) (run).
+     - low
+     - The report says each; the summary gives the worst spread and the steps a period.
+     - reports/rings.md.
+
+The reader also found that two ``bin/broscil`` processes in one checkout
+collide in ``signoff extract`` ("another run is using build/signoff/..."),
+so a test run during a main job can stop it; this is written in the user guide.

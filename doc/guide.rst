@@ -3,7 +3,8 @@ Broscil user guide
 
 Broscil turns the kit's standard cells into Liberty from its own ngspice runs,
 draws, checks and extracts the wire structures that load its rings, and
-reduces each structure's net to a pi model and an effective capacitance. You
+reduces each structure's net to a pi model and an effective capacitance, and
+simulates the rings of each cell on every structure. You
 write a run script in Tcl; ``bin/broscil SCRIPT.tcl`` loads the package in
 lib/broscil/ and sources it. flows/library.tcl measures the driver waveform
 from the ring cells' own output edges and characterises the six ring cells
@@ -11,7 +12,7 @@ from the ring cells' own output edges and characterises the six ring cells
 and sg13g2_buf_4) with it at typ_1p20V_25C, slow_1p08V_125C and
 fast_1p32V_m40C, on index ranges taken from the shuttle; flows/structures.tcl
 draws, checks and extracts the shuttle; flows/reduction.tcl reduces its nets;
-flows/main.tcl runs all three.
+flows/rings.tcl simulates the rings; flows/main.tcl runs all four.
 
 Design
 ------
@@ -65,6 +66,13 @@ Design
      - ``reduce_nets``, ``write_reduced_spef``, ``check_reduction``
      - build/structures/spef/, the Liberty
      - build/reduction/spef/NAME.spef, reports/reduction.md
+   * - Rings
+     - ``simulate_rings``, ``predict_ring``, ``check_ring_tables``,
+       ``write_ring_table``, ``write_rings_report``
+     - build/structures/spef/ and pex/, decks/ring/ring.sp, each corner's
+       Liberty
+     - build/rings/rings.csv and stages.csv, reports/rings.md,
+       tests/cases/rings_sample.csv
 
 Arcs come from each cell's function: for every input, Broscil lists the
 states of the other inputs in which that input moves the output, and the
@@ -185,7 +193,7 @@ Normal operation
 Run the main job, then commit what it wrote::
 
     bin/broscil flows/main.tcl -refine
-    git add liberty/ signoff/waveform.toml reports/
+    git add liberty/ signoff/waveform.toml reports/ tests/cases/rings_sample.csv
 
 The main job first extracts the structures, since the ranges read their
 SPEF, and measures the driver waveform at typ_1p20V_25C and writes it (see
@@ -204,7 +212,7 @@ of all six cells and the sample, and after the last corner runs
 ``signoff run``, writes a library
 report per corner, and times the chains of the chain test with the new
 Liberty and with the straight-ramp one. Then it runs the structure flow with
-its reports and the reduction.
+its reports, the reduction, and the rings (see Rings below).
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +333,10 @@ reuses a finished job and a changed input makes a new one. A job is
 finished when its results.txt exists, and that file is read as strictly as
 a log; a job that failed is run again. The pool runs as many ngspice processes as the machine
 has cores (``-workers`` sets another count) and prints progress.
+
+Run one ``bin/broscil`` flow or test run at a time in a checkout:
+``signoff extract``, which reads the cell netlists, refuses a second run that
+uses build/signoff/ at the same time, and the flow that meets it stops.
 
 A job that exits with an error, a measurement that failed or is missing,
 an error line in the log, or a delay, transition, capacitance or leakage that
@@ -938,6 +950,187 @@ come to 374.2, 322.8, 420.3 and 335.9 fF rising (structures 7, 8, 10 and 11,
 shielding 0.88, 0.84, 0.91 and 0.90), inside the new 0.4639 pF. The worst
 playback is +2.73 % at 96.6 ps and +1.64 % at 1.31 ns, both on structure 1.
 
+Rings
+-----
+
+``bin/broscil flows/rings.tcl`` simulates the shuttle's ring oscillators in
+ngspice. A ring has 11 stages: sg13g2_nand2_2, whose A input closes the ring
+and whose B input is the enable, then ten stages of the cell under test. Every
+stage drives one copy of the structure's load, whose far end is the next
+stage's input. The main job runs every structure (structure 0 included), every
+cell and every load model at the three corners and writes reports/rings.md;
+CI runs a fixed sample and writes build/rings/rings.md. The flow reads the
+SPEF and KLayout's fine networks in build/structures/, and each corner's
+committed Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring pin
+     - Tied inputs
+   * - sg13g2_inv_1
+     - A
+     - none
+   * - sg13g2_nand2_2
+     - A
+     - B high
+   * - sg13g2_nor2_1
+     - A
+     - B low
+   * - sg13g2_a21oi_1
+     - A1
+     - A2 high, B1 low
+   * - sg13g2_mux2_1
+     - A0
+     - S low, A1 low
+   * - sg13g2_buf_4
+     - A
+     - none
+
+The plan's cell table leaves mux2_1's A1 open; Broscil ties it low, so that
+the ring's state is one of the Liberty's ``when`` states. The deck template is
+decks/ring/ring.sp. Stage K drives node near_K, its wire ends at far_K, and its
+supply is its own source vstage_K on node supply_K, which also holds its tied
+inputs, so every stage's charge is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load model
+     - The wire in the deck
+   * - full
+     - Broscil's SPEF of record, without its load pin: the reference
+   * - pi
+     - the net's O'Brien and Savarino pi, near capacitor at the driver, the
+       next input at the far capacitor
+   * - lumped
+     - the net's total C at the driver
+   * - none
+     - structure 0: the next input on the driver's pin
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+``simulate_rings -structures NAMES -cells CELLS -liberty FILE -run FOLDER
+?-loads MODELS? ?-stages N? ?-divisor D? ?-sections K? ?-workers W?
+STRUCTURES_FOLDER`` simulates each structure and cell at the current corner
+on each load model and returns one dict a ring. ``-stages`` sets another odd
+count, ``-divisor`` cuts the step, and ``-sections`` merges each net again
+from KLayout's fine network with K times its sections; the last three serve
+the checks below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Estimate
+     - each stage's delay in Broscil's Liberty of the corner at its Ceff
+       (the Thevenin driver on the pi of its load with the next input) and
+       input slew, plus the wire's Elmore delay, summed over both edges of
+       every stage; the slews go round the ring from the first index. The
+       driver's R times C alone is 5 to 11 times low (design review RV-2).
+   * - Step
+     - 1/800 of the estimated period, or 1/20 of the fastest estimated
+       stage transition if less; the plan's bound is 1/400 of the period
+       (design review DR-5), checked against the estimate when the deck is
+       built and against the measured period after the run. Gear
+       integration, trtol 1, reltol 1e-5, as in the arc deck. At 1/400 of
+       the period, halving the step moved sg13g2_inv_1's f and IA by 0.035
+       to 0.049 %; sg13g2_buf_4 on structure 1's lumped load, at ten steps
+       a transition, ran 0.8 % fast; with reltol 1e-4, halving the step
+       moved sg13g2_mux2_1 on structure 9 by 0.074 % in IA, and with 1e-5
+       by 0.013 %, at 1.5 times the time
+   * - Window
+     - the enable rises at 10 ps; 1 settling and 2 measured periods,
+       counted by rising mid-swing crossings of far_10, the far end that
+       feeds the NAND. The window holds that count at three times the
+       estimated period, but the transient stops at the end of the
+       estimated period in which the count is met (ngspice's ``stop
+       when`` and ``resume``), so a ring costs the periods it runs
+   * - f
+     - 1 over the mean of the two measured periods
+   * - IA
+     - every stage's supply charge over the measured periods, over their
+       length
+   * - IQ
+     - every stage's supply current at the operating point, enable low
+   * - Stage figures
+     - an edge followed node by node round the ring twice from the first
+       measured crossing: each stage's delay from its input pin to its far
+       end and to its own output pin, and its 20 to 80 % slews at its input,
+       its output pin and its far end, named by the stage's output edge; the
+       walk must come back to the next crossing of far_10
+   * - 51-stage prediction
+     - the period is the sum of the 11 stages' rise and fall delays plus
+       40 times the middle stage's, and the charge likewise; IQ adds twenty
+       pairs of the middle stages, since an inverting ring alternates their
+       states (design review DR-11)
+
+The ring table is build/rings/rings.csv: die, replicate (0 and 0 for the
+simulated shuttle), structure, cell, corner, load, N, source (simulated, or
+predicted to 51 stages), f in Hz, IA and IQ in A. build/rings/stages.csv
+holds every stage of every ring: delays and slews in s, the charge a period
+in C and IQ in A. Neither is committed.
+
+Checks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Where
+     - Bound
+   * - Every stage's measured input slew and its Ceff and total C of each
+       output edge inside its arc's delay and transition tables, the enable
+       NAND's included (design review DR-2, RV-4)
+     - every full-RC and structure-0 ring
+     - no value outside
+   * - Measured period against the estimate
+     - every ring
+     - within 3 times either way
+   * - Step against the measured period
+     - every ring
+     - at most 1/400
+   * - IQ against the Liberty's leakage_power of each stage's state over VDD
+     - every full-RC and structure-0 ring
+     - 1 %
+   * - 51-stage prediction against a direct 51-stage ring on structure 11
+     - main job: each cell at typ_1p20V_25C; CI: sg13g2_inv_1
+     - 1 % in f and IA
+   * - Half the step; twice the sections
+     - main job: the most resistive structure of each family at
+       typ_1p20V_25C, each cell for the step, sg13g2_inv_1 for the sections;
+       sg13g2_buf_4 on structure 1's pi and lumped loads for the step
+     - 0.05 % in f and IA
+   * - CI's sample against tests/cases/rings_sample.csv, which the main job
+       writes
+     - CI: sg13g2_inv_1 and sg13g2_buf_4 at typ_1p20V_25C on structures 16,
+       11 and 1 (low, middle and high resistance), full RC, and the direct
+       51-stage ring of sg13g2_inv_1
+     - 0.1 % in f, IA and IQ
+
+``[[rebuilt]]`` does not serve the sample: for a file other than Liberty it
+asks the committed and the built file to be equal, not within 0.1 %.
+
+A ring that does not oscillate, a failed or missing measure, a walk that
+skips a crossing, or a period more than three times off its estimate stops
+the step with the job's folder and the last lines of its log. No value is
+substituted. A missed check stops the flow after the report is written.
+
+Special cases
+~~~~~~~~~~~~~
+
+A cell left out of a corner's Liberty (a ``broscil:liberty:CELL/CORNER/present``
+row on signoff/pending) has no ring at that corner; with sg13g2_nand2_2 left
+out, no ring runs there. Wire parasitics are the kit's typical stack at every
+corner, and the kit's ITF has no temperature coefficient, so wire resistance
+does not follow temperature.
+
+@RINGFIGURES@
+
 Tests
 -----
 
@@ -1097,6 +1290,22 @@ with a line ``N passed, N failed``.
        record's and the kit's sidewall rule; a layer with no fitted rule;
        the Trench question on a Metal1 miss; the pending rows' keys and
        errors; the report's out-of-range mark and the kit's column
+   * - rings.test
+     - the 51-stage period, charge and IQ by hand on made-up stages whose
+       first, last and middle stages differ, and an odd added count refused;
+       a synthetic ring of pulse sources of 10 ns period in ngspice, whose
+       period, f, stage delays, slews, IA and IQ come back as set; a truncated
+       log, a reference node that never rises, a walk that skips a crossing
+       and a missing or garbled figure, each failing; an 11-stage ring of
+       sg13g2_inv_1 on structure 0 in ngspice within its estimate, its IQ
+       within 1 % of the Liberty's leakage, its slews and loads inside the
+       tables, a slew just past the NAND's last index and a total C just
+       below the inverter's first, each failing, and the ring with its
+       enable held low failing with its job folder; the period guard just
+       past three times either way; the step rule and a step just past 1/400
+       of the period; the worst error and the slowest stage in both orders;
+       CI's sample just inside and past 0.1 %, a ring not simulated, and
+       garbled, short, repeated, empty and missing sample files
    * - reduction.test
      - the uniform line's pi by hand (C/6, 12R/25, 5C/6), a two-branch tree's
        moments and Elmore delays by hand in both branch orders, a pi network

@@ -23,6 +23,11 @@ set direct_structure s11
 # Name the halving's structures: the most resistive of each family
 set halving_structures {none s00 serpentine s01 coupled s09 comb s17 plate s26}
 
+# Check that CI has its committed figures
+if {!$rings_main && ![file readable $sample_path]} {
+    ::broscil::fail "rings: no $sample_path; the main job, bin/broscil flows/main.tcl -refine, writes it"
+}
+
 # Read the cells, unless another flow did in this process
 if {![info exists ::broscil::cells(sg13g2_inv_1)] || ![dict exists $::broscil::cells(sg13g2_inv_1) netlist_text]} {
     source flows/cells.tcl
@@ -99,11 +104,27 @@ foreach corner [lsort -unique [lmap ring $reference {dict get $ring corner}]] {
     }
 }
 
+# Run rings again with a change and compare with the rings of record
+proc halve {family structure cells load change option} {
+    set entries {}
+    foreach changed [simulate_rings -structures $structure -cells $cells -loads $load {*}$option \
+            -liberty liberty/broscil_typ_1p20V_25C.lib -run build/rings/typ_1p20V_25C build/structures] {
+        set base [lindex [lmap ring $::rings {
+            expr {[dict get $ring structure] eq $structure && [dict get $ring cell] eq [dict get $changed cell]
+                && [dict get $ring corner] eq "typ_1p20V_25C" && [dict get $ring load] eq $load ? $ring : [continue]}
+        }] 0]
+        lappend entries [dict create family $family structure $structure cell [dict get $changed cell] load $load change $change \
+            sections "[dict get $base wire sections] to [dict get $changed wire sections]" \
+            f [expr {[dict get $changed frequency] / [dict get $base frequency] - 1.0}] \
+            IA [expr {[dict get $changed active] / [dict get $base active] - 1.0}]]
+    }
+    return $entries
+}
+
 # Halve the step and double the sections once per family (design review DR-5)
 set halving {}
 if {$rings_main} {
     set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
-    set liberty liberty/broscil_typ_1p20V_25C.lib
     set typ_cells [lsort -unique [lmap ring $reference {expr {[dict get $ring corner] eq "typ_1p20V_25C" ? [dict get $ring cell] : [continue]}}]]
     foreach {family structure} $halving_structures {
         set load [expr {$family eq "none" ? "none" : "full"}]
@@ -112,15 +133,14 @@ if {$rings_main} {
             lappend changes "twice the sections" {-sections 2} sg13g2_inv_1
         }
         foreach {change option change_cells} $changes {
-            foreach changed [simulate_rings -structures $structure -cells $change_cells -loads $load {*}$option \
-                    -liberty $liberty -run build/rings/typ_1p20V_25C build/structures] {
-                set base [lindex [lmap ring $reference {expr {[dict get $ring structure] eq $structure && [dict get $ring cell] eq [dict get $changed cell] && [dict get $ring corner] eq "typ_1p20V_25C" ? $ring : [continue]}}] 0]
-                lappend halving [dict create family $family structure $structure cell [dict get $changed cell] change $change \
-                    sections "[dict get $base wire sections] to [dict get $changed wire sections]" \
-                    f [expr {[dict get $changed frequency] / [dict get $base frequency] - 1.0}] \
-                    IA [expr {[dict get $changed active] / [dict get $base active] - 1.0}]]
-            }
+            lappend halving {*}[halve $family $structure $change_cells $load $change $option]
         }
+    }
+
+    # Halve the step on the pi and lumped loads too
+    # The lumped load ran 0.8 % fast at ten steps a transition, so it gets its own proof.
+    foreach load {pi lumped} {
+        lappend halving {*}[halve serpentine s01 sg13g2_buf_4 $load "half the step" {-divisor 2}]
     }
 }
 

@@ -52,71 +52,104 @@ test rings-1.5 {an odd number of added stages is refused} -body {
 } -returnCodes error -match glob -result {*add an even number*}
 
 # Build a synthetic ring deck
-# Every ring node is a pulse of 10 ns period with 50 ps edges, delayed as an edge passes
-# the stages; each stage's supply feeds a resistor, so its current is known.
-proc synthetic_deck {cases near far resistors {frozen 0}} {
+# Every ring node is a pulse of 10 ns period, 50 ps rising and 100 ps falling edges, its
+# first edge delayed as an edge passes the stages and its second a set shift off half a
+# period, so that every stage's rise and fall differ. Each stage's supply feeds a
+# resistor, so its current is known. The transient runs a period at a time, as a ring's.
+proc synthetic_deck {cases near far near_shift far_shift resistors {frozen 0}} {
     set period 10e-9
-    set edge 50e-12
+    set rise 50e-12
+    set fall 100e-12
     set start 2e-9
+    set count [llength $cases]
     set lines [list "* synthetic ring of known period" ".param vdd=1.2" "vss VSS 0 0"]
+
+    # Draw the reference: rising at the start, falling half a period later
+    set reference far_[expr {$count - 1}]
+    if {$frozen} {
+        lappend lines "v$reference $reference 0 {vdd}"
+    } else {
+        lappend lines "v$reference $reference 0 pulse(0 {vdd} [expr {$start - $rise / 2}] $rise $fall [expr {$period / 2 - $rise / 2 - $fall / 2}] $period)"
+    }
+
+    # Draw the stages' nodes and supplies
     set time $start
     set direction rise
-    set count [llength $cases]
-    lappend lines "vfar_[expr {$count - 1}] far_[expr {$count - 1}] 0 pulse(0 {vdd} [expr {$start - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
     set index 0
-    foreach case $cases near_delay $near far_delay $far resistance $resistors {
+    foreach case $cases near_delay $near far_delay $far near_offset $near_shift far_offset $far_shift resistance $resistors {
         if {[::broscil::rings::inverts $case]} {
             set direction [expr {$direction eq "rise" ? "fall" : "rise"}]
         }
-        set levels [expr {$direction eq "rise" ? "0 {vdd}" : "{vdd} 0"}]
-        foreach {name delay} [list near_$index $near_delay far_$index [expr {$near_delay + $far_delay}]] {
-            if {$name ne "far_[expr {$count - 1}]"} {
-                lappend lines "v$name $name 0 pulse($levels [expr {$time + $delay * 1e-9 - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
+        set near_time [expr {$time + $near_delay * 1e-9}]
+        set far_time [expr {$near_time + $far_delay * 1e-9}]
+        foreach {name first shift} [list near_$index $near_time $near_offset far_$index $far_time $far_offset] {
+            if {$name eq $reference} {
+                continue
             }
+            lassign [expr {$direction eq "rise" ? [list 0 {{vdd}} $rise $fall] : [list {{vdd}} 0 $fall $rise]}] from to first_edge second_edge
+            set width [expr {$period / 2 + $shift * 1e-9 - $first_edge / 2 - $second_edge / 2}]
+            lappend lines "v$name $name 0 pulse($from $to [expr {$first - $first_edge / 2}] $first_edge $second_edge $width $period)"
         }
-        set time [expr {$time + ($near_delay + $far_delay) * 1e-9}]
+        set time $far_time
         lappend lines "vstage_$index supply_$index 0 {vdd}" "rload_$index supply_$index 0 $resistance"
         incr index
     }
-    if {$frozen} {
-        set lines [lmap line $lines {expr {[string match "vfar_[expr {$count - 1}] *" $line] ? "vfar_[expr {$count - 1}] far_[expr {$count - 1}] 0 {vdd}" : $line}}]
-    }
+
+    # Measure as a ring deck does
     lassign [::broscil::rings::quiescent_lines $count] quiescent quiescent_names
     lassign [::broscil::rings::measure_lines $cases 1.2 0.2 0.8] measures names
-    lappend lines ".control" "set numdgt=12" "op" {*}$quiescent "tran 1p 60n 0 1p" {*}$measures ".endc" ".end"
+    set oscillation [::broscil::rings::oscillation_lines $count 1.2 0.001 60.0 0.0 10.0 4]
+    lappend lines ".control" "set numdgt=12" "op" {*}$quiescent "save all" {*}$oscillation {*}$measures ".endc" ".end"
     return [list [join $lines \n] [concat $quiescent_names $names]]
 }
 
 set cases [::broscil::rings::stage_cases [::broscil::rings::ring_case sg13g2_inv_1] 5]
 set near {0.3 0.5 0.4 0.6 0.7}
 set far {0.4 0.6 0.5 0.7 0.3}
+set near_shift {0.05 -0.1 0.2 0.0 0.1}
+set far_shift {0.1 -0.2 0.15 0.05 0.0}
 set resistors {12000 24000 6000 8000 48000}
-lassign [synthetic_deck $cases $near $far $resistors] deck expected
+lassign [synthetic_deck $cases $near $far $near_shift $far_shift $resistors] deck expected
 set log [run_ngspice [file join $run synthetic] $deck]
 set values [::broscil::measure::read_log $log $expected]
 set figures [::broscil::ring_figures $values $cases "synthetic"]
-puts "rings.test: a synthetic ring of 5 stages, 10 ns period, run in ngspice"
+puts "rings.test: a synthetic ring of 5 stages, 10 ns period, run in ngspice a period at a time"
 
 test rings-2.1 {the period of a synthetic waveform of 10 ns is 10 ns, and f is 100 MHz} -body {
     list [format %.6f [dict get $figures period]] [format %.6f [dict get $figures frequency]]
 } -result {10.000000 100.000000}
 
-test rings-2.2 {each stage's delays and slews come back as set, on both edges} -body {
-    # A straight 50 ps edge gives 30 ps from 20 to 80 %.
+test rings-2.2 {each stage's delays come back by its output's edge, by hand} -body {
+    # Stage 0's output falls 0.3 + 0.4 ns after the reference rises; half a period on, it
+    # rises 0.1 ns later than that, since far_0's second edge is shifted 0.1 ns: 0.8 ns.
+    # Stage 1 rises after 1.1 ns and falls after 1.1 - 0.2 - 0.1 = 0.8 ns, and so on.
     lmap stage [dict get $figures stages] {
         list [format %.4f [dict get $stage delay rise]] [format %.4f [dict get $stage delay fall]] \
-            [format %.4f [dict get $stage cell_delay fall]] [format %.4f [dict get $stage input_slew rise]] \
-            [format %.4f [dict get $stage far_slew fall]]
+            [format %.4f [dict get $stage cell_delay rise]] [format %.4f [dict get $stage cell_delay fall]]
     }
-} -result {{0.7000 0.7000 0.3000 0.0300 0.0300} {1.1000 1.1000 0.5000 0.0300 0.0300} {0.9000 0.9000 0.4000 0.0300 0.0300} {1.3000 1.3000 0.6000 0.0300 0.0300} {1.0000 1.0000 0.7000 0.0300 0.0300}}
+} -result {{0.8000 0.7000 0.3500 0.3000} {1.1000 0.8000 0.5000 0.3000} {1.2500 0.9000 0.8000 0.4000} {1.3000 1.2000 0.6000 0.4500} {0.9500 1.0000 0.7500 0.7000}}
 
-test rings-2.3 {IA is the supplies' known current, and IQ too, by hand} -body {
+test rings-2.3 {each stage's slews come back by its output's edge} -body {
+    # Rising edges of 50 ps give 30 ps from 20 to 80 %, falling ones of 100 ps give 60 ps;
+    # an inverting stage's output rises on its input's fall.
+    lsort -unique [lmap stage [dict get $figures stages] {
+        list [format %.4f [dict get $stage input_slew rise]] [format %.4f [dict get $stage input_slew fall]] \
+            [format %.4f [dict get $stage near_slew rise]] [format %.4f [dict get $stage far_slew fall]]
+    }]
+} -result {{0.0600 0.0300 0.0300 0.0600}}
+
+test rings-2.4 {IA is the supplies' known current, and IQ too, by hand} -body {
     # 1.2 V over 12, 24, 6, 8 and 48 kohm: 100 + 50 + 200 + 150 + 25 = 525 uA.
     list [format %.4f [dict get $figures active]] [format %.4f [dict get $figures quiescent]] \
         [format %.3f [dict get [lindex [dict get $figures stages] 2] charge]]
 } -result {525.0000 525.0000 2000.000}
 
-test rings-2.4 {a truncated log fails} -body {
+test rings-2.5 {the transient stopped a period after the count was met} -body {
+    # The fourth rising crossing is at 32 ns; the chunk ends at 40 ns.
+    regexp {condition met: stop\s+when time > 4e-08} [::broscil::read_text $log]
+} -result 1
+
+test rings-2.6 {a truncated log fails} -body {
     set text [::broscil::read_text $log]
     set cut [file join $run truncated ngspice.log]
     file mkdir [file dirname $cut]
@@ -124,19 +157,19 @@ test rings-2.4 {a truncated log fails} -body {
     ::broscil::measure::read_log $cut $expected
 } -returnCodes error -match glob -result {*is missing*}
 
-test rings-2.5 {a reference node that never rises fails} -body {
-    lassign [synthetic_deck $cases $near $far $resistors 1] frozen frozen_expected
+test rings-2.7 {a reference node that never rises fails} -body {
+    lassign [synthetic_deck $cases $near $far $near_shift $far_shift $resistors 1] frozen frozen_expected
     set frozen_log [run_ngspice [file join $run frozen] $frozen]
     ::broscil::measure::read_log $frozen_log $frozen_expected
 } -returnCodes error -match glob -result {ngspice job *}
 
-test rings-2.6 {a walk that skips a crossing fails} -body {
+test rings-2.8 {a walk that skips a crossing fails} -body {
     # Moving the last far end's crossing a period on breaks the walk's return.
     set name walk_[expr {4 * 5 - 1}]_mid
     ::broscil::ring_figures [dict replace $values $name [expr {[dict get $values $name] + 10e-9}]] $cases synthetic
 } -returnCodes error -match glob -result {*a crossing was skipped*}
 
-test rings-2.7 {a missing or garbled figure fails} -body {
+test rings-2.9 {a missing or garbled figure fails} -body {
     list [catch {::broscil::ring_figures [dict remove $values charge_3] $cases synthetic} first] \
         [catch {::broscil::ring_figures [dict replace $values cross_2 garbled] $cases synthetic} second] \
         [string match "*no number for charge_3*" $first] [string match "*no number for cross_2*" $second]
@@ -160,6 +193,12 @@ set ring_log [run_ngspice [file join $run inv_1_s00] $ring_deck]
 set ring [dict merge [dict create structure s00 cell sg13g2_inv_1 corner typ_1p20V_25C load none estimate $estimate] \
     [::broscil::ring_figures [::broscil::measure::read_log $ring_log $ring_expected] $ring_cases "inv_1 on s00"]]
 puts "rings.test: an 11-stage ring of sg13g2_inv_1 on structure 0 at typ_1p20V_25C, [format %.4f [dict get $ring period]] ns"
+
+test rings-3.0 {the operating point is guided to the ring's levels with the enable low} -body {
+    # The NAND's output is high, and the ten inverters alternate from it back to high.
+    regexp -line {^\.nodeset .*$} $ring_deck line
+    string match ".nodeset v(near_0)=1.2 v(far_0)=1.2 v(near_1)=0 v(far_1)=0 v(near_2)=1.2 v(far_2)=1.2 * v(near_10)=1.2 v(far_10)=1.2" $line
+} -result 1
 
 test rings-3.1 {the real ring oscillates within the guard of its estimate} -body {
     set ratio [::broscil::rings::check_period [dict get $ring period] [dict get $estimate period] "inv_1 on s00"]
@@ -221,6 +260,14 @@ test rings-4.2 {the step is an 800th of the period or a 20th of the fastest tran
 test rings-4.3 {a step just past a 400th of the period fails} -body {
     list [catch {::broscil::rings::check_step [expr {8.0 / 400 * 1.0001}] 8.0}] [catch {::broscil::rings::check_step [expr {8.0 / 400}] 8.0}]
 } -result {1 0}
+
+test rings-4.5 {a ring at 0.45 times its estimate has a step past 1/400 of its measured period and fails} -body {
+    # The step is 1/800 of the estimate of 8 ns, 0.01 ns: 1/360 of 3.6 ns, 1/440 of 4.4 ns.
+    set step [::broscil::rings::step_for 8.0 1.0 1]
+    list [catch {::broscil::rings::check_step $step 3.6 measured fast} message] \
+        [string match "*ring fast: a step of 0.01 ns is more than a 400th of the measured period 3.6 ns" $message] \
+        [catch {::broscil::rings::check_step $step 4.4 measured slower}]
+} -result {1 1 0}
 
 test rings-4.4 {the deck refuses a window whose step is past a 400th} -body {
     set ::broscil::rings::steps_a_period 399

@@ -23,14 +23,17 @@ vss VSS 0 0
 venable enable 0 pwl(0 0 @ENABLE@ 0 @ENABLE_TOP@ {vdd})
 @SUPPLIES@
 
+* ---- ring levels with the enable low, a guess for the operating point
+@NODESETS@
+
 * ---- stages
 @STAGES@
 
 * ---- analysis
-* Gear integration with trtol=1, as in the arc deck, and reltol=1e-4: against 1e-5,
-* sg13g2_buf_4 on structure 1 with its lumped load moved 0.028 % in period and ran 1.6
-* times faster.
-.options method=gear trtol=1 reltol=1e-4
+* Gear integration, trtol=1 and reltol=1e-5, as in the arc deck. With reltol=1e-4,
+* halving the step moved sg13g2_mux2_1 on structure 9 by 0.074 % in IA; with 1e-5, by
+* 0.013 %, at 1.5 times the time.
+.options method=gear trtol=1 reltol=1e-5
 
 .control
 set numdgt=12

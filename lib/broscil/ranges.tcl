@@ -100,23 +100,9 @@ proc ::broscil::ranges::wires {folder} {
     set wires [dict create]
     foreach entry [::broscil::structure::all] {
         set name [dict get $entry name]
-        set path [file join $folder $name.spef]
-        if {![file readable $path]} {
-            ::broscil::fail "shuttle_ranges: no SPEF for $name at $path; run flows/structures.tcl first" RANGES
-        }
-        set nets [dict get [::broscil::read_spef $path] nets]
-        if {![dict exists $nets wire]} {
-            ::broscil::fail "shuttle_ranges: $path has no net wire" RANGES
-        }
-        set net [dict get $nets wire]
-        set direct [expr {[dict get $entry family] eq "none"}]
-        if {$direct} {
-            set figures [dict create capacitance 0.0 elmore 0.0]
-        } else {
-            set figures [::broscil::extract::figures $net]
-        }
-        dict set wires $name [dict create net $net direct $direct \
-            capacitance [expr {1e-3 * [dict get $figures capacitance]}] elmore [dict get $figures elmore]]
+        set wire [::broscil::rings::wire $name [file dirname $folder] 1 shuttle_ranges]
+        dict set wires $name [dict create net [dict get $wire net] direct [dict get $wire direct] \
+            capacitance [expr {1e-3 * [dict get $wire capacitance]}] elmore [dict get $wire elmore]]
     }
     return $wires
 }

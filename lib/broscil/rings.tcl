@@ -149,12 +149,14 @@ proc ::broscil::rings::step_for {period transition divisor} {
     return [expr {min($period / $steps_a_period, $transition / $steps_a_transition) / $divisor}]
 }
 
-# Check a step against the estimated period
-# The step is at most a 400th of the period (design review DR-5).
-proc ::broscil::rings::check_step {step period} {
+# Check a step against a period
+# The step is at most a 400th of the period (design review DR-5): of the estimate when
+# the deck is built, and of the measured period after the run, since the guard lets a
+# ring run up to three times faster than its estimate.
+proc ::broscil::rings::check_step {step period {which estimated} {where ""}} {
     variable largest_step
     if {!($step > 0) || $step > $period / $largest_step * (1.0 + 1e-9)} {
-        ::broscil::fail "simulate_rings: a step of [format %.6g $step] ns is more than a ${largest_step}th of the estimated period [format %.6g $period] ns" RINGS
+        ::broscil::fail "simulate_rings: [expr {$where eq "" ? "" : "ring $where: "}]a step of [format %.6g $step] ns is more than a ${largest_step}th of the $which period [format %.6g $period] ns" RINGS
     }
 }
 
@@ -401,6 +403,15 @@ proc ::broscil::rings::deck {case structure model wire corner estimate {divisor 
         lappend saved v(near_$index) v(far_$index) i(vstage_$index)
     }
 
+    # Guide the operating point to the ring's levels
+    # Without it, sg13g2_nor2_1 on structure 23 at fast_1p32V_m40C settled with its last
+    # stage's output at 2 mV and 193 uA through it.
+    set levels [dict get [quiet_states $cases] outputs]
+    set nodesets [lmap index [lsort -integer [dict keys $levels]] {
+        set volts [expr {[dict get $levels $index] ? $vdd : 0}]
+        string cat "v(near_$index)=$volts v(far_$index)=$volts"
+    }]
+
     # Measure
     lassign [quiescent_lines $count] quiescent quiescent_names
     lassign [measure_lines $cases $vdd [::broscil::get_var slew_lower_rise] [::broscil::get_var slew_upper_rise]] measures names
@@ -415,10 +426,10 @@ proc ::broscil::rings::deck {case structure model wire corner estimate {divisor 
         LOAD $model PROCESS [dict get $corner process] TEMPERATURE [dict get $corner temperature] \
         NETLISTS [join $netlists \n] WIRE [load_text $model $wire] VDD $vdd \
         ENABLE [::broscil::decks::seconds $enable] ENABLE_TOP [::broscil::decks::seconds [expr {$enable + $edge}]] \
-        SUPPLIES [join $supplies \n] STAGES [join $stages \n] PERIODS $periods \
+        SUPPLIES [join $supplies \n] NODESETS ".nodeset [join $nodesets]" STAGES [join $stages \n] PERIODS $periods \
         QUIESCENT [join $quiescent \n] SAVED [join $saved] STEP [::broscil::decks::seconds $step] \
         OSCILLATION [join $oscillation \n] MEASURES [join $measures \n]]
-    return [list [::broscil::decks::fill ring/ring.sp $mapping] [concat $quiescent_names $names]]
+    return [list [::broscil::decks::fill ring/ring.sp $mapping] [concat $quiescent_names $names] $step]
 }
 
 # Plan the walk of an edge round the ring twice
@@ -592,17 +603,18 @@ proc ::broscil::predict_ring {figures count} {
 }
 
 # Read one structure's wire from its SPEF
-# With a multiple of sections, the net is merged again from KLayout's fine network with
-# that many times its sections, keeping the total C of record.
-proc ::broscil::rings::wire {name folder {multiple 1}} {
+# The folder is the structure flow's, which holds spef/ and pex/. With a multiple of
+# sections, the net is merged again from KLayout's fine network with that many times its
+# sections, keeping the total C of record. Capacitance in fF, Elmore delay in ns.
+proc ::broscil::rings::wire {name folder {multiple 1} {caller simulate_rings}} {
     set entry [::broscil::structure::get $name]
     set path [file join $folder spef $name.spef]
     if {![file readable $path]} {
-        ::broscil::fail "simulate_rings: no SPEF for $name at $path; run flows/structures.tcl first" RINGS
+        ::broscil::fail "$caller: no SPEF for $name at $path; run flows/structures.tcl first" WIRE
     }
     set nets [dict get [::broscil::read_spef $path] nets]
     if {![dict exists $nets wire]} {
-        ::broscil::fail "simulate_rings: $path has no net wire" RINGS
+        ::broscil::fail "$caller: $path has no net wire" WIRE
     }
     set net [dict get $nets wire]
     set direct [expr {[dict get $entry family] eq "none"}]
@@ -673,11 +685,11 @@ proc ::broscil::simulate_rings {args} {
             set where "$name on $structure at $corner_name"
             foreach model $loads {
                 set estimate [rings::estimate $library $cases [rings::model_net $model $wire] $pins "$where, load $model"]
-                lassign [rings::deck $case $structure $model $wire $corner $estimate $divisor] deck expected
+                lassign [rings::deck $case $structure $model $wire $corner $estimate $divisor] deck expected step
                 set job [jobs::prepare $run $deck $expected]
                 lappend jobs $job
                 lappend plan [dict create structure $structure cell $name corner $corner_name load $model \
-                    divisor $divisor sections $multiple cases $cases estimate $estimate \
+                    step $step divisor $divisor sections $multiple cases $cases estimate $estimate \
                     wire [dict remove $wire net] job $job where "$where, load $model"]
             }
         }
@@ -691,6 +703,7 @@ proc ::broscil::simulate_rings {args} {
         set where "[dict get $entry where] (job [dict get $job folder])"
         set figures [ring_figures [dict get $results [dict get $job key]] [dict get $entry cases] $where]
         set ratio [rings::check_period [dict get $figures period] [dict get $entry estimate period] $where]
+        rings::check_step [expr {[dict get $entry step] * $divisor}] [dict get $figures period] measured $where
         lappend rings [dict merge [dict remove $entry cases job] $figures \
             [dict create ratio $ratio folder [dict get $job folder]]]
     }
@@ -731,18 +744,15 @@ proc ::broscil::check_ring_tables {rings library} {
     return $misses
 }
 
-# Compare a ring's quiescent current with its cells' leakage
-# With the enable low the NAND's output is high and each stage follows its function; the
-# Liberty's leakage_power of each stage's state over VDD, summed, is a second computation
-# of IQ. Returns the Liberty's figure in uA and the ring's error against it.
-proc ::broscil::rings::leakage {ring library vdd} {
+# Settle a ring's levels with the enable low
+# The NAND's output is high and each stage follows its function. Returns each stage's
+# input pins and output level by stage.
+proc ::broscil::rings::quiet_states {cases} {
     variable enable
-    set cases [stage_cases [ring_case [dict get $ring cell]] [dict get $ring count]]
     set count [llength $cases]
-
-    # Settle each stage's inputs
     set level 1
-    set states [dict create]
+    set inputs [dict create]
+    set outputs [dict create 0 1]
     for {set index 1} {$index <= $count} {incr index} {
         set position [expr {$index % $count}]
         set case [lindex $cases $position]
@@ -750,11 +760,22 @@ proc ::broscil::rings::leakage {ring library vdd} {
         if {$position == 0} {
             dict set pins [lindex $enable 2] 0
         }
-        dict set states $position $pins
+        dict set inputs $position $pins
         set cell [::broscil::cell [dict get $case cell]]
         set level [::broscil::evaluate [dict get $cell functions [dict get $case output]] \
             {*}[::broscil::pairs_to_lists [dict get $cell inputs] $pins]]
+        dict set outputs $position $level
     }
+    return [dict create inputs $inputs outputs $outputs]
+}
+
+# Compare a ring's quiescent current with its cells' leakage
+# With the enable low the NAND's output is high and each stage follows its function; the
+# Liberty's leakage_power of each stage's state over VDD, summed, is a second computation
+# of IQ. Returns the Liberty's figure in uA and the ring's error against it.
+proc ::broscil::rings::leakage {ring library vdd} {
+    set cases [stage_cases [ring_case [dict get $ring cell]] [dict get $ring count]]
+    set states [dict get [quiet_states $cases] inputs]
 
     # Sum the states' leakage
     set total 0.0
@@ -1011,10 +1032,11 @@ proc ::broscil::write_rings_report {args} {
     lappend lines "| Part | What was run |"
     lappend lines "|---|---|"
     lappend lines "| ring | $rings::stages stages: sg13g2_nand2_2 (A in the ring, B the enable) and [expr {$rings::stages - 1}] stages of the cell under test, each driving one copy of the structure's load, whose far end is the next stage's input; side inputs tied as in the cell table: [join [lmap {cell entry} $rings::ring_pins {expr {[llength [lindex $entry 1]] ? "$cell [lindex $entry 0] with [join [lmap {pin value} [lindex $entry 1] {string cat $pin=$value}] { }]" : "$cell [lindex $entry 0]"}}] {; }] |"
-    lappend lines "| supplies | one source a stage, which also holds its tied inputs; IA is the charge of all stages over the measured periods, IQ the operating point with the enable low |"
-    lappend lines "| window | the enable rises at 10 ps; $rings::settling_periods settling period and $rings::measured_periods measured periods, counted by rising crossings of the far end that feeds the NAND, in a window of $rings::guard times that count of estimated periods |"
+    lappend lines "| supplies | one source a stage, which also holds its tied inputs; IA is the charge of all stages over the measured periods, IQ the operating point with the enable low. A stage's own IQ holds the gate current of the next stage's input, so only the ring's total is compared with the Liberty's leakage |"
+    set crossings [expr {$rings::settling_periods + $rings::measured_periods + 1}]
+    lappend lines "| window | the enable rises at 10 ps; $crossings rising mid-swing crossings of the far end that feeds the NAND: the first ends the start, then $rings::settling_periods settling and $rings::measured_periods measured periods; the window holds them at $rings::guard times the estimated period, [format %g [expr {$rings::guard * $crossings + 0.5}]] estimated periods, but the transient stops at the end of the estimated period in which the count is met |"
     lappend lines "| estimate | each stage's delay from Broscil's Liberty of the corner at its Ceff (Thevenin driver on the pi with the next pin) and input slew, plus the wire's Elmore delay; the slews go round the ring three times |"
-    lappend lines "| step | 1/$rings::steps_a_period of the estimated period, or 1/$rings::steps_a_transition of the fastest estimated stage transition if less, within the plan's bound of 1/$rings::largest_step of the period; Gear integration, reltol 1e-4; the transient stops at the end of the estimated period in which the count is met |"
+    lappend lines "| step | 1/$rings::steps_a_period of the estimated period, or 1/$rings::steps_a_transition of the fastest estimated stage transition if less; checked against the plan's bound of 1/$rings::largest_step of the estimated and of the measured period; Gear integration, trtol 1, reltol 1e-5 |"
     lappend lines "| stage figures | each stage's delay from its input pin to its far end and to its own output pin, and the slews at its input, output pin and far end (20 to 80 %), by its output's edge, from one measured period |"
     lappend lines "| load models | full: Broscil's SPEF of record; pi: its O'Brien and Savarino pi, near capacitor at the driver; lumped: its total C at the driver; none: structure 0 |"
     lappend lines "| prediction | $rings::predicted_stages stages: the $rings::stages measured stages plus [expr {$rings::predicted_stages - $rings::stages}] times the middle stage, for the period and the charge; IQ adds pairs of the middle stages |"
@@ -1023,9 +1045,9 @@ proc ::broscil::write_rings_report {args} {
 
     # Summarise each cell and corner
     lappend lines "## Summary per cell and corner" "" 
-    lappend lines "On the full RC and on structure 0. The ratio is the measured period over its estimate; the period guard stops the step past $rings::guard times either way. The pi and lumped errors are those of f against the full RC, the worst over the structures; IQ is compared with the Liberty's leakage of each stage's state over VDD." ""
-    lappend lines "| Cell | Corner | Rings | f (MHz) | IA (uA) | IQ (nA) | IQ against the Liberty | Period over estimate | Worst pi error in f | Worst lumped error in f |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "On the full RC and on structure 0. The ratio is the measured period over its estimate; the period guard stops the step past $rings::guard times either way. Steps a period is the measured period over the step. The spread is the difference of the two measured periods over their mean. The pi and lumped errors are those of f against the full RC, the worst over the structures; IQ is compared with the Liberty's leakage of each stage's state over VDD." ""
+    lappend lines "| Cell | Corner | Rings | f (MHz) | IA (uA) | IQ (nA) | IQ against the Liberty | Period over estimate | Steps a period | Worst spread | Worst pi error in f | Worst lumped error in f |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         foreach cell $cells {
             set group [lmap ring $reference {expr {[dict get $ring cell] eq $cell && [dict get $ring corner] eq $corner ? $ring : [continue]}}]
@@ -1039,7 +1061,7 @@ proc ::broscil::write_rings_report {args} {
                 dict set worst_text $model [expr {[llength $entries] ? "[format %+.2f [expr {100.0 * [dict get [rings::worst $entries f] f]}]] % on [dict get [rings::worst $entries f] structure]" : "-"}]
             }
             set leakage [lmap entry [dict get $checks leakage] {expr {[dict get $entry cell] eq $cell && [dict get $entry corner] eq $corner ? [dict get $entry error] : [continue]}}]
-            lappend lines "| $cell | $corner | [llength $group] | [rings::span [lmap ring $group {dict get $ring frequency}] %.2f] | [rings::span [lmap ring $group {dict get $ring active}] %.1f] | [format %.4g [expr {1e3 * [dict get [lindex $group 0] quiescent]}]] | [expr {[llength $leakage] ? "[format %+.3f [expr {100.0 * [dict get [rings::worst [lmap value $leakage {dict create error $value}] error] error]}]] %" : "-"}] | [rings::span [lmap ring $group {dict get $ring ratio}] %.3f] | [dict get $worst_text pi] | [dict get $worst_text lumped] |"
+            lappend lines "| $cell | $corner | [llength $group] | [rings::span [lmap ring $group {dict get $ring frequency}] %.2f] | [rings::span [lmap ring $group {dict get $ring active}] %.1f] | [format %.4g [expr {1e3 * [dict get [lindex $group 0] quiescent]}]] | [expr {[llength $leakage] ? "[format %+.3f [expr {100.0 * [dict get [rings::worst [lmap value $leakage {dict create error $value}] error] error]}]] %" : "-"}] | [rings::span [lmap ring $group {dict get $ring ratio}] %.3f] | [rings::span [lmap ring $group {expr {[dict get $ring period] / ([dict get $ring step] * [dict get $ring divisor])}}] %.0f] | [format %.1e [dict get [rings::worst $group spread] spread]] | [dict get $worst_text pi] | [dict get $worst_text lumped] |"
         }
     }
     lappend lines ""
@@ -1070,11 +1092,11 @@ proc ::broscil::write_rings_report {args} {
     if {[llength $halving] == 0} {
         lappend lines "No halving was run in this run." ""
     } else {
-        lappend lines "Once per family, on its most resistive structure at typ_1p20V_25C and on the full RC: each cell's ring again at half the step, and sg13g2_inv_1's again on a net merged from KLayout's fine network with twice the sections. f and IA must move less than 0.05 % (design review DR-5)." ""
-        lappend lines "| Family | Structure | Cell | Change | Sections | f move | IA move |"
-        lappend lines "|---|---|---|---|---|---|---|"
+        lappend lines "Once per family, on its most resistive structure at typ_1p20V_25C and on the full RC: each cell's ring again at half the step, and sg13g2_inv_1's again on a net merged from KLayout's fine network with twice the sections; and sg13g2_buf_4 on structure s01's pi and lumped loads at half the step. f and IA must move less than 0.05 % (design review DR-5)." ""
+        lappend lines "| Family | Structure | Cell | Load | Change | Sections | f move | IA move |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
         foreach entry $halving {
-            lappend lines "| [dict get $entry family] | [dict get $entry structure] | [dict get $entry cell] | [dict get $entry change] | [dict get $entry sections] | [format %+.4f [expr {100.0 * [dict get $entry f]}]] % | [format %+.4f [expr {100.0 * [dict get $entry IA]}]] % |"
+            lappend lines "| [dict get $entry family] | [dict get $entry structure] | [dict get $entry cell] | [dict get $entry load] | [dict get $entry change] | [dict get $entry sections] | [format %+.4f [expr {100.0 * [dict get $entry f]}]] % | [format %+.4f [expr {100.0 * [dict get $entry IA]}]] % |"
         }
         lappend lines ""
     }
@@ -1083,7 +1105,7 @@ proc ::broscil::write_rings_report {args} {
     lappend lines "## Slews and loads inside the tables" ""
     set misses [dict get $checks tables]
     set points [dict get $checks table_points]
-    lappend lines "Every stage of every full-RC and structure-0 ring, the enable NAND's included: its measured input slew and its Ceff and total C of each output edge against the indices of its arc's delay and transition tables (design review DR-2, RV-4). $points stage edges were checked; [expr {[llength $misses] ? "[llength $misses] values lie outside" : "none lies outside"}]." ""
+    lappend lines "Every stage of every full-RC and structure-0 ring, the enable NAND's included: its measured input slew, and its total C and Ceff of each output edge, against the indices of its arc's delay and transition tables (design review DR-2, RV-4). The total C is the wire's and the next input's; the Ceff is the estimate's, the Thevenin driver on the pi at the estimate's slews, not a measured figure. $points stage edges were checked; [expr {[llength $misses] ? "[llength $misses] values lie outside" : "none lies outside"}]." ""
     foreach miss [lrange $misses 0 19] {
         lappend lines "- [dict get $miss cell] on [dict get $miss structure] at [dict get $miss corner], stage [dict get $miss stage] ([dict get $miss stage_cell]) [dict get $miss edge]: [dict get $miss what] [format %.6g [dict get $miss value]] outside [dict get $miss first] to [dict get $miss last] of [dict get $miss table]"
     }

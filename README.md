@@ -4,16 +4,18 @@ Broscil characterises ring oscillators whose stages are loaded with deliberate w
 
 The shuttle's wire structures come next: `define_structure` in structures/shuttle.tcl describes 27 structures and the reference, `write_structures` draws them with KLayout, `check_structures` runs the kit's DRC deck, `fit_sidewall_rules` fits Magic's sidewall rules of Metal1 to Metal3 to Broscil's own 2-D Laplace solution of the shuttle's coupled cross-section at spacings the shuttle does not draw, `write_magic_tech` writes the kit's Magic technology with only those lines replaced, `extract_structures` takes resistance from KLayout's pex module and capacitance from Magic with those fitted rules (the extraction of record) and again with the kit's rules (a comparison column), and writes one SPEF a structure from the extraction of record that OpenSTA reads, and `check_closed_form` compares each structure's R and C with closed forms from the kit's ITF stack and with Broscil's own 2-D Laplace solution of the wire's cross-section. `reduce_nets` then reduces each net to its moments, an O'Brien and Savarino pi model, Elmore delays and an effective capacitance for its driver from Broscil's own Liberty, and `write_reduced_spef` writes the pi in a reduced SPEF, near capacitor first, with a companion file that gives OpenSTA the falling edge's pi (sta/reduced_spef.tcl reads both); OpenSTA's Ceff on the reduced SPEF is checked against the full SPEF's, and every Ceff is played back in ngspice against the full RC.
 
-This step covers the driver waveform, the six ring cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_buf_4) at the three first corners, the chain test, the structures, their extraction of record with fitted sidewall rules, their closed-form check and their reduction. Every other part of the mission (the other three corners, rings, the timing proof and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference.
+`simulate_rings` then runs the shuttle: an 11-stage ring of each cell (sg13g2_nand2_2 as the enable stage, ten stages of the cell) on every structure at the three corners, every stage driving one copy of the structure's full RC from the SPEF of record, its pi model or its lumped C, each stage on its own supply. From a deck in decks/ring/ it takes f from whole measured periods, IA from the supplies' charge over them, IQ from an operating point with the enable low, and every stage's delays and slews; the window and step come from an estimate of the period from Broscil's Liberty, and the transient stops once its count of periods has run. `predict_ring` predicts the 51-stage ring from the 11 measured stages and the middle one, and a direct 51-stage ring of each cell checks it.
+
+This step covers the driver waveform, the six ring cells (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_buf_4) at the three first corners, the chain test, the structures, their extraction of record with fitted sidewall rules, their closed-form check, their reduction and the rings. Every other part of the mission (the other three corners, the timing proof, the logic interconnect device method and the statistics) stands on signoff/pending as not built yet, and so does every structure whose extraction misses its closed-form or 2-D reference.
 
 ## Commands
 
 | What | Command |
 |---|---|
-| Main job: extract the structures, find the shuttle's ranges, refine the grids, write the libraries, sign off, check the structures against closed forms, reduce their nets, and report | `bin/broscil flows/main.tcl -refine` |
+| Main job: extract the structures, find the shuttle's ranges, refine the grids, write the libraries, sign off, check the structures against closed forms, reduce their nets, simulate the rings, and report | `bin/broscil flows/main.tcl -refine` |
 | Tests | `tclsh tests/all.tcl` |
 
-The main job runs flows/structures.tcl (the SPEF only), flows/library.tcl, flows/structures.tcl again with its reports, and flows/reduction.tcl. It writes liberty/waveform.tcl and signoff/waveform.toml (the driver waveform), and for each corner liberty/ranges/CORNER.tcl (the shuttle's wires and slews), liberty/grids/CORNER.tcl (the refined index lists), liberty/broscil_CORNER.lib (all six cells) and liberty/broscil_sample_CORNER.lib (CI's sample), then build/lib/, reports/waveform.md, reports/library-CORNER.md, reports/structures.md, reports/closed-form.md and reports/reduction.md. Commit liberty/, signoff/waveform.toml and reports/ after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it measures the driver waveform again and stops when it differs from the committed one, rebuilds each corner's sample on exactly the committed grids (`[[rebuilt]]` compares it with the committed sample), draws, checks and extracts every structure and checks each against its closed form and 2-D solution, reduces every net and checks the reduction against OpenSTA and ngspice, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a chain of the chain test is more than 10 % off ngspice on a whole path, when a closed-form miss is not listed there with its error, when OpenSTA's Ceff on a reduced SPEF is more than 1 % off the full SPEF's or a played-back Ceff misses 5 % or 2 ps, or when a row there names an accuracy check.
+The main job runs flows/structures.tcl (the SPEF only), flows/library.tcl, flows/structures.tcl again with its reports, flows/reduction.tcl and flows/rings.tcl. It writes liberty/waveform.tcl and signoff/waveform.toml (the driver waveform), and for each corner liberty/ranges/CORNER.tcl (the shuttle's wires and slews), liberty/grids/CORNER.tcl (the refined index lists), liberty/broscil_CORNER.lib (all six cells) and liberty/broscil_sample_CORNER.lib (CI's sample), then build/lib/, reports/waveform.md, reports/library-CORNER.md, reports/structures.md, reports/closed-form.md, reports/reduction.md and reports/rings.md, and tests/cases/rings_sample.csv (CI's ring figures). Commit liberty/, signoff/waveform.toml, reports/ and tests/cases/rings_sample.csv after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it measures the driver waveform again and stops when it differs from the committed one, rebuilds each corner's sample on exactly the committed grids (`[[rebuilt]]` compares it with the committed sample), draws, checks and extracts every structure and checks each against its closed form and 2-D solution, reduces every net and checks the reduction against OpenSTA and ngspice, simulates the rings of sg13g2_inv_1 and sg13g2_buf_4 at typ_1p20V_25C on structures 16, 11 and 1 and the direct 51-stage ring of sg13g2_inv_1, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a chain of the chain test is more than 10 % off ngspice on a whole path, when a closed-form miss is not listed there with its error, when OpenSTA's Ceff on a reduced SPEF is more than 1 % off the full SPEF's or a played-back Ceff misses 5 % or 2 ps, when a ring figure is more than 0.1 % off tests/cases/rings_sample.csv, a ring's slew or load lies outside its cell's tables, its IQ is more than 1 % off the Liberty's leakage or the 51-stage prediction more than 1 % off the direct run, or when a row there names an accuracy check.
 
 ## Tools
 
@@ -32,6 +34,6 @@ The main job runs flows/structures.tcl (the SPEF only), flows/library.tcl, flows
 
 ## Results
 
-reports/waveform.md gives the measured output edges, the chosen driver waveform and its scatter, the pin capacitance, the chains with the straight-ramp and the driver-waveform Liberty, and the kit median before and after; reports/library-CORNER.md gives each corner's ranges against the kit's max_capacitance, the grids, the step halving, the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C of record and C with the kit's rules, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result; reports/closed-form.md gives each structure's extracted R and C beside its closed form and 2-D solution, the kit's rules' C beside it, the errors per family, the sidewall fit per layer, Magic's rules against the ITF, and the misses; reports/reduction.md gives each structure's moments, pi model, Elmore delay, Ceff for sg13g2_inv_1 and shielding ratio, OpenSTA's Ceff on the full and the reduced SPEF, and the ngspice playback. doc/guide.rst gives CI's minutes on 2 cores.
+reports/waveform.md gives the measured output edges, the chosen driver waveform and its scatter, the pin capacitance, the chains with the straight-ramp and the driver-waveform Liberty, and the kit median before and after; reports/library-CORNER.md gives each corner's ranges against the kit's max_capacitance, the grids, the step halving, the verdict, the kit median error and the ngspice run count of the last main job; reports/structures.md gives every structure's geometry, sections, R, C of record and C with the kit's rules, Elmore delay, resistance ratio for sg13g2_inv_1 and DRC result; reports/closed-form.md gives each structure's extracted R and C beside its closed form and 2-D solution, the kit's rules' C beside it, the errors per family, the sidewall fit per layer, Magic's rules against the ITF, and the misses; reports/reduction.md gives each structure's moments, pi model, Elmore delay, Ceff for sg13g2_inv_1 and shielding ratio, OpenSTA's Ceff on the full and the reduced SPEF, and the ngspice playback. reports/rings.md gives, per cell and corner, the rings' f, IA and IQ, IQ against the Liberty's leakage, the period against its estimate and the worst pi and lumped errors; the 51-stage prediction against its direct run; the step and section halving; the in-table check; text histograms of the pi and lumped loads' errors against the full RC; the wire-to-driver resistance ratio of every structure, cell and corner; and every ring's f and IA. doc/guide.rst gives CI's minutes on 2 cores.
 
 More: doc/guide.rst (user guide), doc/design_review.rst (the project's review table).

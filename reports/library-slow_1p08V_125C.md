@@ -1,6 +1,6 @@
 # Library at slow_1p08V_125C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 142b008 on 2026-12-20 on 8 cores. Every figure below comes from that run: process ss, 1.08 V, 125 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores. Every figure below comes from that run: process ss, 1.08 V, 125 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -57,10 +57,10 @@ A job is reused when an earlier run left its results for the very same deck; the
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 0 |
-| reused: finished before, or a point that two uses share | 7376 |
-| process time, summed | 0 s |
-| wall time of char_library | 157 s |
+| started | 7291 |
+| reused: finished before, or a point that two uses share | 85 |
+| process time, summed | 3540 s |
+| wall time of char_library | 576 s |
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 142b008 on 2026-12-20 on 8 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -57,10 +57,10 @@ A job is reused when an earlier run left its results for the very same deck; the
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 0 |
-| reused: finished before, or a point that two uses share | 7190 |
-| process time, summed | 0 s |
-| wall time of char_library | 156 s |
+| started | 7105 |
+| reused: finished before, or a point that two uses share | 85 |
+| process time, summed | 3620 s |
+| wall time of char_library | 576 s |
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Reduction of the shuttle's nets
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 142b008 on 2026-12-20 on 8 cores; the reduction and its checks took 0.7 minutes, with 0 ngspice runs and 452 finished runs of earlier jobs reused. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores; the reduction and its checks took 0.9 minutes, with 452 ngspice runs and 0 finished runs of earlier jobs reused. Every figure below comes from that run.
 
 | Step | Rule |
 |---|---|

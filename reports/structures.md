@@ -1,6 +1,6 @@
 # Shuttle structures
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 142b008 on 2026-12-20 on 8 cores; drawing, DRC and extraction took 1.3 minutes. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores; drawing, DRC and extraction took 0.7 minutes. Every figure below comes from that run.
 
 | Step | Tool | Result |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Driver waveform at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 142b008 on 2026-12-20 on 8 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
 
 Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform broscil_gate, scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml.
 

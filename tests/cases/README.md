@@ -12,3 +12,4 @@ Inputs that the project writes for its tests.
 | chain.v | chain.test | eight stages, sg13g2_inv_1 and sg13g2_nand2_2 in turn, each B tied high, for OpenSTA |
 | chain.sp | chain.test | the same eight stages as an ngspice deck template: a load on every stage output, the input in the driver waveform rising then falling, and each stage's delay and slew on both edges |
 | broscil_ramp_typ_1p20V_25C.lib | the main job's waveform report | the Liberty that the main job at 6e5c268 wrote with a straight-ramp input (commit 9905ecf), kept as the chains' before case |
+| rings_sample.csv | flows/rings.tcl in CI | f, IA and IQ of CI's sample of rings, written by the main job's ring flow; CI simulates the same rings and compares within 0.1 % |
