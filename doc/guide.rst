@@ -1129,7 +1129,46 @@ out, no ring runs there. Wire parasitics are the kit's typical stack at every
 corner, and the kit's ITF has no temperature coefficient, so wire resistance
 does not follow temperature.
 
-@RINGFIGURES@
+Figures
+~~~~~~~
+
+``bin/broscil flows/rings.tcl -report``, run at commit 1ba6c66 on 8 cores
+after the main job at f93a781 had written the libraries, wrote
+reports/rings.md and tests/cases/rings_sample.csv. Its 1,476 rings (six cells
+at three corners on 27 structures with three load models and on structure
+0), six direct 51-stage rings and 36 halving runs, 1,518 ngspice runs in all,
+took 59.4 minutes, 19,130 s of process time summed. In that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - measured period over its estimate
+     - 0.901 (sg13g2_buf_4 at fast_1p32V_m40C) to 1.099 (sg13g2_inv_1 at
+       fast_1p32V_m40C)
+   * - stage edges checked against the tables
+     - 11,088, none outside
+   * - IQ against the Liberty's leakage
+     - within 0.060 % (sg13g2_inv_1 at typ_1p20V_25C)
+   * - 51-stage prediction against the direct run on structure 11
+     - within 0.050 % in f (sg13g2_mux2_1) and 0.035 % in IA
+   * - half the step
+     - at most 0.032 % in f and IA (sg13g2_buf_4 on structure 17)
+   * - twice the sections
+     - at most 0.0016 %
+   * - pi load against the full RC, f
+     - 0 to 19.4 % fast (sg13g2_buf_4 at fast_1p32V_m40C on structure 1)
+   * - lumped load against the full RC, f
+     - 0 to 159 % fast (the same ring)
+
+The main job at f93a781 ran 1,482 rings (1,282 runs, the rest finished by
+trials) in 48.4 minutes, with reltol 1e-4 and no guess for the operating
+point. It stopped on the IQ of three plate rings at fast_1p32V_m40C (a wrong
+operating point, up to 193 uA where the leakage is 1.1 nA) and on
+sg13g2_mux2_1's step halving on structure 9 (0.073 % in IA); the deck now
+guides the operating point and runs at reltol 1e-5, and the ring flow was run
+again on its own.
 
 Tests
 -----
