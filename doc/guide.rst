@@ -1133,11 +1133,13 @@ Figures
 ~~~~~~~
 
 ``bin/broscil flows/rings.tcl -report``, run at commit 1ba6c66 on 8 cores
-after the main job at f93a781 had written the libraries, wrote
-reports/rings.md and tests/cases/rings_sample.csv. Its 1,476 rings (six cells
-at three corners on 27 structures with three load models and on structure
-0), six direct 51-stage rings and 36 halving runs, 1,518 ngspice runs in all,
-took 59.4 minutes, 19,130 s of process time summed. In that run:
+after the main job at f93a781 had written the libraries, ran 1,476 rings (six
+cells at three corners on 27 structures with three load models and on
+structure 0), six direct 51-stage rings and 36 halving runs, 1,518 ngspice
+runs in all, in 59.4 minutes, 19,130 s of process time summed. After a change
+to the report's wording alone, the same command at commit 96910b1 wrote
+reports/rings.md and tests/cases/rings_sample.csv again from those finished
+runs, starting none (6.1 minutes on 6 cores). In those runs:
 
 .. list-table::
    :header-rows: 1

@@ -1,13 +1,13 @@
 # Rings of the shuttle
 
-This report was written by `bin/broscil flows/rings.tcl -report`, run at commit 1ba6c66 on 2026-12-21 on 8 cores. The ring step took 59.4 minutes: 1518 ngspice runs, and 0 finished runs of earlier jobs reused, 19130 s of process time summed. Every figure below comes from that run.
+This report was written by `bin/broscil flows/rings.tcl -report`, run at commit 96910b1 on 2026-12-21 on 6 cores. The ring step took 6.1 minutes: 0 ngspice runs, and 1518 finished runs of earlier jobs reused, 0 s of process time summed. Every figure below comes from that run.
 
 | Part | What was run |
 |---|---|
 | ring | 11 stages: sg13g2_nand2_2 (A in the ring, B the enable) and 10 stages of the cell under test, each driving one copy of the structure's load, whose far end is the next stage's input; side inputs tied as in the cell table: sg13g2_inv_1 A; sg13g2_nand2_2 A with B=1; sg13g2_nor2_1 A with B=0; sg13g2_a21oi_1 A1 with A2=1 B1=0; sg13g2_mux2_1 A0 with A1=0 S=0; sg13g2_buf_4 A |
 | supplies | one source a stage, which also holds its tied inputs; IA is the charge of all stages over the measured periods, IQ the operating point with the enable low. A stage's own IQ holds the gate current of the next stage's input, so only the ring's total is compared with the Liberty's leakage |
 | window | the enable rises at 10 ps; 4 rising mid-swing crossings of the far end that feeds the NAND: the first ends the start, then 1 settling and 2 measured periods; the window holds them at 3.0 times the estimated period, 12.5 estimated periods, but the transient stops at the end of the estimated period in which the count is met |
-| estimate | each stage's delay from Broscil's Liberty of the corner at its Ceff (Thevenin driver on the pi with the next pin) and input slew, plus the wire's Elmore delay; the slews go round the ring three times |
+| estimate | each stage's delay from Broscil's Liberty of the corner at its input slew and Ceff, plus the wire's Elmore delay, over both edges of every stage; the slews go round the ring three times at the total C, Ceff is taken once for each kind of stage (the Thevenin driver on the pi with the next input), and the slews go round three times more; each load model is estimated as the ring holds it |
 | step | 1/800 of the estimated period, or 1/20 of the fastest estimated stage transition if less; checked against the plan's bound of 1/400 of the estimated and of the measured period; Gear integration, trtol 1, reltol 1e-5 |
 | stage figures | each stage's delay from its input pin to its far end and to its own output pin, and the slews at its input, output pin and far end (20 to 80 %), by its output's edge, from one measured period |
 | load models | full: Broscil's SPEF of record; pi: its O'Brien and Savarino pi, near capacitor at the driver; lumped: its total C at the driver; none: structure 0 |
