@@ -1378,30 +1378,32 @@ that the machine's tools are there, measures the driver waveform again,
 rebuilds each corner's sample on the committed grids, draws and checks every
 structure, fits the sidewall rules and extracts every structure with them
 and with the kit's, checks each against its closed form and 2-D solution,
-reduces
-every net and checks the reduction against OpenSTA and ngspice, runs the
-tests (the chain test among them), runs
-``signoff run signoff/broscil.toml`` (which plants both faults of
-tests/faults/) and prints signoff/pending. It fails on a driver waveform
-that differs from the committed one, a test failure (a chain path more than
-10 % off ngspice among them), a missed check of the reduction, a closed-form
-or reduction miss that signoff/pending does not list, a signoff verdict
-other than PASS or OPEN, or a pending row that names an accuracy check.
+reduces every net and checks the reduction against OpenSTA and ngspice,
+simulates the sample of rings and the direct 51-stage ring of sg13g2_inv_1
+and compares them with tests/cases/rings_sample.csv, runs the tests (the
+chain test among them), runs ``signoff run signoff/broscil.toml`` (which
+plants both faults of tests/faults/) and prints signoff/pending. It fails on
+a driver waveform that differs from the committed one, a test failure (a
+chain path more than 10 % off ngspice among them), a missed check of the
+reduction or of the rings, a closed-form or reduction miss that
+signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
+a pending row that names an accuracy check.
 
-On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-da18982 with an empty HOME and a copy of shared/ beside it, 2026-12-20), it
-took 25.9 minutes: 777 tests passed and signoff ended SIGNOFF PASS,
-both planted faults caught. The library flow alone (``bin/broscil
-flows/library.tcl``: the cell netlists, the waveform measurement and the
-three samples, 2,887 characterisation runs), run the same way from a fresh
-clone of da18982 on two other cores, took 15.6 minutes. Run times on this
-machine vary by a minute or more from run to run.
+On 2 cores (``taskset -c 2,3 bash .ci/run`` in a fresh clone of commit
+f186b70 with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
+took 23.9 minutes: 814 tests passed and signoff ended SIGNOFF PASS, both
+planted faults caught, and the seven sample rings matched the committed
+figures within 0.1 %. A fresh clone of 4ee5375, run the same way on cores 0
+and 1 at the same time, took 23.4 minutes with the same results. Run times on
+this machine vary by a minute or more from run to run; the first runs of
+2026-12-20, on a busier machine, took 25.9 to 31.1 minutes before the rings.
 
-The main job's characterisation of the six cells at the three corners, at
-commit e46d011 on 8 cores, made 20,795 ngspice runs (7,077 at typ_1p20V_25C,
-7,263 at slow_1p08V_125C and 6,455 at fast_1p32V_m40C), and the shuttle's
-ranges 1,785 more (476 chains a corner, with the estimate and capacitance
-runs of the inputs; their leakage runs were finished by an earlier run), in
-about 40 minutes from its start to the last library. A main job that finds every job finished, as the one at 142b008
-that wrote the committed libraries and reports did, takes about 24
-minutes, most of it the structure flow, run twice, and ``signoff run``.
+The main job at commit f93a781 on 8 cores, from an empty build/, made 20,879
+characterisation runs (7,105 at typ_1p20V_25C, 7,291 at slow_1p08V_125C and
+6,483 at fast_1p32V_m40C) with the shuttle's ranges, ran the structures and
+the reduction, and ran 1,282 ring runs in 94.6 minutes; its ring phase took
+48.4 minutes and stopped on four checks that the ring deck now meets (see
+Rings). A main job that finds every job finished takes about 24 minutes
+(measured at 142b008), most of it the structure flow, run twice, and
+``signoff run``, plus about 6 minutes for the ring flow's estimates and
+report (measured at 96910b1).
