@@ -95,10 +95,10 @@ set table_points 0
 foreach corner [lsort -unique [lmap ring $reference {dict get $ring corner}]] {
     set library [::broscil::libread::read liberty/broscil_$corner.lib]
     set group [lmap ring $reference {expr {[dict get $ring corner] eq $corner ? $ring : [continue]}}]
+    set vdd [lindex [dict get $corners $corner] 1]
     lappend table_misses {*}[check_ring_tables $group $library]
     foreach ring $group {
         incr table_points [expr {2 * [dict get $ring count]}]
-        set vdd [lindex [dict get $corners $corner] 1]
         lappend leakage [dict merge [dict create cell [dict get $ring cell] corner $corner structure [dict get $ring structure]] \
             [::broscil::rings::leakage $ring $library $vdd]]
     }

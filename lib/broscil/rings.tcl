@@ -184,9 +184,9 @@ proc ::broscil::rings::model_net {model wire} {
 # the driver's R times C alone is 5 to 11 times low (design review RV-2). Slews go round
 # the ring three times from the first index at the total C; Ceff is then taken once for
 # each kind of stage at the slews reached, and the slews go round three more times. Each
-# far-end slew is the table's transition widened by ln 4 times the Elmore delay. The estimate only sizes the window and the step,
-# so a slew past a table's index is held at its end here; the measured slews are checked
-# against the tables after the run. Returns the period and the fastest stage transition in
+# far-end slew is the table's transition widened by ln 4 times the Elmore delay. The
+# estimate only sizes the window and the step, so a slew past a table's index is held at
+# its end here; the measured slews are checked against the tables after the run. Returns the period and the fastest stage transition in
 # ns, and each stage's Ceff and total C of each output edge in fF.
 proc ::broscil::rings::estimate {library cases net pins name} {
     set count [llength $cases]
@@ -206,10 +206,11 @@ proc ::broscil::rings::estimate {library cases net pins name} {
                 set pin [dict get $pins [dict get $next cell] [dict get $next related] $edge]
                 set reduced [::broscil::reduce::net $net [list $load_pin $pin]]
                 set model [dict get $reduced pi]
+                set total [expr {[dict get $model near] + [dict get $model far]}]
                 dict set entry $edge driver [::broscil::reduce::driver $library [dict get $case cell] [dict get $case output] [dict get $case related] $edge]
                 dict set entry $edge model $model
-                dict set entry $edge total [expr {[dict get $model near] + [dict get $model far]}]
-                dict set entry $edge ceff [expr {[dict get $model near] + [dict get $model far]}]
+                dict set entry $edge total $total
+                dict set entry $edge ceff $total
                 dict set entry $edge elmore [expr {1e-3 * [dict get $reduced moments elmore $load_pin]}]
             }
             dict set shared $key $entry
@@ -709,12 +710,14 @@ proc ::broscil::simulate_rings {args} {
     }
     return $rings
 }
+
 # Check that every slew and load of a ring's stages lies inside its cell's tables
 # Each stage's measured input slew, and its Ceff and total C, of each output edge against
 # the indices of its arc's delay and transition tables (design review DR-2, RV-4); the
 # enable NAND is a stage too. Returns one miss a value outside, as a dict.
 proc ::broscil::check_ring_tables {rings library} {
     set misses {}
+    set indices [dict create]
     foreach ring $rings {
         set cases [rings::stage_cases [rings::ring_case [dict get $ring cell]] [dict get $ring count]]
         set index 0
@@ -724,16 +727,17 @@ proc ::broscil::check_ring_tables {rings library} {
                     ceff index_2 [expr {1e-3 * [dict get $loads $edge ceff]}] \
                     total index_2 [expr {1e-3 * [dict get $loads $edge total]}]]
                 foreach table [list cell_$edge ${edge}_transition] {
-                    set found [libread::table $library [dict get $case cell] [dict get $case output] [dict get $case related] $table]
+                    set key [list [dict get $case cell] [dict get $case output] [dict get $case related] $table]
+                    if {![dict exists $indices $key]} {
+                        dict set indices $key [libread::table $library {*}$key]
+                    }
                     foreach {what axis value} $values {
-                        set indices [dict get $found $axis]
-                        set first [lindex $indices 0]
-                        set last [lindex $indices end]
-                        set tolerance [expr {1e-9 * ($last - $first)}]
-                        if {$value < $first - $tolerance || $value > $last + $tolerance} {
+                        set index_values [dict get $indices $key $axis]
+                        if {![table::inside $index_values $value]} {
                             lappend misses [dict create structure [dict get $ring structure] cell [dict get $ring cell] \
                                 corner [dict get $ring corner] load [dict get $ring load] stage $index stage_cell [dict get $case cell] \
-                                edge $edge table $table what $what value $value first $first last $last]
+                                edge $edge table $table what $what value $value \
+                                first [lindex $index_values 0] last [lindex $index_values end]]
                         }
                     }
                 }

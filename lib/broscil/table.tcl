@@ -9,11 +9,8 @@ proc ::broscil::table::interval {index value name} {
     if {$count < 2} {
         ::broscil::fail "table $name: index '$index' needs at least two values" TABLE
     }
-    set first [lindex $index 0]
-    set last [lindex $index end]
-    set tolerance [expr {1e-9 * ($last - $first)}]
-    if {$value < $first - $tolerance || $value > $last + $tolerance} {
-        ::broscil::fail "table $name: $value lies outside the index $first to $last" TABLE
+    if {![inside $index $value]} {
+        ::broscil::fail "table $name: $value lies outside the index [lindex $index 0] to [lindex $index end]" TABLE
     }
     for {set position 0} {$position < $count - 2} {incr position} {
         if {$value <= [lindex $index $position+1]} {
@@ -21,6 +18,15 @@ proc ::broscil::table::interval {index value name} {
         }
     }
     return $position
+}
+
+# Tell whether a value lies inside an index
+# A value within a billionth of the index's span past either end counts as inside.
+proc ::broscil::table::inside {index value} {
+    set first [lindex $index 0]
+    set last [lindex $index end]
+    set tolerance [expr {1e-9 * ($last - $first)}]
+    return [expr {$value >= $first - $tolerance && $value <= $last + $tolerance}]
 }
 
 # Interpolate a table bilinearly
