@@ -39,14 +39,15 @@ proc made_up_sidewall {} {
         lassign [::broscil::closed::magic_sidewall $layer] value kit_offset
         set offset [expr {round($kit_offset / 0.01) * 0.01}]
         lassign [::broscil::structure::rules $layer] width minimum
-        set factors {1.5 3 6 10}
+        set factors {1.25 1.5 3 5}
         set spacings [lmap factor $factors {expr {$factor * $minimum}}]
         set couplings [lmap spacing $spacings {expr {0.6 * $value / ($spacing + $offset)}}]
         set fit [::broscil::sidewall::fit $spacings $couplings $minimum]
         set kit [::broscil::sidewall::errors $spacings $couplings $value $kit_offset]
         dict set sidewall $layer [dict merge $fit [dict create layer $layer width $width minimum $minimum factors $factors \
             spacings $spacings couplings $couplings kit_value $value kit_offset $kit_offset kit_values [dict get $kit values] \
-            kit_errors [dict get $kit errors] kit_worst [dict get $kit worst] kit_worst_spacing [dict get $kit worst_spacing]]]
+            kit_errors [dict get $kit errors] kit_worst [dict get $kit worst] kit_worst_spacing [dict get $kit worst_spacing] \
+            scope {{0.5 0.21 120.0 100.0 -0.1667} {0.5 3.2 10.0 10.5 0.05}}]]
     }
     return $sidewall
 }
@@ -420,7 +421,13 @@ test closedform-7.4 {the report sets the kit's rules' C and error beside the rec
     set reference [dict get $row capacitance solved]
     set kit_error [format "%+.1f %%" [expr {100.0 * (33.0 / $reference - 1.0)}]]
     list [expr {[string first "| 33.00 | $kit_error |" $text] > 0}] [regexp {## Sidewall rules} $text] \
-        [regexp {\| Metal1 \| 0.27, 0.54, 1.08, 1.8 \| [^\n]*\| 28.735 \| -0.057 \(-0.05\) \|} $text]
+        [regexp {\| Metal1 \| 0.225, 0.27, 0.54, 0.9 \| [^\n]*\| 28.735 \| -0.057 \(-0.05\) \|} $text]
+} -result {1 1 1}
+
+test closedform-7.5 {the report gives the fit's spacings, the extrapolation to the minimum and the rule's scope} -body {
+    list [regexp {at 1.25, 1.5, 3 and 5 times the minimum spacing} $text] \
+        [regexp {an extrapolation 20 % below the nearest fit point, 1.25 times the minimum} $text] \
+        [regexp {\| Metal2 \| 0.5 \| 0.21 \| 120.00 \| 100.00 \| -16.7 % \|} $text]
 } -result {1 1 1}
 
 puts "closedform.test: plates, junctions and suspects"
@@ -484,7 +491,7 @@ test closedform-8.6 {coupled lines point at the record's sidewall rule at their 
     alone 9 -family coupled -layer Metal1 -spacing_factor 4 -runs 2 -run_length 20
     set rules [::broscil::closed::magic_rules $stack $sidewall]
     ::broscil::closed::suspect [miss_row s09 coupled Metal1 substrate 0.72 0.2] $rules
-} -result {Magic's sidewall rule at 0.72 um -35 %, fitted as value / (spacing + offset) at 1.5 to 10 times the minimum spacing}
+} -result {Magic's sidewall rule at 0.72 um -35 %, fitted as value / (spacing + offset) at 1.25, 1.5, 3 and 5 times the minimum spacing}
 
 test closedform-8.7 {a sidewall rule holds the record's and the kit's values} -body {
     # Kit: 28.735 / (0.72 - 0.05) = 42.888 aF/um, the offset as Magic applies it;

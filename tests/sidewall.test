@@ -89,34 +89,68 @@ test sidewall-1.5 {the worst error is the largest by size, in both orders} -body
         [worst_of {0.3 0.6} {0.05 -0.02}] [worst_of {0.6 0.3} {-0.02 0.05}]
 } -result {{-0.0500 0.6} {-0.0500 0.6} {0.0500 0.3} {0.0500 0.3}}
 
-test sidewall-1.6 {a fit with one spacing is refused} -body {
-    ::broscil::sidewall::fit {0.63} {75.0} 0.21
-} -returnCodes error -result {sidewall fit: needs at least two spacings, not 1}
+test sidewall-1.6 {a fit with two spacings is refused} -body {
+    ::broscil::sidewall::fit {0.63 1.26} {75.0 36.59} 0.21
+} -returnCodes error -result {sidewall fit: needs at least three spacings, not 2}
+
+test sidewall-1.6b {three made-up points of 42.211 / (s + 0.16) at Metal2: the fit within 0.5 % of the closed form} -body {
+    # At 1.25, 1.5 and 3 times 0.21 um. Two points of value / (s + offset) give
+    # offset = (c2 s2 - c1 s1) / (c1 - c2) and value = c1 (s1 + offset).
+    set spacings {0.2625 0.315 0.63}
+    lassign [rule_points 42.211 0.16 $spacings] c1 - c3
+    lassign $spacings s1 - s3
+    set offset [expr {($c3 * $s3 - $c1 * $s1) / ($c1 - $c3)}]
+    set value [expr {$c1 * ($s1 + $offset)}]
+    set fit [::broscil::sidewall::fit $spacings [rule_points 42.211 0.16 $spacings] 0.21]
+    puts [format "  closed form %.4f / (s + %.4f), fit %.4f / (s + %.4f)" $value $offset [dict get $fit value] [dict get $fit offset]]
+    list [expr {abs([dict get $fit value] / $value - 1.0) < 0.005}] [expr {abs([dict get $fit offset] / $offset - 1.0) < 0.005}]
+} -result {1 1}
 
 test sidewall-1.7 {a spacing just below the minimum is refused} -body {
-    ::broscil::sidewall::fit {0.2099 0.63} {160.0 75.0} 0.21
+    ::broscil::sidewall::fit {0.2099 0.63 1.26} {160.0 75.0 36.59} 0.21
 } -returnCodes error -result {sidewall fit: spacing 0.2099 um lies below the minimum, 0.21 um}
 
 test sidewall-1.8 {a spacing at the minimum is taken} -body {
-    set fit [::broscil::sidewall::fit {0.21 0.63} [rule_points 45.0 -0.03 {0.21 0.63}] 0.21]
+    set fit [::broscil::sidewall::fit {0.21 0.63 1.26} [rule_points 45.0 -0.03 {0.21 0.63 1.26}] 0.21]
     format %.4f [dict get $fit value]
 } -result {45.0000}
 
 test sidewall-1.9 {a garbled coupling is refused} -body {
-    ::broscil::sidewall::fit {0.315 0.63} {abc 75.0} 0.21
+    ::broscil::sidewall::fit {0.315 0.63 1.26} {abc 75.0 36.59} 0.21
 } -returnCodes error -match glob -result {sidewall fit: spacing '0.315' with coupling 'abc' is not a pair*}
 
 test sidewall-1.10 {couplings that grow with spacing have no fit} -body {
     ::broscil::sidewall::fit {0.315 0.63 1.26} {20.0 30.0 40.0} 0.21
 } -returnCodes error -match glob -result {sidewall fit: the best offset lies at the edge of its search*}
 
-test sidewall-1.11 {a fit at a spacing the shuttle draws is refused (XR-2)} -body {
-    ::broscil::fit_sidewall_rules -layers Metal2 -factors {1.5 2 6}
-} -returnCodes error -result {fit_sidewall_rules: the shuttle draws coupled lines at 2 times the minimum spacing, so the fit may not use it (XR-2)}
+::broscil::structure::clear
+namespace eval ::broscil [list source [file join $test_root structures shuttle.tcl]]
+
+test sidewall-1.11 {each factor the shuttle draws is refused (XR-2)} -body {
+    lmap factor {1 2 4} {
+        catch {::broscil::sidewall::check_factors [list 1.5 $factor 3]} message
+        set message
+    }
+} -result {{fit_sidewall_rules: the shuttle draws coupled lines at 1 times the minimum spacing, so the fit may not use it (XR-2)} {fit_sidewall_rules: the shuttle draws coupled lines at 2 times the minimum spacing, so the fit may not use it (XR-2)} {fit_sidewall_rules: the shuttle draws coupled lines at 4 times the minimum spacing, so the fit may not use it (XR-2)}}
+
+test sidewall-1.11b {1.25 times the minimum spacing is taken} -body {
+    ::broscil::sidewall::check_factors {1.25 1.5 3 5}
+} -result {}
 
 test sidewall-1.12 {a fit below the minimum spacing is refused} -body {
     ::broscil::fit_sidewall_rules -layers Metal2 -factors {0.9 3 6}
 } -returnCodes error -result {fit_sidewall_rules: spacing factor '0.9' is not a number of at least 1}
+
+test sidewall-1.13 {a fit on two spacing factors is refused} -body {
+    ::broscil::fit_sidewall_rules -layers Metal2 -factors {1.25 3}
+} -returnCodes error -result {fit_sidewall_rules: the spacing factors '1.25 3' are not a list of three or more}
+
+test sidewall-1.14 {garbled spacing factors are refused} -body {
+    # The second list opens a brace that it never closes.
+    set garbled "1.25 [format %c 123]3 5"
+    list [catch {::broscil::fit_sidewall_rules -layers Metal2 -factors {1.25 x 3}} first] $first \
+        [catch {::broscil::fit_sidewall_rules -layers Metal2 -factors $garbled} second] [string match "*'$garbled' are not a list of three or more" $second]
+} -result {1 {fit_sidewall_rules: spacing factor 'x' is not a number of at least 1} 1 1}
 
 puts "sidewall.test: the technology writer"
 
@@ -188,8 +222,6 @@ test sidewall-2.9 {a rule without a value fails} -body {
 puts "sidewall.test: Magic on a Metal2 pair, second computation"
 
 # Fit Metal2 and extract pairs with the written and the kit's technology
-::broscil::structure::clear
-namespace eval ::broscil [list source [file join $test_root structures shuttle.tcl]]
 set fitted [::broscil::fit_sidewall_rules -layers Metal2]
 set fitted_tech [dict get [::broscil::write_magic_tech -rules $fitted [file join $scratch fitted]] tech]
 set fit [dict get $fitted Metal2]
@@ -235,13 +267,25 @@ test sidewall-3.5 {check_magic_tech passes the written rules and reports each pa
 } -result {0.21 1 1}
 
 test sidewall-3.6 {check_magic_tech fails a technology that does not hold the fit} -body {
+    # 40 / (0.21 + 0.24) against about 42.2 / (0.21 + 0.16): 22 % less coupling
     set other [dict get [::broscil::write_magic_tech -rules [dict create Metal2 {value 40.0 offset 0.24}] [file join $scratch other]] tech]
     ::broscil::check_magic_tech -rules $fitted -tech $other [file join $scratch check-other]
-} -returnCodes error -match glob -result {check_magic_tech: Magic couples the Metal2 record pair at 0.21 um with * fF, -1*.* % off the rule's * fF; it does not read the rule as fitted}
+} -returnCodes error -match glob -result {check_magic_tech: Magic couples the Metal2 record pair at 0.21 um with * fF, -2?.?? % off the rule's * fF; it does not read the rule as fitted}
 
-test sidewall-3.7 {the fit takes 1.5, 3, 6 and 10 minimum spacings} -body {
+test sidewall-3.7 {the fit takes 1.25, 1.5, 3 and 5 minimum spacings} -body {
     puts "  Metal2: [format %.3f [dict get $fit value]] aF / (s [format %+.2f [dict get $fit offset]] um), errors [lmap error [dict get $fit errors] {format %+.2f%% [expr {100 * $error}]}]"
     lmap spacing [dict get $fit spacings] {format %g $spacing}
-} -result {0.315 0.63 1.26 2.1}
+} -result {0.2625 0.315 0.63 1.05}
+
+test sidewall-3.8 {an isolated pair's coupling at 0.21 um against the parallel plate of its facing sides} -body {
+    # Metal2 is 0.49 um thick in oxide of 4.1: 8.854 aF/um * 4.1 * 0.49 / 0.21 = 84.7 aF/um
+    # between the faces alone; fringe adds to it, and twice the plate would mean both sides counted.
+    set row [lindex [dict get $fit scope] 0]
+    lassign $row width spacing coupling rule error
+    set conductor [::broscil::itf::conductor [::broscil::kit_stack] Metal2]
+    set plate [expr {8.854 * 4.1 * [dict get $conductor thickness] / $spacing}]
+    puts [format "  0.5 um pair at %g um: %.2f aF/um, faces alone %.2f aF/um, fitted rule %+.1f %%" $spacing $coupling $plate [expr {100.0 * $error}]]
+    list $width $spacing [expr {$coupling / $plate > 1.0 && $coupling / $plate < 2.0}] [format %.4f [expr {($rule - $coupling) / $coupling - $error}]]
+} -result {0.5 0.21 1 0.0000}
 
 cleanupTests

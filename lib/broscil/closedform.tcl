@@ -858,7 +858,7 @@ proc ::broscil::closed::magic_rules {stack sidewall} {
                 magic [expr {[dict get $fitted value] / ($space + [dict get $fitted offset])}] \
                 kit [expr {$kit_value / ($space + $kit_offset)}] \
                 reference [expr {1000.0 * [dict get [solve $stack $key] coupling]}] \
-                unit "aF/um" source "2-D coupling per side in the alternating section"]
+                unit "aF/um" source "2-D coupling per side in the alternating section" factors [dict get $fitted factors]]
         }
     }
 
@@ -866,6 +866,15 @@ proc ::broscil::closed::magic_rules {stack sidewall} {
     return [lmap rule $rules {
         expr {[dict exists $rule kit] ? $rule : [dict replace $rule kit [dict get $rule magic]]}
     }]
+}
+
+# Write spacing factors as a phrase
+proc ::broscil::closed::factor_text {factors} {
+    set words [lmap factor $factors {format %g $factor}]
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 # Name the side suspected of a capacitance miss
@@ -887,8 +896,10 @@ proc ::broscil::closed::suspect {row rules} {
         }
     }
     set found {}
+    set matched {}
     foreach rule $rules {
         if {[dict get $rule layer] eq [dict get $row layer] && [dict get $rule tag] in $tags} {
+            lappend matched $rule
             set change [expr {([dict get $rule magic] - [dict get $rule reference]) / [dict get $rule reference]}]
             lappend found [format "Magic's %s %+.0f %%" [dict get $rule rule] [expr {100.0 * $change}]]
         }
@@ -901,7 +912,7 @@ proc ::broscil::closed::suspect {row rules} {
         append text "; Magic's fringe shielding between the net's own [expr {[dict get $row family] eq "comb" ? "fingers" : "folds"}]"
     }
     if {[dict get $row family] eq "coupled"} {
-        append text ", fitted as value / (spacing + offset) at 1.5 to 10 times the minimum spacing"
+        append text ", fitted as value / (spacing + offset) at [factor_text [dict get [lindex $matched 0] factors]] times the minimum spacing"
     }
     if {[dict get $row layer] eq "Metal1" && $under eq "substrate" && [dict get $row family] ne "coupled"} {
         append text "; open: which side of the ITF's Trench layer the substrate lies"
@@ -1026,7 +1037,9 @@ proc ::broscil::write_closed_form_report {args} {
 
     # Show the sidewall fit
     lappend lines "## Sidewall rules" ""
-    lappend lines "Magic couples facing edges of one layer at value / (spacing + offset) aF per um. For each layer, Broscil's rule is fitted by least squares in relative error to the coupling per side of the 2-D solution of the shuttle's alternating section: minimum-width signal and ground lines over the substrate, at 1.5, 3, 6 and 10 times the minimum spacing. The shuttle draws coupled lines at 1, 2 and 4 times the minimum, which the fit never sees; the structures above judge it there (design review XR-1, XR-2). Only the nominal sidewall lines of Metal1 to Metal3 differ from the kit's rules in the technology this run wrote." ""
+    set factors [lsort -real -unique [concat {*}[lmap {layer fit} $sidewall {dict get $fit factors}]]]
+    set nearest [lindex $factors 0]
+    lappend lines "Magic couples facing edges of one layer at value / (spacing + offset) aF per um. For each layer, Broscil's rule is fitted by least squares in relative error to the coupling per side of the 2-D solution of the shuttle's alternating section: minimum-width signal and ground lines over the substrate, at [closed::factor_text $factors] times the minimum spacing. The shuttle draws coupled lines at 1, 2 and 4 times the minimum, which the fit never sees; the structures above judge it there (design review XR-1, XR-2). [format "The coupled lines at the minimum spacing are an extrapolation %.0f %% below the nearest fit point, %g times the minimum." [expr {100.0 * ($nearest - 1.0) / $nearest}] $nearest] Only the nominal sidewall lines of Metal1 to Metal3 differ from the kit's rules in the technology this run wrote." ""
     lappend lines "Magic truncates an offset toward zero to 0.01 um, and reads a negative one that lies on that grid one step nearer zero; the fit takes its offset on the grid, the written file holds it half a step further out, and the kit's offsets are applied as Magic reads them (in brackets)." ""
     lappend lines "| Layer | Fit spacings (um) | Fitted value (aF) | Fitted offset (um) | Worst error over the fit | Kit's value (aF) | Kit's offset (um) | Kit's worst error there |"
     lappend lines "|---|---|---|---|---|---|---|---|"
@@ -1062,6 +1075,18 @@ proc ::broscil::write_closed_form_report {args} {
             value [dict get $fit values] error [dict get $fit errors] kit [dict get $fit kit_values] kit_error [dict get $fit kit_errors] {
             lappend lines [format "| %s | %g | %g | %.2f | %.2f | %+.2f %% | %.2f | %+.1f %% |" $layer $spacing $factor $coupling \
                 $value [expr {100.0 * $error}] $kit [expr {100.0 * $kit_error}]]
+        }
+    }
+    lappend lines ""
+
+    # Show the rule's scope
+    lappend lines "The rule is the shuttle's, not a general rule of the layer: it is fitted to minimum-width lines among grounded neighbours, and Magic applies it to facing edges whatever the width. Two isolated lines over the substrate, wider than the fit's, one at 1 V, solved in 2-D in this run, against the fitted rule:" ""
+    lappend lines "| Layer | Width (um) | Spacing (um) | 2-D coupling (aF/um) | Fitted rule (aF/um) | Rule's error |"
+    lappend lines "|---|---|---|---|---|---|"
+    dict for {layer fit} $sidewall {
+        foreach row [dict get $fit scope] {
+            lassign $row width spacing coupling rule error
+            lappend lines [format "| %s | %g | %g | %.2f | %.2f | %+.1f %% |" $layer $width $spacing $coupling $rule [expr {100.0 * $error}]]
         }
     }
     lappend lines ""

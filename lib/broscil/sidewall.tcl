@@ -5,8 +5,8 @@ namespace eval ::broscil {
 }
 
 namespace eval ::broscil::sidewall {
-    # Fit spacings in minimum spacings; the shuttle draws 1, 2 and 4 (design review XR-2)
-    variable factors {1.5 3 6 10}
+    # Fit spacings in minimum spacings; the shuttle draws 1, 2 and 4 (design review XR-2, SR-1)
+    variable factors {1.25 1.5 3 5}
     variable layers {Metal1 Metal2 Metal3}
 
     # Magic truncates a sidewall offset toward zero to a hundredth of a um, and reads a
@@ -18,6 +18,10 @@ namespace eval ::broscil::sidewall {
     # Pairs that check the written technology: 100 um lines at the minimum spacing
     variable pair_length 100.0
     variable pair_limit 0.005
+
+    # Pairs that show the rule's scope: isolated lines wider than the fit's, at two spacings
+    variable scope_width 0.5
+    variable scope_spacings {0.21 3.2}
 }
 
 # Fit Magic's sidewall rule to couplings per side
@@ -30,8 +34,9 @@ proc ::broscil::sidewall::fit {spacings couplings minimum} {
     if {[llength $spacings] != [llength $couplings]} {
         ::broscil::fail "sidewall fit: [llength $spacings] spacings against [llength $couplings] couplings"
     }
-    if {[llength $spacings] < 2} {
-        ::broscil::fail "sidewall fit: needs at least two spacings, not [llength $spacings]"
+    # Take three points at least, since two fit any value and offset exactly
+    if {[llength $spacings] < 3} {
+        ::broscil::fail "sidewall fit: needs at least three spacings, not [llength $spacings]"
     }
     if {![::broscil::is_number $minimum] || $minimum <= 0} {
         ::broscil::fail "sidewall fit: the minimum spacing '$minimum' is not a positive number"
@@ -130,15 +135,7 @@ proc ::broscil::fit_sidewall_rules {args} {
     }
     set layers [expr {[dict exists $options -layers] ? [dict get $options -layers] : $sidewall::layers}]
     set factors [expr {[dict exists $options -factors] ? [dict get $options -factors] : $sidewall::factors}]
-    set drawn [sidewall::drawn_factors]
-    foreach factor $factors {
-        if {![is_number $factor] || $factor < 1.0} {
-            fail "fit_sidewall_rules: spacing factor '$factor' is not a number of at least 1"
-        }
-        if {[lsearch -real $drawn $factor] >= 0} {
-            fail "fit_sidewall_rules: the shuttle draws coupled lines at $factor times the minimum spacing, so the fit may not use it (XR-2)"
-        }
-    }
+    sidewall::check_factors $factors
     set stack [kit_stack]
     set rules [dict create]
     foreach layer $layers {
@@ -154,15 +151,59 @@ proc ::broscil::fit_sidewall_rules {args} {
         set fit [sidewall::fit $spacings $couplings $minimum]
         lassign [closed::magic_sidewall $layer] kit_value kit_offset
         set kit [sidewall::errors $spacings $couplings $kit_value [sidewall::magic_offset $kit_offset]]
+        set scope [sidewall::scope $stack $layer [dict get $fit value] [dict get $fit offset]]
         dict set rules $layer [dict merge $fit [dict create layer $layer width $width minimum $minimum factors $factors \
             spacings $spacings couplings $couplings kit_value $kit_value kit_offset $kit_offset \
             kit_values [dict get $kit values] kit_errors [dict get $kit errors] \
-            kit_worst [dict get $kit worst] kit_worst_spacing [dict get $kit worst_spacing]]]
+            kit_worst [dict get $kit worst] kit_worst_spacing [dict get $kit worst_spacing] scope $scope]]
         say [format "fit_sidewall_rules: %s %.3f aF / (s %+.4f um), worst %+.2f %% at %g um; the kit's %.3f / (s %+.3f), worst %+.1f %%" \
             $layer [dict get $fit value] [dict get $fit offset] [expr {100.0 * [dict get $fit worst]}] [dict get $fit worst_spacing] \
             $kit_value $kit_offset [expr {100.0 * [dict get $kit worst]}]]
     }
     return $rules
+}
+
+# Compare a rule with isolated pairs wider than the fit's lines
+# Magic applies a layer's sidewall rule whatever the width, while the fit sees minimum-width
+# lines among grounded neighbours. Each pair is two lines of the scope width alone over the
+# substrate, one at 1 V; the coupling is the charge on the other. Returns rows
+# {width spacing coupling rule error}, couplings in aF/um.
+proc ::broscil::sidewall::scope {stack layer value offset} {
+    variable scope_width
+    variable scope_spacings
+    set margin [expr {$::broscil::closed::margin_heights * [dict get [::broscil::itf::conductor $stack $layer] top]}]
+    set rows {}
+    foreach spacing $scope_spacings {
+        set coupling [expr {1000.0 * [pair_coupling $stack $layer $scope_width $spacing $margin]}]
+        set rule [expr {$value / ($spacing + $offset)}]
+        lappend rows [list $scope_width $spacing $coupling $rule [expr {($rule - $coupling) / $coupling}]]
+    }
+    return $rows
+}
+
+# Solve the coupling of an isolated pair in fF/um
+proc ::broscil::sidewall::pair_coupling {stack layer width spacing margin} {
+    set near [expr {$margin + $width + $spacing}]
+    set lines [list [list driven 1.0 $margin [expr {$margin + $width}]] [list quiet 0.0 $near [expr {$near + $width}]]]
+    set section [::broscil::laplace::wire_section $stack -layer $layer -width [expr {$near + $width + $margin}] -lines $lines]
+    return [expr {-[dict get [::broscil::laplace::solve $section] charges quiet]}]
+}
+
+# Check the fit's spacing factors
+# Three or more numbers of at least 1, none of them a factor the shuttle draws.
+proc ::broscil::sidewall::check_factors {factors} {
+    if {![string is list $factors] || [llength $factors] < 3} {
+        ::broscil::fail "fit_sidewall_rules: the spacing factors '$factors' are not a list of three or more"
+    }
+    set drawn [drawn_factors]
+    foreach factor $factors {
+        if {![::broscil::is_number $factor] || $factor < 1.0} {
+            ::broscil::fail "fit_sidewall_rules: spacing factor '$factor' is not a number of at least 1"
+        }
+        if {[lsearch -real $drawn $factor] >= 0} {
+            ::broscil::fail "fit_sidewall_rules: the shuttle draws coupled lines at $factor times the minimum spacing, so the fit may not use it (XR-2)"
+        }
+    }
 }
 
 # List the spacing factors of the shuttle's coupled lines
