@@ -53,7 +53,7 @@ Section names in the Fix column are those of *Broscil architecture*.
      - For a 0.2 um Metal2 line at 0.21 um spacing, Sakurai and Tamaru give 0.117 fF/um a side, the bare parallel plate 0.085 and Magic's rule 0.232; at 4 times the spacing the formula falls below the parallel plate, as spacing over height (0.09 to 0.35) is outside its fitted range. A 15 % family bound would fail CI without saying which side is wrong.
      - medium
      - Each formula is used only inside its published range; a 2-D Laplace solution of the ITF cross-section is the reference for coupled lines (Closed-form check).
-     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um in closed form and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2), and in the main job that wrote reports/closed-form.md two coupled lines miss, each on signoff/pending as ``closed_form:NAME:capacitance``. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
+     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um in closed form and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2, SR-1), and in the main job at 73e95c9 that wrote reports/closed-form.md all nine coupled lines lie within -7.5 to +5.1 % of it. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
    * - DR-7
      - For sg13g2_inv_1 at 18.6 ps and 108 fF, C VDD^2 is 0.156 pJ against kit internal energies of about 0.002 pJ. Subtracting it on a falling output gives -0.154 pJ, fails signoff's factor of 1.35, and would make OpenSTA's ring IA about 40 times low.
      - medium
@@ -408,17 +408,17 @@ reader ran it.
      - The plan's case: a rule fitted on two isolated lines leaves Magic 8 to 15 % high on four of six Metal1 and Metal2 coupled sections, since one side of the alternating section couples about 10 % less.
      - high
      - Built. ``fit_sidewall_rules`` fits each layer's rule to the coupling per side of the shuttle's alternating section; the extraction with it is the extraction of record.
-     - The closed-form check through Magic with the fitted rules: seven of the nine coupled lines within 10 % of the 2-D solution in the structure flow's run; structures 10 and 13 miss (SR-1) and stand on signoff/pending.
+     - The closed-form check through Magic with the fitted rules: all nine coupled lines within 10 % of the 2-D solution (-7.5 to +5.1 %) in the main job at 73e95c9, after the refit of SR-1.
    * - XR-2
      - The plan's case: fitted to the solver, the coupled lines would pass by construction, and no solver test placed two conductors side by side.
      - medium
-     - Built. The fit takes 1.5, 3, 6 and 10 times the minimum spacing and refuses a factor the shuttle draws; the check judges the drawn 1x, 2x and 4x. The solver's side coupling is tested against two thin coplanar strips in closed form (conformal mapping, a ratio of complete elliptic integrals).
-     - laplace-4.3 (+0.38 %) and 4.4, the gap doubled (+0.33 %), both within 1 %; sidewall-1.11; the fit's spacings in reports/closed-form.md.
+     - Built. The fit takes 1.25, 1.5, 3 and 5 times the minimum spacing (1.5, 3, 6 and 10 until SR-1) and refuses a factor the shuttle draws; the check judges the drawn 1x, 2x and 4x. The solver's side coupling is tested against two thin coplanar strips in closed form (conformal mapping, a ratio of complete elliptic integrals).
+     - laplace-4.3 (+0.38 %) and 4.4, the gap doubled (+0.33 %), both within 1 %; sidewall-1.11 (1, 2 and 4 each refused), 1.11b (1.25 taken); the fit's spacings in reports/closed-form.md.
    * - SR-1
      - value / (spacing + offset), fitted at 1.5 to 10 times the minimum, lands 7.6 % (Metal1), 13.4 % (Metal2) and 15.8 % (Metal3) under the 2-D coupling at the drawn minimum, with offsets of +0.13 to +0.30 um; structures 10 and 13 miss at -13.0 and -15.6 % (run). Fitting at 1.25, 1.5, 3 and 5 times the minimum puts all nine coupled lines within -7.5 to +5.1 %, at the cost of 3 to 14 % low per-side coupling at 10 times (run).
      - high
-     - Not done: the issue and the plan set the fit spacings, and nearer spacings would bring the fit back toward the drawn ones that XR-2 keeps out. Structures 10 and 13 stand on signoff/pending as ``closed_form:NAME:capacitance`` with their errors, as the issue directs; the report names the fitted rule at 0.21 um as the suspect.
-     - reports/closed-form.md, Misses and Sidewall rules.
+     - Built in the issue 'Sidewall fit over the shuttle's spacing span': the fit takes 1.25, 1.5, 3 and 5 times the minimum, which still excludes the drawn 1x, 2x and 4x; the 1x lines are an extrapolation 20 % below the nearest fit point, and the report says so. In the main job at 73e95c9 the rules are 33.154 / (s + 0.11), 42.211 / (s + 0.16) and 45.094 / (s + 0.19), worst over the fit -2.06, +2.72 and +3.65 %, and the nine coupled lines lie within -7.5 to +5.1 % (structure 10 -5.8 %, 13 -7.5 %); their rows left signoff/pending. A fit takes three spacings at least.
+     - reports/closed-form.md, Structures and Sidewall rules; sidewall-1.6 (two spacings refused), 1.6b (three points of 42.211 / (s + 0.16) against the rule worked in closed form, within 0.5 %), 1.11, 1.11b, 1.13, 1.14 and 3.7.
    * - SR-2
      - Magic reads a negative offset that lies on its 0.01 um grid one step nearer zero: -0.03 applies as -0.02, 5.3 % less coupling at 0.21 um than the rule states; the pair tests at 0.63 um with a 2 % bound could not see it (run).
      - medium
@@ -466,6 +466,24 @@ key interval from 400 equal steps, so a long interval beside a fine line
 comes out coarse at that line: the test adds keys growing threefold from the
 strip. The sections of the closed-form check were left as they are; their
 halving moves (under 0.6 %, reports/closed-form.md) bound the effect.
+
+The fit spacings moved later (SR-1 above), and that work found one more case
+itself; the reader did not see it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-9
+     - The fitted rule belongs to minimum-width lines among grounded neighbours, and Magic applies it whatever the width. On two isolated 0.5 um lines over the substrate, solved in 2-D in the main job at 73e95c9, it lies 17.6 % (Metal1), 20.2 % (Metal2) and 22.8 % (Metal3) under the coupling at 0.21 um, and 3.6, 18.9 and 29.5 % under it at 3.2 um. The plan quotes +18 % at 3.2 um on Metal1 from another field solver; Broscil's solver moves its Metal1 coupling at 3.2 um by 1.7 % with the side margins doubled and by 1.0 % on a halved grid (run here, not by the reader), and the substrate's place under the ITF's Trench layer, which is open, is one difference between the two set-ups (reasoned).
+     - medium
+     - The closed-form report states the rule's scope and gives the isolated pairs per layer; the user guide says to use the written technology for the shuttle's wires only.
+     - sidewall-3.8 (the pair at 0.21 um between one and two times the parallel plate of its facing sides, 8.854 aF/um x 4.1 x thickness / spacing); reports/closed-form.md, Sidewall rules.
 
 Review of the reduction
 -----------------------

@@ -550,12 +550,14 @@ it. The kit's rules run beside it as a comparison column.
 Magic couples facing edges of one layer at value / (spacing + offset) aF per
 um (``defaultsidewall``). For each of Metal1 to Metal3, ``fit_sidewall_rules``
 solves the shuttle's own alternating section (minimum-width signal and ground
-lines over the substrate, the ``coupled`` section below) at 1.5, 3, 6 and 10
-times the minimum spacing, and fits value and offset to the coupling per side
-by least squares in relative error. The shuttle draws coupled lines at 1, 2
-and 4 times the minimum; the fit never uses those spacings, so the
+lines over the substrate, the ``coupled`` section below) at 1.25, 1.5, 3 and
+5 times the minimum spacing, and fits value and offset to the coupling per
+side by least squares in relative error. The shuttle draws coupled lines at
+1, 2 and 4 times the minimum; the fit never uses those spacings, so the
 closed-form check judges the rules where they were not fitted (design review
-XR-1, XR-2). Magic truncates an offset toward zero to 0.01 um, and reads a
+XR-1, XR-2), and the lines at the minimum are an extrapolation 20 % below the
+nearest fit point. An earlier fit at 1.5, 3, 6 and 10 times fell 13 and 16 %
+under the 2-D coupling at the minimum on Metal2 and Metal3 (SR-1). Magic truncates an offset toward zero to 0.01 um, and reads a
 negative offset that lies on that grid one step nearer zero (-0.03 as
 -0.02); so the fit takes its offset on the grid, the writer writes it half a
 step further from zero, and the kit's rules are applied as Magic reads them
@@ -581,9 +583,10 @@ keep the kit's C.
      - Returns
    * - ``fit_sidewall_rules ?-layers LAYERS? ?-factors FACTORS?``
      - the layers (Metal1 to Metal3) and the fit spacings in minimum
-       spacings (1.5 3 6 10)
+       spacings (1.25 1.5 3 5)
      - per layer: the fitted value and offset, the 2-D couplings, each
-       spacing's error, the worst, and the kit's rule at the same spacings
+       spacing's error, the worst, the kit's rule at the same spacings, and
+       the rule against two isolated 0.5 um lines (``scope``)
    * - ``write_magic_tech -rules FIT ?-extract FILE? ?-tech FILE? FOLDER``
      - the fit, and the kit's rules and main file unless given
      - the written main file (``tech``), rules (``extract``) and the
@@ -593,14 +596,24 @@ keep the kit's C.
      - the fit with each layer's pair figures (``pair_record``,
        ``pair_kit``)
 
-The fit stops on fewer than two spacings, a spacing below the layer's
-minimum, a factor the shuttle draws, a coupling that is not a positive
-number, or a best offset at the edge of its search. The writer stops when a
+The fit stops on fewer than three spacings (two fit any rule exactly), a
+garbled factor list, a spacing below the layer's minimum, a factor the
+shuttle draws, a coupling that is not a positive number, or a best offset at
+the edge of its search. The writer stops when a
 layer has no nominal sidewall line, has two, or has a garbled one, when a
 block that the nominal style shares with other variants (``variants *`` or
 ``(),(lvs)``) holds one, when an offset is off Magic's grid, and when the
 main file does not include the rules exactly once. ``check_closed_form``
 reads the written rules back and stops when they are not the fit's.
+
+The fitted rule is the shuttle's, not a general rule of the layer: it is
+fitted to minimum-width lines among grounded neighbours, and Magic applies it
+to facing edges whatever their width. ``fit_sidewall_rules`` also solves two
+isolated 0.5 um lines over the substrate at 0.21 and 3.2 um, and the
+closed-form report sets the rule beside them. In the main job at 73e95c9 the
+rule lay 18 to 23 % under their coupling at 0.21 um on every layer, and 4 %
+(Metal1), 19 % (Metal2) and 30 % (Metal3) under it at 3.2 um. Use the
+written technology for the shuttle's wires only.
 
 Closed-form check
 ~~~~~~~~~~~~~~~~~
@@ -729,8 +742,8 @@ extraction, not accuracy gates of the models, so they stand on the list
 while their cause is open. The flow also stops when halving the grid moves a
 section's C by 1 % or more.
 
-In the main job that wrote reports/closed-form.md (commit 82d0ac6), the check
-took 5.1 minutes on one core. Every line's R lies within 0.2 % of its closed
+In the main job that wrote reports/closed-form.md (commit 73e95c9), the check
+took 3.7 minutes on one core. Every line's R lies within 0.2 % of its closed
 form.
 
 .. list-table:: Sidewall rules of that run
@@ -739,53 +752,96 @@ form.
    * - Layer
      - Fitted rule (aF, um)
      - Worst over the fit
-     - At the drawn minimum
      - Kit's rule, as Magic applies it
      - Kit's worst over the fit
    * - Metal1
-     - 34.345 / (s + 0.13)
-     - +2.25 %
-     - -8 %
+     - 33.154 / (s + 0.11)
+     - -2.06 %
      - 28.735 / (s - 0.05)
-     - +51.4 %
+     - +64.4 %
    * - Metal2
-     - 47.279 / (s + 0.24)
-     - +4.47 %
-     - -13 %
+     - 42.211 / (s + 0.16)
+     - +2.72 %
      - 40.981 / (s - 0.03)
-     - +63.8 %
+     - +73.9 %
    * - Metal3
-     - 52.363 / (s + 0.30)
-     - +6.12 %
-     - -16 %
+     - 45.094 / (s + 0.19)
+     - +3.65 %
      - 37.679 / (s - 0.04)
-     - +54.8 %
+     - +66.0 %
 
-With the fitted rules, seven of the nine coupled lines lie within 10 % of the
-2-D solution (-6.5 to +6.0 %), and seven structures miss in C: structures 10
-and 13, at -13.0 and -15.6 %, where the two-term rule fitted at 1.5 to 10
-times the minimum falls 13 and 16 % under the 2-D coupling at the minimum
-spacing (design review SR-1); and five Metal1 structures over the substrate,
-by +12 to +15 %, where Magic's area rate is 22 % over the ITF's parallel
-plate, and which side of the ITF's Trench layer the substrate lies is open.
-With the kit's rules eight of the nine coupled lines miss, by +11 to +85 %.
-The coupled lines' C of record against the kit's rules:
+With the fitted rules, all nine coupled lines lie within 10 % of the 2-D
+solution:
 
-.. list-table::
+.. list-table:: Coupled lines in that run
    :header-rows: 1
 
    * - Structure
+     - Layer, spacing
      - C of record (fF)
+     - Error against 2-D
      - C, kit's rules (fF)
-   * - 7, Metal1, 1x
-     - 422.23
+     - Kit's error
+   * - 7
+     - Metal1, 1x
+     - 434.98
+     - -3.7 %
      - 820.01
-   * - 10, Metal2, 1x
-     - 458.51
+     - +81.6 %
+   * - 8
+     - Metal1, 2x
+     - 384.23
+     - +4.5 %
+     - 490.80
+     - +33.5 %
+   * - 9
+     - Metal1, 4x
+     - 330.45
+     - +5.1 %
+     - 348.16
+     - +10.7 %
+   * - 10
+     - Metal2, 1x
+     - 496.50
+     - -5.8 %
      - 974.89
-   * - 13, Metal3, 1x
-     - 253.52
+     - +84.9 %
+   * - 11
+     - Metal2, 2x
+     - 376.83
+     - +3.1 %
+     - 532.31
+     - +45.6 %
+   * - 12
+     - Metal2, 4x
+     - 307.09
+     - +0.1 %
+     - 357.54
+     - +16.5 %
+   * - 13
+     - Metal3, 1x
+     - 277.73
+     - -7.5 %
      - 539.86
+     - +79.8 %
+   * - 14
+     - Metal3, 2x
+     - 279.95
+     - +3.1 %
+     - 371.04
+     - +36.7 %
+   * - 15
+     - Metal3, 4x
+     - 237.83
+     - -0.7 %
+     - 253.80
+     - +6.0 %
+
+Five structures miss in C, all Metal1 over the substrate (structures 1, 2,
+16, 17 and 23), by +12.3 to +15.0 %: Magic's area rate there is 22 % over
+the ITF's parallel plate, and which side of the ITF's Trench layer the
+substrate lies is open. With the kit's rules eight of the nine coupled lines
+miss, by +10.7 to +84.9 %.
 
 Reduction
 ---------
@@ -940,15 +996,17 @@ off the full SPEF's falling Ceff.
 
 The report's first input slew is 96.6 ps, the kit's second slew index.
 
-In the main job that wrote reports/reduction.md (commit 142b008), on the
+In the main job that wrote reports/reduction.md (commit 73e95c9), on the
 extraction of record and the Liberty of the shuttle's ranges, the reduction
-and its checks took 1.2 minutes on 8 cores with 452 ngspice runs. OpenSTA's
+and its checks took 0.8 minutes on 8 cores with 452 ngspice runs. OpenSTA's
 Ceff and wire delay on every reduced SPEF equal the full SPEF's to the printed
-0.01 %, structure 0 included. Every resistive structure now has a Ceff: the
-four coupled lines that read past sg13g2_inv_1's old last load index of 0.3 pF
-come to 374.2, 322.8, 420.3 and 335.9 fF rising (structures 7, 8, 10 and 11,
-shielding 0.88, 0.84, 0.91 and 0.90), inside the new 0.4639 pF. The worst
-playback is +2.73 % at 96.6 ps and +1.64 % at 1.31 ns, both on structure 1.
+0.01 %, structure 0 included. The coupled lines at the minimum spacing, whose
+wire C the sidewall fit of that commit raised by 3.0, 8.3 and 9.5 %, come to
+385.4, 454.9 and 266.0 fF rising (structures 7, 10 and 13, shielding 0.88,
+0.91 and 0.95, as before the refit), inside sg13g2_inv_1's last load index
+of 0.5019 pF. The
+worst playback is +2.76 % at 96.6 ps and +1.71 % at 1.31 ns, both on
+structure 1.
 
 Rings
 -----
@@ -1132,14 +1190,12 @@ does not follow temperature.
 Figures
 ~~~~~~~
 
-``bin/broscil flows/rings.tcl -report``, run at commit 1ba6c66 on 8 cores
-after the main job at f93a781 had written the libraries, ran 1,476 rings (six
-cells at three corners on 27 structures with three load models and on
-structure 0), six direct 51-stage rings and 36 halving runs, 1,518 ngspice
-runs in all, in 59.4 minutes, 19,130 s of process time summed. After a change
-to the report's wording alone, the same command at commit 96910b1 wrote
-reports/rings.md and tests/cases/rings_sample.csv again from those finished
-runs, starting none (6.1 minutes on 6 cores). In those runs:
+The main job at commit 73e95c9 on 8 cores, on the libraries and the
+extraction of record that it had just written, ran 1,476 rings (six cells at
+three corners on 27 structures with three load models and on structure 0),
+six direct 51-stage rings and 36 halving runs, 1,518 ngspice runs in all, in
+56.1 minutes, 18,734 s of process time summed. It wrote reports/rings.md and
+tests/cases/rings_sample.csv. In that run:
 
 .. list-table::
    :header-rows: 1
@@ -1154,23 +1210,22 @@ runs, starting none (6.1 minutes on 6 cores). In those runs:
    * - IQ against the Liberty's leakage
      - within 0.060 % (sg13g2_inv_1 at typ_1p20V_25C)
    * - 51-stage prediction against the direct run on structure 11
-     - within 0.050 % in f (sg13g2_mux2_1) and 0.035 % in IA
+     - within 0.050 % in f (sg13g2_mux2_1) and 0.034 % in IA
    * - half the step
      - at most 0.032 % in f and IA (sg13g2_buf_4 on structure 17)
    * - twice the sections
-     - at most 0.0016 %
+     - at most 0.0018 %
    * - pi load against the full RC, f
      - 0 to 19.4 % fast (sg13g2_buf_4 at fast_1p32V_m40C on structure 1)
    * - lumped load against the full RC, f
      - 0 to 159 % fast (the same ring)
 
-The main job at f93a781 ran 1,482 rings (1,282 runs, the rest finished by
-trials) in 48.4 minutes, with reltol 1e-4 and no guess for the operating
-point. It stopped on the IQ of three plate rings at fast_1p32V_m40C (a wrong
-operating point, up to 193 uA where the leakage is 1.1 nA) and on
-sg13g2_mux2_1's step halving on structure 9 (0.073 % in IA); the deck now
-guides the operating point and runs at reltol 1e-5, and the ring flow was run
-again on its own.
+An earlier main job, at f93a781, ran 1,482 rings (1,282 runs, the rest
+finished by trials) in 48.4 minutes, with reltol 1e-4 and no guess for the
+operating point. It stopped on the IQ of three plate rings at
+fast_1p32V_m40C (a wrong operating point, up to 193 uA where the leakage is
+1.1 nA) and on sg13g2_mux2_1's step halving on structure 9 (0.073 % in IA);
+the deck now guides the operating point and runs at reltol 1e-5.
 
 Tests
 -----
@@ -1398,12 +1453,13 @@ and 1 at the same time, took 23.4 minutes with the same results. Run times on
 this machine vary by a minute or more from run to run; the first runs of
 2026-12-20, on a busier machine, took 25.9 to 31.1 minutes before the rings.
 
-The main job at commit f93a781 on 8 cores, from an empty build/, made 20,879
-characterisation runs (7,105 at typ_1p20V_25C, 7,291 at slow_1p08V_125C and
-6,483 at fast_1p32V_m40C) with the shuttle's ranges, ran the structures and
-the reduction, and ran 1,282 ring runs in 94.6 minutes; its ring phase took
-48.4 minutes and stopped on four checks that the ring deck now meets (see
-Rings). A main job that finds every job finished takes about 24 minutes
+The main job at commit 73e95c9 on 8 cores, on the build/ of earlier runs,
+found the shuttle's ranges past the committed tables' last indices (the refit
+sidewall rules raised structure 10's wire C to 496.5 fF), refined every grid
+again, made 20,601 characterisation runs (6,259 at typ_1p20V_25C, 7,706 at
+slow_1p08V_125C and 6,636 at fast_1p32V_m40C), ran the structures and the
+reduction, and ran 1,518 ring runs, in 97.2 minutes; its ring phase took 56.1
+minutes. A main job that finds every job finished takes about 24 minutes
 (measured at 142b008), most of it the structure flow, run twice, and
 ``signoff run``, plus about 6 minutes for the ring flow's estimates and
 report (measured at 96910b1).

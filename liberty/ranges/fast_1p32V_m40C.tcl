@@ -8,15 +8,15 @@ set_wire fast_1p32V_m40C s03 0.16349
 set_wire fast_1p32V_m40C s04 0.067152
 set_wire fast_1p32V_m40C s05 0.0682053
 set_wire fast_1p32V_m40C s06 0.0263958
-set_wire fast_1p32V_m40C s07 0.422225
-set_wire fast_1p32V_m40C s08 0.382068
-set_wire fast_1p32V_m40C s09 0.333226
-set_wire fast_1p32V_m40C s10 0.458513
-set_wire fast_1p32V_m40C s11 0.371332
-set_wire fast_1p32V_m40C s12 0.316512
-set_wire fast_1p32V_m40C s13 0.253522
-set_wire fast_1p32V_m40C s14 0.275613
-set_wire fast_1p32V_m40C s15 0.248178
+set_wire fast_1p32V_m40C s07 0.434975
+set_wire fast_1p32V_m40C s08 0.384228
+set_wire fast_1p32V_m40C s09 0.330446
+set_wire fast_1p32V_m40C s10 0.496503
+set_wire fast_1p32V_m40C s11 0.376832
+set_wire fast_1p32V_m40C s12 0.307092
+set_wire fast_1p32V_m40C s13 0.277732
+set_wire fast_1p32V_m40C s14 0.279953
+set_wire fast_1p32V_m40C s15 0.237828
 set_wire fast_1p32V_m40C s16 0.085037
 set_wire fast_1p32V_m40C s17 0.12672
 set_wire fast_1p32V_m40C s18 0.0779619
@@ -28,7 +28,7 @@ set_wire fast_1p32V_m40C s23 0.0771375
 set_wire fast_1p32V_m40C s24 0.143385
 set_wire fast_1p32V_m40C s25 0.0298096
 set_wire fast_1p32V_m40C s26 0.0406726
-set_wire fast_1p32V_m40C s27 0.143879
+set_wire fast_1p32V_m40C s27 0.143869
 set_far_end fast_1p32V_m40C s00 sg13g2_nand2_2 A {B 1} sg13g2_inv_1 0.0227022
 set_far_end fast_1p32V_m40C s00 sg13g2_a21oi_1 B1 {A1 1 A2 0} sg13g2_nand2_2 0.055177
 set_far_end fast_1p32V_m40C s01 sg13g2_inv_1 A {} sg13g2_inv_1 1.125
@@ -43,24 +43,24 @@ set_far_end fast_1p32V_m40C s05 sg13g2_inv_1 A {} sg13g2_inv_1 0.245399
 set_far_end fast_1p32V_m40C s05 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.44937
 set_far_end fast_1p32V_m40C s06 sg13g2_inv_1 A {} sg13g2_inv_1 0.0916
 set_far_end fast_1p32V_m40C s06 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.193135
-set_far_end fast_1p32V_m40C s07 sg13g2_inv_1 A {} sg13g2_inv_1 1.424
-set_far_end fast_1p32V_m40C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.48428
-set_far_end fast_1p32V_m40C s08 sg13g2_inv_1 A {} sg13g2_inv_1 1.357
-set_far_end fast_1p32V_m40C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.30761
-set_far_end fast_1p32V_m40C s09 sg13g2_inv_1 A {} sg13g2_inv_1 1.253
-set_far_end fast_1p32V_m40C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.07117
-set_far_end fast_1p32V_m40C s10 sg13g2_inv_1 A {} sg13g2_inv_1 1.48036
-set_far_end fast_1p32V_m40C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.64575
-set_far_end fast_1p32V_m40C s11 sg13g2_inv_1 A {} sg13g2_inv_1 1.225
-set_far_end fast_1p32V_m40C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.1672
-set_far_end fast_1p32V_m40C s12 sg13g2_inv_1 A {} sg13g2_inv_1 1.084
-set_far_end fast_1p32V_m40C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.88713
-set_far_end fast_1p32V_m40C s13 sg13g2_inv_1 A {} sg13g2_inv_1 0.786
-set_far_end fast_1p32V_m40C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.45597
-set_far_end fast_1p32V_m40C s14 sg13g2_inv_1 A {} sg13g2_inv_1 0.887
-set_far_end fast_1p32V_m40C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.59958
-set_far_end fast_1p32V_m40C s15 sg13g2_inv_1 A {} sg13g2_inv_1 0.825
-set_far_end fast_1p32V_m40C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.46994
+set_far_end fast_1p32V_m40C s07 sg13g2_inv_1 A {} sg13g2_inv_1 1.466
+set_far_end fast_1p32V_m40C s07 sg13g2_a21oi_1 A1 {A2 1 B1 0} sg13g2_nand2_2 2.55713
+set_far_end fast_1p32V_m40C s08 sg13g2_inv_1 A {} sg13g2_inv_1 1.364
+set_far_end fast_1p32V_m40C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.32041
+set_far_end fast_1p32V_m40C s09 sg13g2_inv_1 A {} sg13g2_inv_1 1.243
+set_far_end fast_1p32V_m40C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.05428
+set_far_end fast_1p32V_m40C s10 sg13g2_inv_1 A {} sg13g2_inv_1 1.605
+set_far_end fast_1p32V_m40C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.86192
+set_far_end fast_1p32V_m40C s11 sg13g2_inv_1 A {} sg13g2_inv_1 1.243
+set_far_end fast_1p32V_m40C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.19882
+set_far_end fast_1p32V_m40C s12 sg13g2_inv_1 A {} sg13g2_inv_1 1.052
+set_far_end fast_1p32V_m40C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.8324
+set_far_end fast_1p32V_m40C s13 sg13g2_inv_1 A {} sg13g2_inv_1 0.862
+set_far_end fast_1p32V_m40C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.58967
+set_far_end fast_1p32V_m40C s14 sg13g2_inv_1 A {} sg13g2_inv_1 0.9
+set_far_end fast_1p32V_m40C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.62426
+set_far_end fast_1p32V_m40C s15 sg13g2_inv_1 A {} sg13g2_inv_1 0.790783
+set_far_end fast_1p32V_m40C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.41067
 set_far_end fast_1p32V_m40C s16 sg13g2_inv_1 A {} sg13g2_inv_1 0.259877
 set_far_end fast_1p32V_m40C s16 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.50819
 set_far_end fast_1p32V_m40C s17 sg13g2_inv_1 A {} sg13g2_inv_1 0.3833
@@ -83,8 +83,8 @@ set_far_end fast_1p32V_m40C s25 sg13g2_inv_1 A {} sg13g2_inv_1 0.100095
 set_far_end fast_1p32V_m40C s25 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.209296
 set_far_end fast_1p32V_m40C s26 sg13g2_inv_1 A {} sg13g2_inv_1 0.130936
 set_far_end fast_1p32V_m40C s26 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.267982
-set_far_end fast_1p32V_m40C s27 sg13g2_inv_1 A {} sg13g2_inv_1 0.4274
-set_far_end fast_1p32V_m40C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.82422
+set_far_end fast_1p32V_m40C s27 sg13g2_inv_1 A {} sg13g2_inv_1 0.4273
+set_far_end fast_1p32V_m40C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.82416
 set_far_end fast_1p32V_m40C s00 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.031712
 set_far_end fast_1p32V_m40C s01 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.706
 set_far_end fast_1p32V_m40C s02 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.7511
@@ -92,15 +92,15 @@ set_far_end fast_1p32V_m40C s03 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.01
 set_far_end fast_1p32V_m40C s04 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.3874
 set_far_end fast_1p32V_m40C s05 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.417
 set_far_end fast_1p32V_m40C s06 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.169367
-set_far_end fast_1p32V_m40C s07 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.4
-set_far_end fast_1p32V_m40C s08 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.236
-set_far_end fast_1p32V_m40C s09 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.00737
-set_far_end fast_1p32V_m40C s10 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.549
-set_far_end fast_1p32V_m40C s11 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.09
-set_far_end fast_1p32V_m40C s12 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.8171
-set_far_end fast_1p32V_m40C s13 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.391
-set_far_end fast_1p32V_m40C s14 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.534
-set_far_end fast_1p32V_m40C s15 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.408
+set_far_end fast_1p32V_m40C s07 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.471
+set_far_end fast_1p32V_m40C s08 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.248
+set_far_end fast_1p32V_m40C s09 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.991
+set_far_end fast_1p32V_m40C s10 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.761
+set_far_end fast_1p32V_m40C s11 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.12
+set_far_end fast_1p32V_m40C s12 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.76414
+set_far_end fast_1p32V_m40C s13 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.521
+set_far_end fast_1p32V_m40C s14 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.559
+set_far_end fast_1p32V_m40C s15 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.351
 set_far_end fast_1p32V_m40C s16 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.474809
 set_far_end fast_1p32V_m40C s17 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.6943
 set_far_end fast_1p32V_m40C s18 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.437658
@@ -112,7 +112,7 @@ set_far_end fast_1p32V_m40C s23 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.4316
 set_far_end fast_1p32V_m40C s24 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.777
 set_far_end fast_1p32V_m40C s25 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.184853
 set_far_end fast_1p32V_m40C s26 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.241612
-set_far_end fast_1p32V_m40C s27 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.7798
+set_far_end fast_1p32V_m40C s27 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.7797
 set_far_end fast_1p32V_m40C s00 sg13g2_a21oi_1 B1 {A1 1 A2 0} sg13g2_a21oi_1 0.036472
 set_far_end fast_1p32V_m40C s01 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.713
 set_far_end fast_1p32V_m40C s02 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.774
@@ -120,15 +120,15 @@ set_far_end fast_1p32V_m40C s03 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.0
 set_far_end fast_1p32V_m40C s04 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.4021
 set_far_end fast_1p32V_m40C s05 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.4283
 set_far_end fast_1p32V_m40C s06 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.1777
-set_far_end fast_1p32V_m40C s07 sg13g2_a21oi_1 A1 {A2 1 B1 0} sg13g2_a21oi_1 2.451
-set_far_end fast_1p32V_m40C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.279
-set_far_end fast_1p32V_m40C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.04
-set_far_end fast_1p32V_m40C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.62
-set_far_end fast_1p32V_m40C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.144
-set_far_end fast_1p32V_m40C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.861
-set_far_end fast_1p32V_m40C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.433
-set_far_end fast_1p32V_m40C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.579
-set_far_end fast_1p32V_m40C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.446
+set_far_end fast_1p32V_m40C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.525
+set_far_end fast_1p32V_m40C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.291
+set_far_end fast_1p32V_m40C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.023
+set_far_end fast_1p32V_m40C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.831
+set_far_end fast_1p32V_m40C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.176
+set_far_end fast_1p32V_m40C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.807
+set_far_end fast_1p32V_m40C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.566
+set_far_end fast_1p32V_m40C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.603
+set_far_end fast_1p32V_m40C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.388
 set_far_end fast_1p32V_m40C s16 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.4932
 set_far_end fast_1p32V_m40C s17 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.7195
 set_far_end fast_1p32V_m40C s18 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.4547
@@ -148,15 +148,15 @@ set_far_end fast_1p32V_m40C s03 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.569
 set_far_end fast_1p32V_m40C s04 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.2099
 set_far_end fast_1p32V_m40C s05 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.2352
 set_far_end fast_1p32V_m40C s06 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.0969
-set_far_end fast_1p32V_m40C s07 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.282
-set_far_end fast_1p32V_m40C s08 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.213
-set_far_end fast_1p32V_m40C s09 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.115
-set_far_end fast_1p32V_m40C s10 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.345
-set_far_end fast_1p32V_m40C s11 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.106
-set_far_end fast_1p32V_m40C s12 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.978
-set_far_end fast_1p32V_m40C s13 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.727
-set_far_end fast_1p32V_m40C s14 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.809
-set_far_end fast_1p32V_m40C s15 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.752
+set_far_end fast_1p32V_m40C s07 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.32
+set_far_end fast_1p32V_m40C s08 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.22
+set_far_end fast_1p32V_m40C s09 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.106
+set_far_end fast_1p32V_m40C s10 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.458
+set_far_end fast_1p32V_m40C s11 sg13g2_mux2_1 S {A0 1 A1 0} sg13g2_mux2_1 1.122
+set_far_end fast_1p32V_m40C s12 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.95
+set_far_end fast_1p32V_m40C s13 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.795
+set_far_end fast_1p32V_m40C s14 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.821
+set_far_end fast_1p32V_m40C s15 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.724
 set_far_end fast_1p32V_m40C s16 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.2517
 set_far_end fast_1p32V_m40C s17 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.3635
 set_far_end fast_1p32V_m40C s18 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.233
@@ -176,15 +176,15 @@ set_far_end fast_1p32V_m40C s03 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.497
 set_far_end fast_1p32V_m40C s04 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1671
 set_far_end fast_1p32V_m40C s05 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1968
 set_far_end fast_1p32V_m40C s06 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.074886
-set_far_end fast_1p32V_m40C s07 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.05
-set_far_end fast_1p32V_m40C s08 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.031
-set_far_end fast_1p32V_m40C s09 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.965
-set_far_end fast_1p32V_m40C s10 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.082
-set_far_end fast_1p32V_m40C s11 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.91
-set_far_end fast_1p32V_m40C s12 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.817
-set_far_end fast_1p32V_m40C s13 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.578
-set_far_end fast_1p32V_m40C s14 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.654
-set_far_end fast_1p32V_m40C s15 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.619
+set_far_end fast_1p32V_m40C s07 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.09
+set_far_end fast_1p32V_m40C s08 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.036
+set_far_end fast_1p32V_m40C s09 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.958
+set_far_end fast_1p32V_m40C s10 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.18
+set_far_end fast_1p32V_m40C s11 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.917
+set_far_end fast_1p32V_m40C s12 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.791
+set_far_end fast_1p32V_m40C s13 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.63
+set_far_end fast_1p32V_m40C s14 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.665
+set_far_end fast_1p32V_m40C s15 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.594
 set_far_end fast_1p32V_m40C s16 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1973
 set_far_end fast_1p32V_m40C s17 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2873
 set_far_end fast_1p32V_m40C s18 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1829
@@ -196,10 +196,10 @@ set_far_end fast_1p32V_m40C s23 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1788
 set_far_end fast_1p32V_m40C s24 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.315
 set_far_end fast_1p32V_m40C s25 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.0802
 set_far_end fast_1p32V_m40C s26 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1024
-set_far_end fast_1p32V_m40C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.316
-set_range fast_1p32V_m40C sg13g2_inv_1 -loads {0.0024 0.4644} -slews {0.005 1.777}
-set_range fast_1p32V_m40C sg13g2_nand2_2 -loads {0.0024 0.4644} -slews {0.005 3.175}
-set_range fast_1p32V_m40C sg13g2_nor2_1 -loads {0.0024 0.4644} -slews {0.005 3.059}
-set_range fast_1p32V_m40C sg13g2_a21oi_1 -loads {0.0024 0.4644} -slews {0.005 3.144}
-set_range fast_1p32V_m40C sg13g2_mux2_1 -loads {0.0024 0.4644} -slews {0.005 1.614}
-set_range fast_1p32V_m40C sg13g2_buf_4 -loads {0.0024 0.4644} -slews {0.005 1.299}
+set_far_end fast_1p32V_m40C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.3161
+set_range fast_1p32V_m40C sg13g2_inv_1 -loads {0.0024 0.5024} -slews {0.005 1.926}
+set_range fast_1p32V_m40C sg13g2_nand2_2 -loads {0.0024 0.5024} -slews {0.005 3.435}
+set_range fast_1p32V_m40C sg13g2_nor2_1 -loads {0.0024 0.5024} -slews {0.005 3.314}
+set_range fast_1p32V_m40C sg13g2_a21oi_1 -loads {0.0024 0.5024} -slews {0.005 3.398}
+set_range fast_1p32V_m40C sg13g2_mux2_1 -loads {0.0024 0.5024} -slews {0.005 1.75}
+set_range fast_1p32V_m40C sg13g2_buf_4 -loads {0.0024 0.5024} -slews {0.005 1.416}

@@ -8,15 +8,15 @@ set_wire slow_1p08V_125C s03 0.16349
 set_wire slow_1p08V_125C s04 0.067152
 set_wire slow_1p08V_125C s05 0.0682053
 set_wire slow_1p08V_125C s06 0.0263958
-set_wire slow_1p08V_125C s07 0.422225
-set_wire slow_1p08V_125C s08 0.382068
-set_wire slow_1p08V_125C s09 0.333226
-set_wire slow_1p08V_125C s10 0.458513
-set_wire slow_1p08V_125C s11 0.371332
-set_wire slow_1p08V_125C s12 0.316512
-set_wire slow_1p08V_125C s13 0.253522
-set_wire slow_1p08V_125C s14 0.275613
-set_wire slow_1p08V_125C s15 0.248178
+set_wire slow_1p08V_125C s07 0.434975
+set_wire slow_1p08V_125C s08 0.384228
+set_wire slow_1p08V_125C s09 0.330446
+set_wire slow_1p08V_125C s10 0.496503
+set_wire slow_1p08V_125C s11 0.376832
+set_wire slow_1p08V_125C s12 0.307092
+set_wire slow_1p08V_125C s13 0.277732
+set_wire slow_1p08V_125C s14 0.279953
+set_wire slow_1p08V_125C s15 0.237828
 set_wire slow_1p08V_125C s16 0.085037
 set_wire slow_1p08V_125C s17 0.12672
 set_wire slow_1p08V_125C s18 0.0779619
@@ -28,7 +28,7 @@ set_wire slow_1p08V_125C s23 0.0771375
 set_wire slow_1p08V_125C s24 0.143385
 set_wire slow_1p08V_125C s25 0.0298096
 set_wire slow_1p08V_125C s26 0.0406726
-set_wire slow_1p08V_125C s27 0.143879
+set_wire slow_1p08V_125C s27 0.143869
 set_far_end slow_1p08V_125C s00 sg13g2_nand2_2 A {B 1} sg13g2_inv_1 0.041694
 set_far_end slow_1p08V_125C s00 sg13g2_a21oi_1 B1 {A1 1 A2 0} sg13g2_nand2_2 0.11485
 set_far_end slow_1p08V_125C s01 sg13g2_inv_1 A {} sg13g2_inv_1 2.07
@@ -43,24 +43,24 @@ set_far_end slow_1p08V_125C s05 sg13g2_inv_1 A {} sg13g2_inv_1 0.5134
 set_far_end slow_1p08V_125C s05 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.01263
 set_far_end slow_1p08V_125C s06 sg13g2_inv_1 A {} sg13g2_inv_1 0.207654
 set_far_end slow_1p08V_125C s06 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.4482
-set_far_end slow_1p08V_125C s07 sg13g2_inv_1 A {} sg13g2_inv_1 3
-set_far_end slow_1p08V_125C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 5.6848
-set_far_end slow_1p08V_125C s08 sg13g2_inv_1 A {} sg13g2_inv_1 2.779
-set_far_end slow_1p08V_125C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 5.2004
-set_far_end slow_1p08V_125C s09 sg13g2_inv_1 A {} sg13g2_inv_1 2.481
-set_far_end slow_1p08V_125C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 4.5923
-set_far_end slow_1p08V_125C s10 sg13g2_inv_1 A {} sg13g2_inv_1 3.203
-set_far_end slow_1p08V_125C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 6.1242
-set_far_end slow_1p08V_125C s11 sg13g2_inv_1 A {} sg13g2_inv_1 2.618
-set_far_end slow_1p08V_125C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 4.9948
-set_far_end slow_1p08V_125C s12 sg13g2_inv_1 A {} sg13g2_inv_1 2.268
-set_far_end slow_1p08V_125C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 4.2979
-set_far_end slow_1p08V_125C s13 sg13g2_inv_1 A {} sg13g2_inv_1 1.751
-set_far_end slow_1p08V_125C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.40808
-set_far_end slow_1p08V_125C s14 sg13g2_inv_1 A {} sg13g2_inv_1 1.925
-set_far_end slow_1p08V_125C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.71579
-set_far_end slow_1p08V_125C s15 sg13g2_inv_1 A {} sg13g2_inv_1 1.761
-set_far_end slow_1p08V_125C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.37574
+set_far_end slow_1p08V_125C s07 sg13g2_inv_1 A {} sg13g2_inv_1 3.089
+set_far_end slow_1p08V_125C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 5.8531
+set_far_end slow_1p08V_125C s08 sg13g2_inv_1 A {} sg13g2_inv_1 2.794
+set_far_end slow_1p08V_125C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 5.2293
+set_far_end slow_1p08V_125C s09 sg13g2_inv_1 A {} sg13g2_inv_1 2.461
+set_far_end slow_1p08V_125C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 4.5549
+set_far_end slow_1p08V_125C s10 sg13g2_inv_1 A {} sg13g2_inv_1 3.466
+set_far_end slow_1p08V_125C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 6.6226
+set_far_end slow_1p08V_125C s11 sg13g2_inv_1 A {} sg13g2_inv_1 2.656
+set_far_end slow_1p08V_125C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 5.0672
+set_far_end slow_1p08V_125C s12 sg13g2_inv_1 A {} sg13g2_inv_1 2.202
+set_far_end slow_1p08V_125C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 4.1732
+set_far_end slow_1p08V_125C s13 sg13g2_inv_1 A {} sg13g2_inv_1 1.915
+set_far_end slow_1p08V_125C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.72319
+set_far_end slow_1p08V_125C s14 sg13g2_inv_1 A {} sg13g2_inv_1 1.954
+set_far_end slow_1p08V_125C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.7726
+set_far_end slow_1p08V_125C s15 sg13g2_inv_1 A {} sg13g2_inv_1 1.689
+set_far_end slow_1p08V_125C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.23969
 set_far_end slow_1p08V_125C s16 sg13g2_inv_1 A {} sg13g2_inv_1 0.594287
 set_far_end slow_1p08V_125C s16 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.20308
 set_far_end slow_1p08V_125C s17 sg13g2_inv_1 A {} sg13g2_inv_1 0.8714
@@ -83,8 +83,8 @@ set_far_end slow_1p08V_125C s25 sg13g2_inv_1 A {} sg13g2_inv_1 0.228309
 set_far_end slow_1p08V_125C s25 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.49018
 set_far_end slow_1p08V_125C s26 sg13g2_inv_1 A {} sg13g2_inv_1 0.300094
 set_far_end slow_1p08V_125C s26 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.62997
-set_far_end slow_1p08V_125C s27 sg13g2_inv_1 A {} sg13g2_inv_1 0.98024
-set_far_end slow_1p08V_125C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.95974
+set_far_end slow_1p08V_125C s27 sg13g2_inv_1 A {} sg13g2_inv_1 0.98017
+set_far_end slow_1p08V_125C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.95962
 set_far_end slow_1p08V_125C s00 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.068312
 set_far_end slow_1p08V_125C s01 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.576
 set_far_end slow_1p08V_125C s02 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.75318
@@ -92,15 +92,15 @@ set_far_end slow_1p08V_125C s03 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.21631
 set_far_end slow_1p08V_125C s04 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.915527
 set_far_end slow_1p08V_125C s05 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.947624
 set_far_end slow_1p08V_125C s06 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.399396
-set_far_end slow_1p08V_125C s07 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 5.497
-set_far_end slow_1p08V_125C s08 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 5.027
-set_far_end slow_1p08V_125C s09 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.436
-set_far_end slow_1p08V_125C s10 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 5.923
-set_far_end slow_1p08V_125C s11 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.823
-set_far_end slow_1p08V_125C s12 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.146
-set_far_end slow_1p08V_125C s13 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.279
-set_far_end slow_1p08V_125C s14 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.57828
-set_far_end slow_1p08V_125C s15 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.24754
+set_far_end slow_1p08V_125C s07 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 5.66
+set_far_end slow_1p08V_125C s08 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 5.055
+set_far_end slow_1p08V_125C s09 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.4
+set_far_end slow_1p08V_125C s10 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 6.408
+set_far_end slow_1p08V_125C s11 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.894
+set_far_end slow_1p08V_125C s12 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.025
+set_far_end slow_1p08V_125C s13 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.586
+set_far_end slow_1p08V_125C s14 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.63356
+set_far_end slow_1p08V_125C s15 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.115
 set_far_end slow_1p08V_125C s16 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.1345
 set_far_end slow_1p08V_125C s17 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.65883
 set_far_end slow_1p08V_125C s18 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.04553
@@ -112,7 +112,7 @@ set_far_end slow_1p08V_125C s23 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.03359
 set_far_end slow_1p08V_125C s24 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.86374
 set_far_end slow_1p08V_125C s25 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.440677
 set_far_end slow_1p08V_125C s26 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.576917
-set_far_end slow_1p08V_125C s27 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.87018
+set_far_end slow_1p08V_125C s27 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.87005
 set_far_end slow_1p08V_125C s00 sg13g2_a21oi_1 B1 {A1 1 A2 0} sg13g2_a21oi_1 0.077903
 set_far_end slow_1p08V_125C s01 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.652
 set_far_end slow_1p08V_125C s02 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.8047
@@ -120,15 +120,15 @@ set_far_end slow_1p08V_125C s03 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.2
 set_far_end slow_1p08V_125C s04 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.9464
 set_far_end slow_1p08V_125C s05 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.977
 set_far_end slow_1p08V_125C s06 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.4173
-set_far_end slow_1p08V_125C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 5.638
-set_far_end slow_1p08V_125C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 5.152
-set_far_end slow_1p08V_125C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 4.543
-set_far_end slow_1p08V_125C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 6.078
-set_far_end slow_1p08V_125C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 4.95
-set_far_end slow_1p08V_125C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 4.254
-set_far_end slow_1p08V_125C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.369
-set_far_end slow_1p08V_125C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.676
-set_far_end slow_1p08V_125C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.336
+set_far_end slow_1p08V_125C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 5.805
+set_far_end slow_1p08V_125C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 5.181
+set_far_end slow_1p08V_125C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 4.506
+set_far_end slow_1p08V_125C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 6.574
+set_far_end slow_1p08V_125C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 5.022
+set_far_end slow_1p08V_125C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 4.13
+set_far_end slow_1p08V_125C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.684
+set_far_end slow_1p08V_125C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.732
+set_far_end slow_1p08V_125C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.2
 set_far_end slow_1p08V_125C s16 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.1718
 set_far_end slow_1p08V_125C s17 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.7093
 set_far_end slow_1p08V_125C s18 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.0807
@@ -140,7 +140,7 @@ set_far_end slow_1p08V_125C s23 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.0
 set_far_end slow_1p08V_125C s24 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.9203
 set_far_end slow_1p08V_125C s25 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.4598
 set_far_end slow_1p08V_125C s26 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.5997
-set_far_end slow_1p08V_125C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.927
+set_far_end slow_1p08V_125C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.9268
 set_far_end slow_1p08V_125C s00 sg13g2_mux2_1 A1 {A0 0 S 1} sg13g2_mux2_1 0.058635
 set_far_end slow_1p08V_125C s01 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.888
 set_far_end slow_1p08V_125C s02 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.9019
@@ -148,15 +148,15 @@ set_far_end slow_1p08V_125C s03 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.159
 set_far_end slow_1p08V_125C s04 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.4805
 set_far_end slow_1p08V_125C s05 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.505
 set_far_end slow_1p08V_125C s06 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.2194
-set_far_end slow_1p08V_125C s07 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.795
-set_far_end slow_1p08V_125C s08 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.572
-set_far_end slow_1p08V_125C s09 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.29
-set_far_end slow_1p08V_125C s10 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.994
-set_far_end slow_1p08V_125C s11 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.449
-set_far_end slow_1p08V_125C s12 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.116
-set_far_end slow_1p08V_125C s13 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.659
-set_far_end slow_1p08V_125C s14 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.817
-set_far_end slow_1p08V_125C s15 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.656
+set_far_end slow_1p08V_125C s07 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.877
+set_far_end slow_1p08V_125C s08 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.587
+set_far_end slow_1p08V_125C s09 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.272
+set_far_end slow_1p08V_125C s10 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 3.237
+set_far_end slow_1p08V_125C s11 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.485
+set_far_end slow_1p08V_125C s12 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.054
+set_far_end slow_1p08V_125C s13 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.812
+set_far_end slow_1p08V_125C s14 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.844
+set_far_end slow_1p08V_125C s15 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.59
 set_far_end slow_1p08V_125C s16 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.5869
 set_far_end slow_1p08V_125C s17 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.8464
 set_far_end slow_1p08V_125C s18 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.5427
@@ -176,15 +176,15 @@ set_far_end slow_1p08V_125C s03 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.915
 set_far_end slow_1p08V_125C s04 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.3617
 set_far_end slow_1p08V_125C s05 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.3866
 set_far_end slow_1p08V_125C s06 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1647
-set_far_end slow_1p08V_125C s07 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 2.145
-set_far_end slow_1p08V_125C s08 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.993
-set_far_end slow_1p08V_125C s09 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.795
-set_far_end slow_1p08V_125C s10 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 2.284
-set_far_end slow_1p08V_125C s11 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.874
-set_far_end slow_1p08V_125C s12 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.63
-set_far_end slow_1p08V_125C s13 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.26
-set_far_end slow_1p08V_125C s14 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.382
-set_far_end slow_1p08V_125C s15 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.269
+set_far_end slow_1p08V_125C s07 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 2.207
+set_far_end slow_1p08V_125C s08 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 2.005
+set_far_end slow_1p08V_125C s09 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.78
+set_far_end slow_1p08V_125C s10 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 2.468
+set_far_end slow_1p08V_125C s11 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.9
+set_far_end slow_1p08V_125C s12 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.584
+set_far_end slow_1p08V_125C s13 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.375
+set_far_end slow_1p08V_125C s14 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.403
+set_far_end slow_1p08V_125C s15 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.219
 set_far_end slow_1p08V_125C s16 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.4404
 set_far_end slow_1p08V_125C s17 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.6393
 set_far_end slow_1p08V_125C s18 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.4079
@@ -197,9 +197,9 @@ set_far_end slow_1p08V_125C s24 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.7138
 set_far_end slow_1p08V_125C s25 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1789
 set_far_end slow_1p08V_125C s26 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2308
 set_far_end slow_1p08V_125C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.7163
-set_range slow_1p08V_125C sg13g2_inv_1 -loads {0.0021 0.4635} -slews {0.005 3.844}
-set_range slow_1p08V_125C sg13g2_nand2_2 -loads {0.0021 0.4635} -slews {0.005 7.35}
-set_range slow_1p08V_125C sg13g2_nor2_1 -loads {0.0021 0.4635} -slews {0.005 7.108}
-set_range slow_1p08V_125C sg13g2_a21oi_1 -loads {0.0021 0.4635} -slews {0.005 7.294}
-set_range slow_1p08V_125C sg13g2_mux2_1 -loads {0.0021 0.4635} -slews {0.005 3.593}
-set_range slow_1p08V_125C sg13g2_buf_4 -loads {0.0021 0.4635} -slews {0.005 2.741}
+set_range slow_1p08V_125C sg13g2_inv_1 -loads {0.0021 0.5015} -slews {0.005 4.16}
+set_range slow_1p08V_125C sg13g2_nand2_2 -loads {0.0021 0.5015} -slews {0.005 7.948}
+set_range slow_1p08V_125C sg13g2_nor2_1 -loads {0.0021 0.5015} -slews {0.005 7.69}
+set_range slow_1p08V_125C sg13g2_a21oi_1 -loads {0.0021 0.5015} -slews {0.005 7.889}
+set_range slow_1p08V_125C sg13g2_mux2_1 -loads {0.0021 0.5015} -slews {0.005 3.885}
+set_range slow_1p08V_125C sg13g2_buf_4 -loads {0.0021 0.5015} -slews {0.005 2.962}

@@ -8,15 +8,15 @@ set_wire typ_1p20V_25C s03 0.16349
 set_wire typ_1p20V_25C s04 0.067152
 set_wire typ_1p20V_25C s05 0.0682053
 set_wire typ_1p20V_25C s06 0.0263958
-set_wire typ_1p20V_25C s07 0.422225
-set_wire typ_1p20V_25C s08 0.382068
-set_wire typ_1p20V_25C s09 0.333226
-set_wire typ_1p20V_25C s10 0.458513
-set_wire typ_1p20V_25C s11 0.371332
-set_wire typ_1p20V_25C s12 0.316512
-set_wire typ_1p20V_25C s13 0.253522
-set_wire typ_1p20V_25C s14 0.275613
-set_wire typ_1p20V_25C s15 0.248178
+set_wire typ_1p20V_25C s07 0.434975
+set_wire typ_1p20V_25C s08 0.384228
+set_wire typ_1p20V_25C s09 0.330446
+set_wire typ_1p20V_25C s10 0.496503
+set_wire typ_1p20V_25C s11 0.376832
+set_wire typ_1p20V_25C s12 0.307092
+set_wire typ_1p20V_25C s13 0.277732
+set_wire typ_1p20V_25C s14 0.279953
+set_wire typ_1p20V_25C s15 0.237828
 set_wire typ_1p20V_25C s16 0.085037
 set_wire typ_1p20V_25C s17 0.12672
 set_wire typ_1p20V_25C s18 0.0779619
@@ -28,7 +28,7 @@ set_wire typ_1p20V_25C s23 0.0771375
 set_wire typ_1p20V_25C s24 0.143385
 set_wire typ_1p20V_25C s25 0.0298096
 set_wire typ_1p20V_25C s26 0.0406726
-set_wire typ_1p20V_25C s27 0.143879
+set_wire typ_1p20V_25C s27 0.143869
 set_far_end typ_1p20V_25C s00 sg13g2_nand2_2 A {B 1} sg13g2_inv_1 0.0268405
 set_far_end typ_1p20V_25C s00 sg13g2_a21oi_1 B1 {A1 1 A2 0} sg13g2_nand2_2 0.081548
 set_far_end typ_1p20V_25C s01 sg13g2_inv_1 A {} sg13g2_inv_1 1.484
@@ -43,24 +43,24 @@ set_far_end typ_1p20V_25C s05 sg13g2_inv_1 A {} sg13g2_inv_1 0.3476
 set_far_end typ_1p20V_25C s05 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.66914
 set_far_end typ_1p20V_25C s06 sg13g2_inv_1 A {} sg13g2_inv_1 0.136082
 set_far_end typ_1p20V_25C s06 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.293842
-set_far_end typ_1p20V_25C s07 sg13g2_inv_1 A {} sg13g2_inv_1 2.027
-set_far_end typ_1p20V_25C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.72682
-set_far_end typ_1p20V_25C s08 sg13g2_inv_1 A {} sg13g2_inv_1 1.898
-set_far_end typ_1p20V_25C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.43252
-set_far_end typ_1p20V_25C s09 sg13g2_inv_1 A {} sg13g2_inv_1 1.719
-set_far_end typ_1p20V_25C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.04941
-set_far_end typ_1p20V_25C s10 sg13g2_inv_1 A {} sg13g2_inv_1 2.13613
-set_far_end typ_1p20V_25C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.9987
-set_far_end typ_1p20V_25C s11 sg13g2_inv_1 A {} sg13g2_inv_1 1.756
-set_far_end typ_1p20V_25C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.26929
-set_far_end typ_1p20V_25C s12 sg13g2_inv_1 A {} sg13g2_inv_1 1.533
-set_far_end typ_1p20V_25C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.82458
-set_far_end typ_1p20V_25C s13 sg13g2_inv_1 A {} sg13g2_inv_1 1.155
-set_far_end typ_1p20V_25C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.21542
-set_far_end typ_1p20V_25C s14 sg13g2_inv_1 A {} sg13g2_inv_1 1.282
-set_far_end typ_1p20V_25C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.42422
-set_far_end typ_1p20V_25C s15 sg13g2_inv_1 A {} sg13g2_inv_1 1.1812
-set_far_end typ_1p20V_25C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.21087
+set_far_end typ_1p20V_25C s07 sg13g2_inv_1 A {} sg13g2_inv_1 2.086
+set_far_end typ_1p20V_25C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.83724
+set_far_end typ_1p20V_25C s08 sg13g2_inv_1 A {} sg13g2_inv_1 1.908
+set_far_end typ_1p20V_25C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.45145
+set_far_end typ_1p20V_25C s09 sg13g2_inv_1 A {} sg13g2_inv_1 1.705
+set_far_end typ_1p20V_25C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.02478
+set_far_end typ_1p20V_25C s10 sg13g2_inv_1 A {} sg13g2_inv_1 2.314
+set_far_end typ_1p20V_25C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 4.3232
+set_far_end typ_1p20V_25C s11 sg13g2_inv_1 A {} sg13g2_inv_1 1.782
+set_far_end typ_1p20V_25C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 3.31651
+set_far_end typ_1p20V_25C s12 sg13g2_inv_1 A {} sg13g2_inv_1 1.488
+set_far_end typ_1p20V_25C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.74309
+set_far_end typ_1p20V_25C s13 sg13g2_inv_1 A {} sg13g2_inv_1 1.265
+set_far_end typ_1p20V_25C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.42065
+set_far_end typ_1p20V_25C s14 sg13g2_inv_1 A {} sg13g2_inv_1 1.302
+set_far_end typ_1p20V_25C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.46105
+set_far_end typ_1p20V_25C s15 sg13g2_inv_1 A {} sg13g2_inv_1 1.13288
+set_far_end typ_1p20V_25C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 2.122
 set_far_end typ_1p20V_25C s16 sg13g2_inv_1 A {} sg13g2_inv_1 0.387788
 set_far_end typ_1p20V_25C s16 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.78025
 set_far_end typ_1p20V_25C s17 sg13g2_inv_1 A {} sg13g2_inv_1 0.569371
@@ -83,8 +83,8 @@ set_far_end typ_1p20V_25C s25 sg13g2_inv_1 A {} sg13g2_inv_1 0.148543
 set_far_end typ_1p20V_25C s25 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.319807
 set_far_end typ_1p20V_25C s26 sg13g2_inv_1 A {} sg13g2_inv_1 0.195659
 set_far_end typ_1p20V_25C s26 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 0.40982
-set_far_end typ_1p20V_25C s27 sg13g2_inv_1 A {} sg13g2_inv_1 0.6385
-set_far_end typ_1p20V_25C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.26692
+set_far_end typ_1p20V_25C s27 sg13g2_inv_1 A {} sg13g2_inv_1 0.6384
+set_far_end typ_1p20V_25C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_nand2_2 1.26684
 set_far_end typ_1p20V_25C s00 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.046367
 set_far_end typ_1p20V_25C s01 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.432
 set_far_end typ_1p20V_25C s02 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.1439
@@ -92,15 +92,15 @@ set_far_end typ_1p20V_25C s03 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.48
 set_far_end typ_1p20V_25C s04 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.595107
 set_far_end typ_1p20V_25C s05 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.624862
 set_far_end typ_1p20V_25C s06 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.259953
-set_far_end typ_1p20V_25C s07 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.611
-set_far_end typ_1p20V_25C s08 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.325
-set_far_end typ_1p20V_25C s09 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.955
-set_far_end typ_1p20V_25C s10 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.874
-set_far_end typ_1p20V_25C s11 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.161
-set_far_end typ_1p20V_25C s12 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.73
-set_far_end typ_1p20V_25C s13 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.134
-set_far_end typ_1p20V_25C s14 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.336
-set_far_end typ_1p20V_25C s15 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.13
+set_far_end typ_1p20V_25C s07 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.719
+set_far_end typ_1p20V_25C s08 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.344
+set_far_end typ_1p20V_25C s09 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.931
+set_far_end typ_1p20V_25C s10 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 4.191
+set_far_end typ_1p20V_25C s11 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 3.207
+set_far_end typ_1p20V_25C s12 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.65
+set_far_end typ_1p20V_25C s13 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.33221
+set_far_end typ_1p20V_25C s14 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.372
+set_far_end typ_1p20V_25C s15 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 2.043
 set_far_end typ_1p20V_25C s16 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.734214
 set_far_end typ_1p20V_25C s17 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.07364
 set_far_end typ_1p20V_25C s18 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.677063
@@ -112,7 +112,7 @@ set_far_end typ_1p20V_25C s23 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.668559
 set_far_end typ_1p20V_25C s24 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.20465
 set_far_end typ_1p20V_25C s25 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.285515
 set_far_end typ_1p20V_25C s26 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 0.373719
-set_far_end typ_1p20V_25C s27 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.2089
+set_far_end typ_1p20V_25C s27 sg13g2_nor2_1 B {A 0} sg13g2_nor2_1 1.20881
 set_far_end typ_1p20V_25C s00 sg13g2_a21oi_1 B1 {A1 1 A2 0} sg13g2_a21oi_1 0.05315
 set_far_end typ_1p20V_25C s01 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.461
 set_far_end typ_1p20V_25C s02 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.1754
@@ -120,15 +120,15 @@ set_far_end typ_1p20V_25C s03 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.508
 set_far_end typ_1p20V_25C s04 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.6139
 set_far_end typ_1p20V_25C s05 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.6419
 set_far_end typ_1p20V_25C s06 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.2712
-set_far_end typ_1p20V_25C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.691
-set_far_end typ_1p20V_25C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.393
-set_far_end typ_1p20V_25C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.011
-set_far_end typ_1p20V_25C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.963
-set_far_end typ_1p20V_25C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.235
-set_far_end typ_1p20V_25C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.791
-set_far_end typ_1p20V_25C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.188
-set_far_end typ_1p20V_25C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.394
-set_far_end typ_1p20V_25C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.18
+set_far_end typ_1p20V_25C s07 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.801
+set_far_end typ_1p20V_25C s08 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.413
+set_far_end typ_1p20V_25C s09 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.987
+set_far_end typ_1p20V_25C s10 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 4.287
+set_far_end typ_1p20V_25C s11 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 3.282
+set_far_end typ_1p20V_25C s12 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.709
+set_far_end typ_1p20V_25C s13 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.39
+set_far_end typ_1p20V_25C s14 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.43
+set_far_end typ_1p20V_25C s15 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 2.091
 set_far_end typ_1p20V_25C s16 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.7577
 set_far_end typ_1p20V_25C s17 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.1052
 set_far_end typ_1p20V_25C s18 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.6986
@@ -140,7 +140,7 @@ set_far_end typ_1p20V_25C s23 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.689
 set_far_end typ_1p20V_25C s24 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.2392
 set_far_end typ_1p20V_25C s25 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.2978
 set_far_end typ_1p20V_25C s26 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 0.3883
-set_far_end typ_1p20V_25C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.2435
+set_far_end typ_1p20V_25C s27 sg13g2_a21oi_1 A2 {A1 1 B1 0} sg13g2_a21oi_1 1.2434
 set_far_end typ_1p20V_25C s00 sg13g2_mux2_1 A1 {A0 0 S 1} sg13g2_mux2_1 0.036755
 set_far_end typ_1p20V_25C s01 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.337
 set_far_end typ_1p20V_25C s02 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.5958
@@ -148,15 +148,15 @@ set_far_end typ_1p20V_25C s03 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.796
 set_far_end typ_1p20V_25C s04 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.3156
 set_far_end typ_1p20V_25C s05 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.3396
 set_far_end typ_1p20V_25C s06 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.1448
-set_far_end typ_1p20V_25C s07 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.871
-set_far_end typ_1p20V_25C s08 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.743
-set_far_end typ_1p20V_25C s09 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.566
-set_far_end typ_1p20V_25C s10 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.99
-set_far_end typ_1p20V_25C s11 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.632
-set_far_end typ_1p20V_25C s12 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.421
-set_far_end typ_1p20V_25C s13 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.093
-set_far_end typ_1p20V_25C s14 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.202
-set_far_end typ_1p20V_25C s15 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.105
+set_far_end typ_1p20V_25C s07 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.926
+set_far_end typ_1p20V_25C s08 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.753
+set_far_end typ_1p20V_25C s09 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.553
+set_far_end typ_1p20V_25C s10 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 2.152
+set_far_end typ_1p20V_25C s11 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.656
+set_far_end typ_1p20V_25C s12 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.38
+set_far_end typ_1p20V_25C s13 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.194
+set_far_end typ_1p20V_25C s14 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.22
+set_far_end typ_1p20V_25C s15 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 1.061
 set_far_end typ_1p20V_25C s16 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.3828
 set_far_end typ_1p20V_25C s17 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.5523
 set_far_end typ_1p20V_25C s18 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.3544
@@ -168,7 +168,7 @@ set_far_end typ_1p20V_25C s23 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.3492
 set_far_end typ_1p20V_25C s24 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.616
 set_far_end typ_1p20V_25C s25 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.1569
 set_far_end typ_1p20V_25C s26 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.2017
-set_far_end typ_1p20V_25C s27 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.6182
+set_far_end typ_1p20V_25C s27 sg13g2_mux2_1 S {A0 0 A1 1} sg13g2_mux2_1 0.6181
 set_far_end typ_1p20V_25C s00 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.0284181
 set_far_end typ_1p20V_25C s01 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.094
 set_far_end typ_1p20V_25C s02 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.4365
@@ -176,15 +176,15 @@ set_far_end typ_1p20V_25C s03 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.622
 set_far_end typ_1p20V_25C s04 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2273
 set_far_end typ_1p20V_25C s05 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2527
 set_far_end typ_1p20V_25C s06 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1027
-set_far_end typ_1p20V_25C s07 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.388
-set_far_end typ_1p20V_25C s08 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.32
-set_far_end typ_1p20V_25C s09 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.219
-set_far_end typ_1p20V_25C s10 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.46
-set_far_end typ_1p20V_25C s11 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.206
-set_far_end typ_1p20V_25C s12 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.061
-set_far_end typ_1p20V_25C s13 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.795
-set_far_end typ_1p20V_25C s14 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.883
-set_far_end typ_1p20V_25C s15 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.819
+set_far_end typ_1p20V_25C s07 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.43
+set_far_end typ_1p20V_25C s08 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.33
+set_far_end typ_1p20V_25C s09 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.209
+set_far_end typ_1p20V_25C s10 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.58
+set_far_end typ_1p20V_25C s11 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.224
+set_far_end typ_1p20V_25C s12 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 1.034
+set_far_end typ_1p20V_25C s13 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.868
+set_far_end typ_1p20V_25C s14 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.896
+set_far_end typ_1p20V_25C s15 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.788
 set_far_end typ_1p20V_25C s16 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2721
 set_far_end typ_1p20V_25C s17 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.3962
 set_far_end typ_1p20V_25C s18 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2525
@@ -197,9 +197,9 @@ set_far_end typ_1p20V_25C s24 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.4404
 set_far_end typ_1p20V_25C s25 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1109
 set_far_end typ_1p20V_25C s26 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1427
 set_far_end typ_1p20V_25C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.442
-set_range typ_1p20V_25C sg13g2_inv_1 -loads {0.0022 0.4639} -slews {0.005 2.564}
-set_range typ_1p20V_25C sg13g2_nand2_2 -loads {0.0022 0.4639} -slews {0.005 4.799}
-set_range typ_1p20V_25C sg13g2_nor2_1 -loads {0.0022 0.4639} -slews {0.005 4.649}
-set_range typ_1p20V_25C sg13g2_a21oi_1 -loads {0.0022 0.4639} -slews {0.005 4.756}
-set_range typ_1p20V_25C sg13g2_mux2_1 -loads {0.0022 0.4639} -slews {0.005 2.388}
-set_range typ_1p20V_25C sg13g2_buf_4 -loads {0.0022 0.4639} -slews {0.005 1.752}
+set_range typ_1p20V_25C sg13g2_inv_1 -loads {0.0022 0.5019} -slews {0.005 2.777}
+set_range typ_1p20V_25C sg13g2_nand2_2 -loads {0.0022 0.5019} -slews {0.005 5.188}
+set_range typ_1p20V_25C sg13g2_nor2_1 -loads {0.0022 0.5019} -slews {0.005 5.03}
+set_range typ_1p20V_25C sg13g2_a21oi_1 -loads {0.0022 0.5019} -slews {0.005 5.145}
+set_range typ_1p20V_25C sg13g2_mux2_1 -loads {0.0022 0.5019} -slews {0.005 2.583}
+set_range typ_1p20V_25C sg13g2_buf_4 -loads {0.0022 0.5019} -slews {0.005 1.896}

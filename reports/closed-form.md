@@ -1,6 +1,6 @@
 # Closed-form check of the extraction
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores; the check took 3.2 minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores; the check took 3.7 minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run.
 
 | Figure | Reference | Limit |
 |---|---|---|
@@ -26,15 +26,15 @@ C is the extraction of record; the kit's rules' C and its error against the same
 | 4 | serpentine | Metal2 | 373.91 | 373.99 | -0.02 % | 67.15 | 133.12 | (-49.6 %, out of range) | 65.92 | +1.9 % | 67.15 | +1.9 % | 2-D | pass |
 | 5 | serpentine | Metal3 | 1282.78 | 1282.90 | -0.01 % | 68.21 | 233.35 | (-70.8 %, out of range) | 72.11 | -5.4 % | 68.21 | -5.4 % | 2-D | pass |
 | 6 | serpentine | Metal3 | 191.39 | 191.43 | -0.02 % | 26.40 | 58.39 | (-54.8 %, out of range) | 27.06 | -2.5 % | 26.40 | -2.5 % | 2-D | pass |
-| 7 | coupled | Metal1 | 1248.22 | 1248.45 | -0.02 % | 422.23 | 556.18 | (-24.1 %, out of range) | 451.54 | -6.5 % | 820.01 | +81.6 % | 2-D | pass |
-| 8 | coupled | Metal1 | 1665.89 | 1666.15 | -0.02 % | 382.07 | 418.01 | (-8.6 %, out of range) | 367.56 | +3.9 % | 490.80 | +33.5 % | 2-D | pass |
-| 9 | coupled | Metal1 | 2090.24 | 2090.53 | -0.01 % | 333.23 | 363.49 | (-8.3 %, out of range) | 314.39 | +6.0 % | 348.16 | +10.7 % | 2-D | pass |
-| 10 | coupled | Metal2 | 935.96 | 936.06 | -0.01 % | 458.51 | 653.22 | (-29.8 %, out of range) | 527.29 | -13.0 % | 974.89 | +84.9 % | 2-D | C miss |
-| 11 | coupled | Metal2 | 1071.29 | 1071.39 | -0.01 % | 371.33 | 408.50 | (-9.1 %, out of range) | 365.56 | +1.6 % | 532.31 | +45.6 % | 2-D | pass |
-| 12 | coupled | Metal2 | 1344.16 | 1344.29 | -0.01 % | 316.51 | 344.40 | (-8.1 %, out of range) | 306.90 | +3.1 % | 357.54 | +16.5 % | 2-D | pass |
-| 13 | coupled | Metal3 | 542.80 | 542.86 | -0.01 % | 253.52 | 363.58 | (-30.3 %, out of range) | 300.25 | -15.6 % | 539.86 | +79.8 % | 2-D | C miss |
-| 14 | coupled | Metal3 | 809.94 | 810.02 | -0.01 % | 275.61 | 292.68 | (-5.8 %, out of range) | 271.41 | +1.6 % | 371.04 | +36.7 % | 2-D | pass |
-| 15 | coupled | Metal3 | 1081.33 | 1081.44 | -0.01 % | 248.18 | 257.68 | (-3.7 %, out of range) | 239.46 | +3.6 % | 253.80 | +6.0 % | 2-D | pass |
+| 7 | coupled | Metal1 | 1248.22 | 1248.45 | -0.02 % | 434.98 | 556.18 | (-21.8 %, out of range) | 451.54 | -3.7 % | 820.01 | +81.6 % | 2-D | pass |
+| 8 | coupled | Metal1 | 1665.89 | 1666.15 | -0.02 % | 384.23 | 418.01 | (-8.1 %, out of range) | 367.56 | +4.5 % | 490.80 | +33.5 % | 2-D | pass |
+| 9 | coupled | Metal1 | 2090.24 | 2090.53 | -0.01 % | 330.45 | 363.49 | (-9.1 %, out of range) | 314.39 | +5.1 % | 348.16 | +10.7 % | 2-D | pass |
+| 10 | coupled | Metal2 | 935.96 | 936.06 | -0.01 % | 496.50 | 653.22 | (-24.0 %, out of range) | 527.29 | -5.8 % | 974.89 | +84.9 % | 2-D | pass |
+| 11 | coupled | Metal2 | 1071.29 | 1071.39 | -0.01 % | 376.83 | 408.50 | (-7.8 %, out of range) | 365.56 | +3.1 % | 532.31 | +45.6 % | 2-D | pass |
+| 12 | coupled | Metal2 | 1344.16 | 1344.29 | -0.01 % | 307.09 | 344.40 | (-10.8 %, out of range) | 306.90 | +0.1 % | 357.54 | +16.5 % | 2-D | pass |
+| 13 | coupled | Metal3 | 542.80 | 542.86 | -0.01 % | 277.73 | 363.58 | (-23.6 %, out of range) | 300.25 | -7.5 % | 539.86 | +79.8 % | 2-D | pass |
+| 14 | coupled | Metal3 | 809.94 | 810.02 | -0.01 % | 279.95 | 292.68 | (-4.3 %, out of range) | 271.41 | +3.1 % | 371.04 | +36.7 % | 2-D | pass |
+| 15 | coupled | Metal3 | 1081.33 | 1081.44 | -0.01 % | 237.83 | 257.68 | (-7.7 %, out of range) | 239.46 | -0.7 % | 253.80 | +6.0 % | 2-D | pass |
 | 16 | comb | Metal1 | 86.53 | 86.69 | -0.19 % | 85.04 | 134.06 | (-36.6 %, out of range) | 73.99 | +14.9 % | 85.04 | +14.9 % | 2-D | C miss |
 | 17 | comb | Metal1 | 126.36 | 126.60 | -0.19 % | 126.72 | 200.66 | (-36.8 %, out of range) | 110.15 | +15.0 % | 126.72 | +15.0 % | 2-D | C miss |
 | 18 | comb | Metal2 | 88.13 | 88.23 | -0.11 % | 77.96 | 175.62 | (-55.6 %, out of range) | 76.50 | +1.9 % | 77.96 | +1.9 % | 2-D | pass |
@@ -46,7 +46,7 @@ C is the extraction of record; the kit's rules' C and its error against the same
 | 24 | plate | Metal2 | 10.89 | - | not compared | 143.39 | 148.33 | (-3.3 %, out of range) | 156.45 | -8.4 % | 143.39 | -8.4 % | 2-D | pass |
 | 25 | plate | Metal2 | 9.78 | - | not compared | 29.81 | 27.14 | (+9.8 %, out of range) | 30.29 | -1.6 % | 29.81 | -1.6 % | 2-D | pass |
 | 26 | plate | Metal3 | 16.50 | - | not compared | 40.67 | 37.33 | (+9.0 %, out of range) | 42.45 | -4.2 % | 40.67 | -4.2 % | 2-D | pass |
-| 27 | plate | Metal3 | 15.39 | - | not compared | 143.88 | 137.95 | (+4.3 %, out of range) | 145.77 | -1.3 % | 143.87 | -1.3 % | 2-D | pass |
+| 27 | plate | Metal3 | 15.39 | - | not compared | 143.87 | 137.95 | (+4.3 %, out of range) | 145.77 | -1.3 % | 143.87 | -1.3 % | 2-D | pass |
 
 ## Families
 
@@ -55,7 +55,7 @@ Median of the absolute errors, and the worst error with its structure.
 | Family | Structures | R median | R worst | C reference | C median | C worst | C median, kit's rules | C worst, kit's rules |
 |---|---|---|---|---|---|---|---|---|
 | serpentine | 6 | 0.02 % | -0.02 % (s06) | 2-D | 3.9 % | +14.3 % (s01) | 3.9 % | +14.3 % (s01) |
-| coupled | 9 | 0.01 % | -0.02 % (s07) | 2-D | 3.9 % | -15.6 % (s13) | 36.7 % | +84.9 % (s10) |
+| coupled | 9 | 0.01 % | -0.02 % (s07) | 2-D | 3.7 % | -7.5 % (s13) | 36.7 % | +84.9 % (s10) |
 | comb | 6 | 0.11 % | -0.19 % (s17) | 2-D | 5.3 % | +15.0 % (s17) | 5.3 % | +15.0 % (s17) |
 | plate | 6 | not compared | not compared | 2-D | 6.1 % | +12.3 % (s23) | 6.1 % | +12.3 % (s23) |
 
@@ -81,11 +81,11 @@ Errors of C against each structure's reference, in percent:
 ```
    below -50 % |                                0
   -50 to -20 % |                                0
-  -20 to -10 % | ##                             2
-   -10 to -5 % | ####                           4
-    -5 to -2 % | ##                             2
-     -2 to 0 % | ##                             2
-      0 to 2 % | #####                          5
+  -20 to -10 % |                                0
+   -10 to -5 % | #####                          5
+    -5 to -2 % | ###                            3
+     -2 to 0 % | ###                            3
+      0 to 2 % | ####                           4
       2 to 5 % | ####                           4
      5 to 10 % | ###                            3
     10 to 20 % | #####                          5
@@ -112,38 +112,49 @@ The same with the kit's rules:
 
 ## Sidewall rules
 
-Magic couples facing edges of one layer at value / (spacing + offset) aF per um. For each layer, Broscil's rule is fitted by least squares in relative error to the coupling per side of the 2-D solution of the shuttle's alternating section: minimum-width signal and ground lines over the substrate, at 1.5, 3, 6 and 10 times the minimum spacing. The shuttle draws coupled lines at 1, 2 and 4 times the minimum, which the fit never sees; the structures above judge it there (design review XR-1, XR-2). Only the nominal sidewall lines of Metal1 to Metal3 differ from the kit's rules in the technology this run wrote.
+Magic couples facing edges of one layer at value / (spacing + offset) aF per um. For each layer, Broscil's rule is fitted by least squares in relative error to the coupling per side of the 2-D solution of the shuttle's alternating section: minimum-width signal and ground lines over the substrate, at 1.25, 1.5, 3 and 5 times the minimum spacing. The shuttle draws coupled lines at 1, 2 and 4 times the minimum, which the fit never sees; the structures above judge it there (design review XR-1, XR-2). The coupled lines at the minimum spacing are an extrapolation 20 % below the nearest fit point, 1.25 times the minimum. Only the nominal sidewall lines of Metal1 to Metal3 differ from the kit's rules in the technology this run wrote.
 
 Magic truncates an offset toward zero to 0.01 um, and reads a negative one that lies on that grid one step nearer zero; the fit takes its offset on the grid, the written file holds it half a step further out, and the kit's offsets are applied as Magic reads them (in brackets).
 
 | Layer | Fit spacings (um) | Fitted value (aF) | Fitted offset (um) | Worst error over the fit | Kit's value (aF) | Kit's offset (um) | Kit's worst error there |
 |---|---|---|---|---|---|---|---|
-| Metal1 | 0.27, 0.54, 1.08, 1.8 | 34.345 | +0.13 | +2.25 % at 0.54 um | 28.735 | -0.057 (-0.05) | +51.4 % at 0.27 um |
-| Metal2 | 0.315, 0.63, 1.26, 2.1 | 47.279 | +0.24 | +4.47 % at 0.63 um | 40.981 | -0.033 (-0.03) | +63.8 % at 0.315 um |
-| Metal3 | 0.315, 0.63, 1.26, 2.1 | 52.363 | +0.30 | +6.12 % at 0.63 um | 37.679 | -0.045 (-0.04) | +54.8 % at 0.315 um |
+| Metal1 | 0.225, 0.27, 0.54, 0.9 | 33.154 | +0.11 | -2.06 % at 0.9 um | 28.735 | -0.057 (-0.05) | +64.4 % at 0.225 um |
+| Metal2 | 0.2625, 0.315, 0.63, 1.05 | 42.211 | +0.16 | +2.72 % at 0.63 um | 40.981 | -0.033 (-0.03) | +73.9 % at 0.2625 um |
+| Metal3 | 0.2625, 0.315, 0.63, 1.05 | 45.094 | +0.19 | +3.65 % at 0.63 um | 37.679 | -0.045 (-0.04) | +66.0 % at 0.2625 um |
 
 Magic on two minimum-width lines at the minimum spacing, with the written and with the kit's rules, against each rule as Magic applies it; a pair more than 0.5 % off stops the run.
 
 | Layer | Spacing (um) | Length (um) | Magic, written rules (fF) | Fitted rule (fF) | Difference | Magic, kit's rules (fF) | Kit's rule (fF) | Difference |
 |---|---|---|---|---|---|---|---|---|
-| Metal1 | 0.18 | 100 | 11.0789 | 11.0789 | +0.000 % | 22.1038 | 22.1038 | -0.000 % |
-| Metal2 | 0.21 | 100 | 10.5064 | 10.5064 | +0.000 % | 22.7672 | 22.7672 | -0.000 % |
-| Metal3 | 0.21 | 100 | 10.2674 | 10.2673 | +0.001 % | 22.1641 | 22.1641 | -0.000 % |
+| Metal1 | 0.18 | 100 | 11.4323 | 11.4323 | +0.000 % | 22.1038 | 22.1038 | -0.000 % |
+| Metal2 | 0.21 | 100 | 11.4085 | 11.4085 | +0.000 % | 22.7672 | 22.7672 | -0.000 % |
+| Metal3 | 0.21 | 100 | 11.2736 | 11.2736 | -0.000 % | 22.1641 | 22.1641 | -0.000 % |
 
 | Layer | Spacing (um) | Minimum spacings | 2-D coupling per side (aF/um) | Fitted rule | its error | Kit's rule | its error |
 |---|---|---|---|---|---|---|---|
-| Metal1 | 0.27 | 1.5 | 86.26 | 85.86 | -0.46 % | 130.61 | +51.4 % |
-| Metal1 | 0.54 | 3 | 50.13 | 51.26 | +2.25 % | 58.64 | +17.0 % |
-| Metal1 | 1.08 | 6 | 28.80 | 28.38 | -1.45 % | 27.90 | -3.1 % |
-| Metal1 | 1.8 | 10 | 17.87 | 17.80 | -0.42 % | 16.42 | -8.1 % |
-| Metal2 | 0.315 | 1.5 | 87.81 | 85.19 | -2.99 % | 143.79 | +63.8 % |
-| Metal2 | 0.63 | 3 | 52.02 | 54.34 | +4.47 % | 68.30 | +31.3 % |
-| Metal2 | 1.26 | 6 | 31.29 | 31.52 | +0.72 % | 33.32 | +6.5 % |
-| Metal2 | 2.1 | 10 | 20.74 | 20.20 | -2.56 % | 19.80 | -4.5 % |
-| Metal3 | 0.315 | 1.5 | 88.49 | 85.14 | -3.78 % | 137.01 | +54.8 % |
-| Metal3 | 0.63 | 3 | 53.06 | 56.30 | +6.12 % | 63.86 | +20.4 % |
-| Metal3 | 1.26 | 6 | 32.96 | 33.57 | +1.85 % | 30.88 | -6.3 % |
-| Metal3 | 2.1 | 10 | 22.96 | 21.82 | -4.99 % | 18.29 | -20.4 % |
+| Metal1 | 0.225 | 1.25 | 99.88 | 98.97 | -0.92 % | 164.20 | +64.4 % |
+| Metal1 | 0.27 | 1.5 | 86.26 | 87.25 | +1.15 % | 130.61 | +51.4 % |
+| Metal1 | 0.54 | 3 | 50.13 | 51.01 | +1.74 % | 58.64 | +17.0 % |
+| Metal1 | 0.9 | 5 | 33.52 | 32.83 | -2.06 % | 33.81 | +0.9 % |
+| Metal2 | 0.2625 | 1.25 | 101.39 | 99.91 | -1.46 % | 176.26 | +73.9 % |
+| Metal2 | 0.315 | 1.5 | 87.81 | 88.87 | +1.20 % | 143.79 | +63.8 % |
+| Metal2 | 0.63 | 3 | 52.02 | 53.43 | +2.72 % | 68.30 | +31.3 % |
+| Metal2 | 1.05 | 5 | 35.83 | 34.89 | -2.65 % | 40.18 | +12.1 % |
+| Metal3 | 0.2625 | 1.25 | 102.00 | 99.66 | -2.30 % | 169.34 | +66.0 % |
+| Metal3 | 0.315 | 1.5 | 88.49 | 89.30 | +0.91 % | 137.01 | +54.8 % |
+| Metal3 | 0.63 | 3 | 53.06 | 54.99 | +3.65 % | 63.86 | +20.4 % |
+| Metal3 | 1.05 | 5 | 37.31 | 36.37 | -2.52 % | 37.31 | +0.0 % |
+
+The rule is the shuttle's, not a general rule of the layer: it is fitted to minimum-width lines among grounded neighbours, and Magic applies it to facing edges whatever the width. Two isolated lines over the substrate, wider than the fit's, one at 1 V, solved in 2-D in this run, against the fitted rule:
+
+| Layer | Width (um) | Spacing (um) | 2-D coupling (aF/um) | Fitted rule (aF/um) | Rule's error |
+|---|---|---|---|---|---|
+| Metal1 | 0.5 | 0.21 | 125.75 | 103.61 | -17.6 % |
+| Metal1 | 0.5 | 3.2 | 10.39 | 10.02 | -3.6 % |
+| Metal2 | 0.5 | 0.21 | 143.05 | 114.08 | -20.2 % |
+| Metal2 | 0.5 | 3.2 | 15.49 | 12.56 | -18.9 % |
+| Metal3 | 0.5 | 0.21 | 145.98 | 112.74 | -22.8 % |
+| Metal3 | 0.5 | 3.2 | 18.88 | 13.30 | -29.5 % |
 
 ## Formulas and ranges
 
@@ -333,27 +344,27 @@ Magic's rules set the extracted C. Each rule of the extraction of record and of 
 | Metal1 | area rate to the substrate | 35.02 aF/um2 | 35.02 aF/um2 | 28.68 aF/um2 | ITF parallel plate | +22 % | +22 % |
 | Metal1 | fringe rate to the substrate, beside a minimum line's edge | 39.59 aF/um | 39.59 aF/um | 37.70 aF/um | 2-D isolated line of 0.16 um | +5 % | +5 % |
 | Metal1 | fringe rate to the substrate, beside a tile's open edge | 39.59 aF/um | 39.59 aF/um | 59.66 aF/um | 2-D edge of a 25 um tile | -34 % | -34 % |
-| Metal1 | sidewall rule at 0.18 um | 110.79 aF/um | 221.04 aF/um | 119.86 aF/um | 2-D coupling per side in the alternating section | -8 % | +84 % |
-| Metal1 | sidewall rule at 0.36 um | 70.09 aF/um | 92.69 aF/um | 68.70 aF/um | 2-D coupling per side in the alternating section | +2 % | +35 % |
-| Metal1 | sidewall rule at 0.72 um | 40.41 aF/um | 42.89 aF/um | 40.06 aF/um | 2-D coupling per side in the alternating section | +1 % | +7 % |
+| Metal1 | sidewall rule at 0.18 um | 114.32 aF/um | 221.04 aF/um | 119.86 aF/um | 2-D coupling per side in the alternating section | -5 % | +84 % |
+| Metal1 | sidewall rule at 0.36 um | 70.54 aF/um | 92.69 aF/um | 68.70 aF/um | 2-D coupling per side in the alternating section | +3 % | +35 % |
+| Metal1 | sidewall rule at 0.72 um | 39.94 aF/um | 42.89 aF/um | 40.06 aF/um | 2-D coupling per side in the alternating section | -0 % | +7 % |
 | Metal2 | area rate to the substrate | 18.18 aF/um2 | 18.18 aF/um2 | 16.61 aF/um2 | ITF parallel plate | +9 % | +9 % |
 | Metal2 | fringe rate to the substrate, beside a minimum line's edge | 34.80 aF/um | 34.80 aF/um | 34.12 aF/um | 2-D isolated line of 0.2 um | +2 % | +2 % |
 | Metal2 | fringe rate to the substrate, beside a tile's open edge | 34.80 aF/um | 34.80 aF/um | 53.07 aF/um | 2-D edge of a 25 um tile | -34 % | -34 % |
 | Metal2 | overlap rate to a Metal1 plane | 67.22 aF/um2 | 67.22 aF/um2 | 72.60 aF/um2 | ITF parallel plate | -7 % | -7 % |
 | Metal2 | side-overlap rate to a Metal1 plane, beside a minimum line's edge | 49.54 aF/um | 49.54 aF/um | 51.11 aF/um | 2-D isolated line of 0.2 um | -3 % | -3 % |
 | Metal2 | side-overlap rate to a Metal1 plane, beside a tile's open edge | 49.54 aF/um | 49.54 aF/um | 76.38 aF/um | 2-D edge of a 25 um tile | -35 % | -35 % |
-| Metal2 | sidewall rule at 0.21 um | 105.06 aF/um | 227.67 aF/um | 121.32 aF/um | 2-D coupling per side in the alternating section | -13 % | +88 % |
-| Metal2 | sidewall rule at 0.42 um | 71.63 aF/um | 105.08 aF/um | 70.36 aF/um | 2-D coupling per side in the alternating section | +2 % | +49 % |
-| Metal2 | sidewall rule at 0.84 um | 43.78 aF/um | 50.59 aF/um | 42.17 aF/um | 2-D coupling per side in the alternating section | +4 % | +20 % |
+| Metal2 | sidewall rule at 0.21 um | 114.08 aF/um | 227.67 aF/um | 121.32 aF/um | 2-D coupling per side in the alternating section | -6 % | +88 % |
+| Metal2 | sidewall rule at 0.42 um | 72.78 aF/um | 105.08 aF/um | 70.36 aF/um | 2-D coupling per side in the alternating section | +3 % | +49 % |
+| Metal2 | sidewall rule at 0.84 um | 42.21 aF/um | 50.59 aF/um | 42.17 aF/um | 2-D coupling per side in the alternating section | +0 % | +20 % |
 | Metal3 | area rate to the substrate | 11.99 aF/um2 | 11.99 aF/um2 | 11.29 aF/um2 | ITF parallel plate | +6 % | +6 % |
 | Metal3 | fringe rate to the substrate, beside a minimum line's edge | 31.35 aF/um | 31.35 aF/um | 30.92 aF/um | 2-D isolated line of 0.2 um | +1 % | +1 % |
 | Metal3 | fringe rate to the substrate, beside a tile's open edge | 31.35 aF/um | 31.35 aF/um | 47.66 aF/um | 2-D edge of a 25 um tile | -34 % | -34 % |
 | Metal3 | overlap rate to a Metal2 plane | 67.22 aF/um2 | 67.22 aF/um2 | 67.23 aF/um2 | ITF parallel plate | -0 % | -0 % |
 | Metal3 | side-overlap rate to a Metal2 plane, beside a minimum line's edge | 49.54 aF/um | 49.54 aF/um | 50.02 aF/um | 2-D isolated line of 0.2 um | -1 % | -1 % |
 | Metal3 | side-overlap rate to a Metal2 plane, beside a tile's open edge | 49.54 aF/um | 49.54 aF/um | 74.54 aF/um | 2-D edge of a 25 um tile | -34 % | -34 % |
-| Metal3 | sidewall rule at 0.21 um | 102.67 aF/um | 221.64 aF/um | 121.87 aF/um | 2-D coupling per side in the alternating section | -16 % | +82 % |
-| Metal3 | sidewall rule at 0.42 um | 72.73 aF/um | 99.16 aF/um | 71.16 aF/um | 2-D coupling per side in the alternating section | +2 % | +39 % |
-| Metal3 | sidewall rule at 0.84 um | 45.93 aF/um | 47.10 aF/um | 43.43 aF/um | 2-D coupling per side in the alternating section | +6 % | +8 % |
+| Metal3 | sidewall rule at 0.21 um | 112.74 aF/um | 221.64 aF/um | 121.87 aF/um | 2-D coupling per side in the alternating section | -7 % | +82 % |
+| Metal3 | sidewall rule at 0.42 um | 73.93 aF/um | 99.16 aF/um | 71.16 aF/um | 2-D coupling per side in the alternating section | +4 % | +39 % |
+| Metal3 | sidewall rule at 0.84 um | 43.78 aF/um | 47.10 aF/um | 43.43 aF/um | 2-D coupling per side in the alternating section | +1 % | +8 % |
 
 ## Grid of the 2-D solution
 
@@ -376,8 +387,6 @@ Each miss stands on signoff/pending as closed_form:NAME:FIGURE. These are checks
 |---|---|---|---|
 | s01 | capacitance | +14.3 % against the 2-D solution | Magic's area rate to the substrate +22 %; Magic's fringe rate to the substrate, beside a minimum line's edge +5 %; Magic's fringe shielding between the net's own folds; open: which side of the ITF's Trench layer the substrate lies |
 | s02 | capacitance | +12.9 % against the 2-D solution | Magic's area rate to the substrate +22 %; Magic's fringe rate to the substrate, beside a minimum line's edge +5 %; Magic's fringe shielding between the net's own folds; open: which side of the ITF's Trench layer the substrate lies |
-| s10 | capacitance | -13.0 % against the 2-D solution | Magic's sidewall rule at 0.21 um -13 %, fitted as value / (spacing + offset) at 1.5 to 10 times the minimum spacing |
-| s13 | capacitance | -15.6 % against the 2-D solution | Magic's sidewall rule at 0.21 um -16 %, fitted as value / (spacing + offset) at 1.5 to 10 times the minimum spacing |
 | s16 | capacitance | +14.9 % against the 2-D solution | Magic's area rate to the substrate +22 %; Magic's fringe rate to the substrate, beside a minimum line's edge +5 %; Magic's fringe shielding between the net's own fingers; open: which side of the ITF's Trench layer the substrate lies |
 | s17 | capacitance | +15.0 % against the 2-D solution | Magic's area rate to the substrate +22 %; Magic's fringe rate to the substrate, beside a minimum line's edge +5 %; Magic's fringe shielding between the net's own fingers; open: which side of the ITF's Trench layer the substrate lies |
 | s23 | capacitance | +12.3 % against the 2-D solution | Magic's area rate to the substrate +22 %; Magic's fringe rate to the substrate, beside a tile's open edge -34 %; open: which side of the ITF's Trench layer the substrate lies |

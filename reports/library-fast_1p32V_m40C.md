@@ -1,6 +1,6 @@
 # Library at fast_1p32V_m40C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores. Every figure below comes from that run: process ff, 1.32 V, -40 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores. Every figure below comes from that run: process ff, 1.32 V, -40 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -8,12 +8,12 @@ Each cell's loads run from the smallest input capacitance of any ring cell to th
 
 | Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 0.0024 to 0.4644 | 0.005 to 1.777 | 0.4644 | 0.3 | 0.4644 |
-| sg13g2_nand2_2 | 0.0024 to 0.4644 | 0.005 to 3.175 | 0.4644 | 0.6 | none |
-| sg13g2_nor2_1 | 0.0024 to 0.4644 | 0.005 to 3.059 | 0.4644 | 0.3 | 0.4644 |
-| sg13g2_a21oi_1 | 0.0024 to 0.4644 | 0.005 to 3.144 | 0.4644 | 0.3 | 0.4644 |
-| sg13g2_mux2_1 | 0.0024 to 0.4644 | 0.005 to 1.614 | 0.4644 | 0.3 | 0.4644 |
-| sg13g2_buf_4 | 0.0024 to 0.4644 | 0.005 to 1.299 | 0.4644 | 1.2 | none |
+| sg13g2_inv_1 | 0.0024 to 0.5024 | 0.005 to 1.926 | 0.5024 | 0.3 | 0.5024 |
+| sg13g2_nand2_2 | 0.0024 to 0.5024 | 0.005 to 3.435 | 0.5024 | 0.6 | none |
+| sg13g2_nor2_1 | 0.0024 to 0.5024 | 0.005 to 3.314 | 0.5024 | 0.3 | 0.5024 |
+| sg13g2_a21oi_1 | 0.0024 to 0.5024 | 0.005 to 3.398 | 0.5024 | 0.3 | 0.5024 |
+| sg13g2_mux2_1 | 0.0024 to 0.5024 | 0.005 to 1.75 | 0.5024 | 0.3 | 0.5024 |
+| sg13g2_buf_4 | 0.0024 to 0.5024 | 0.005 to 1.416 | 0.5024 | 1.2 | none |
 
 ## What was run
 
@@ -23,16 +23,16 @@ Every table started on a grid of two points a decade over its range and gained g
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | A to Y | negative_unate | none | 11 by 11 | no |
 | sg13g2_nand2_2 | A to Y | negative_unate | B=1 | 13 by 11 | no |
-| sg13g2_nand2_2 | B to Y | negative_unate | A=1 | 12 by 10 | no |
+| sg13g2_nand2_2 | B to Y | negative_unate | A=1 | 13 by 10 | no |
 | sg13g2_nor2_1 | A to Y | negative_unate | B=0 | 11 by 11 | no |
-| sg13g2_nor2_1 | B to Y | negative_unate | A=0 | 11 by 11 | no |
+| sg13g2_nor2_1 | B to Y | negative_unate | A=0 | 12 by 11 | no |
 | sg13g2_a21oi_1 | A1 to Y | negative_unate | A2=1 B1=0 | 11 by 11 | no |
 | sg13g2_a21oi_1 | A2 to Y | negative_unate | A1=1 B1=0 | 11 by 11 | no |
-| sg13g2_a21oi_1 | B1 to Y | negative_unate | A1=0 A2=0; A1=0 A2=1; A1=1 A2=0 | 11 by 11 | no |
+| sg13g2_a21oi_1 | B1 to Y | negative_unate | A1=0 A2=0; A1=0 A2=1; A1=1 A2=0 | 12 by 11 | no |
 | sg13g2_mux2_1 | A0 to X | positive_unate | A1=0 S=0; A1=1 S=0 | 10 by 7 | no |
 | sg13g2_mux2_1 | A1 to X | positive_unate | A0=0 S=1; A0=1 S=1 | 10 by 7 | no |
 | sg13g2_mux2_1 | S to X | non_unate | A0=0 A1=1; A0=1 A1=0 | 10 by 6 | no |
-| sg13g2_buf_4 | A to X | positive_unate | none | 9 by 7 | no |
+| sg13g2_buf_4 | A to X | positive_unate | none | 10 by 7 | no |
 
 ## Step halving
 
@@ -40,27 +40,27 @@ The step is a fiftieth of the faster output edge. At each table's four corners, 
 
 | Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | -0.116 in transition_rise | 0.35 | 1.777, 0.0024 |
-| sg13g2_nand2_2 | A | -0.867 in transition_rise | 0.35 | 3.175, 0.4644 |
-| sg13g2_nand2_2 | B | -0.208 in transition_rise | 0.44 | 3.175, 0.0024 |
-| sg13g2_nor2_1 | A | -0.153 in transition_rise | 0.32 | 3.059, 0.0024 |
-| sg13g2_nor2_1 | B | -0.190 in transition_rise | 0.35 | 3.059, 0.0024 |
-| sg13g2_a21oi_1 | A1 | -0.198 in transition_rise | 0.38 | 3.144, 0.0024 |
-| sg13g2_a21oi_1 | A2 | -0.245 in transition_rise | 0.48 | 3.144, 0.0024 |
-| sg13g2_a21oi_1 | B1 | 0.124 in delay_fall | 0.50 | 3.144, 0.0024 |
-| sg13g2_mux2_1 | A0 | -0.090 in transition_fall | 0.52 | 0.6162, 0.0333852 |
-| sg13g2_mux2_1 | A1 | -0.100 in transition_fall | 0.56 | 0.6162, 0.0333852 |
-| sg13g2_mux2_1 | S | -0.037 in transition_fall | 0.34 | 1.614, 0.01972 |
-| sg13g2_buf_4 | A | -0.062 in transition_fall | 0.49 | 0.4272, 0.0956882 |
+| sg13g2_inv_1 | A | -0.127 in transition_rise | 0.36 | 1.926, 0.0024 |
+| sg13g2_nand2_2 | A | -0.213 in transition_rise | 0.40 | 3.435, 0.0024 |
+| sg13g2_nand2_2 | B | -0.215 in transition_fall | 0.44 | 3.435, 0.0024 |
+| sg13g2_nor2_1 | A | -0.237 in transition_rise | 0.46 | 3.314, 0.0024 |
+| sg13g2_nor2_1 | B | -0.206 in transition_rise | 0.36 | 3.314, 0.0024 |
+| sg13g2_a21oi_1 | A1 | -0.271 in transition_rise | 0.49 | 3.398, 0.0024 |
+| sg13g2_a21oi_1 | A2 | -0.238 in transition_rise | 0.44 | 3.398, 0.0024 |
+| sg13g2_a21oi_1 | B1 | 0.161 in delay_fall | 0.64 | 3.398, 0.0024 |
+| sg13g2_mux2_1 | A0 | -0.105 in transition_fall | 0.57 | 0.6592, 0.0347237 |
+| sg13g2_mux2_1 | A1 | -0.088 in transition_fall | 0.47 | 0.6592, 0.0347237 |
+| sg13g2_mux2_1 | S | -0.042 in transition_fall | 0.38 | 1.75, 0.02035 |
+| sg13g2_buf_4 | A | -0.055 in transition_fall | 0.41 | 0.4578, 0.101097 |
 
 A job is reused when an earlier run left its results for the very same deck; the counts below are this run's.
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 6483 |
-| reused: finished before, or a point that two uses share | 85 |
-| process time, summed | 2956 s |
-| wall time of char_library | 494 s |
+| started | 6636 |
+| reused: finished before, or a point that two uses share | 164 |
+| process time, summed | 2734 s |
+| wall time of char_library | 456 s |
 
 ## Sign-off
 
@@ -70,9 +70,9 @@ A job is reused when an earlier run left its results for the very same deck; the
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit_median_error_fast_1p32V_m40C_extracted_pct | 2.30 % | at most 10 %; the project's goal is 5 % |
-| median on the starting grid (1928 entries) | 2.32 % | none |
-| median at points refinement added (3620 entries) | 2.29 % | none |
-| signed median | -0.68 % | none |
+| kit_median_error_fast_1p32V_m40C_extracted_pct | 2.27 % | at most 10 %; the project's goal is 5 % |
+| median on the starting grid (1928 entries) | 2.27 % | none |
+| median at points refinement added (3644 entries) | 2.27 % | none |
+| signed median | -0.73 % | none |
 
 signoff compares the kit's tables at every point of ours. Where our point is not one of the kit's, the kit's value is read from its coarser grid, between its points or past its range (the shuttle's ranges reach below the kit's first slew and past its last slew and load), so that part of the median includes the kit's own interpolation error.

@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -8,12 +8,12 @@ Each cell's loads run from the smallest input capacitance of any ring cell to th
 
 | Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 0.0022 to 0.4639 | 0.005 to 2.564 | 0.4639 | 0.3 | 0.4639 |
-| sg13g2_nand2_2 | 0.0022 to 0.4639 | 0.005 to 4.799 | 0.4639 | 0.6 | none |
-| sg13g2_nor2_1 | 0.0022 to 0.4639 | 0.005 to 4.649 | 0.4639 | 0.3 | 0.4639 |
-| sg13g2_a21oi_1 | 0.0022 to 0.4639 | 0.005 to 4.756 | 0.4639 | 0.3 | 0.4639 |
-| sg13g2_mux2_1 | 0.0022 to 0.4639 | 0.005 to 2.388 | 0.4639 | 0.3 | 0.4639 |
-| sg13g2_buf_4 | 0.0022 to 0.4639 | 0.005 to 1.752 | 0.4639 | 1.2 | none |
+| sg13g2_inv_1 | 0.0022 to 0.5019 | 0.005 to 2.777 | 0.5019 | 0.3 | 0.5019 |
+| sg13g2_nand2_2 | 0.0022 to 0.5019 | 0.005 to 5.188 | 0.5019 | 0.6 | none |
+| sg13g2_nor2_1 | 0.0022 to 0.5019 | 0.005 to 5.03 | 0.5019 | 0.3 | 0.5019 |
+| sg13g2_a21oi_1 | 0.0022 to 0.5019 | 0.005 to 5.145 | 0.5019 | 0.3 | 0.5019 |
+| sg13g2_mux2_1 | 0.0022 to 0.5019 | 0.005 to 2.583 | 0.5019 | 0.3 | 0.5019 |
+| sg13g2_buf_4 | 0.0022 to 0.5019 | 0.005 to 1.896 | 0.5019 | 1.2 | none |
 
 ## What was run
 
@@ -22,11 +22,11 @@ Every table started on a grid of two points a decade over its range and gained g
 | Cell | Arc | Sense | Side states | Grid (slews by loads) | Capped |
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | A to Y | negative_unate | none | 11 by 11 | no |
-| sg13g2_nand2_2 | A to Y | negative_unate | B=1 | 16 by 10 | no |
+| sg13g2_nand2_2 | A to Y | negative_unate | B=1 | 13 by 11 | no |
 | sg13g2_nand2_2 | B to Y | negative_unate | A=1 | 13 by 10 | no |
 | sg13g2_nor2_1 | A to Y | negative_unate | B=0 | 13 by 11 | no |
 | sg13g2_nor2_1 | B to Y | negative_unate | A=0 | 13 by 11 | no |
-| sg13g2_a21oi_1 | A1 to Y | negative_unate | A2=1 B1=0 | 11 by 11 | no |
+| sg13g2_a21oi_1 | A1 to Y | negative_unate | A2=1 B1=0 | 12 by 11 | no |
 | sg13g2_a21oi_1 | A2 to Y | negative_unate | A1=1 B1=0 | 12 by 10 | no |
 | sg13g2_a21oi_1 | B1 to Y | negative_unate | A1=0 A2=0; A1=0 A2=1; A1=1 A2=0 | 13 by 11 | no |
 | sg13g2_mux2_1 | A0 to X | positive_unate | A1=0 S=0; A1=1 S=0 | 10 by 7 | no |
@@ -40,27 +40,27 @@ The step is a fiftieth of the faster output edge. At each table's four corners, 
 
 | Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | -0.133 in transition_fall | 0.27 | 2.564, 0.0022 |
-| sg13g2_nand2_2 | A | -0.209 in transition_fall | 0.27 | 4.799, 0.0022 |
-| sg13g2_nand2_2 | B | -0.233 in transition_fall | 0.34 | 4.799, 0.0022 |
-| sg13g2_nor2_1 | A | -0.207 in transition_rise | 0.28 | 4.649, 0.0022 |
-| sg13g2_nor2_1 | B | -0.241 in transition_fall | 0.30 | 4.649, 0.0022 |
-| sg13g2_a21oi_1 | A1 | -0.306 in transition_rise | 0.38 | 4.756, 0.0022 |
-| sg13g2_a21oi_1 | A2 | -0.260 in transition_fall | 0.34 | 4.756, 0.0022 |
-| sg13g2_a21oi_1 | B1 | -0.316 in delay_fall | 0.72 | 4.756, 0.0022 |
-| sg13g2_mux2_1 | A0 | -0.242 in transition_fall | 0.58 | 2.388, 0.05455 |
-| sg13g2_mux2_1 | A1 | -0.207 in transition_fall | 0.49 | 2.388, 0.05455 |
-| sg13g2_mux2_1 | S | -0.171 in transition_fall | 0.43 | 2.388, 0.05455 |
-| sg13g2_buf_4 | A | -0.086 in transition_fall | 0.46 | 0.6598, 0.0931606 |
+| sg13g2_inv_1 | A | -1.041 in transition_fall | 0.26 | 2.777, 0.5019 |
+| sg13g2_nand2_2 | A | -0.223 in transition_rise | 0.28 | 5.188, 0.0022 |
+| sg13g2_nand2_2 | B | -0.235 in transition_fall | 0.32 | 5.188, 0.0022 |
+| sg13g2_nor2_1 | A | -0.313 in transition_rise | 0.40 | 5.03, 0.0022 |
+| sg13g2_nor2_1 | B | -1.447 in transition_fall | 0.29 | 5.03, 0.5019 |
+| sg13g2_a21oi_1 | A1 | -0.301 in transition_rise | 0.35 | 5.145, 0.0022 |
+| sg13g2_a21oi_1 | A2 | -1.752 in transition_fall | 0.27 | 5.145, 0.5019 |
+| sg13g2_a21oi_1 | B1 | -0.219 in delay_fall | 0.49 | 5.145, 0.0022 |
+| sg13g2_mux2_1 | A0 | -0.144 in transition_fall | 0.54 | 0.9119, 0.0332316 |
+| sg13g2_mux2_1 | A1 | -0.238 in transition_fall | 0.57 | 2.583, 0.05719 |
+| sg13g2_mux2_1 | S | -0.173 in transition_fall | 0.42 | 2.583, 0.05719 |
+| sg13g2_buf_4 | A | -0.082 in transition_fall | 0.42 | 0.7047, 0.0984276 |
 
 A job is reused when an earlier run left its results for the very same deck; the counts below are this run's.
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 7105 |
-| reused: finished before, or a point that two uses share | 85 |
-| process time, summed | 3620 s |
-| wall time of char_library | 576 s |
+| started | 6259 |
+| reused: finished before, or a point that two uses share | 927 |
+| process time, summed | 2928 s |
+| wall time of char_library | 485 s |
 
 ## Sign-off
 
@@ -70,10 +70,10 @@ A job is reused when an earlier run left its results for the very same deck; the
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit_median_error_typ_1p20V_25C_extracted_pct | 1.95 % | at most 10 %; the project's goal is 5 % |
-| median on the starting grid (1932 entries) | 2.12 % | none |
-| median at points refinement added (3552 entries) | 1.90 % | none |
-| signed median | -0.25 % | none |
+| kit_median_error_typ_1p20V_25C_extracted_pct | 1.85 % | at most 10 %; the project's goal is 5 % |
+| median on the starting grid (1960 entries) | 1.96 % | none |
+| median at points refinement added (3620 entries) | 1.81 % | none |
+| signed median | -0.32 % | none |
 
 signoff compares the kit's tables at every point of ours. Where our point is not one of the kit's, the kit's value is read from its coarser grid, between its points or past its range (the shuttle's ranges reach below the kit's first slew and past its last slew and load), so that part of the median includes the kit's own interpolation error.
 

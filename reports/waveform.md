@@ -1,6 +1,6 @@
 # Driver waveform at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit f93a781 on 2026-12-20 on 8 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
 
 Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform broscil_gate, scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml.
 
@@ -78,17 +78,17 @@ Each edge's charge between the 20 and 80 % points of the input, over that part o
 | Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF) |
 |---|---|---|---|---|---|
 | sg13g2_inv_1 | A | 2.418 | 2.393 | 3.055 | 2.955 |
-| sg13g2_nand2_2 | A | 4.625 | 4.927 | 6.069 | 6.169 |
-| sg13g2_nand2_2 | B | 5.338 | 4.709 | 5.826 | 5.679 |
-| sg13g2_nor2_1 | A | 2.441 | 2.681 | 2.972 | 2.748 |
-| sg13g2_nor2_1 | B | 2.453 | 2.255 | 3.126 | 2.594 |
-| sg13g2_a21oi_1 | A1 | 2.338 | 2.688 | 2.743 | 2.784 |
-| sg13g2_a21oi_1 | A2 | 2.814 | 2.724 | 2.864 | 2.758 |
+| sg13g2_nand2_2 | A | 4.625 | 4.926 | 6.068 | 6.169 |
+| sg13g2_nand2_2 | B | 5.338 | 4.709 | 5.827 | 5.679 |
+| sg13g2_nor2_1 | A | 2.441 | 2.680 | 2.972 | 2.747 |
+| sg13g2_nor2_1 | B | 2.453 | 2.255 | 3.127 | 2.594 |
+| sg13g2_a21oi_1 | A1 | 2.338 | 2.688 | 2.743 | 2.786 |
+| sg13g2_a21oi_1 | A2 | 2.815 | 2.724 | 2.864 | 2.756 |
 | sg13g2_a21oi_1 | B1 | 2.487 | 2.351 | 3.196 | 2.832 |
-| sg13g2_mux2_1 | A0 | 2.656 | 2.522 | 3.101 | 3.065 |
+| sg13g2_mux2_1 | A0 | 2.656 | 2.522 | 3.101 | 3.066 |
 | sg13g2_mux2_1 | A1 | 3.423 | 3.227 | 4.124 | 4.064 |
-| sg13g2_mux2_1 | S | 4.935 | 4.732 | 5.194 | 5.122 |
-| sg13g2_buf_4 | A | 3.451 | 3.590 | 4.130 | 4.133 |
+| sg13g2_mux2_1 | S | 4.935 | 4.732 | 5.194 | 5.120 |
+| sg13g2_buf_4 | A | 3.451 | 3.590 | 4.130 | 4.132 |
 
 ## Chains
 
@@ -96,23 +96,23 @@ Eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 (B high), the same lump
 
 | Load | Input | ngspice path (ns) | driver waveform: path error | worst stage | straight ramp: path error | worst stage |
 |---|---|---|---|---|---|---|
-| 5 fF | rise | 0.3535 | +0.63 % | u8 -3.94 % (-1.42 ps, within its bound) | -3.67 % | u8 -6.93 % (-2.49 ps, past its bound) |
-| 5 fF | fall | 0.4524 | -0.40 % | u8 -4.00 % (-2.00 ps, within its bound) | -2.97 % | u8 -7.33 % (-3.66 ps, past its bound) |
-| 40 fF | rise | 1.2169 | +1.88 % | u7 +3.33 % (+5.68 ps, within its bound) | -7.50 % | u7 -8.61 % (-14.67 ps, past its bound) |
-| 40 fF | fall | 1.5950 | +0.61 % | u7 +3.57 % (+7.58 ps, within its bound) | -7.10 % | u8 -8.98 % (-17.41 ps, past its bound) |
-| 150 fF | rise | 3.9141 | +2.38 % | u7 +3.79 % (+21.30 ps, within its bound) | -8.03 % | u7 -9.80 % (-55.07 ps, past its bound) |
-| 150 fF | fall | 5.1694 | +1.61 % | u7 +4.64 % (+32.56 ps, within its bound) | -7.85 % | u8 -9.03 % (-58.26 ps, past its bound) |
+| 5 fF | rise | 0.3535 | +0.92 % | u3 +2.64 % (+1.21 ps, within its bound) | -3.67 % | u8 -6.93 % (-2.49 ps, past its bound) |
+| 5 fF | fall | 0.4524 | -0.47 % | u8 -4.02 % (-2.01 ps, within its bound) | -2.97 % | u8 -7.33 % (-3.66 ps, past its bound) |
+| 40 fF | rise | 1.2169 | +1.86 % | u7 +3.39 % (+5.78 ps, within its bound) | -7.50 % | u7 -8.61 % (-14.67 ps, past its bound) |
+| 40 fF | fall | 1.5950 | +0.67 % | u7 +3.50 % (+7.44 ps, within its bound) | -7.10 % | u8 -8.98 % (-17.41 ps, past its bound) |
+| 150 fF | rise | 3.9141 | +2.11 % | u7 +3.74 % (+20.99 ps, within its bound) | -8.03 % | u7 -9.80 % (-55.07 ps, past its bound) |
+| 150 fF | fall | 5.1694 | +1.44 % | u7 +4.43 % (+31.09 ps, within its bound) | -7.85 % | u8 -9.03 % (-58.26 ps, past its bound) |
 
 Stages with the driver waveform Liberty, OpenSTA's delay against ngspice's:
 
 | Load | Input | u1 | u2 | u3 | u4 | u5 | u6 | u7 | u8 |
 |---|---|---|---|---|---|---|---|---|---|
-| 5 fF | rise | +2.6% | +1.4% | +2.8% | -1.6% | +1.8% | -1.8% | +1.8% | -3.9% |
-| 5 fF | fall | +1.4% | -1.5% | +2.3% | -2.7% | +1.6% | -2.8% | +1.7% | -4.0% |
-| 40 fF | rise | +0.7% | -0.4% | +2.8% | +1.5% | +3.3% | +1.7% | +3.3% | +1.4% |
-| 40 fF | fall | +0.4% | -3.3% | +2.8% | -0.9% | +3.5% | -0.8% | +3.6% | -1.0% |
-| 150 fF | rise | +0.3% | -0.5% | +2.9% | +2.5% | +3.7% | +2.7% | +3.8% | +2.6% |
-| 150 fF | fall | +0.1% | -2.7% | +3.7% | +0.4% | +4.6% | +0.6% | +4.6% | +0.5% |
+| 5 fF | rise | +2.5% | +1.6% | +2.6% | -0.6% | +1.4% | -0.8% | +1.4% | -2.4% |
+| 5 fF | fall | +1.3% | -1.4% | +2.2% | -2.9% | +1.6% | -3.0% | +1.6% | -4.0% |
+| 40 fF | rise | +0.7% | -0.4% | +2.8% | +1.4% | +3.4% | +1.5% | +3.4% | +1.3% |
+| 40 fF | fall | +0.4% | -3.2% | +2.7% | -0.8% | +3.5% | -0.7% | +3.5% | -0.8% |
+| 150 fF | rise | +0.3% | -0.9% | +2.8% | +1.9% | +3.7% | +2.1% | +3.7% | +2.0% |
+| 150 fF | fall | +0.1% | -3.1% | +3.5% | +0.3% | +4.4% | +0.4% | +4.4% | +0.4% |
 
 Stages with the straight ramp Liberty, OpenSTA's delay against ngspice's:
 
@@ -131,9 +131,9 @@ Delays and slews against the kit's own tables of typ_1p20V_25C, by signoff's ref
 
 | Figure | Straight ramp | Driver waveform |
 |---|---|---|
-| median error, whole table (signoff's kit_median_error_typ_1p20V_25C_extracted_pct) | 6.25 % | 1.95 % |
-| signed median, whole table | -2.18 % | -0.25 % |
-| median error on the kit's grid points | 4.62 % | 2.12 % |
-| signed median on the kit's grid points | -4.00 % | -0.31 % |
+| median error, whole table (signoff's kit_median_error_typ_1p20V_25C_extracted_pct) | 6.25 % | 1.85 % |
+| signed median, whole table | -2.18 % | -0.32 % |
+| median error on the kit's grid points | 4.62 % | 1.96 % |
+| signed median on the kit's grid points | -4.00 % | -0.35 % |
 
 The straight ramp's column is from `signoff run signoff/broscil.toml --only reference` on the Liberty of commit 9905ecf, written by the main job at 6e5c268 with a straight-ramp input, split by reference_split on 2026-12-20.
