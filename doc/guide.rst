@@ -557,11 +557,11 @@ side by least squares in relative error. The shuttle draws coupled lines at
 closed-form check judges the rules where they were not fitted (design review
 XR-1, XR-2), and the lines at the minimum are an extrapolation 20 % below the
 nearest fit point. An earlier fit at 1.5, 3, 6 and 10 times fell 13 and 16 %
-under the 2-D coupling at the minimum on Metal2 and Metal3 (SR-1). Magic truncates an offset toward zero to 0.01 um, and reads a
-negative offset that lies on that grid one step nearer zero (-0.03 as
--0.02); so the fit takes its offset on the grid, the writer writes it half a
-step further from zero, and the kit's rules are applied as Magic reads them
-(-0.057 as -0.05).
+under the 2-D coupling at the minimum on Metal2 and Metal3 (SR-1). Magic
+truncates an offset toward zero to 0.01 um, and reads a negative offset that
+lies on that grid one step nearer zero (-0.03 as -0.02); so the fit takes its
+offset on the grid, the writer writes it half a step further from zero, and
+the kit's rules are applied as Magic reads them (-0.057 as -0.05).
 
 ``write_magic_tech`` then writes two files under build/structures/tech/: the
 kit's extraction rules with only the nominal (``variants ()``) sidewall lines
@@ -1004,9 +1004,8 @@ Ceff and wire delay on every reduced SPEF equal the full SPEF's to the printed
 wire C the sidewall fit of that commit raised by 3.0, 8.3 and 9.5 %, come to
 385.4, 454.9 and 266.0 fF rising (structures 7, 10 and 13, shielding 0.88,
 0.91 and 0.95, as before the refit), inside sg13g2_inv_1's last load index
-of 0.5019 pF. The
-worst playback is +2.76 % at 96.6 ps and +1.71 % at 1.31 ns, both on
-structure 1.
+of 0.5019 pF. The worst playback is +2.76 % at 96.6 ps and +1.71 % at
+1.31 ns, both on structure 1.
 
 Rings
 -----
@@ -1444,14 +1443,13 @@ reduction or of the rings, a closed-form or reduction miss that
 signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
 a pending row that names an accuracy check.
 
-On 2 cores (``taskset -c 2,3 bash .ci/run`` in a fresh clone of commit
-f186b70 with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
-took 23.9 minutes: 814 tests passed and signoff ended SIGNOFF PASS, both
+On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
+fe4542c with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
+took 24.2 minutes: 820 tests passed and signoff ended SIGNOFF PASS, both
 planted faults caught, and the seven sample rings matched the committed
-figures within 0.1 %. A fresh clone of 4ee5375, run the same way on cores 0
-and 1 at the same time, took 23.4 minutes with the same results. Run times on
-this machine vary by a minute or more from run to run; the first runs of
-2026-12-20, on a busier machine, took 25.9 to 31.1 minutes before the rings.
+figures within 0.1 %. Run times on this machine vary by a minute or more from
+run to run; the first runs of 2026-12-20, on a busier machine, took 25.9 to
+31.1 minutes before the rings.
 
 The main job at commit 73e95c9 on 8 cores, on the build/ of earlier runs,
 found the shuttle's ranges past the committed tables' last indices (the refit
