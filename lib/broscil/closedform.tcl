@@ -185,6 +185,12 @@ proc ::broscil::closed::solve {stack key {halve 0}} {
             set part line0
             set factor 1.0
         }
+        pair {
+            set quiet [expr {$margin + $width + $space}]
+            set lines [list [list line 1.0 $margin [expr {$margin + $width}]] \
+                [list quiet 0.0 $quiet [expr {$quiet + $width}]]]
+            set extent [expr {$quiet + $width + $margin}]
+        }
         coupled {
             set lines [list [list left 0.0 0.0 $half] \
                 [list line 1.0 [expr {$half + $space}] [expr {$half + $space + $width}]] \
@@ -212,7 +218,11 @@ proc ::broscil::closed::solve {stack key {halve 0}} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     ::broscil::say [format "check_closed_form: 2-D %s%s: %.5g fF/um, %d nodes, %d iterations, %.1f s" \
         [describe $key] [expr {$halve ? ", halved" : ""}] $value [dict get $result nodes] [dict get $result iterations] $seconds]
-    set coupling [expr {$kind eq "coupled" ? -[dict get [dict get $result charges] left] : 0.0}]
+    # Take the coupling as the charge on the grounded neighbour
+    set coupling [expr {$kind eq "coupled" ? -[dict get $result charges left] : 0.0}]
+    if {$kind eq "pair"} {
+        set coupling [expr {-[dict get $result charges quiet]}]
+    }
     set solved($index) [dict create value $value coupling $coupling charges [dict get $result charges] \
         nodes [dict get $result nodes] iterations [dict get $result iterations] seconds $seconds]
     return $solved($index)
@@ -402,6 +412,9 @@ proc ::broscil::closed::describe {key} {
         }
         coupled {
             append text ", ground lines [format %.4g $space] um away"
+        }
+        pair {
+            append text ", a grounded twin [format %.4g $space] um away, nothing else near"
         }
         tile {
             append text ", open edge"

@@ -186,8 +186,9 @@ proc ::broscil::rings::model_net {model wire} {
 # each kind of stage at the slews reached, and the slews go round three more times. Each
 # far-end slew is the table's transition widened by ln 4 times the Elmore delay. The
 # estimate only sizes the window and the step, so a slew past a table's index is held at
-# its end here; the measured slews are checked against the tables after the run. Returns the period and the fastest stage transition in
-# ns, and each stage's Ceff and total C of each output edge in fF.
+# its end here; the measured slews are checked against the tables after the run. Returns
+# the period and the fastest stage transition in ns, and each stage's Ceff and total C of
+# each output edge in fF.
 proc ::broscil::rings::estimate {library cases net pins name} {
     set count [llength $cases]
     set load_pin [lindex [dict keys [dict get $net pins]] 1]

@@ -166,27 +166,19 @@ proc ::broscil::fit_sidewall_rules {args} {
 # Compare a rule with isolated pairs wider than the fit's lines
 # Magic applies a layer's sidewall rule whatever the width, while the fit sees minimum-width
 # lines among grounded neighbours. Each pair is two lines of the scope width alone over the
-# substrate, one at 1 V; the coupling is the charge on the other. Returns rows
+# substrate, one at 1 V (the 2-D section ``pair``). Returns rows
 # {width spacing coupling rule error}, couplings in aF/um.
 proc ::broscil::sidewall::scope {stack layer value offset} {
     variable scope_width
     variable scope_spacings
-    set margin [expr {$::broscil::closed::margin_heights * [dict get [::broscil::itf::conductor $stack $layer] top]}]
     set rows {}
     foreach spacing $scope_spacings {
-        set coupling [expr {1000.0 * [pair_coupling $stack $layer $scope_width $spacing $margin]}]
+        set solved [::broscil::closed::solve $stack [list pair $layer $scope_width substrate $spacing]]
+        set coupling [expr {1000.0 * [dict get $solved coupling]}]
         set rule [expr {$value / ($spacing + $offset)}]
         lappend rows [list $scope_width $spacing $coupling $rule [expr {($rule - $coupling) / $coupling}]]
     }
     return $rows
-}
-
-# Solve the coupling of an isolated pair in fF/um
-proc ::broscil::sidewall::pair_coupling {stack layer width spacing margin} {
-    set near [expr {$margin + $width + $spacing}]
-    set lines [list [list driven 1.0 $margin [expr {$margin + $width}]] [list quiet 0.0 $near [expr {$near + $width}]]]
-    set section [::broscil::laplace::wire_section $stack -layer $layer -width [expr {$near + $width + $margin}] -lines $lines]
-    return [expr {-[dict get [::broscil::laplace::solve $section] charges quiet]}]
 }
 
 # Check the fit's spacing factors
