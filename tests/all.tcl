@@ -1,10 +1,33 @@
 # Test runner
 #
-# tclsh tests/all.tcl ?PATTERN?   runs every tests/*.test (or those matching), each in its own tclsh
+# tclsh tests/all.tcl ?PATTERN?   runs every .test file under tests/ (or those whose name or
+#                                 folder matches), each in its own tclsh
 
 set folder [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
-set files [lsort [glob -directory $folder $pattern.test]]
+
+# Find the test files in every folder
+proc test_files {folder} {
+    set files [glob -nocomplain -types f -directory $folder *.test]
+    foreach child [glob -nocomplain -types d -directory $folder *] {
+        lappend files {*}[test_files $child]
+    }
+    return $files
+}
+
+# Pick those whose name or folder matches
+set files {}
+foreach file [lsort [test_files $folder]] {
+    set name [file rootname [file tail $file]]
+    set stage [file tail [file dirname $file]]
+    if {[string match $pattern $name] || [string match $pattern $stage]} {
+        lappend files $file
+    }
+}
+if {![llength $files]} {
+    puts "no test file matches $pattern"
+    exit 1
+}
 set passed 0
 set failed 0
 set skipped 0
@@ -13,7 +36,7 @@ set broken {}
 # Run each file and add up its counts
 # A file that stops before its closing count counts as one failure.
 foreach file $files {
-    set name [file tail $file]
+    set name [string range $file [string length $folder]+1 end]
     puts "== $name"
     flush stdout
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]

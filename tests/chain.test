@@ -1,311 +1,0 @@
-# Chain test: the Liberty against ngspice on chains of sg13g2_inv_1 and sg13g2_nand2_2
-
-source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-set folder [file join $test_root build tests chain]
-file delete -force $folder
-file mkdir $folder
-set liberty [file join $test_root liberty broscil_typ_1p20V_25C.lib]
-set waveform [file join $test_root liberty waveform.tcl]
-set verilog [file join $test_root tests cases chain.v]
-set deck [file join $test_root tests cases chain.sp]
-
-# Build a judged stage from two delays in ns
-proc judged {name spice sta} {
-    return [dict merge [dict create instance $name] [::broscil::chain::judge_stage $spice $sta]]
-}
-
-# Build a timed chain of one stage an edge
-# Both edges take the same delays, the path's those of its one stage.
-proc one_stage_timing {spice sta} {
-    set stage [dict create instance u1 cell sg13g2_inv_1 spice_delay $spice sta_delay $sta]
-    set edge [dict create stages [list $stage] spice_total $spice sta_total $sta]
-    return [dict create load 0.04 edges [dict create rise $edge fall $edge]]
-}
-
-puts "chain.test: judging"
-
-test chain-1.1 {a path error just past 10 % fails and just inside passes, both signs} -body {
-    lmap sta {1.1001 1.0999 0.8999 0.9001} {dict get [::broscil::chain::judge_path 1.0 $sta] pass}
-} -result {0 1 0 1}
-
-test chain-1.2 {a path just past 10 % fails the chain, naming the edge} -body {
-    set result [::broscil::judge_chain [one_stage_timing 1.0 1.1001]]
-    list [dict get $result pass] [llength [dict get $result failures]] \
-        [string match "input rise at 0.04 pF: OpenSTA's path, 1.1001 ns, differs from ngspice's, 1.0000 ns, by +10.01 %, past 10 %" [lindex [dict get $result failures] 0]]
-} -result {0 2 1}
-
-test chain-1.3 {a path just inside 10 % passes though its stage is past its own bound} -body {
-    set result [::broscil::judge_chain [one_stage_timing 1.0 1.0999]]
-    list [dict get $result pass] [dict get [lindex [dict get $result edges] 0] worst within] [dict get $result failures]
-} -result {1 0 {}}
-
-test chain-1.4 {a stage's bound is 5 % of ngspice's delay, and 2 ps below 40 ps} -body {
-    list [format %.6f [dict get [::broscil::chain::judge_stage 0.100 0.100] bound]] \
-        [format %.6f [dict get [::broscil::chain::judge_stage 0.030 0.030] bound]] \
-        [dict get [::broscil::chain::judge_stage 0.100 0.10499] within] [dict get [::broscil::chain::judge_stage 0.100 0.10501] within] \
-        [dict get [::broscil::chain::judge_stage 0.030 0.02801] within] [dict get [::broscil::chain::judge_stage 0.030 0.02799] within]
-} -result {0.005000 0.002000 1 0 1 0}
-
-test chain-1.5 {the worst stage is the largest excess in ns, in either order} -body {
-    # short: 3 ps off a 2 ps bound, 1 ps past; long: 12 ps off a 10 ps bound, 2 ps past.
-    # The short stage is further past by ratio; the excess in ns picks the long one.
-    set short [judged short 0.030 0.033]
-    set long [judged long 0.200 0.212]
-    list [dict get [::broscil::chain::worst [list $short $long]] instance] [dict get [::broscil::chain::worst [list $long $short]] instance]
-} -result {long long}
-
-test chain-1.6 {within their bounds, the stage nearest its bound is the worst, in either order} -body {
-    # near: 3 ps off a 5 ps bound, 2 ps inside; far: 1 ps off, 4 ps inside.
-    set near [judged near 0.100 0.097]
-    set far [judged far 0.100 0.101]
-    list [dict get [::broscil::chain::worst [list $near $far]] instance] [dict get [::broscil::chain::worst [list $far $near]] instance]
-} -result {near near}
-
-test chain-1.7 {a stage delay that is not positive fails} -body {
-    ::broscil::chain::judge_stage 0.0 0.1
-} -returnCodes error -match glob -result {*stage delay '0.0' ns is not positive}
-
-puts "chain.test: setting up sg13g2_inv_1 and sg13g2_nand2_2"
-setup_characteriser
-::broscil::define_cell -input {A B} -output {Y} -function {Y "!(A&B)"} -template test_ds1 sg13g2_nand2_2
-::broscil::read_cells -config signoff/broscil.toml sg13g2_nand2_2
-
-# Read the driver waveform and name both files
-# The main job may rewrite either, so the test prints what it read.
-namespace eval ::broscil [list source $waveform]
-set shape [::broscil::driver_waveform]
-puts "chain.test: driver waveform $waveform: [dict get $shape name], from '[dict get $shape source]'"
-puts "chain.test:   shares [dict get $shape shares]"
-puts "chain.test:   times  [dict get $shape times]"
-set liberty_head [lindex [split [::broscil::read_text $liberty] \n] 0]
-puts "chain.test: Liberty $liberty, sha256 [string range [sha2::sha256 -hex -file $liberty] 0 15]: $liberty_head"
-set chain [::broscil::chain::read_verilog $verilog]
-
-puts "chain.test: reading the chain"
-
-test chain-2.1 {the Verilog reads as eight inverting stages in turn} -body {
-    lmap stage [dict get $chain stages] {
-        list [dict get $stage instance] [dict get $stage cell] [dict get $stage from] [dict get $stage to] [dict get $stage ties] [dict get $stage sense]
-    }
-} -result {{u1 sg13g2_inv_1 in n1 {} negative} {u2 sg13g2_nand2_2 n1 n2 {B 1} negative} {u3 sg13g2_inv_1 n2 n3 {} negative} {u4 sg13g2_nand2_2 n3 n4 {B 1} negative} {u5 sg13g2_inv_1 n4 n5 {} negative} {u6 sg13g2_nand2_2 n5 n6 {B 1} negative} {u7 sg13g2_inv_1 n6 n7 {} negative} {u8 sg13g2_nand2_2 n7 out {B 1} negative}}
-
-test chain-2.2 {the deck's stages and loads match the Verilog} -body {
-    ::broscil::chain::check_deck $deck [dict get $chain stages]
-} -result {}
-
-test chain-2.3 {a deck without one stage's line fails} -body {
-    set text [::broscil::read_text $deck]
-    ::broscil::write_text [file join $folder no_u5.sp] [regsub {\nxu5 [^\n]*} $text {}]
-    ::broscil::chain::check_deck [file join $folder no_u5.sp] [dict get $chain stages]
-} -returnCodes error -match glob -result {*lacks the stage line 'xu5 n5 n4 VDD VSS sg13g2_inv_1'}
-
-test chain-2.4 {a deck without one load fails} -body {
-    set text [::broscil::read_text $deck]
-    ::broscil::write_text [file join $folder no_load.sp] [regsub {\ncload_n3 [^\n]*} $text {}]
-    ::broscil::chain::check_deck [file join $folder no_load.sp] [dict get $chain stages]
-} -returnCodes error -match glob -result {*lacks the load line 'cload_n3 n3 0 {load}'}
-
-test chain-2.5 {a garbled Verilog connection fails} -body {
-    set text [::broscil::read_text $verilog]
-    ::broscil::write_text [file join $folder garbled.v] [string map {".A(n3)" ".A(n3"} $text]
-    ::broscil::chain::read_verilog [file join $folder garbled.v]
-} -returnCodes error -match glob -result {*cannot read the connection*u4}
-
-test chain-2.6 {a stage off the chain fails} -body {
-    set text [::broscil::read_text $verilog]
-    ::broscil::write_text [file join $folder broken.v] [string map {".A(n4)" ".A(n3)"} $text]
-    ::broscil::chain::read_verilog [file join $folder broken.v]
-} -returnCodes error -match glob -result {*2 instances take net n3, not one}
-
-test chain-2.7 {a missing Liberty fails} -body {
-    ::broscil::time_chain -liberty [file join $folder missing.lib] -load 0.04 -slew 0.06 -run [file join $folder missing]
-} -returnCodes error -match glob -result {*cannot read*missing.lib}
-
-test chain-2.8 {a missing Verilog fails} -body {
-    ::broscil::time_chain -liberty $liberty -verilog [file join $folder missing.v] -load 0.04 -slew 0.06 -run [file join $folder missing]
-} -returnCodes error -match glob -result {*cannot read*missing.v}
-
-puts "chain.test: reading OpenSTA's report"
-
-# Write report_checks' two paths as OpenSTA prints them
-# Stage k takes 0.1 + 0.01 k ns; every output pin carries 0.045 pF and a 0.1 ns slew.
-# Change maps one text to another in the result.
-proc sta_report {{change {}}} {
-    set lines {}
-    foreach edge {rise fall} {
-        set sense [expr {$edge eq "rise" ? "^" : "v"}]
-        lappend lines "broscil: path $edge" "Startpoint: in (input port)" "Endpoint: out (output port)" \
-            "Path Group: unconstrained" "Path Type: max" "" \
-            "        Cap        Slew       Delay        Time   Description" [string repeat - 87] \
-            "                           0.000000    0.000000 $sense input external delay" \
-            "   0.003095    0.060000    0.000000    0.000000 $sense in (in)"
-        set time 0.0
-        foreach number {1 2 3 4 5 6 7 8} {
-            set cell [expr {$number % 2 ? "sg13g2_inv_1" : "sg13g2_nand2_2"}]
-            lappend lines [format "               0.%06d    0.000000    %.6f %s u%d/A (%s)" [expr {$number == 1 ? 60000 : 100000}] $time $sense $number $cell]
-            set delay [expr {0.1 + 0.01 * $number}]
-            set time [expr {$time + $delay}]
-            set sense [expr {$sense eq "^" ? "v" : "^"}]
-            lappend lines [format "   0.045000    0.100000    %.6f    %.6f %s u%d/Y (%s)" $delay $time $sense $number $cell]
-        }
-        lappend lines [format "               0.100000    0.000000    %.6f %s out (out)" $time $sense] \
-            [format "                                       %.6f   data arrival time" $time] \
-            [string repeat - 87] "(Path is unconstrained)" "" ""
-    }
-    return [string map $change [join $lines \n]]
-}
-
-test chain-3.1 {each stage's delay, slew and load are read from its pins} -body {
-    set result [::broscil::chain::read_sta [sta_report] test.log $chain 0.04 0.06]
-    list [lmap stage [dict get $result fall stages] {format %.3f [dict get $stage delay]}] \
-        [format %.3f [dict get $result rise total]] [dict get [lindex [dict get $result rise stages] 0] slew] [dict get [lindex [dict get $result rise stages] 7] cap]
-} -result {{0.110 0.120 0.130 0.140 0.150 0.160 0.170 0.180} 1.160 0.100000 0.045000}
-
-test chain-3.2 {a line that does not parse fails} -body {
-    ::broscil::chain::read_sta [sta_report {"Path Type: max" "Path Type: max\nsomething else"}] test.log $chain 0.04 0.06
-} -returnCodes error -match glob -result {*test.log line 6 cannot be read: something else}
-
-test chain-3.3 {a figure that is not a number fails} -body {
-    ::broscil::chain::read_sta [sta_report {"0.130000 " "0.13x000 "}] test.log $chain 0.04 0.06
-} -returnCodes error -match glob -result {*has '0.13x000', not a number}
-
-test chain-3.4 {a missing stage fails} -body {
-    set text [sta_report]
-    regsub -all {\n[^\n]*u5/Y \(sg13g2_inv_1\)} $text {} text
-    ::broscil::chain::read_sta $text test.log $chain 0.04 0.06
-} -returnCodes error -match glob -result {*rise path has no arrival at u5/Y}
-
-test chain-3.5 {a warning fails} -body {
-    ::broscil::chain::read_sta "Warning: chain.v line 3, module sg13g2_inv_1 not found.\n[sta_report]" test.log $chain 0.04 0.06
-} -returnCodes error -match glob -result {*1 warning or error lines*}
-
-test chain-3.6 {a missing path fails} -body {
-    set text [sta_report]
-    ::broscil::chain::read_sta [string range $text 0 [string first "broscil: path fall" $text]-1] test.log $chain 0.04 0.06
-} -returnCodes error -match glob -result {*has no fall path with its arrival}
-
-test chain-3.7 {a load below the one set fails} -body {
-    ::broscil::chain::read_sta [sta_report] test.log $chain 0.05 0.06
-} -returnCodes error -match glob -result {*loads u1/Y with '0.045000' pF, not at least 0.05}
-
-puts "chain.test: reading ngspice's measures"
-
-# Make every measure of the chain
-# Each stage takes 50 ps and each net's slew is 60 ps, in seconds as ngspice prints them;
-# every net ends at its rail. Change gives values that replace or, when empty, remove
-# measures.
-proc spice_values {{change {}}} {
-    set values [dict create]
-    foreach edge {rise fall} {
-        foreach stage [dict get $::chain stages] {
-            dict set values ${edge}_delay_[dict get $stage instance] 5.00000e-11
-        }
-        foreach net [concat in [lmap stage [dict get $::chain stages] {dict get $stage to}]] direction [::broscil::chain::directions $::chain $edge] {
-            dict set values ${edge}_slew_$net 6.00000e-11
-            dict set values settled_${edge}_$net [expr {$direction eq "rise" ? 1.2 : 0.0}]
-        }
-        dict set values ${edge}_path 4.00000e-10
-    }
-    dict for {name value} $change {
-        if {$value eq ""} {
-            dict unset values $name
-        } else {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-test chain-4.1 {each stage's delay and slew and the path's delay are read in ns} -body {
-    set result [::broscil::chain::spice_figures [spice_values] $chain 1.2 0.06 test]
-    list [lsort -unique [lmap stage [dict get $result fall stages] {format %.6f [dict get $stage delay]}]] \
-        [lsort -unique [lmap stage [dict get $result rise stages] {format %.6f [dict get $stage slew]}]] \
-        [format %.6f [dict get $result rise total]] [format %.6f [dict get $result fall input_slew]]
-} -result {0.050000 0.060000 0.400000 0.060000}
-
-test chain-4.2 {a missing measure fails} -body {
-    ::broscil::chain::spice_figures [spice_values {fall_delay_u6 {}}] $chain 1.2 0.06 test
-} -returnCodes error -match glob -result {*test has no number for the measure fall_delay_u6}
-
-test chain-4.3 {a net off its rail before the next edge fails} -body {
-    ::broscil::chain::spice_figures [spice_values {settled_rise_n7 0.0121}] $chain 1.2 0.06 test
-} -returnCodes error -match glob -result {*net n7 is at 0.0121 V before the next edge*too short}
-
-test chain-4.4 {an input slew past 1 % off fails} -body {
-    ::broscil::chain::spice_figures [spice_values {rise_slew_in 6.07e-11}] $chain 1.2 0.06 test
-} -returnCodes error -match glob -result {*the input's rise slew is 0.0607 ns, not 0.06 ns}
-
-test chain-4.5 {the deck measures each stage from its input's threshold to its output's} -body {
-    set shape [::broscil::driver_waveform]
-    set levels [::broscil::chain::levels [::broscil::libread::read $liberty] $liberty [::broscil::current_corner]]
-    lassign [::broscil::chain::deck $deck $chain [::broscil::current_corner] $shape 0.06 0.04 0.001 {0.05 2.0 4.0} $levels] text names
-    list [llength $names] [lsearch -inline -glob [split $text \n] {.meas tran fall_delay_u2 *}] \
-        [lsearch -inline -glob [split $text \n] {.meas tran rise_slew_n1 *}] [regexp {@[A-Z0-9_]+@} $text]
-} -result {54 {.meas tran fall_delay_u2 trig v(n1) val=0.6 td=2.000000e-09 rise=1 targ v(n2) val=0.6 td=2.000000e-09 fall=1} {.meas tran rise_slew_n1 trig v(n1) val=0.96 td=5.000000e-11 fall=1 targ v(n1) val=0.24 td=5.000000e-11 fall=1} 0}
-
-puts "chain.test: timing the chains in ngspice and OpenSTA"
-
-# Print a timed chain
-# Every stage's error against its bound, the worst stage and the path, for each edge.
-# Read the committed Liberty with one attribute changed
-proc changed_library {from to} {
-    set text [string map [list $from $to] [::broscil::read_text $::liberty]]
-    if {$text eq [::broscil::read_text $::liberty]} {
-        error "the Liberty holds no '$from'"
-    }
-    set path [file join $::folder changed.lib]
-    ::broscil::write_text $path $text
-    return [list [::broscil::libread::read $path] $path]
-}
-
-test chain-4.6 {a Liberty whose slew threshold is not the characteriser's fails} -body {
-    lassign [changed_library "slew_lower_threshold_pct_rise : 20;" "slew_lower_threshold_pct_rise : 30;"] library path
-    ::broscil::chain::levels $library $path [::broscil::current_corner]
-} -returnCodes error -match glob -result {*slew_lower_rise is 0.3, the characteriser's 0.2}
-
-test chain-4.7 {a Liberty with a slew derate fails} -body {
-    lassign [changed_library "slew_derate_from_library : 1;" "slew_derate_from_library : 0.5;"] library path
-    ::broscil::chain::levels $library $path [::broscil::current_corner]
-} -returnCodes error -match glob -result {*slew derate is 0.5, not 1}
-
-test chain-4.8 {a Liberty of another voltage fails} -body {
-    lassign [changed_library "nom_voltage : 1.2;" "nom_voltage : 1.08;"] library path
-    ::broscil::chain::levels $library $path [::broscil::current_corner]
-} -returnCodes error -match glob -result {*nom_voltage is not the corner's 1.2}
-
-proc print_timing {timing judged} {
-    set load [expr {1e3 * [dict get $timing load]}]
-    set halving [dict get $timing halving]
-    puts [format "chain.test: %g fF: step %.4f ps; halving it moves a stage delay by at most %.4f ps (%s after the input's %s)" \
-        $load [expr {1e3 * [dict get $timing step]}] [expr {1e3 * abs([dict get $halving change])}] [dict get $halving stage] [dict get $halving edge]]
-    foreach entry [dict get $judged edges] {
-        set edge [dict get $entry edge]
-        set path [dict get $entry path]
-        puts [format "chain.test: %g fF, input %s (ngspice input slew %.2f ps): path ngspice %.4f ns, OpenSTA %.4f ns, error %+.2f %% against 10 %%: %s" \
-            $load $edge [expr {1e3 * [dict get $timing edges $edge input_slew]}] [dict get $path spice] [dict get $path sta] \
-            [expr {100.0 * [dict get $path error]}] [expr {[dict get $path pass] ? "pass" : "FAIL"}]]
-        foreach stage [dict get $entry stages] {
-            puts [format "chain.test:   %s %-14s %s->%s delay %7.2f / %7.2f ps, error %+6.2f ps (%+6.2f %%) against %5.2f ps%s; slew %7.2f / %7.2f ps" \
-                [dict get $stage instance] [dict get $stage cell] [dict get $stage input_edge] [dict get $stage output_edge] \
-                [expr {1e3 * [dict get $stage spice_delay]}] [expr {1e3 * [dict get $stage sta_delay]}] \
-                [expr {1e3 * [dict get $stage error]}] [expr {100.0 * [dict get $stage relative]}] [expr {1e3 * [dict get $stage bound]}] \
-                [expr {[dict get $stage within] ? "" : " (past)"}] [expr {1e3 * [dict get $stage spice_slew]}] [expr {1e3 * [dict get $stage sta_slew]}]]
-        }
-        set worst [dict get $entry worst]
-        puts [format "chain.test:   worst stage %s: error %+.2f ps (%+.2f %%), %.2f ps %s its %.2f ps bound" \
-            [dict get $worst instance] [expr {1e3 * [dict get $worst error]}] [expr {100.0 * [dict get $worst relative]}] \
-            [expr {1e3 * abs([dict get $worst excess])}] [expr {[dict get $worst excess] > 0 ? "past" : "inside"}] [expr {1e3 * [dict get $worst bound]}]]
-    }
-}
-
-foreach {number femtofarads} {1 5 2 40 3 150} {
-    test chain-5.$number "at $femtofarads fF a stage and 60 ps in, both paths lie within 10 % of ngspice" -body {
-        set timing [::broscil::time_chain -liberty $liberty -load [expr {$femtofarads * 1e-3}] -slew 0.06 -run [file join $folder run]]
-        set judged [::broscil::judge_chain $timing]
-        print_timing $timing $judged
-        dict get $judged failures
-    } -result {}
-}
-
-cleanupTests
