@@ -287,11 +287,6 @@ proc ::broscil::spef::unit {where key scale name known} {
 # Parse a SPEF file
 # The reader takes one statement a line, as write_spef and the usual extractors write it.
 proc ::broscil::spef::parse {path} {
-    variable capacitance_units
-    variable resistance_units
-    variable time_units
-    variable inductance_units
-    variable needed_keys
     set header [dict create]
     set nets [dict create]
     set net {}
@@ -314,78 +309,16 @@ proc ::broscil::spef::parse {path} {
 
         # Read a header line
         if {$section eq "header" && [regexp {^\*(SPEF|DESIGN|DATE|VENDOR|PROGRAM|VERSION|DESIGN_FLOW|DIVIDER|DELIMITER|BUS_DELIMITER|[TCRL]_UNIT)(?:\s+(.*))?$} $line -> key value]} {
-            if {[dict exists $header $key]} {
-                ::broscil::fail "$where: *$key is given twice" SPEF
-            }
-            set value [string trim $value]
-            switch -- $key {
-                SPEF {
-                    if {![regexp {^"IEEE 1481-[^"]*"$} $value]} {
-                        ::broscil::fail "$where: *SPEF $value is not an IEEE 1481 version" SPEF
-                    }
-                }
-                DESIGN {
-                    if {![regexp {^"([^"]*)"$} $value -> value] || ![is_name $value]} {
-                        ::broscil::fail "$where: *DESIGN needs a quoted plain name" SPEF
-                    }
-                }
-                DIVIDER - DELIMITER {
-                    set expected [dict get {DIVIDER / DELIMITER :} $key]
-                    if {$value ne $expected} {
-                        ::broscil::fail "$where: *$key '$value' is not supported (only $expected)" SPEF
-                    }
-                }
-                BUS_DELIMITER {
-                    if {![regexp {^\S(\s+\S)?$} $value]} {
-                        ::broscil::fail "$where: *BUS_DELIMITER '$value' is not one or two characters" SPEF
-                    }
-                }
-                T_UNIT - C_UNIT - R_UNIT - L_UNIT {
-                    if {![regexp {^(\S+)\s+(\S+)$} $value -> scale name]} {
-                        ::broscil::fail "$where: *$key needs a scale and a unit" SPEF
-                    }
-                    set known [dict get [list T_UNIT $time_units C_UNIT $capacitance_units \
-                        R_UNIT $resistance_units L_UNIT $inductance_units] $key]
-                    set value [unit $where $key $scale $name $known]
-                }
-                default {
-                    if {![regexp {^("[^"]*"\s*)+$} $value]} {
-                        ::broscil::fail "$where: *$key needs a quoted text" SPEF
-                    }
-                }
-            }
-            dict set header $key $value
+            set header [header_line $where $header $key $value]
             continue
         }
 
         # Refuse name maps and sections this reader does not take
-        if {[regexp {^\*(NAME_MAP|PORTS|POWER_NETS|GROUND_NETS|DEFINE|PDEFINE|R_NET|D_PNET|R_PNET)\M} $line -> key]} {
-            if {$key eq "NAME_MAP"} {
-                ::broscil::fail "$where: *NAME_MAP is not supported; write the SPEF with plain names and no name map" SPEF
-            }
-            ::broscil::fail "$where: *$key is not supported" SPEF
-        }
+        refuse_unsupported $where $line
 
         # Start a net
         if {[regexp {^\*D_NET\s+(\S+)\s+(\S+)$} $line -> name total]} {
-            if {$section eq "header"} {
-                foreach key $needed_keys {
-                    if {![dict exists $header $key]} {
-                        ::broscil::fail "$where: the header has no *$key" SPEF
-                    }
-                }
-            } elseif {$section ne "between"} {
-                ::broscil::fail "$where: *D_NET $name begins before the *END of *D_NET [dict get $net name]" SPEF
-            }
-            if {![is_name $name]} {
-                ::broscil::fail "$where: net name '$name' is not a plain name" SPEF
-            }
-            if {[dict exists $nets $name]} {
-                ::broscil::fail "$where: *D_NET $name is given twice" SPEF
-            }
-            check_value $where "*D_NET $name" "total capacitance" $total
-            set net [dict create name $name pins {} caps {} resistors {} \
-                total [expr {$total * [dict get $header C_UNIT]}] line $number]
+            set net [start_net $where $header $nets $section $net $name $total $number]
             set section dnet
             continue
         }
@@ -399,87 +332,205 @@ proc ::broscil::spef::parse {path} {
 
         # Open the sections of a net in order
         if {$line in {*CONN *CAP *RES *END}} {
-            if {$section eq "dnet" && $line ne "*CONN"} {
-                ::broscil::fail "$where: *D_NET $name has no *CONN" SPEF
-            }
-            set allowed [dict get {*CONN {dnet} *CAP {conn} *RES {conn cap} *END {conn cap res}} $line]
-            if {$section ni $allowed} {
-                ::broscil::fail "$where: $line out of order in *D_NET $name" SPEF
-            }
-            if {$line ne "*CONN" && [dict size [dict get $net pins]] == 0} {
-                ::broscil::fail "$where: *CONN of *D_NET $name lists no pin" SPEF
-            }
+            set section [open_section $where $line $section $net]
             if {$line eq "*END"} {
                 dict set nets $name [finish_net $where $net]
-                set section between
-            } else {
-                set section [string tolower [string range $line 1 end]]
             }
             continue
         }
 
         # Read a line of the open section
+        # The steps return the pin, cap or resistor, not the net, so no line copies the net's lists.
         switch -- $section {
             dnet {
                 ::broscil::fail "$where: *D_NET $name has no *CONN" SPEF
             }
             conn {
-                if {[regexp {^\*I\s+(\S+)\s+([IOB])(?:\s+\*D\s+(\S+))?$} $line -> pin direction cell]} {
-                    if {![is_instance_pin $pin]} {
-                        ::broscil::fail "$where: pin '$pin' is not INSTANCE:PIN with plain names" SPEF
-                    }
-                    set data [dict create direction $direction]
-                    if {$cell ne ""} {
-                        if {![is_name $cell]} {
-                            ::broscil::fail "$where: cell '$cell' is not a plain name" SPEF
-                        }
-                        dict set data cell $cell
-                    }
-                } elseif {[regexp {^\*P\s+(\S+)\s+([IOB])$} $line -> pin direction]} {
-                    if {![is_name $pin]} {
-                        ::broscil::fail "$where: port '$pin' is not a plain name" SPEF
-                    }
-                    set data [dict create direction $direction port 1]
-                } else {
-                    ::broscil::fail "$where: unparsed line in *CONN of *D_NET $name: $line" SPEF
-                }
-                if {[dict exists $net pins $pin]} {
-                    ::broscil::fail "$where: pin $pin is listed twice in *CONN of *D_NET $name" SPEF
-                }
+                lassign [pin_line $where $name [dict get $net pins] $line] pin data
                 dict set net pins $pin $data
             }
             cap {
-                if {[regexp {^\d+\s+\S+\s+\S+\s+\S+$} $line]} {
-                    ::broscil::fail "$where: coupling capacitance is not supported (*D_NET $name): $line" SPEF
-                }
-                if {![regexp {^[1-9][0-9]*\s+(\S+)\s+(\S+)$} $line -> node value]} {
-                    ::broscil::fail "$where: unparsed line in *CAP of *D_NET $name: $line" SPEF
-                }
-                check_node $where $name [dict get $net pins] $node
-                check_value $where "cap on $node" capacitance $value
-                dict lappend net caps [list $node [expr {$value * [dict get $header C_UNIT]}]]
+                dict lappend net caps [cap_line $where $name [dict get $net pins] [dict get $header C_UNIT] $line]
             }
             res {
-                if {![regexp {^[1-9][0-9]*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> node_a node_b value]} {
-                    ::broscil::fail "$where: unparsed line in *RES of *D_NET $name: $line" SPEF
-                }
-                check_node $where $name [dict get $net pins] $node_a
-                check_node $where $name [dict get $net pins] $node_b
-                check_value $where "resistor $node_a $node_b" resistance $value
-                dict lappend net resistors [list $node_a $node_b [expr {$value * [dict get $header R_UNIT]}]]
+                dict lappend net resistors [resistor_line $where $name [dict get $net pins] [dict get $header R_UNIT] $line]
             }
         }
     }
 
     # Check the end of the file
-    set where "$path line $number"
+    check_end "$path line $number" $section $net
+    return [dict create design [dict get $header DESIGN] nets $nets]
+}
+
+# Read a header line
+# Returns the header with the key's checked value; a unit reads as its scale in ns, fF, ohm or henry.
+proc ::broscil::spef::header_line {where header key value} {
+    variable capacitance_units
+    variable resistance_units
+    variable time_units
+    variable inductance_units
+    if {[dict exists $header $key]} {
+        ::broscil::fail "$where: *$key is given twice" SPEF
+    }
+    set value [string trim $value]
+    switch -- $key {
+        SPEF {
+            if {![regexp {^"IEEE 1481-[^"]*"$} $value]} {
+                ::broscil::fail "$where: *SPEF $value is not an IEEE 1481 version" SPEF
+            }
+        }
+        DESIGN {
+            if {![regexp {^"([^"]*)"$} $value -> value] || ![is_name $value]} {
+                ::broscil::fail "$where: *DESIGN needs a quoted plain name" SPEF
+            }
+        }
+        DIVIDER - DELIMITER {
+            set expected [dict get {DIVIDER / DELIMITER :} $key]
+            if {$value ne $expected} {
+                ::broscil::fail "$where: *$key '$value' is not supported (only $expected)" SPEF
+            }
+        }
+        BUS_DELIMITER {
+            if {![regexp {^\S(\s+\S)?$} $value]} {
+                ::broscil::fail "$where: *BUS_DELIMITER '$value' is not one or two characters" SPEF
+            }
+        }
+        T_UNIT - C_UNIT - R_UNIT - L_UNIT {
+            if {![regexp {^(\S+)\s+(\S+)$} $value -> scale name]} {
+                ::broscil::fail "$where: *$key needs a scale and a unit" SPEF
+            }
+            set known [dict get [list T_UNIT $time_units C_UNIT $capacitance_units \
+                R_UNIT $resistance_units L_UNIT $inductance_units] $key]
+            set value [unit $where $key $scale $name $known]
+        }
+        default {
+            if {![regexp {^("[^"]*"\s*)+$} $value]} {
+                ::broscil::fail "$where: *$key needs a quoted text" SPEF
+            }
+        }
+    }
+    dict set header $key $value
+    return $header
+}
+
+# Refuse a name map or a section this reader does not take
+proc ::broscil::spef::refuse_unsupported {where line} {
+    if {[regexp {^\*(NAME_MAP|PORTS|POWER_NETS|GROUND_NETS|DEFINE|PDEFINE|R_NET|D_PNET|R_PNET)\M} $line -> key]} {
+        if {$key eq "NAME_MAP"} {
+            ::broscil::fail "$where: *NAME_MAP is not supported; write the SPEF with plain names and no name map" SPEF
+        }
+        ::broscil::fail "$where: *$key is not supported" SPEF
+    }
+}
+
+# Start a net at its *D_NET line
+# Returns the new net, its total in fF; the net open before it, if any, must have ended.
+proc ::broscil::spef::start_net {where header nets section net name total number} {
+    variable needed_keys
+    if {$section eq "header"} {
+        foreach key $needed_keys {
+            if {![dict exists $header $key]} {
+                ::broscil::fail "$where: the header has no *$key" SPEF
+            }
+        }
+    } elseif {$section ne "between"} {
+        ::broscil::fail "$where: *D_NET $name begins before the *END of *D_NET [dict get $net name]" SPEF
+    }
+    if {![is_name $name]} {
+        ::broscil::fail "$where: net name '$name' is not a plain name" SPEF
+    }
+    if {[dict exists $nets $name]} {
+        ::broscil::fail "$where: *D_NET $name is given twice" SPEF
+    }
+    check_value $where "*D_NET $name" "total capacitance" $total
+    return [dict create name $name pins {} caps {} resistors {} \
+        total [expr {$total * [dict get $header C_UNIT]}] line $number]
+}
+
+# Open a section of a net
+# Returns the section now open: conn, cap or res, or between after *END.
+proc ::broscil::spef::open_section {where line section net} {
+    set name [dict get $net name]
+    if {$section eq "dnet" && $line ne "*CONN"} {
+        ::broscil::fail "$where: *D_NET $name has no *CONN" SPEF
+    }
+    set allowed [dict get {*CONN {dnet} *CAP {conn} *RES {conn cap} *END {conn cap res}} $line]
+    if {$section ni $allowed} {
+        ::broscil::fail "$where: $line out of order in *D_NET $name" SPEF
+    }
+    if {$line ne "*CONN" && [dict size [dict get $net pins]] == 0} {
+        ::broscil::fail "$where: *CONN of *D_NET $name lists no pin" SPEF
+    }
+    if {$line eq "*END"} {
+        return between
+    }
+    return [string tolower [string range $line 1 end]]
+}
+
+# Read a *CONN line
+# Returns the pin and its data: {direction D ?cell CELL?} or {direction D port 1}.
+proc ::broscil::spef::pin_line {where name pins line} {
+    if {[regexp {^\*I\s+(\S+)\s+([IOB])(?:\s+\*D\s+(\S+))?$} $line -> pin direction cell]} {
+        if {![is_instance_pin $pin]} {
+            ::broscil::fail "$where: pin '$pin' is not INSTANCE:PIN with plain names" SPEF
+        }
+        set data [dict create direction $direction]
+        if {$cell ne ""} {
+            if {![is_name $cell]} {
+                ::broscil::fail "$where: cell '$cell' is not a plain name" SPEF
+            }
+            dict set data cell $cell
+        }
+    } elseif {[regexp {^\*P\s+(\S+)\s+([IOB])$} $line -> pin direction]} {
+        if {![is_name $pin]} {
+            ::broscil::fail "$where: port '$pin' is not a plain name" SPEF
+        }
+        set data [dict create direction $direction port 1]
+    } else {
+        ::broscil::fail "$where: unparsed line in *CONN of *D_NET $name: $line" SPEF
+    }
+    if {[dict exists $pins $pin]} {
+        ::broscil::fail "$where: pin $pin is listed twice in *CONN of *D_NET $name" SPEF
+    }
+    return [list $pin $data]
+}
+
+# Read a *CAP line
+# Returns the cap {node femtofarads}, the value times the C_UNIT scale.
+proc ::broscil::spef::cap_line {where name pins scale line} {
+    if {[regexp {^\d+\s+\S+\s+\S+\s+\S+$} $line]} {
+        ::broscil::fail "$where: coupling capacitance is not supported (*D_NET $name): $line" SPEF
+    }
+    if {![regexp {^[1-9][0-9]*\s+(\S+)\s+(\S+)$} $line -> node value]} {
+        ::broscil::fail "$where: unparsed line in *CAP of *D_NET $name: $line" SPEF
+    }
+    check_node $where $name $pins $node
+    check_value $where "cap on $node" capacitance $value
+    return [list $node [expr {$value * $scale}]]
+}
+
+# Read a *RES line
+# Returns the resistor {node node ohms}, the value times the R_UNIT scale.
+proc ::broscil::spef::resistor_line {where name pins scale line} {
+    if {![regexp {^[1-9][0-9]*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> node_a node_b value]} {
+        ::broscil::fail "$where: unparsed line in *RES of *D_NET $name: $line" SPEF
+    }
+    check_node $where $name $pins $node_a
+    check_node $where $name $pins $node_b
+    check_value $where "resistor $node_a $node_b" resistance $value
+    return [list $node_a $node_b [expr {$value * $scale}]]
+}
+
+# Check the end of the file
+# The file must hold a net and end on the *END of its last net.
+proc ::broscil::spef::check_end {where section net} {
     if {$section eq "header"} {
         ::broscil::fail "$where: no *D_NET in the file" SPEF
     }
     if {$section ne "between"} {
         ::broscil::fail "$where: *D_NET [dict get $net name] has no *END" SPEF
     }
-    return [dict create design [dict get $header DESIGN] nets $nets]
 }
 
 # Check a read net at its *END
