@@ -35,15 +35,15 @@ Design
    * - Driver waveform
      - ``measure_waveforms``, ``choose_waveform``, ``write_waveform``,
        ``set_driver_waveform``
-     - decks/waveform/stages.sp
+     - decks/library/waveform.sp
      - liberty/waveform.tcl, signoff/waveform.toml, reports/waveform.md
    * - Shuttle ranges
      - ``shuttle_ranges``, ``write_ranges``, ``read_ranges``, ``check_ranges``
-     - build/structures/spef/, decks/ranges/chain.sp
+     - build/structures/spef/, decks/library/ranges.sp
      - liberty/ranges/CORNER.tcl
    * - Characterisation
      - ``define_template``, ``define_cell``, ``char_library``
-     - decks/char/arc.sp, decks/char/leakage.sp
+     - decks/library/arc.sp, decks/library/leakage.sp
      - build/char/CORNER/jobs/KEY/
    * - Grids
      - ``write_grids``, ``char_library -grids``
@@ -69,10 +69,51 @@ Design
    * - Rings
      - ``simulate_rings``, ``predict_ring``, ``check_ring_tables``,
        ``write_ring_table``, ``write_rings_report``
-     - build/structures/spef/ and pex/, decks/ring/ring.sp, each corner's
+     - build/structures/spef/ and pex/, decks/rings/ring.sp, each corner's
        Liberty
      - build/rings/rings.csv and stages.csv, reports/rings.md,
        tests/cases/rings_sample.csv
+
+The package in lib/broscil/ has a folder a stage and a file a step, and
+decks/, flows/ and tests/ use the same stage names. lib/broscil/broscil.tcl
+lists the files in load order; a folder's first file creates its namespace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Files
+     - Commands
+   * - common/
+     - util, sources, jobs, report, pending
+     - ``set_var``, ``run_signoff``, the job pool, the pending list
+   * - cells/
+     - itf, kit, cells
+     - ``load_kit``, ``set_operating_condition``, ``define_cell``,
+       ``read_cells``
+   * - library/
+     - decks, measure, table, waveform, char, liberty, libread, ranges,
+       chain, report
+     - ``measure_waveforms``, ``char_library``, ``write_library``,
+       ``shuttle_ranges``, ``time_chain``, ``write_report``
+   * - structures/
+     - laplace, spef, structures, extract, closedform, closedform_report,
+       sidewall, report
+     - ``define_structure``, ``write_structures``, ``extract_structures``,
+       ``check_closed_form``, ``fit_sidewall_rules``
+   * - reduction/
+     - pi_model, ceff, reduced_spef, playback, report
+     - ``reduce_nets``, ``write_reduced_spef``, ``check_playback``,
+       ``check_reduction``
+   * - rings/
+     - rings, table, report
+     - ``simulate_rings``, ``predict_ring``, ``check_ring_tables``,
+       ``write_rings_report``
+
+decks/ holds library/ (arc.sp, leakage.sp, ranges.sp, waveform.sp),
+reduction/ (playback.sp) and rings/ (ring.sp). flows/ holds a run script a
+stage (cells.tcl, library.tcl, structures.tcl, reduction.tcl, rings.tcl),
+main.tcl and pending.tcl.
 
 Arcs come from each cell's function: for every input, Broscil lists the
 states of the other inputs in which that input moves the output, and the
@@ -181,7 +222,7 @@ loads.
 
 The main job writes liberty/ranges/CORNER.tcl with each structure's wire, the
 largest far-end slew into each cell on each structure and the driver that
-gave it, and each cell's axes. tests/ranges.test checks that every wire plus
+gave it, and each cell's axes. tests/library/ranges.test checks that every wire plus
 every input, and every far-end slew, lies inside the committed tables of its
 cell at each corner, and that the SPEF which CI extracts gives the committed
 wires. max_capacitance is the last load index; the library report marks the
@@ -353,7 +394,7 @@ error.
 
 A read outside a table is an error, never an extrapolation.
 
-tests/yosys.test maps a 4-bit adder to every library written, samples
+tests/library/yosys.test maps a 4-bit adder to every library written, samples
 included, with ``abc -liberty`` and the ABC script ``strash; map``, and the
 netlist may use only that library's cells. ABC refuses a Liberty of fewer than
 three cell classes, and warns on one with no buffer, so every sample holds
@@ -668,7 +709,7 @@ wholly inside a range: the 2-D solution is every C's reference, and the
 closed form stands beside it without a bound. The report's cross-section
 table puts each formula beside the 2-D solution of the same section.
 
-The 2-D solver (lib/broscil/laplace.tcl) solves Laplace's equation by finite
+The 2-D solver (lib/broscil/structures/laplace.tcl) solves Laplace's equation by finite
 volumes on a graded grid: lines fall on every conductor edge and dielectric
 interface, 0.01 um apart at conductor edges and growing by 1.3 to at most
 1 um. It holds the whole ITF stack with the substrate at its base as ground,
@@ -1047,7 +1088,7 @@ committed Liberty.
 
 The plan's cell table leaves mux2_1's A1 open; Broscil ties it low, so that
 the ring's state is one of the Liberty's ``when`` states. The deck template is
-decks/ring/ring.sp. Stage K drives node near_K, its wire ends at far_K, and its
+decks/rings/ring.sp. Stage K drives node near_K, its wire ends at far_K, and its
 supply is its own source vstage_K on node supply_K, which also holds its tied
 inputs, so every stage's charge is measured.
 
@@ -1229,22 +1270,25 @@ the deck now guides the operating point and runs at reltol 1e-5.
 Tests
 -----
 
-``tclsh tests/all.tcl`` runs every tests/*.test in its own tclsh and ends
-with a line ``N passed, N failed``.
+``tclsh tests/all.tcl`` runs every .test file in the folders under tests/,
+each in its own tclsh, and ends with a line ``N passed, N failed``;
+``tclsh tests/all.tcl NAME`` runs those whose name or folder matches NAME
+(``reduction`` runs tests/reduction/). The folders are the package's:
+common/, cells/, library/, structures/, reduction/ and rings/.
 
 .. list-table::
    :header-rows: 1
 
    * - File
      - What it checks
-   * - table.test
+   * - library/table.test
      - interpolation on and off the grid, in the last interval, past the
        last index; the refinement rule just past 2 % and 1 ps at geometric
        midpoints, over the default table and each side state's, in both
        orders; the cap on each axis, and at the cap the interval of the
        largest miss split first, at the top and at the bottom; the worst
        side state in both orders
-   * - rules.test
+   * - library/rules.test
      - the settling rule just inside and past 1 % of the peak on each
        window; each output just inside and past 1 % of its rail; negative
        delays on each edge, an output before its input edge and zero or
@@ -1256,47 +1300,47 @@ with a line ``N passed, N failed``.
        0.1 ps, the worst move in both orders; an arc deck at
        slow_1p08V_125C with ``.temp 125`` and the ss models; garbled,
        repeated and empty grids files; the kit nokit
-   * - states.test
+   * - library/states.test
      - each default table's maximum over a21oi_1 B1's three states and mux2_1
        S's two, in both orders, with the largest delay and the largest
        transition in different states; the ``when`` and ``sdf_cond`` of each
        conditional arc; S's non_unate default and unate ``when`` arcs; each
        state read back; garbled and repeated ``when``; a negative delay read
        by OpenSTA with no warning
-   * - ranges.test
+   * - library/ranges.test
      - every shuttle load and slew inside each cell's committed tables at each
        corner, the enable NAND's included, with a wire just past the largest
        that must fail; CI's extraction against the committed wires; a load
        and a slew just past each end on a made-up corner; the largest
        far-end slew in both orders; a slew under 5 ps, a cell no chain feeds,
        garbled, missing and two-corner ranges files
-   * - measure.test
+   * - library/measure.test
      - a good ngspice log, and missing and garbled ones that must fail
-   * - kit.test
+   * - cells/kit.test
      - the made-up kit nokit, a kit missing its files, operating conditions
-   * - jobs.test
+   * - common/jobs.test
      - reuse, a changed deck, a failed job run again, a truncated results
        file, the thread setting
-   * - cells.test
+   * - cells/cells.test
      - arcs and side states from functions, grids files
-   * - energy.test
+   * - library/energy.test
      - one arc's energy against trapezoid sums over the simulated supply
        current
-   * - leakage.test
+   * - library/leakage.test
      - leakage in both states of sg13g2_inv_1 against the supply and input
        currents of separate runs
-   * - capacitance.test
+   * - library/capacitance.test
      - pin capacitance per edge on sg13g2_nand2_2 A, whose rise and fall
        differ by 6 %: an ideal capacitor of each measured value on the same
        driver-waveform edges draws the pin's charge between the slew
        thresholds, and the other edge's value misses
-   * - char.test
+   * - library/char.test
      - the settling check just inside and past 1 % on each window and below
        leakage, the doubling of the window that failed, a window that never
        settles stopping after four doublings, pin capacitance of each edge in
        closed form; a corner redefined at 125 C under the same name that must
        give new delays
-   * - waveform.test
+   * - library/waveform.test
      - non-rising, missing and garbled shape points; interpolation between
        points, in the last interval and past the rail; the slew scale and a
        falling edge in closed form; an RC edge's normalised shape in closed
@@ -1307,7 +1351,7 @@ with a line ``N passed, N failed``.
        back, and the committed TOML equal to the
        committed shape; the arc deck's source in ngspice, 20 to 80 % in one
        index slew on both edges
-   * - chain.test
+   * - library/chain.test
      - eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 at 5, 40 and
        150 fF a stage, a 60 ps driver-waveform input, both edges, timed in
        OpenSTA on the committed Liberty and in ngspice with the step halved
@@ -1316,30 +1360,35 @@ with a line ``N passed, N failed``.
        worst stage in both orders, garbled Verilog, decks and OpenSTA logs;
        a Liberty whose slew threshold, slew derate or voltage is not the
        characteriser's
-   * - yosys.test
+   * - library/yosys.test
      - a four-bit adder mapped with ``abc -liberty`` to each committed and
        built Liberty, with no warning and only its cells; a library of two
        cells that must fail with ABC's message; truncated, missing and
        cell-less Liberty files; a netlist using a cell from outside
-   * - pending.test
+   * - common/pending.test
      - the pending list's accuracy rule
-   * - report.test
+   * - common/sources.test
+     - every file under lib/broscil/ sourced exactly once as the package
+       loads, a copy of the package with a made-up extra file that must fail,
+       a file sourced twice, a file left out, a sourced path that is no
+       package file, a missing folder and an empty list
+   * - common/report.test
      - a report's run stamp: the commit the run started from, a HEAD that
        moved during the run, changes at the start, and git failing
-   * - itf.test
+   * - cells/itf.test
      - the kit's stack heights and the parallel-plate capacitance by hand;
        garbled and missing ITF files
-   * - libread.test
+   * - library/libread.test
      - the Liberty reader on Broscil's library and a small hand-written one;
        garbled files, each failing on its line
-   * - spef.test
+   * - structures/spef.test
      - the SPEF writer and reader round trip; garbled SPEF files; OpenSTA's
        clean read, and its failure on a net the Verilog lacks
-   * - structures.test
+   * - structures/structures.test
      - ``define_structure`` limits; regressors by hand; ``check_rank`` with
        deficient, dependent and ill-conditioned tables; ``check_sizing`` just
        past each limit in both orders; the driver's resistance by hand
-   * - extraction.test
+   * - structures/extraction.test
      - KLayout's R of a straight wire by hand and under mesh refinement, an
        L corner, a via stack; merged networks and Elmore sums by hand;
        halving the sections of one structure a family; Magic's plate against
@@ -1348,7 +1397,7 @@ with a line ``N passed, N failed``.
        coupled line's C alone, the SPEF holding the record's C, and an
        extraction without or with an unreadable technology, and one that
        Magic cannot load
-   * - sidewall.test
+   * - structures/sidewall.test
      - the fit recovering a made-up value and offset of each sign, its
        offset on Magic's grid; Magic's reading of written offsets and the
        written offset that reads back; a rule's error in closed form; the
@@ -1362,7 +1411,7 @@ with a line ``N passed, N failed``.
        offsets of each sign at 0.21 um, the ground C left as the kit's, and
        ``check_magic_tech`` passing the written rules and failing a
        technology that does not hold the fit
-   * - laplace.test
+   * - structures/laplace.test
      - the 2-D solver against two plates through two dielectrics and a
        coaxial line (within 2 %), a thin strip against Hammerstad and
        Jensen, a sheet's L corner against 0.559 squares and a straight
@@ -1371,7 +1420,7 @@ with a line ``N passed, N failed``.
        against the closed form of conformal mapping within 1 %, and with
        the gap doubled; the complete elliptic integral at two known values;
        garbled grids, shapes and layers
-   * - closedform.test
+   * - structures/closedform.test
      - each closed form, the squares and the via arrays against values worked
        by hand from the ITF; Sakurai and Tamaru's line within its stated 6 %
        of the 2-D solution; cases just inside and outside each range; R and
@@ -1385,7 +1434,7 @@ with a line ``N passed, N failed``.
        record's and the kit's sidewall rule; a layer with no fitted rule;
        the Trench question on a Metal1 miss; the pending rows' keys and
        errors; the report's out-of-range mark and the kit's column
-   * - rings.test
+   * - rings/rings.test
      - the 51-stage period, charge and IQ by hand on made-up stages whose
        first, last and middle stages differ, and an odd added count refused;
        a synthetic ring of pulse sources of 10 ns period in ngspice, whose
@@ -1401,7 +1450,7 @@ with a line ``N passed, N failed``.
        of the period; the worst error and the slowest stage in both orders;
        CI's sample just inside and past 0.1 %, a ring not simulated, and
        garbled, short, repeated, empty and missing sample files
-   * - reduction.test
+   * - reduction/reduction.test
      - the uniform line's pi by hand (C/6, 12R/25, 5C/6), a two-branch tree's
        moments and Elmore delays by hand in both branch orders, a pi network
        reduced to itself; the lumped limit just either side of 1 ohm; a loop,

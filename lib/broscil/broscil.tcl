@@ -8,7 +8,7 @@ namespace eval ::broscil {
     # A file's namespace must exist before another file defines a procedure in it, so
     # each folder's first file creates its namespace.
     variable parts {
-        common      {util jobs report pending}
+        common      {util sources jobs report pending}
         cells       {itf kit cells}
         library     {decks measure table waveform char liberty libread ranges chain report}
         structures  {laplace spef structures extract closedform closedform_report sidewall report}
