@@ -140,18 +140,40 @@ proc ::broscil::laplace::wire_section {stack args} {
 # the conductors at 1 V to all others, from the field energy and from the charge, in fF/um,
 # the charge of each conductor and the iterations used.
 proc ::broscil::laplace::solve {section} {
-    variable epsilon0
+    check_grid $section
+    set xs [dict get $section x]
+    set zs [dict get $section z]
+    set bottom_ground [expr {[dict exists $section ground_bottom] && [dict get $section ground_bottom]}]
+    set permittivity [row_permittivity $zs [dict get $section layers]]
+    set media [expr {[dict exists $section media] ? [dict get $section media] : ""}]
+    set filled [fill_cells $xs $zs $media]
+
+    # Hold the nodes and number the rest
+    lassign [read_conductors [dict get $section conductors]] names potentials shapes
+    set held [hold_nodes $xs $zs $shapes $bottom_ground]
+    lappend names bottom
+    lappend potentials 0.0
+    lappend shapes {}
+    lassign [number_free $held] free unknowns
+
+    # Solve and measure
+    set edges [assemble_edges $xs $zs $permittivity $filled $held $free $shapes]
+    lassign [node_rows $edges $unknowns $potentials] diagonal lower upper right
+    lassign [conjugate_gradient $diagonal $lower $upper $right] potential used
+    lassign [measure_edges $edges $potential $potentials] energy charges
+    lassign [sum_charges $names $potentials $charges] charge by_name
+    return [dict create energy_capacitance $energy charge_capacitance $charge charges $by_name \
+        iterations $used nodes [expr {[llength $xs] * [llength $zs]}] unknowns $unknowns]
+}
+
+# Check the section's keys and grid lines
+proc ::broscil::laplace::check_grid {section} {
     foreach key {x z layers conductors} {
         if {![dict exists $section $key]} {
             ::broscil::fail "laplace solve: the section has no $key"
         }
     }
-    set xs [dict get $section x]
-    set zs [dict get $section z]
-    set nx [llength $xs]
-    set nz [llength $zs]
-    foreach axis {xs zs} {
-        set lines [set $axis]
+    foreach lines [list [dict get $section x] [dict get $section z]] {
         if {[llength $lines] < 3} {
             ::broscil::fail "laplace solve: the grid needs at least three lines an axis"
         }
@@ -161,14 +183,17 @@ proc ::broscil::laplace::solve {section} {
             }
         }
     }
-    set bottom_ground [expr {[dict exists $section ground_bottom] && [dict get $section ground_bottom]}]
+}
 
-    # Find each cell row's permittivity
+# Find each cell row's permittivity
+# Returns one value a row, in fF/um.
+proc ::broscil::laplace::row_permittivity {zs layers} {
+    variable epsilon0
     set permittivity {}
-    for {set j 0} {$j < $nz - 1} {incr j} {
+    for {set j 0} {$j < [llength $zs] - 1} {incr j} {
         set middle [expr {([lindex $zs $j] + [lindex $zs [expr {$j + 1}]]) / 2.0}]
         set found ""
-        foreach layer [dict get $section layers] {
+        foreach layer $layers {
             lassign $layer low high value
             if {$middle >= $low && $middle <= $high} {
                 set found $value
@@ -180,9 +205,14 @@ proc ::broscil::laplace::solve {section} {
         }
         lappend permittivity [expr {$epsilon0 * $found}]
     }
+    return $permittivity
+}
 
-    # Mark the cells that hold a medium
-    set media [expr {[dict exists $section media] ? [dict get $section media] : ""}]
+# Mark the cells that hold a medium
+# Returns 1 or 0 a cell, row by row; every cell holds one where there are no media.
+proc ::broscil::laplace::fill_cells {xs zs media} {
+    set nx [llength $xs]
+    set nz [llength $zs]
     set filled [lrepeat [expr {($nx - 1) * ($nz - 1)}] 1]
     if {$media ne ""} {
         for {set j 0} {$j < $nz - 1} {incr j} {
@@ -201,14 +231,16 @@ proc ::broscil::laplace::solve {section} {
             }
         }
     }
+    return $filled
+}
 
-    # Mark the nodes that conductors hold
-    # A node on a conductor's edge belongs to it; the first conductor listed wins.
-    set held [lrepeat [expr {$nx * $nz}] -1]
+# Check the conductors
+# Returns their names, potentials and shapes as three lists.
+proc ::broscil::laplace::read_conductors {conductors} {
     set names {}
     set potentials {}
     set shapes {}
-    foreach conductor [dict get $section conductors] {
+    foreach conductor $conductors {
         lassign $conductor name potential shape
         if {![::broscil::is_number $potential]} {
             ::broscil::fail "laplace solve: conductor $name has potential '$potential'"
@@ -218,6 +250,17 @@ proc ::broscil::laplace::solve {section} {
         lappend potentials $potential
         lappend shapes $shape
     }
+    return [list $names $potentials $shapes]
+}
+
+# Mark the nodes that conductors hold
+# A node on a conductor's edge belongs to it; the first conductor listed wins. Returns the
+# holding conductor's index a node, -1 for a free node; the grounded bottom line takes the
+# index after the last shape.
+proc ::broscil::laplace::hold_nodes {xs zs shapes bottom_ground} {
+    set nx [llength $xs]
+    set nz [llength $zs]
+    set held [lrepeat [expr {$nx * $nz}] -1]
     set count 0
     for {set j 0} {$j < $nz} {incr j} {
         set z [lindex $zs $j]
@@ -234,21 +277,22 @@ proc ::broscil::laplace::solve {section} {
                 incr index
             }
             if {[lindex $held $node] < 0 && $j == 0 && $bottom_ground} {
-                lset held $node [llength $names]
+                lset held $node [llength $shapes]
             }
         }
     }
     if {$count == 0} {
         ::broscil::fail "laplace solve: no grid node lies on a conductor"
     }
-    lappend names bottom
-    lappend potentials 0.0
-    lappend shapes {}
+    return $held
+}
 
-    # Number the free nodes
-    set free [lrepeat [expr {$nx * $nz}] -1]
+# Number the free nodes
+# Returns each node's unknown, -1 for a held node, and the count of unknowns.
+proc ::broscil::laplace::number_free {held} {
+    set free [lrepeat [llength $held] -1]
     set unknowns 0
-    for {set node 0} {$node < $nx * $nz} {incr node} {
+    for {set node 0} {$node < [llength $held]} {incr node} {
         if {[lindex $held $node] < 0} {
             lset free $node $unknowns
             incr unknowns
@@ -257,10 +301,16 @@ proc ::broscil::laplace::solve {section} {
     if {$unknowns == 0} {
         ::broscil::fail "laplace solve: every node is held by a conductor"
     }
+    return [list $free $unknowns]
+}
 
-    # Assemble the edges
-    # An edge from a free node to a held node ends where the segment meets the held
-    # conductor's boundary, so that curved boundaries keep their true distance.
+# Assemble the edges
+# An edge from a free node to a held node ends where the segment meets the held
+# conductor's boundary, so that curved boundaries keep their true distance. Returns
+# {kind index kind index conductance} an edge, a kind being free or held.
+proc ::broscil::laplace::assemble_edges {xs zs permittivity filled held free shapes} {
+    set nx [llength $xs]
+    set nz [llength $zs]
     set edges {}
     for {set j 0} {$j < $nz} {incr j} {
         for {set i 0} {$i < $nx} {incr i} {
@@ -272,30 +322,7 @@ proc ::broscil::laplace::solve {section} {
                     continue
                 }
                 set other [expr {$j2 * $nx + $i2}]
-                if {$di} {
-                    set length [expr {[lindex $xs $i2] - [lindex $xs $i]}]
-                    set face 0.0
-                    if {$j > 0} {
-                        set cell [lindex $filled [expr {($j - 1) * ($nx - 1) + $i}]]
-                        set face [expr {$face + $cell * [lindex $permittivity [expr {$j - 1}]] * ([lindex $zs $j] - [lindex $zs [expr {$j - 1}]]) / 2.0}]
-                    }
-                    if {$j < $nz - 1} {
-                        set cell [lindex $filled [expr {$j * ($nx - 1) + $i}]]
-                        set face [expr {$face + $cell * [lindex $permittivity $j] * ([lindex $zs [expr {$j + 1}]] - [lindex $zs $j]) / 2.0}]
-                    }
-                } else {
-                    set length [expr {[lindex $zs $j2] - [lindex $zs $j]}]
-                    set face 0.0
-                    if {$i > 0} {
-                        set cell [lindex $filled [expr {$j * ($nx - 1) + $i - 1}]]
-                        set face [expr {$face + $cell * ([lindex $xs $i] - [lindex $xs [expr {$i - 1}]]) / 2.0}]
-                    }
-                    if {$i < $nx - 1} {
-                        set cell [lindex $filled [expr {$j * ($nx - 1) + $i}]]
-                        set face [expr {$face + $cell * ([lindex $xs [expr {$i + 1}]] - [lindex $xs $i]) / 2.0}]
-                    }
-                    set face [expr {$face * [lindex $permittivity $j]}]
-                }
+                lassign [edge_face $xs $zs $permittivity $filled $i $j $di] length face
                 if {$face == 0} {
                     continue
                 }
@@ -329,8 +356,46 @@ proc ::broscil::laplace::solve {section} {
             }
         }
     }
+    return $edges
+}
 
-    # Build the matrix rows and the right-hand side
+# Measure the edge from node i, j to its right (along_x 1) or upper neighbour
+# Returns the edge's length and its face: the half cells on either side that hold a
+# medium, times their permittivity.
+proc ::broscil::laplace::edge_face {xs zs permittivity filled i j along_x} {
+    set nx [llength $xs]
+    set nz [llength $zs]
+    if {$along_x} {
+        set length [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
+        set face 0.0
+        if {$j > 0} {
+            set cell [lindex $filled [expr {($j - 1) * ($nx - 1) + $i}]]
+            set face [expr {$face + $cell * [lindex $permittivity [expr {$j - 1}]] * ([lindex $zs $j] - [lindex $zs [expr {$j - 1}]]) / 2.0}]
+        }
+        if {$j < $nz - 1} {
+            set cell [lindex $filled [expr {$j * ($nx - 1) + $i}]]
+            set face [expr {$face + $cell * [lindex $permittivity $j] * ([lindex $zs [expr {$j + 1}]] - [lindex $zs $j]) / 2.0}]
+        }
+    } else {
+        set length [expr {[lindex $zs [expr {$j + 1}]] - [lindex $zs $j]}]
+        set face 0.0
+        if {$i > 0} {
+            set cell [lindex $filled [expr {$j * ($nx - 1) + $i - 1}]]
+            set face [expr {$face + $cell * ([lindex $xs $i] - [lindex $xs [expr {$i - 1}]]) / 2.0}]
+        }
+        if {$i < $nx - 1} {
+            set cell [lindex $filled [expr {$j * ($nx - 1) + $i}]]
+            set face [expr {$face + $cell * ([lindex $xs [expr {$i + 1}]] - [lindex $xs $i]) / 2.0}]
+        }
+        set face [expr {$face * [lindex $permittivity $j]}]
+    }
+    return [list $length $face]
+}
+
+# Build the matrix rows and the right-hand side
+# Returns the diagonal, the rows below and above it as {column conductance ...} lists,
+# and the right-hand side.
+proc ::broscil::laplace::node_rows {edges unknowns potentials} {
     set diagonal [lrepeat $unknowns 0.0]
     set right [lrepeat $unknowns 0.0]
     set lower [lrepeat $unknowns {}]
@@ -360,11 +425,14 @@ proc ::broscil::laplace::solve {section} {
     # Fix the nodes that no medium touches at 0 V
     # They have no edge, so their value never enters the energy or a charge.
     set diagonal [lmap value $diagonal {expr {$value == 0 ? 1.0 : $value}}]
+    return [list $diagonal $lower $upper $right]
+}
 
-    # Solve and measure
-    lassign [conjugate_gradient $diagonal $lower $upper $right] potential used
+# Sum the field energy and each conductor's charge over the edges
+# Returns twice the field energy and a charge a conductor.
+proc ::broscil::laplace::measure_edges {edges potential potentials} {
     set energy 0.0
-    set charges [lrepeat [llength $names] 0.0]
+    set charges [lrepeat [llength $potentials] 0.0]
     foreach edge $edges {
         lassign $edge kind_a a kind_b b conductance
         set va [expr {$kind_a eq "free" ? [lindex $potential $a] : [lindex $potentials $a]}]
@@ -377,8 +445,12 @@ proc ::broscil::laplace::solve {section} {
             lset charges $b [expr {[lindex $charges $b] + $conductance * ($vb - $va)}]
         }
     }
+    return [list $energy $charges]
+}
 
-    # Sum the charge of the conductors at 1 V
+# Sum the charge of the conductors at 1 V
+# Returns that capacitance and a dict of the charge by conductor name.
+proc ::broscil::laplace::sum_charges {names potentials charges} {
     set driven 0.0
     set charge 0.0
     set by_name [dict create]
@@ -392,8 +464,7 @@ proc ::broscil::laplace::solve {section} {
     if {$driven == 0} {
         ::broscil::fail "laplace solve: no conductor is driven"
     }
-    return [dict create energy_capacitance $energy charge_capacitance $charge charges $by_name \
-        iterations $used nodes [expr {$nx * $nz}] unknowns $unknowns]
+    return [list $charge $by_name]
 }
 
 # Check a conductor shape
