@@ -28,12 +28,12 @@ Section names in the Fix column are those of *Broscil architecture*.
      - The plan called the far capacitor C2, but SPEF's ``*C2_R1_C1`` writes the near one first, so the reduced SPEF would swap them: on a 1 kohm net with 100 fF near and 10 fF far, OpenSTA's Ceff drops from 109.8 fF to 83.4 fF. Behind sg13g2_inv_1 the swap moves the delay 31 % on a 2.5 kohm, 1.7 pF line but only 3.8 % on a 440 ohm, 0.3 pF line, inside the 5 % stage bound.
      - high
      - The code names the capacitors near and far and writes the SPEF slots by position (Reduction).
-     - Built. lib/broscil/reduce.tcl names the capacitors near and far and writes ``*C2_R1_C1`` near first; tests/reduction.test reads the slot order from a written file, reduces this very net back to itself, and has OpenSTA's ``report_dcalc`` Ceff on a 3 kohm, 200 fF line read as full and as reduced SPEF agree within 1 %. flows/reduction.tcl does the same on every structure with a Ceff in every run. The planted swap, tests/faults/swapped_pi.patch, is a ``[[fault]]`` of signoff/broscil.toml; on it that test fails, OpenSTA's Ceff on the line moving +41 % (rise) and +66 % (fall). The review of the reduction is below (RD-1 onwards).
+     - Built. lib/broscil/reduction/reduced_spef.tcl names the capacitors near and far and writes ``*C2_R1_C1`` near first; tests/reduction/reduction.test reads the slot order from a written file, reduces this very net back to itself, and has OpenSTA's ``report_dcalc`` Ceff on a 3 kohm, 200 fF line read as full and as reduced SPEF agree within 1 %. flows/reduction.tcl does the same on every structure with a Ceff in every run. The planted swap, tests/faults/swapped_pi.patch, is a ``[[fault]]`` of signoff/broscil.toml; on it that test fails, OpenSTA's Ceff on the line moving +41 % (rise) and +66 % (fall). The review of the reduction is below (RD-1 onwards).
    * - DR-2
      - sg13g2_inv_1 (about 3 kohm) has tables up to 0.3 pF and 2.507 ns, but a wire of twice its resistance is 2 to 5.7 pF and gives 13 to 24 ns of slew, while unloaded fast-corner rings run 8 to 16 ps, under the 18.6 ps first index. Every delay calculation would extrapolate by up to 10 times without a word.
      - high
      - Structure lengths give a wire-to-driver resistance ratio of 0.02 to 1 for sg13g2_inv_1 at the typical corner and at most 1.5 pF; index ranges come from the shuttle at every corner, down to 5 ps; any read outside a table is an error (Structures; Cell netlists and characterisation).
-     - Built. Any read outside a table is an error in Broscil's interpolation: tests/table.test has a case just past the last index that must fail. Sizing: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty, the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures.test has cases just past each limit in both orders and tests/extraction.test a 2 pF structure that must be refused. Ranges: ``shuttle_ranges`` takes each cell's loads and slews at every corner from chains of the structures' full RC, slews from 5 ps (Corners and ranges in the user guide); tests/ranges.test checks every wire, input and far-end slew inside the committed tables of each cell and corner, with a wire just past the largest that must fail, and the reduction now computes a Ceff on every resistive structure.
+     - Built. Any read outside a table is an error in Broscil's interpolation: tests/library/table.test has a case just past the last index that must fail. Sizing: ``check_sizing`` in flows/structures.tcl holds every line, comb and serpentine between 0.02 and 1 times sg13g2_inv_1's resistance from Broscil's Liberty, the lowest at most 0.05 and the highest at least 0.5, and ``extract_structures`` refuses a structure over 1.5 pF; tests/structures/structures.test has cases just past each limit in both orders and tests/structures/extraction.test a 2 pF structure that must be refused. Ranges: ``shuttle_ranges`` takes each cell's loads and slews at every corner from chains of the structures' full RC, slews from 5 ps (Corners and ranges in the user guide); tests/library/ranges.test checks every wire, input and far-end slew inside the committed tables of each cell and corner, with a wire just past the largest that must fail, and the reduction now computes a Ceff on every resistive structure.
    * - DR-3
      - A Metal1 plate of about 105 fF and 0.2 ohm behind sg13g2_inv_1 gives d ln f / d ln R of about 1e-5, so the equal-f and equal-IA contours cross at 0.004 to 0.06 degrees and the plan's 10 degree rule stopped the inversion at the first plate. Its linearised delta R of -1.2 to +0.5 kohm was refused as out of range.
      - high
@@ -43,32 +43,32 @@ Section names in the Fix column are those of *Broscil architecture*.
      - 17 timing groups on a 7 by 7 start grid with midpoint checks are 2,261 runs a corner; refined to about 9 by 9 they are 9,500 runs for three corners, 16 to 46 minutes on 2 cores at a 10 ps step and 75 to 300 minutes at 1 ps. Read as "2 % or 1 ps", the rule refines every nanosecond entry, about 27,000 runs a corner.
      - high
      - Refinement runs only in the main job (``bin/broscil flows/library.tcl -refine``); the refined index lists are committed in liberty/grids/ and CI simulates exactly those; the rule is the larger of 2 % and 1 ps; at most 6 points a decade of an axis and never fewer than 14 (RV-5), and a capped table is a row on signoff/pending (Cell netlists and characterisation; CI).
-     - tests/table.test (a case just past 2 %, one just past 1 ps, and the cap), tests/rules.test (the cap of 6 a decade just past a whole number of points); the CI minutes on 2 cores stated in the README.
+     - tests/library/table.test (a case just past 2 %, one just past 1 ps, and the cap), tests/library/rules.test (the cap of 6 a decade just past a whole number of points); the CI minutes on 2 cores stated in the README.
    * - DR-5
      - With wire resistance up to twice the driver's, ring periods run from 11 to 343 ns. Eight periods of the longest ring at a fixed 1 ps step are 2.7 million steps (about 3.2 hours) and about 250 GB of saved vectors, and 10 um ports give up to 1,640 sections a stage.
      - high
      - Window and step from an Elmore estimate of the period (step at most a 400th of it); only ring nodes and stage currents saved; 10 to 200 sections a net; step and section count each proven by halving (Rings; Extraction).
-     - Partly. Sections are built: each net has 10 to 200, and tests/extraction.test halves the count of one structure a family, moving total R, total C and the Elmore delay by less than 0.5 %. Not built yet: the step and section halving on rings, f and IA within 0.05 %, pending ``mission:rings``.
+     - Partly. Sections are built: each net has 10 to 200, and tests/structures/extraction.test halves the count of one structure a family, moving total R, total C and the Elmore delay by less than 0.5 %. Not built yet: the step and section halving on rings, f and IA within 0.05 %, pending ``mission:rings``.
    * - DR-6
      - For a 0.2 um Metal2 line at 0.21 um spacing, Sakurai and Tamaru give 0.117 fF/um a side, the bare parallel plate 0.085 and Magic's rule 0.232; at 4 times the spacing the formula falls below the parallel plate, as spacing over height (0.09 to 0.35) is outside its fitted range. A 15 % family bound would fail CI without saying which side is wrong.
      - medium
      - Each formula is used only inside its published range; a 2-D Laplace solution of the ITF cross-section is the reference for coupled lines (Closed-form check).
-     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/closedform.test gives the review's 0.117 fF/um in closed form and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2, SR-1), and in the main job at 73e95c9 that wrote reports/closed-form.md all nine coupled lines lie within -7.5 to +5.1 % of it. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
+     - Built. ``check_closed_form`` compares every coupled line's C with Broscil's 2-D Laplace solution of its ITF cross-section within 10 %, and shows Sakurai and Tamaru beside it, marked out of range. tests/structures/laplace.test checks the solver against two plates through two dielectrics and a coaxial line (within 2 %) and a halved grid on this very Metal2 section (under 1 %); tests/structures/closedform.test gives the review's 0.117 fF/um in closed form and cases just inside and outside each range. The 2-D solution gives 0.121 fF/um a side here. With the kit's rules, Magic's sidewall rule is 87 to 95 % over the 2-D coupling at the minimum spacing, and 8 of the 9 coupled lines missed; the extraction of record now takes sidewall rules fitted to the 2-D solution (XR-1, XR-2, SR-1), and in the main job at 73e95c9 that wrote reports/closed-form.md all nine coupled lines lie within -7.5 to +5.1 % of it. The closed-form check's own review is below (CF-1 to CF-8), and the extraction of record's (XR-1, XR-2, SR-1 to SR-8).
    * - DR-7
      - For sg13g2_inv_1 at 18.6 ps and 108 fF, C VDD^2 is 0.156 pJ against kit internal energies of about 0.002 pJ. Subtracting it on a falling output gives -0.154 pJ, fails signoff's factor of 1.35, and would make OpenSTA's ring IA about 40 times low.
      - medium
      - Internal energy is VDD times the supply current's integral less leakage, less the load's C VDD^2 only on arcs whose output rises (Cell netlists and characterisation).
-     - For the Liberty: tests/energy.test (one arc's energy computed from a simulated supply current by trapezoid sums, against the characteriser's figure) and the energy comparison of ``signoff run``. The ring IA from OpenSTA against ngspice is pending ``mission:timing_proof:power``.
+     - For the Liberty: tests/library/energy.test (one arc's energy computed from a simulated supply current by trapezoid sums, against the characteriser's figure) and the energy comparison of ``signoff run``. The ring IA from OpenSTA against ngspice is pending ``mission:timing_proof:power``.
    * - DR-8
      - If the layer-below term is nonzero only in even structures, its column in the odd design matrix is zero; tcllib's leastSquaresSVD then returns 0 for it with no error (1.3e11 with 1e-12 in one row). Even plates would be predicted 70 to 90 % low and the fitted permittivity reported as 0.
      - medium
      - Parity is assigned so that every regressor has at least two odd rows; rank and condition are checked with a relative singular-value floor, and a failure names the term (Structures; Logic interconnect device method).
-     - Partly. The table is built: ``check_rank`` runs in flows/structures.tcl on the shuttle, squares per layer on the 15 serpentines and coupled lines and the area terms on all 27 structures (structure review SD-4), and names the first missing or dependent term; reports/structures.md gives both condition numbers. tests/structures.test has a term in one odd structure, one even structure, a dependent term in both orders and a condition number just past 1e6, each failing with the term's name. Not built yet: the fit itself, pending ``mission:fit``.
+     - Partly. The table is built: ``check_rank`` runs in flows/structures.tcl on the shuttle, squares per layer on the 15 serpentines and coupled lines and the area terms on all 27 structures (structure review SD-4), and names the first missing or dependent term; reports/structures.md gives both condition numbers. tests/structures/structures.test has a term in one odd structure, one even structure, a dependent term in both orders and a condition number just past 1e6, each failing with the term's name. Not built yet: the fit itself, pending ``mission:fit``.
    * - DR-9
      - A 30 um Metal1 plate fed by 0.16 um leads is 1 square (0.11 ohm) in closed form, but extraction sees about 0.18 ohm of spreading resistance at each lead, and with point ports the value grows as the mesh is refined, so the resistance gate fails on every plate.
      - medium
      - R is compared on lines and leads only; plates are not compared, with the reason written, because they are lumped C; ports span the lead width (Extraction; Closed-form check).
-     - Built. Extraction has polygon ports across the lead's width (or the Metal1 pad) and cuts along the path: tests/extraction.test refines the mesh on a straight wire (within 0.5 %), checks it against squares counted by hand, and converges an L corner within 0.5 %. reports/closed-form.md shows each plate's R as not compared, with the reason, and compares R within 2 % on the serpentines, coupled lines and comb spines; tests/closedform.test checks the plate row's reason and R just past 2 % on both sides.
+     - Built. Extraction has polygon ports across the lead's width (or the Metal1 pad) and cuts along the path: tests/structures/extraction.test refines the mesh on a straight wire (within 0.5 %), checks it against squares counted by hand, and converges an L corner within 0.5 %. reports/closed-form.md shows each plate's R as not compared, with the reason, and compares R within 2 % on the serpentines, coupled lines and comb spines; tests/structures/closedform.test checks the plate row's reason and R just past 2 % on both sides.
    * - DR-10
      - Every chain started at the enable NAND, so with sg13g2_nand2_2 left out of a corner's library after a miss, OpenSTA could link no chain: the proof of five passing cells could not run and CI failed on a permitted miss.
      - medium
@@ -149,7 +149,7 @@ numerical supply current of tens of nA after every edge.
    * - CR-1
      - A straight-ramp input: chains of sg13g2_inv_1 and sg13g2_nand2_2 ran 3 to 8 % fast on paths and up to 9.8 % on stages in OpenSTA.
      - Built
-     - The driver waveform, declared as ``normalized_driver_waveform`` in the Liberty and as ``[models] waveform`` in signoff/waveform.toml. tests/chain.test gates the paths at 10 % in CI; reports/waveform.md gives both Liberties' chains.
+     - The driver waveform, declared as ``normalized_driver_waveform`` in the Liberty and as ``[models] waveform`` in signoff/waveform.toml. tests/library/chain.test gates the paths at 10 % in CI; reports/waveform.md gives both Liberties' chains.
    * - CR-4
      - Pin charge over the whole window made rise and fall equal and counted Miller charge.
      - Built
@@ -263,7 +263,7 @@ estimated means worked by hand.
      - The comb's squares counted its fingers, which carry no current: structure 16 had 9,798 squares against 797.5 on its path. Fitting the odd rows' extracted R put the combs 350 to 770 % off and the even serpentines negative (run).
      - high
      - Squares count the driver-to-load path only; a comb's fingers count for capacitance.
-     - tests/structures.test rank-1.14 (structure 16 at 797.5 squares).
+     - tests/structures/structures.test rank-1.14 (structure 16 at 797.5 squares).
    * - SD-2
      - With area over distance alone, C of plates, combs and serpentines is 6 to 57 times epsilon A/h, so a fit of the odd rows on Magic's C predicts the even serpentines 39 to 71 % low and plates up to 163 % high; one or two edge terms still leave -24 to +65 %. Serpentine folds 2 um apart shield each other's fringe inside Magic's 8 um halo (run).
      - high
@@ -273,17 +273,17 @@ estimated means worked by hand.
      - The via-array term equals 2 on every Metal2 structure and 4 on Metal3, so the fit can tell it from a layer offset only through the intercept: 7.3 ohm of standard deviation at 1 % noise against 2.25 ohm a level (run).
      - medium
      - The via arrays are counted (``via_levels``) but are no fit term; their resistance is the ITF's, a known offset.
-     - tests/structures.test regressors-1.16; subtracting the offset is pending ``mission:fit``.
+     - tests/structures/structures.test regressors-1.16; subtracting the offset is pending ``mission:fit``.
    * - SD-4
      - One matrix held resistance and capacitance terms over every row, so plates and combs, whose R can't be resolved, supported the squares terms (estimated).
      - medium
      - Two matrices: squares per layer on the serpentines and coupled lines, the area terms on every structure.
-     - tests/structures.test rank-1.1 and rank-1.15 (an even Metal3 line taken away fails with the term); rows limited to structures whose R resolves are pending ``mission:fit``.
+     - tests/structures/structures.test rank-1.1 and rank-1.15 (an even Metal3 line taken away fails with the term); rows limited to structures whose R resolves are pending ``mission:fit``.
    * - SD-5
      - The section count was never checked after merging; each comb finger kept its junction, so a comb had at least twice its fingers in sections whatever was asked, 303 at 200 asked (run).
      - low
      - Dead-end branches fold into their branch point when a net would exceed its count, which keeps the Elmore delay at the load; every net is checked for 10 to 200 sections.
-     - tests/extraction.test extraction-2.7, 2.8 and the halving of an 80-finger comb.
+     - tests/structures/extraction.test extraction-2.7, 2.8 and the halving of an 80-finger comb.
    * - SD-6
      - The OpenSTA read check passes while OpenSTA extrapolates the Liberty: sg13g2_inv_1 sees 0.82 to 0.98 pF on the minimum-spaced coupled lines, against a last load index of 0.3 pF (run).
      - low
@@ -330,7 +330,7 @@ behind the formulas. Run means the reader ran it.
      - Every tile edge took an open edge's fringe, though the tiles face each other 2 um apart: a facing edge keeps 21 to 52 % of an open one. The 2-D total of structure 26 was 48.95 fF where the split gives 43.33, and structure 23's error read +6.0 % where it is +11.8 % (run).
      - high
      - A tile's edges are open or facing; a facing edge takes a 2-D section of the tile row (``gap``), and the closed form counts no fringe there; a strap between tiles counts its area only.
-     - tests/closedform.test closedform-8.1 (two Metal3 tiles: 150 um open, 50 um facing). In the main job structure 23 misses at +12.3 %.
+     - tests/structures/closedform.test closedform-8.1 (two Metal3 tiles: 150 um open, 50 um facing). In the main job structure 23 misses at +12.3 %.
    * - CF-2
      - Yuan and Trick carried no range, so every line outside Sakurai and Tamaru's read as inside: they are 25 % over the 2-D solution on the minimum Metal3 line and their tile edge 28 to 33 % under it. A straight Metal3 wire extracted at its own 2-D value missed at -18.9 %, and one 25 % high passed (run).
      - high
@@ -388,7 +388,7 @@ change on top of commit ac964d9: the diff, lib/broscil/sidewall.tcl, its
 tests, the changed parts of extract.tcl and closedform.tcl, the kit's Magic
 files, the architecture's Extraction, Closed-form check and Checks and where
 they run, XR-1 and XR-2, and a structure flow's reports. It ran
-tests/sidewall.test on a copy, Magic pairs over offsets from -0.15 to
+tests/structures/sidewall.test on a copy, Magic pairs over offsets from -0.15 to
 +0.60 um, 2-D solutions at 1 to 10 times the minimum spacing on Metal1 to
 Metal3, alternative fits, and Magic on the run's GDS with refitted rules. It
 did not rerun the structure or reduction flows or the other tests, read
@@ -636,31 +636,31 @@ edge's charge over the window, which a stacked node's 1/t tail holds constant.
    * - RV-1
      - A step from the faster edge, held over the window, costs sg13g2_inv_1 at slow, 5 ps and 1.5 pF about 726,000 steps.
      - Built, changed
-     - The input edge is resolved by its breakpoints and never sets the step; the step is a fiftieth of the faster output edge, from estimates at slews two a decade over each grid. Decks tighten ngspice's truncation error control (``trtol=1``, ``reltol=1e-5``), which took mux2_1 S at 5 ps and 0.47 pF from 4.7 ps to 0.18 ps off a 1 ps step. The main job halves the step at each table's four corners and its coarsest point (TR-4) for every side state; the library reports give each arc's largest move. tests/rules.test: the step with the input slower and with the output slower.
+     - The input edge is resolved by its breakpoints and never sets the step; the step is a fiftieth of the faster output edge, from estimates at slews two a decade over each grid. Decks tighten ngspice's truncation error control (``trtol=1``, ``reltol=1e-5``), which took mux2_1 S at 5 ps and 0.47 pF from 4.7 ps to 0.18 ps off a 1 ps step. The main job halves the step at each table's four corners and its coarsest point (TR-4) for every side state; the library reports give each arc's largest move. tests/library/rules.test: the step with the input slower and with the output slower.
    * - RV-3
      - A one-cell sample library can't be mapped by ABC, and ABC's "network is combinational" warnings count as Yosys warnings.
      - Built
-     - Every sample holds sg13g2_inv_1, sg13g2_nand2_2 and sg13g2_buf_4 (ABC also warns on a library with no buffer), a21oi_1 at typ_1p20V_25C and mux2_1 at fast_1p32V_m40C; tests/yosys.test maps the adder to every library with ``abc -liberty`` and ``strash; map``, and a library of two cells must fail with ABC's message.
+     - Every sample holds sg13g2_inv_1, sg13g2_nand2_2 and sg13g2_buf_4 (ABC also warns on a library with no buffer), a21oi_1 at typ_1p20V_25C and mux2_1 at fast_1p32V_m40C; tests/library/yosys.test maps the adder to every library with ``abc -liberty`` and ``strash; map``, and a library of two cells must fail with ABC's message.
    * - RV-4
      - nand2_2 is fed by every cell under test, so its slew axis must top at the largest far-end slew over all six rings.
      - Built
-     - ``shuttle_ranges`` gives the NAND the largest slew into it from every cell's chain; tests/ranges.test checks every far-end slew, the enable NAND's included, inside each fed cell's tables, with a slew just past the last index that must fail.
+     - ``shuttle_ranges`` gives the NAND the largest slew into it from every cell's chain; tests/library/ranges.test checks every far-end slew, the enable NAND's included, inside each fed cell's tables, with a slew just past the last index that must fail.
    * - RV-5
      - A fixed cap of 14 points would cap every slow table.
      - Built
-     - Geometric midpoints, at most 6 points a decade of an axis's range and never fewer than 14; tests/rules.test and tests/table.test, a range just past a whole number of points.
+     - Geometric midpoints, at most 6 points a decade of an axis's range and never fewer than 14; tests/library/rules.test and tests/library/table.test, a range just past a whole number of points.
    * - CR-2
      - The transition of a multi-state arc came from the state with the largest delay: a21oi_1 B1's fall transition was 18 % low.
      - Built
-     - One ``when`` arc per state and a default arc whose every table holds its own maximum; refinement checks every state's tables. tests/states.test picks each table's maximum in both orders, with the largest delay and the largest transition in different states.
+     - One ``when`` arc per state and a default arc whose every table holds its own maximum; refinement checks every state's tables. tests/library/states.test picks each table's maximum in both orders, with the largest delay and the largest transition in different states.
    * - CR-3
      - A negative delay stopped the step.
      - Built
-     - Only a transition of zero or less, or an output that moves before its input edge starts, stops it; tests/rules.test on each edge, and tests/states.test reads a negative delay in OpenSTA with no warning.
+     - Only a transition of zero or less, or an output that moves before its input edge starts, stops it; tests/library/rules.test on each edge, and tests/library/states.test reads a negative delay in OpenSTA with no warning.
    * - WR-2
      - At slow_1p08V_125C nand2_2 B's stacked node kept the excess held over the window at 1.03 % of its charge after four doublings.
      - Built
-     - The excess at each window's end is bounded at 1 % of the point's peak supply current over leakage; tests/char.test and tests/rules.test just past and just inside on each window.
+     - The excess at each window's end is bounded at 1 % of the point's peak supply current over leakage; tests/library/char.test and tests/library/rules.test just past and just inside on each window.
    * - WR-3
      - The energy of a node that never settles grows with the window.
      - Built
@@ -689,7 +689,7 @@ no flow, no test file and no full signoff. Run means the reader ran it.
      - ngspice prints a measure to six digits, so absolute times past 10 ns lie on a 0.1 ps grid and past 100 ns on 1 ps: mux2_1 S at 2.388 ns and 2.2 fF moved 0.1 ps in its transition on halving (the bound), where trig and targ measures give 0.028 ps (run). The first main job would have stopped on it.
      - high
      - Delay and transition are measured in the deck as differences with ``trig`` and ``targ``; the absolute output time only checks that the output does not move before its input edge.
-     - The main job's step halving; tests/rules.test reads the difference measures.
+     - The main job's step halving; tests/library/rules.test reads the difference measures.
    * - TR-2
      - OpenSTA's case analysis picks a ``when`` arc's delay but not its slew, which is the largest over every arc, the default's included, and ``report_power`` weights the ``when`` groups and the default alike: mux2_1 A0's output slews stay at 30.47 and 32.50 ps for either A1 tie, against 27.01 and 29.14 ps in the tied states' own tables (run).
      - medium
@@ -709,17 +709,17 @@ no flow, no test file and no full signoff. Run means the reader ran it.
      - A falling output that has not finished draws no supply current, so the settling rule can't see it (no case found; edges used at most 44 % of their windows, run).
      - low
      - Each window also ends with its output within ``settle_share`` of its rail, or it is doubled.
-     - tests/rules.test level-1.1 to 1.5.
+     - tests/library/rules.test level-1.1 to 1.5.
    * - TR-6
      - At the cap, refinement split intervals from the lowest up, not where the miss was largest (read).
      - low
      - Intervals split in order of their miss, the largest first.
-     - tests/table.test refine-3.1 and 3.2, the worst interval at the top and at the bottom.
+     - tests/library/table.test refine-3.1 and 3.2, the worst interval at the top and at the bottom.
    * - TR-7
      - The chain's enable NAND is driven by a 50 ps ramp, not by a stage: buf_4 on s10 gives a far-end slew 3.1 % higher at typ behind a real stage (run); behind sg13g2_nor2_1 at slow it came to 3.33 ns against 2.22 ns.
      - low
      - The returning NAND drives its own wire into a last stage of the cell, and its far end counts as the NAND's slew into the cell.
-     - tests/ranges.test reads the five far ends.
+     - tests/library/ranges.test reads the five far ends.
    * - TR-8
      - A cell left out of a corner's library stayed in its sample (read).
      - low
@@ -737,7 +737,7 @@ Review of the rings
 One fresh reader took the plan's Rings, Runs and jobs and Budgets, design
 review DR-2, DR-5, DR-11, RV-2 and RV-4, and the ring step as first committed
 (f93a781): lib/broscil/rings.tcl, decks/ring/ring.sp, flows/rings.tcl and
-tests/rings.test. It ran seven rings in ngspice on one thread (sg13g2_inv_1 on
+tests/rings/rings.test. It ran seven rings in ngspice on one thread (sg13g2_inv_1 on
 structure 5 at typ, once in chunks and once as one plain transient;
 sg13g2_nor2_1 and sg13g2_a21oi_1 on structure 10 at slow; sg13g2_buf_4 on
 structure 1 at fast at the step and at half of it), computed the estimate and
@@ -762,12 +762,12 @@ rest. Run means the reader ran it.
      - The synthetic ring gave every node equal rise and fall delays and equal slews, so naming a stage's figures by its input edge, or swapping rise and fall, would pass; and it ran one plain transient, so the transient run a period at a time had no known answer (read; the naming and the chunking were right in the reader's runs: a chunked and a plain transient agreed to all seven printed digits, run).
      - medium
      - The synthetic ring now has 50 ps rising and 100 ps falling edges and second edges shifted off half a period, so every stage's rise and fall differ, and it runs a period at a time as a ring does.
-     - tests/rings.test rings-2.2, 2.3 and 2.5.
+     - tests/rings/rings.test rings-2.2, 2.3 and 2.5.
    * - RG-3
      - The bound of a 400th of the period was only checked against the estimate, whose rule gives at most an 800th; a ring may run up to three times faster than its estimate, a step of a 267th of its period (read).
      - medium
      - After the run, the step is checked against a 400th of the measured period too.
-     - tests/rings.test rings-4.5: a ring at 0.45 times its estimate fails.
+     - tests/rings/rings.test rings-4.5: a ring at 0.45 times its estimate fails.
    * - RG-4
      - The halving proof covered only full-RC and structure-0 rings, though the lumped load is where ten steps a transition ran 0.8 % fast (read).
      - medium

@@ -4,12 +4,12 @@ Inputs that the project writes for its tests.
 
 | Case | Used by | What it is |
 |---|---|---|
-| logs/ | measure.test | ngspice logs, one good and one for each way a log is garbled |
-| ideal_capacitor.sp | capacitance.test | the characteriser's input ramp into an ideal capacitor |
-| adder4.v | yosys.test | a four-bit adder that Yosys maps to each written Liberty |
-| half_adder_foreign.v | yosys.test | a half adder in kit cells, one of them (sg13g2_xor2_1) in no Broscil Liberty, which the cell-use check must refuse |
-| small.lib | libread.test | a small Liberty written for this test: a template, an arc with a `when` and one without, comments and backslash-newlines, and cells whose tables or names are garbled |
-| chain.v | chain.test | eight stages, sg13g2_inv_1 and sg13g2_nand2_2 in turn, each B tied high, for OpenSTA |
-| chain.sp | chain.test | the same eight stages as an ngspice deck template: a load on every stage output, the input in the driver waveform rising then falling, and each stage's delay and slew on both edges |
+| logs/ | library/measure.test | ngspice logs, one good and one for each way a log is garbled |
+| ideal_capacitor.sp | library/capacitance.test | the characteriser's input ramp into an ideal capacitor |
+| adder4.v | library/yosys.test | a four-bit adder that Yosys maps to each written Liberty |
+| half_adder_foreign.v | library/yosys.test | a half adder in kit cells, one of them (sg13g2_xor2_1) in no Broscil Liberty, which the cell-use check must refuse |
+| small.lib | library/libread.test | a small Liberty written for this test: a template, an arc with a `when` and one without, comments and backslash-newlines, and cells whose tables or names are garbled |
+| chain.v | library/chain.test | eight stages, sg13g2_inv_1 and sg13g2_nand2_2 in turn, each B tied high, for OpenSTA |
+| chain.sp | library/chain.test | the same eight stages as an ngspice deck template: a load on every stage output, the input in the driver waveform rising then falling, and each stage's delay and slew on both edges |
 | broscil_ramp_typ_1p20V_25C.lib | the main job's waveform report | the Liberty that the main job at 6e5c268 wrote with a straight-ramp input (commit 9905ecf), kept as the chains' before case |
 | rings_sample.csv | flows/rings.tcl in CI | f, IA and IQ of CI's sample of rings, written by the main job's ring flow; CI simulates the same rings and compares within 0.1 % |
