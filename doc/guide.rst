@@ -76,7 +76,8 @@ Design
 
 The package in lib/broscil/ has a folder a stage and a file a step, and
 decks/, flows/ and tests/ use the same stage names. lib/broscil/broscil.tcl
-lists the files in load order; a folder's first file creates its namespace.
+lists the files in the flow's order; each file creates the namespaces it
+defines procedures in, so none needs another loaded first.
 
 .. list-table::
    :header-rows: 1
@@ -85,15 +86,15 @@ lists the files in load order; a folder's first file creates its namespace.
      - Files
      - Commands
    * - common/
-     - util, sources, jobs, report, pending
+     - util, sources, measure, jobs, report, pending
      - ``set_var``, ``run_signoff``, the job pool, the pending list
    * - cells/
-     - itf, kit, cells
+     - itf, kit, cells, netlist
      - ``load_kit``, ``set_operating_condition``, ``define_cell``,
        ``read_cells``
    * - library/
-     - decks, measure, table, waveform, char, liberty, libread, ranges,
-       chain, report
+     - decks, table, waveform, char, liberty, libread, ranges, chain,
+       report
      - ``measure_waveforms``, ``char_library``, ``write_library``,
        ``shuttle_ranges``, ``time_chain``, ``write_report``
    * - structures/
@@ -109,6 +110,12 @@ lists the files in load order; a folder's first file creates its namespace.
      - rings, table, report
      - ``simulate_rings``, ``predict_ring``, ``check_ring_tables``,
        ``write_rings_report``
+
+A stage calls its own code, common/ and the stages above it in the table, with
+four exceptions: the library's ranges read the structures' wires (the main job
+extracts them first), the extraction's Elmore figures use the reduction's moment
+recursion, the job pool reads the kit's .spiceinit, and the pending list's
+capped-grid check reads the characteriser's grids.
 
 decks/ holds library/ (arc.sp, leakage.sp, ranges.sp, waveform.sp),
 reduction/ (playback.sp) and rings/ (ring.sp). flows/ holds a run script a
@@ -1314,7 +1321,7 @@ common/, cells/, library/, structures/, reduction/ and rings/.
        and a slew just past each end on a made-up corner; the largest
        far-end slew in both orders; a slew under 5 ps, a cell no chain feeds,
        garbled, missing and two-corner ranges files
-   * - library/measure.test
+   * - common/measure.test
      - a good ngspice log, and missing and garbled ones that must fail
    * - cells/kit.test
      - the made-up kit nokit, a kit missing its files, operating conditions

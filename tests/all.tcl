@@ -1,7 +1,7 @@
 # Test runner
 #
-# tclsh tests/all.tcl ?PATTERN?   runs every .test file under tests/ (or those whose name or
-#                                 folder matches), each in its own tclsh
+# tclsh tests/all.tcl ?PATTERN?   runs every .test file under tests/ (or those whose name,
+#                                 path or folder matches), each in its own tclsh
 
 set folder [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
@@ -15,14 +15,16 @@ proc test_files {folder} {
     return $files
 }
 
-# Pick those whose name or folder matches
+# Pick those whose name, path or any folder matches
+# A path is relative to tests/ and has no .test, so structures/structures picks one file.
 set files {}
 foreach file [lsort [test_files $folder]] {
-    set name [file rootname [file tail $file]]
-    set stage [file tail [file dirname $file]]
-    if {[string match $pattern $name] || [string match $pattern $stage]} {
-        lappend files $file
+    set path [file rootname [string range $file [string length $folder]+1 end]]
+    set words [concat [list $path] [file split $path]]
+    if {[lsearch -glob $words $pattern] < 0} {
+        continue
     }
+    lappend files $file
 }
 if {![llength $files]} {
     puts "no test file matches $pattern"

@@ -3,7 +3,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set test_root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $test_root lib]
+# Load this checkout's package ahead of any other on TCLLIBPATH
+set auto_path [linsert $auto_path 0 [file join $test_root lib]]
 package require broscil
 
 # Compare floats by a relative tolerance

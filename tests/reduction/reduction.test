@@ -252,13 +252,13 @@ test reduction-2.18 {the Thevenin Ceff settles within the cap at a shielding nea
 puts "reduction.test: judging"
 
 test reduction-3.1 {a playback error just inside 5 % passes and just past fails} -body {
-    list [dict get [::broscil::reduce::judge_playback 0.100 0.10499] pass] [dict get [::broscil::reduce::judge_playback 0.100 0.10501] pass] \
-        [dict get [::broscil::reduce::judge_playback 0.100 0.09501] pass] [dict get [::broscil::reduce::judge_playback 0.100 0.09499] pass]
+    list [dict get [::broscil::chain::judge_delay 0.100 0.10499] pass] [dict get [::broscil::chain::judge_delay 0.100 0.10501] pass] \
+        [dict get [::broscil::chain::judge_delay 0.100 0.09501] pass] [dict get [::broscil::chain::judge_delay 0.100 0.09499] pass]
 } -result {1 0 1 0}
 
 test reduction-3.2 {below 40 ps the bound is 2 ps} -body {
-    list [dict get [::broscil::reduce::judge_playback 0.030 0.03199] pass] [dict get [::broscil::reduce::judge_playback 0.030 0.03201] pass] \
-        [dict get [::broscil::reduce::judge_playback 0.030 0.030] bound]
+    list [dict get [::broscil::chain::judge_delay 0.030 0.03199] pass] [dict get [::broscil::chain::judge_delay 0.030 0.03201] pass] \
+        [dict get [::broscil::chain::judge_delay 0.030 0.030] bound]
 } -result {1 0 0.002}
 
 test reduction-3.3 {halving must move a delay by less than a tenth of the bound} -body {
@@ -521,17 +521,17 @@ puts "reduction.test: ngspice playback"
 setup_characteriser
 
 test reduction-6.1 {a zero-ohm net joins the load cell to the driver pin} -body {
-    ::broscil::reduce::network_load [::broscil::extract::direct_net {sg13g2_inv_1 A Y} {sg13g2_inv_1 A Y}]
+    ::broscil::netlist::network_load [::broscil::extract::direct_net {sg13g2_inv_1 A Y} {sg13g2_inv_1 A Y}]
 } -result {{x_u_load out_u_load drive VDD VSS sg13g2_inv_1} {u_load:A drive}}
 
 test reduction-6.2 {a line becomes resistors, capacitors to ground and the load cell} -body {
     # Pins are named first, so the load pin is node_1 and the line's middle node_2.
-    lassign [::broscil::reduce::network_load [line_net wire 2 100.0 10.0]] text nodes
+    lassign [::broscil::netlist::network_load [line_net wire 2 100.0 10.0]] text nodes
     list [split $text \n] $nodes
 } -result {{{r1 drive node_2 50} {r2 node_2 node_1 50} {c1 drive 0 2.5e-15} {c2 node_2 0 5e-15} {c3 node_1 0 2.5e-15} {x_u_load out_u_load node_1 VDD VSS sg13g2_inv_1}} {u_load:A node_1}}
 
 test reduction-6.2b {given its capacitance, a load pin becomes a capacitor} -body {
-    lindex [split [lindex [::broscil::reduce::network_load [line_net wire 2 100.0 10.0] {u_load:A 3.0}] 0] \n] end
+    lindex [split [lindex [::broscil::netlist::network_load [line_net wire 2 100.0 10.0] {u_load:A 3.0}] 0] \n] end
 } -result {cpin_u_load node_1 0 3e-15}
 
 test reduction-6.3 {the line's Ceff plays back within its bound on both edges, halving moving little} -body {

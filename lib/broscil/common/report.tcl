@@ -73,3 +73,5 @@ proc ::broscil::run_stamp {} {
 
 # Record the state the process starts from
 set ::broscil::start_state [list [catch {::broscil::source_state} state] $state]
+
+# namespace ::broscil

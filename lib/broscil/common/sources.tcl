@@ -65,3 +65,5 @@ proc ::broscil::check_sources {folder sourced} {
     }
     return [dict size $counts]
 }
+
+# namespace ::broscil

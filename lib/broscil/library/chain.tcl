@@ -6,7 +6,7 @@ namespace eval ::broscil {
 
 # Hold the chain test's bounds
 # A whole path must agree within path_bound; each stage is reported against the stage
-# bound of reduce::judge_playback, 5 % or 2 ps. Halving the step must move every stage
+# bound of chain::judge_delay, 5 % or 2 ps. Halving the step must move every stage
 # delay by less than halving_share of its stage bound, so that the step moves no stage
 # error by as much as a tenth of its bound. Each net must sit within settled_share of its
 # rail before the next edge, and the input's slew within slew_share of the slew asked for.
@@ -195,7 +195,7 @@ proc ::broscil::chain::levels {library path corner} {
     ::broscil::libread::require_corner $library $path $corner time_chain CHAIN
     set levels [dict create]
     foreach edge {rise fall} {
-        set found [::broscil::reduce::thresholds $library $edge]
+        set found [::broscil::libread::thresholds $library $edge]
         if {[dict get $found derate] != 1} {
             ::broscil::fail "time_chain: $path's slew derate is [dict get $found derate], not 1" CHAIN
         }
@@ -564,7 +564,7 @@ proc ::broscil::chain::judge_stage {spice sta} {
     if {!($spice > 0)} {
         ::broscil::fail "judge_chain: ngspice's stage delay '$spice' ns is not positive" CHAIN
     }
-    set judged [::broscil::reduce::judge_playback $spice $sta]
+    set judged [::broscil::chain::judge_delay $spice $sta]
     set error [dict get $judged error]
     set bound [dict get $judged bound]
     return [dict create error $error relative [expr {$error / $spice}] bound $bound \
@@ -615,6 +615,15 @@ proc ::broscil::judge_chain {timing} {
         lappend entries [dict create edge $edge path $path stages $stages worst [chain::worst $stages]]
     }
     return [dict create pass [expr {[llength $failures] == 0}] edges $entries failures $failures]
+}
+
+# Judge a stage's delay against its reference
+# The bound is the larger of 5 % and 2 ps (times in ns), the stage bound of the chain test
+# and of the Ceff playback. Returns the error, the bound and whether the delay lies within it.
+proc ::broscil::chain::judge_delay {full played} {
+    set bound [expr {max(0.05 * abs($full), 0.002)}]
+    set error [expr {$played - $full}]
+    return [dict create error $error bound $bound pass [expr {abs($error) <= $bound}]]
 }
 
 # namespace ::broscil::chain

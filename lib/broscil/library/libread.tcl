@@ -394,4 +394,30 @@ proc ::broscil::libread::table {library cell pin related table {when ""}} {
     return $result
 }
 
+# Read a Liberty's thresholds of one edge
+# Returns the slew's lower and upper levels, the input and output thresholds as fractions,
+# and the slew derate. The Liberty must count time in ns and load in pF.
+proc ::broscil::libread::thresholds {library edge} {
+    set attributes [lindex $library 2]
+    foreach {key wanted} {time_unit 1ns capacitive_load_unit {1 pf}} {
+        if {![dict exists $attributes $key] || [string tolower [join [dict get $attributes $key]]] ne $wanted} {
+            ::broscil::fail "libread: the Liberty's $key must be $wanted" LIBERTY
+        }
+    }
+    set result [dict create]
+    foreach {name key} [list lower slew_lower_threshold_pct_$edge upper slew_upper_threshold_pct_$edge \
+            threshold output_threshold_pct_$edge input input_threshold_pct_$edge] {
+        if {![dict exists $attributes $key] || ![::broscil::is_number [join [dict get $attributes $key]]]} {
+            ::broscil::fail "libread: the Liberty has no number for $key" LIBERTY
+        }
+        dict set result $name [expr {[join [dict get $attributes $key]] / 100.0}]
+    }
+    set derate 1.0
+    if {[dict exists $attributes slew_derate_from_library]} {
+        set derate [join [dict get $attributes slew_derate_from_library]]
+    }
+    dict set result derate $derate
+    return $result
+}
+
 # namespace ::broscil::libread

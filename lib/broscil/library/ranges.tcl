@@ -100,7 +100,7 @@ proc ::broscil::ranges::wires {folder} {
     set wires [dict create]
     foreach entry [::broscil::structure::all] {
         set name [dict get $entry name]
-        set wire [::broscil::rings::wire $name [file dirname $folder] 1 shuttle_ranges]
+        set wire [::broscil::extract::wire $name [file dirname $folder] 1 shuttle_ranges]
         dict set wires $name [dict create net [dict get $wire net] direct [dict get $wire direct] \
             capacitance [expr {1e-3 * [dict get $wire capacitance]}] elmore [dict get $wire elmore]]
     }
@@ -140,7 +140,7 @@ proc ::broscil::ranges::pin_capacitance {names corner run workers label} {
 proc ::broscil::ranges::enable_case {} {
     variable enable
     lassign $enable nand nand_pin
-    set arc [::broscil::reduce::arc_of $nand $nand_pin]
+    set arc [::broscil::netlist::arc_of $nand $nand_pin]
     dict set arc cell $nand
     return [lindex [::broscil::char::cases $arc] 0]
 }
@@ -152,7 +152,7 @@ proc ::broscil::ranges::stage {instance case input output} {
     foreach {pin value} [dict get $case side] {
         dict set nodes $pin [expr {$value ? "VDD" : "VSS"}]
     }
-    return "$instance [join [::broscil::reduce::port_nodes $cell_name $nodes]] $cell_name"
+    return "$instance [join [::broscil::netlist::port_nodes $cell_name $nodes]] $cell_name"
 }
 
 # Build one chain deck
@@ -171,7 +171,7 @@ proc ::broscil::ranges::chain_deck {case structure wire corner} {
     } else {
         set net [dict get $wire net]
         set load_pin [lindex [dict keys [dict get $net pins]] 1]
-        lassign [::broscil::reduce::network_load $net [dict create $load_pin 0.0]] text load_nodes
+        lassign [::broscil::netlist::network_load $net [dict create $load_pin 0.0]] text load_nodes
         set lines [lsearch -all -inline -not -glob [split $text \n] cpin_*]
         lappend lines "vfar [dict get $load_nodes $load_pin] far 0"
         set wire_text [join $lines \n]

@@ -201,3 +201,5 @@ proc ::broscil::write_report {args} {
     say "write_report: [lindex $positional 0]"
     return [lindex $positional 0]
 }
+
+# namespace ::broscil

@@ -1,36 +1,12 @@
 # Effective capacitance of a pi model for each driver edge
 
-# Read a Liberty's thresholds of one edge
-# Returns the slew's lower and upper levels, the input and output thresholds as fractions,
-# and the slew derate. The Liberty must count time in ns and load in pF.
-proc ::broscil::reduce::thresholds {library edge} {
-    set attributes [lindex $library 2]
-    foreach {key wanted} {time_unit 1ns capacitive_load_unit {1 pf}} {
-        if {![dict exists $attributes $key] || [string tolower [join [dict get $attributes $key]]] ne $wanted} {
-            ::broscil::fail "reduce_nets: the Liberty's $key must be $wanted" REDUCE
-        }
-    }
-    set result [dict create]
-    foreach {name key} [list lower slew_lower_threshold_pct_$edge upper slew_upper_threshold_pct_$edge \
-            threshold output_threshold_pct_$edge input input_threshold_pct_$edge] {
-        if {![dict exists $attributes $key] || ![::broscil::is_number [join [dict get $attributes $key]]]} {
-            ::broscil::fail "reduce_nets: the Liberty has no number for $key" REDUCE
-        }
-        dict set result $name [expr {[join [dict get $attributes $key]] / 100.0}]
-    }
-    set derate 1.0
-    if {[dict exists $attributes slew_derate_from_library]} {
-        set derate [join [dict get $attributes slew_derate_from_library]]
-    }
-    dict set result derate $derate
-    return $result
-}
+namespace eval ::broscil::reduce {}
 
 # Read a driver's tables and thresholds from a Liberty
 # Returns the delay and transition tables of one output edge, with index_1 the input slew
 # in ns and index_2 the load in pF, and the edge's thresholds.
 proc ::broscil::reduce::driver {library cell output related edge} {
-    set result [thresholds $library $edge]
+    set result [::broscil::libread::thresholds $library $edge]
     foreach {name table} [list delay cell_$edge transition ${edge}_transition] {
         dict set result $name [::broscil::libread::table $library $cell $output $related $table]
     }
@@ -295,3 +271,5 @@ proc ::broscil::reduce::related_pins {library cell output} {
 proc ::broscil::reduce::cell_pin {data} {
     return [expr {[dict exists $data cell] && !([dict exists $data port] && [dict get $data port])}]
 }
+
+# namespace ::broscil::reduce

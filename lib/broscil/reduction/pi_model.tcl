@@ -286,3 +286,5 @@ proc ::broscil::reduce::load_elmore {moments loads} {
     }
     return $elmore
 }
+
+# namespace ::broscil::reduce

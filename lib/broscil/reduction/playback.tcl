@@ -4,6 +4,8 @@ namespace eval ::broscil {
     namespace export check_playback
 }
 
+namespace eval ::broscil::reduce {}
+
 # Play Ceff back in ngspice
 # The driver's related pin ramps at the slew into the full RC network of the SPEF, each
 # load pin a capacitor of its Liberty capacitance of the edge, and into a capacitor of each
@@ -43,10 +45,10 @@ proc ::broscil::check_playback {args} {
     # Build the decks
     set jobs {}
     set plan {}
-    set cells [reduce::network_load $net]
+    set cells [::broscil::netlist::network_load $net]
     dict for {related edges} [dict get $result ceff] {
         dict for {edge figures} $edges {
-            set capacitors [reduce::network_load $net [reduce::edge_pins $library $net $edge]]
+            set capacitors [::broscil::netlist::network_load $net [reduce::edge_pins $library $net $edge]]
             set loads [list full $capacitors cell $cells \
                 ceff [list [format "cload drive 0 %.6e" [expr {[dict get $figures ceff] * 1e-15}]] {}] \
                 ramp [list [format "cload drive 0 %.6e" [expr {[dict get $figures ramp_ceff] * 1e-15}]] {}]]
@@ -87,7 +89,7 @@ proc ::broscil::check_playback {args} {
                 load_delay [dict get $values full/1/load] load_transition [dict get $values full/1/slew] \
                 cell [dict get $values cell/1] \
                 ramp_ceff [dict get $figures ramp_ceff] ramp_error [expr {[dict get $values ramp/1] - $full}]] \
-                [reduce::judge_playback $full $ceff]]
+                [::broscil::chain::judge_delay $full $ceff]]
             if {[dict exists $values full/2]} {
                 dict set entry halved [expr {[dict get $values full/2] - $full}]
                 dict set entry halved_pass [reduce::judge_halving $full [dict get $values full/2]]
@@ -112,19 +114,10 @@ proc ::broscil::reduce::edge_pins {library net edge} {
     return $pins
 }
 
-# Judge a played-back delay against the full RC's
-# The bound is the larger of 5 % and 2 ps (times in ns). Returns the error, the bound and
-# whether the delay lies within it.
-proc ::broscil::reduce::judge_playback {full played} {
-    set bound [expr {max(0.05 * abs($full), 0.002)}]
-    set error [expr {$played - $full}]
-    return [dict create error $error bound $bound pass [expr {abs($error) <= $bound}]]
-}
-
 # Judge a halved step
 # Halving must move the delay by less than a tenth of the playback bound.
 proc ::broscil::reduce::judge_halving {full halved} {
-    set bound [dict get [judge_playback $full $full] bound]
+    set bound [dict get [::broscil::chain::judge_delay $full $full] bound]
     return [expr {abs($halved - $full) < 0.1 * $bound}]
 }
 
@@ -142,120 +135,6 @@ proc ::broscil::reduce::judge_reduced {full reduced} {
     return [dict create error $error pass [expr {abs($error) <= 0.01}]]
 }
 
-# Write a SPEF net as SPICE elements
-# The driver pin is node drive; a zero-ohm resistor joins its two nodes into one. Each load
-# pin gets a capacitor where pins gives its femtofarads, else its cell, the other inputs
-# held where the pin moves the output. Returns the text and the node of each load pin.
-proc ::broscil::reduce::network_load {net {pins {}}} {
-    set net_pins [dict get $net pins]
-    set driver [lindex [dict keys $net_pins] 0]
-
-    # Join the nodes of zero-ohm resistors
-    set same [dict create]
-    foreach resistor [dict get $net resistors] {
-        lassign $resistor a b value
-        if {$value == 0} {
-            set root_a [root $same $a]
-            set root_b [root $same $b]
-            if {$root_a ne $root_b} {
-                dict set same $root_b $root_a
-            }
-        }
-    }
-
-    # Name every node
-    set nodes [dict keys $net_pins]
-    foreach cap [dict get $net caps] {
-        lappend nodes [lindex $cap 0]
-    }
-    foreach resistor [dict get $net resistors] {
-        lappend nodes {*}[lrange $resistor 0 1]
-    }
-    set names [dict create [root $same $driver] drive]
-    set count 0
-    foreach node $nodes {
-        set key [root $same $node]
-        if {![dict exists $names $key]} {
-            dict set names $key node_[incr count]
-        }
-    }
-
-    # Write the resistors and capacitors
-    set lines {}
-    set index 0
-    foreach resistor [dict get $net resistors] {
-        lassign $resistor a b value
-        if {$value > 0} {
-            lappend lines "r[incr index] [dict get $names [root $same $a]] [dict get $names [root $same $b]] [format %.9g $value]"
-        }
-    }
-    set index 0
-    foreach cap [dict get $net caps] {
-        lassign $cap node value
-        if {$value > 0} {
-            lappend lines "c[incr index] [dict get $names [root $same $node]] 0 [format %.9ge-15 $value]"
-        }
-    }
-
-    # Load each pin
-    set load_nodes [dict create]
-    foreach pin [lrange [dict keys $net_pins] 1 end] {
-        set node [dict get $names [root $same $pin]]
-        dict set load_nodes $pin $node
-        lassign [split $pin :] instance port
-        if {[dict exists $pins $pin]} {
-            lappend lines "cpin_$instance $node 0 [format %.9ge-15 [dict get $pins $pin]]"
-            continue
-        }
-        set data [dict get $net_pins $pin]
-        if {[dict exists $data cell]} {
-            lappend lines [cell_line x_$instance [dict get $data cell] $port $node out_$instance]
-        }
-    }
-    return [list [join $lines \n] $load_nodes]
-}
-
-# Find the node that stands for a node's joined set
-proc ::broscil::reduce::root {same node} {
-    while {[dict exists $same $node]} {
-        set node [dict get $same $node]
-    }
-    return $node
-}
-
-# Return a cell's arc from an input to an output
-# With no output named, the first arc from the input.
-proc ::broscil::reduce::arc_of {cell_name input {output ""}} {
-    foreach arc [::broscil::cell_arcs $cell_name] {
-        if {[dict get $arc related] eq $input && ($output eq "" || [dict get $arc output] eq $output)} {
-            return $arc
-        }
-    }
-    ::broscil::fail "reduce: $cell_name has no arc from $input[expr {$output eq "" ? "" : " to $output"}]" REDUCE
-}
-
-# List a cell's nodes in the order of its ports
-proc ::broscil::reduce::port_nodes {cell_name nodes} {
-    return [lmap port [dict get [::broscil::cell $cell_name] ports] {
-        if {![dict exists $nodes $port]} {
-            ::broscil::fail "reduce: $cell_name port $port has no node" REDUCE
-        }
-        dict get $nodes $port
-    }]
-}
-
-# Write one instance of a cell
-# The input is on the given node, the output on another, supplies on VDD and VSS, and every
-# other input held in the first side state in which the input moves the output.
-proc ::broscil::reduce::cell_line {instance cell_name input input_node output_node} {
-    set arc [arc_of $cell_name $input]
-    set nodes [dict create $input $input_node [dict get $arc output] $output_node VDD VDD VSS VSS]
-    foreach {pin value} [dict get [lindex [dict get $arc sides] 0] side] {
-        dict set nodes $pin [expr {$value ? "VDD" : "VSS"}]
-    }
-    return "$instance [join [port_nodes $cell_name $nodes]] $cell_name"
-}
-
 # Build one playback deck
 # Slew in ns; the related pin moves in the driver waveform. The step is the characteriser's,
 # the shorter of a straight ramp of the slew and the output transition at Ceff over
@@ -269,11 +148,11 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
     set cell [::broscil::cell $cell_name]
 
     # Choose the input edge from the arc's sense
-    set side [lindex [dict get [arc_of $cell_name $related $output] sides] 0]
+    set side [lindex [dict get [::broscil::netlist::arc_of $cell_name $related $output] sides] 0]
     set rising [expr {($edge eq "rise") == ([dict get $side sense] eq "positive")}]
     set in_edge [expr {$rising ? "rise" : "fall"}]
-    set levels [thresholds $library $edge]
-    set input_levels [thresholds $library $in_edge]
+    set levels [::broscil::libread::thresholds $library $edge]
+    set input_levels [::broscil::libread::thresholds $library $in_edge]
     set ramp [expr {$slew / ([dict get $input_levels upper] - [dict get $input_levels lower])}]
     set shape [::broscil::driver_waveform]
 
@@ -293,7 +172,7 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
         dict set nodes $pin side_$pin
         lappend sides "vside_$pin side_$pin 0 [expr {$value ? {{vdd}} : 0}]"
     }
-    set words [port_nodes $cell_name $nodes]
+    set words [::broscil::netlist::port_nodes $cell_name $nodes]
 
     # Collect the netlists of the driver and the load cells
     set netlists [list [dict get $cell netlist_text]]
@@ -329,3 +208,5 @@ proc ::broscil::reduce::playback_deck {library result related edge figures load 
     dict set mapping LOAD_MEASURES [expr {[llength $lines] ? [join $lines \n] : "* none: the load is one capacitor"}]
     return [list [::broscil::decks::fill reduction/playback.sp $mapping] $measures]
 }
+
+# namespace ::broscil::reduce

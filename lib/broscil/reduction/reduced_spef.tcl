@@ -4,6 +4,9 @@ namespace eval ::broscil {
     namespace export write_reduced_spef sta_dcalc check_reduced_spef
 }
 
+namespace eval ::broscil::reduce {}
+namespace eval ::broscil::spef {}
+
 # Write a reduced SPEF
 # Each reduced net becomes an *R_NET whose pi is written by slot position: *C2_R1_C1 takes
 # the near capacitor, the resistor, then the far capacitor. Each load gets its Elmore delay
@@ -40,11 +43,6 @@ proc ::broscil::write_reduced_spef {args} {
     write_text [falling_file $path] [join $lines \n]\n
     say "write_reduced_spef: $path and [file tail [falling_file $path]], [dict size $reduced] reduced of [dict size [dict get $spef nets]] nets"
     return $path
-}
-
-# Name a reduced SPEF's companion file
-proc ::broscil::falling_file {path} {
-    return [file rootname $path].falling.tcl
 }
 
 # Write one driver's falling pi for OpenSTA
@@ -230,3 +228,5 @@ proc ::broscil::check_reduced_spef {args} {
     }
     return $entries
 }
+
+# namespace ::broscil::reduce

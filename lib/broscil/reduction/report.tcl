@@ -4,6 +4,8 @@ namespace eval ::broscil {
     namespace export check_reduction reduction_failures write_reduction_report
 }
 
+namespace eval ::broscil::reduce {}
+
 # Reduce the shuttle and check the reduction
 # Reduces each structure's net, writes its reduced SPEF and reads it in OpenSTA, and
 # computes Ceff for the driver at the slew. On every net with a Ceff, OpenSTA's Ceff and
@@ -317,3 +319,5 @@ proc ::broscil::reduce::entry_of {entries name edge} {
     }
     ::broscil::fail "reduction report: no playback of $name $edge" REDUCE
 }
+
+# namespace ::broscil::reduce

@@ -4,6 +4,8 @@ namespace eval ::broscil {
     namespace export write_rings_report
 }
 
+namespace eval ::broscil::rings {}
+
 # Pick the entry of largest size of a figure
 # Ties keep the first; a figure that is not a number fails.
 proc ::broscil::rings::worst {entries key} {

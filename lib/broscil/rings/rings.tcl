@@ -64,7 +64,7 @@ proc ::broscil::rings::enable_case {} {
 
 # Find the characterised case of a pin with its other inputs tied
 proc ::broscil::rings::case_of {cell_name pin ties} {
-    set arc [::broscil::reduce::arc_of $cell_name $pin]
+    set arc [::broscil::netlist::arc_of $cell_name $pin]
     dict set arc cell $cell_name
     foreach case [::broscil::char::cases $arc] {
         if {[lsort -stride 2 [dict get $case side]] eq [lsort -stride 2 $ties]} {
@@ -98,7 +98,7 @@ proc ::broscil::rings::stage_line {index case input output} {
     foreach {pin value} [dict get $case side] {
         dict set nodes $pin [expr {$index == 0 ? "enable" : ($value ? $supply : "VSS")}]
     }
-    return "xstage_$index [join [::broscil::reduce::port_nodes $cell_name $nodes]] $cell_name"
+    return "xstage_$index [join [::broscil::netlist::port_nodes $cell_name $nodes]] $cell_name"
 }
 
 # Write a stage's load as the body of subcircuit wire (drive, far)
@@ -115,7 +115,7 @@ proc ::broscil::rings::load_text {model wire} {
     switch -- $model {
         full {
             set load_pin [lindex [dict keys [dict get $net pins]] 1]
-            lassign [::broscil::reduce::network_load $net [dict create $load_pin 0.0]] text load_nodes
+            lassign [::broscil::netlist::network_load $net [dict create $load_pin 0.0]] text load_nodes
             set lines [lsearch -all -inline -not -glob [split $text \n] cpin_*]
             lappend lines "vfar [dict get $load_nodes $load_pin] far 0"
             return [join $lines \n]
@@ -604,36 +604,6 @@ proc ::broscil::predict_ring {figures count} {
         active [expr {$charge / $period}] quiescent $quiescent charge $charge]
 }
 
-# Read one structure's wire from its SPEF
-# The folder is the structure flow's, which holds spef/ and pex/. With a multiple of
-# sections, the net is merged again from KLayout's fine network with that many times its
-# sections, keeping the total C of record. Capacitance in fF, Elmore delay in ns.
-proc ::broscil::rings::wire {name folder {multiple 1} {caller simulate_rings}} {
-    set entry [::broscil::structure::get $name]
-    set path [file join $folder spef $name.spef]
-    if {![file readable $path]} {
-        ::broscil::fail "$caller: no SPEF for $name at $path; run flows/structures.tcl first" WIRE
-    }
-    set nets [dict get [::broscil::read_spef $path] nets]
-    if {![dict exists $nets wire]} {
-        ::broscil::fail "$caller: $path has no net wire" WIRE
-    }
-    set net [dict get $nets wire]
-    set direct [expr {[dict get $entry family] eq "none"}]
-    if {$multiple != 1 && !$direct} {
-        set total [dict get [::broscil::reduce::net $net] moments y1]
-        set fine [::broscil::extract::read_network [file join $folder pex $name.rnet]]
-        set weights [::broscil::extract::weights [dict get $entry layer] $fine]
-        set coarse [::broscil::extract::coarsen $fine $weights [expr {$multiple * [dict get $entry sections]}]]
-        set pins [dict keys [dict get $net pins]]
-        set driver [list [dict get $net pins [lindex $pins 0] cell] - [lindex [split [lindex $pins 0] :] 1]]
-        set load [list [dict get $net pins [lindex $pins 1] cell] [lindex [split [lindex $pins 1] :] 1] -]
-        set net [::broscil::extract::spef_net $coarse $total $driver $load]
-    }
-    set figures [expr {$direct ? [dict create sections 0 resistance 0.0 capacitance 0.0 elmore 0.0] : [::broscil::extract::figures $net]}]
-    return [dict merge $figures [dict create name $name net $net direct $direct family [dict get $entry family]]]
-}
-
 # Simulate rings
 # For each structure and cell, an 11-stage ring at the current corner on each load model
 # (structure 0: none). The Liberty of the corner gives the estimate. -stages sets another
@@ -679,7 +649,7 @@ proc ::broscil::simulate_rings {args} {
     set jobs {}
     set plan {}
     foreach structure [dict get $options -structures] {
-        set wire [rings::wire $structure $folder $multiple]
+        set wire [::broscil::extract::wire $structure $folder $multiple]
         set loads [expr {[dict get $wire direct] ? {none} : $models}]
         foreach name [dict get $options -cells] {
             set case [dict merge [rings::ring_case $name] [dict create stages $count]]
@@ -736,3 +706,5 @@ proc ::broscil::rings::quiet_states {cases} {
     }
     return [dict create inputs $inputs outputs $outputs]
 }
+
+# namespace ::broscil::rings

@@ -4,6 +4,8 @@ namespace eval ::broscil {
     namespace export check_ring_tables write_ring_table
 }
 
+namespace eval ::broscil::rings {}
+
 # Check that every slew and load of a ring's stages lies inside its cell's tables
 # Each stage's measured input slew, and its Ceff and total C, of each output edge against
 # the indices of its arc's delay and transition tables (design review DR-2, RV-4); the
@@ -199,3 +201,5 @@ proc ::broscil::rings::compare_sample {rings committed bound} {
     }
     return $misses
 }
+
+# namespace ::broscil::rings

@@ -772,3 +772,5 @@ proc ::broscil::closed::summarise {pairs} {
 proc ::broscil::closed::magic_sidewall {layer {path ""}} {
     return [::broscil::extract::magic_rule [concat defaultsidewall [::broscil::extract::magic_types $layer]] 2 $path]
 }
+
+# namespace ::broscil::closed

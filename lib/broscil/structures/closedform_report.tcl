@@ -4,6 +4,8 @@ namespace eval ::broscil {
     namespace export write_closed_form_report
 }
 
+namespace eval ::broscil::closed {}
+
 # Draw a text histogram of errors in percent
 proc ::broscil::closed::histogram {errors} {
     set edges {-50 -20 -10 -5 -2 0 2 5 10 20 50}

@@ -764,4 +764,34 @@ proc ::broscil::check_sizing {results driver} {
     return [list $low $high]
 }
 
+# Read one structure's wire from its SPEF
+# The folder is the structure flow's, which holds spef/ and pex/. With a multiple of
+# sections, the net is merged again from KLayout's fine network with that many times its
+# sections, keeping the total C of record. Capacitance in fF, Elmore delay in ns.
+proc ::broscil::extract::wire {name folder {multiple 1} {caller simulate_rings}} {
+    set entry [::broscil::structure::get $name]
+    set path [file join $folder spef $name.spef]
+    if {![file readable $path]} {
+        ::broscil::fail "$caller: no SPEF for $name at $path; run flows/structures.tcl first" WIRE
+    }
+    set nets [dict get [::broscil::read_spef $path] nets]
+    if {![dict exists $nets wire]} {
+        ::broscil::fail "$caller: $path has no net wire" WIRE
+    }
+    set net [dict get $nets wire]
+    set direct [expr {[dict get $entry family] eq "none"}]
+    if {$multiple != 1 && !$direct} {
+        set total [dict get [::broscil::reduce::net $net] moments y1]
+        set fine [::broscil::extract::read_network [file join $folder pex $name.rnet]]
+        set weights [::broscil::extract::weights [dict get $entry layer] $fine]
+        set coarse [::broscil::extract::coarsen $fine $weights [expr {$multiple * [dict get $entry sections]}]]
+        set pins [dict keys [dict get $net pins]]
+        set driver [list [dict get $net pins [lindex $pins 0] cell] - [lindex [split [lindex $pins 0] :] 1]]
+        set load [list [dict get $net pins [lindex $pins 1] cell] [lindex [split [lindex $pins 1] :] 1] -]
+        set net [::broscil::extract::spef_net $coarse $total $driver $load]
+    }
+    set figures [expr {$direct ? [dict create sections 0 resistance 0.0 capacitance 0.0 elmore 0.0] : [::broscil::extract::figures $net]}]
+    return [dict merge $figures [dict create name $name net $net direct $direct family [dict get $entry family]]]
+}
+
 # namespace ::broscil::extract

@@ -123,3 +123,5 @@ proc ::broscil::klayout_version {} {
     }
     return [string trim $version]
 }
+
+# namespace ::broscil

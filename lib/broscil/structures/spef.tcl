@@ -701,3 +701,10 @@ proc ::broscil::spef::sta_check {liberty verilog spef design folder} {
     }
     return [dict create log $log unannotated $unannotated partial $partial arrival $arrival]
 }
+
+# Name a reduced SPEF's companion file
+proc ::broscil::falling_file {path} {
+    return [file rootname $path].falling.tcl
+}
+
+# namespace ::broscil::spef

@@ -24,9 +24,9 @@ The package in lib/broscil/ has a folder a stage and a file a step; decks/, flow
 | Folder | Holds |
 |---|---|
 | bin/ | `broscil`, the entry script |
-| lib/broscil/common/ | the parts every stage uses: arguments and messages, the package's file check, the job pool, run stamps and signoff runs, the pending list |
-| lib/broscil/cells/ | the kit and its ITF stack, the cells and their arcs, the cell netlists |
-| lib/broscil/library/ | the characteriser and Liberty: deck filling, log reading, tables, the driver waveform, characterisation, Liberty writing and reading, the shuttle's ranges, the chain test, the library report |
+| lib/broscil/common/ | the parts every stage uses: arguments and messages, the package's file check, ngspice log reading, the job pool, run stamps and signoff runs, the pending list |
+| lib/broscil/cells/ | the kit and its ITF stack, the cells and their arcs, the cell netlists, SPICE lines of cells and RC nets |
+| lib/broscil/library/ | the characteriser and Liberty: deck filling, tables, the driver waveform, characterisation, Liberty writing and reading, the shuttle's ranges, the chain test, the library report |
 | lib/broscil/structures/ | the wires: the structure table and drawing, extraction, SPEF, the 2-D solver, the closed-form check and its report, the sidewall fit, the structure report |
 | lib/broscil/reduction/ | the reduction: moments and pi model, Ceff, the reduced SPEF and OpenSTA's delay calculation, the playback, the checks and report |
 | lib/broscil/rings/ | the rings: decks, simulation and prediction, the ring table and CI's sample, the report |

@@ -4,7 +4,7 @@ Inputs that the project writes for its tests.
 
 | Case | Used by | What it is |
 |---|---|---|
-| logs/ | library/measure.test | ngspice logs, one good and one for each way a log is garbled |
+| logs/ | common/measure.test | ngspice logs, one good and one for each way a log is garbled |
 | ideal_capacitor.sp | library/capacitance.test | the characteriser's input ramp into an ideal capacitor |
 | adder4.v | library/yosys.test | a four-bit adder that Yosys maps to each written Liberty |
 | half_adder_foreign.v | library/yosys.test | a half adder in kit cells, one of them (sg13g2_xor2_1) in no Broscil Liberty, which the cell-use check must refuse |
