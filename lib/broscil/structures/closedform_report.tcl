@@ -183,9 +183,26 @@ proc ::broscil::write_closed_form_report {args} {
     set rules [closed::magic_rules $stack $sidewall]
     set rows [dict get $check rows]
 
+    # Join the report's sections
+    set lines {}
+    lappend lines {*}[closed_form_method [dict get $options -command] [dict get $options -minutes] $rows]
+    lappend lines {*}[closed_form_structures $rows]
+    lappend lines {*}[closed_form_families $rows]
+    lappend lines {*}[closed_form_sidewall $sidewall]
+    lappend lines {*}[closed_form_formulas $stack $rows]
+    lappend lines {*}[closed_form_magic_rules $rules]
+    lappend lines {*}[closed_form_grid [dict get $check proofs]]
+    lappend lines {*}[closed_form_misses $rows [dict get $check misses] $rules]
+    write_text [lindex $positional 0] [join $lines \n]\n
+    say "write_closed_form_report: [lindex $positional 0]"
+    return [lindex $positional 0]
+}
+
+# Write the title, the method and the limits
+proc ::broscil::closed_form_method {command minutes rows} {
     set lines {}
     lappend lines "# Closed-form check of the extraction" ""
-    lappend lines "This report was written by `[dict get $options -command]`, run [run_stamp]; the check took [format %.1f [dict get $options -minutes]] minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run." ""
+    lappend lines "This report was written by `$command`, run [run_stamp]; the check took [format %.1f $minutes] minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run." ""
     lappend lines "| Figure | Reference | Limit |"
     lappend lines "|---|---|---|"
     set in_range [llength [lmap row $rows {expr {[dict get $row family] ne "none" && [dict get $row capacitance reference] eq "closed" ? 1 : [continue]}}]]
@@ -196,8 +213,12 @@ proc ::broscil::write_closed_form_report {args} {
     lappend lines ""
     lappend lines "$in_range of the [expr {[llength $rows] - 1}] structures lie wholly inside a formula's range (Sakurai and Tamaru's as usually quoted; the papers were not read here). Serpentines and combs have neighbours of their own net, which no formula holds; a plate's edges have no formula inside a range, and its tiles face each other across the straps' gaps; Yuan and Trick's range was not read here, so their values are never inside. Where no closed form is inside its range, it stands beside the 2-D reference without a bound, and the cross-section table below compares each formula with the 2-D solution of the same section." ""
     lappend lines "A structure's C is the sum of its parts: runs, turns, leads, fingers and spines, each its drawn length times a cross-section's C per length; tiles, straps and via stacks, each a parallel plate through the ITF's dielectrics plus its edges' fringe. A tile's edge facing the next tile takes the fringe of that facing section; a strap between tiles counts its area only; a via stack counts the Metal1 pad's area and the top pad's edges, and the lead inside it is taken off. Closed forms take one homogeneous dielectric: the stack under a conductor becomes the permittivity the conductor is embedded in, at the height that keeps the parallel plate. The 2-D solution holds the whole ITF stack, the substrate at its base as ground, and symmetry walls at the section's sides; finger tips, corners and junctions, which are 3-D, are left out of both. The error is extracted over reference, less one." ""
+    return $lines
+}
 
-    # Tabulate every structure
+# Tabulate every structure
+proc ::broscil::closed_form_structures {rows} {
+    set lines {}
     lappend lines "## Structures" ""
     lappend lines "C is the extraction of record; the kit's rules' C and its error against the same reference are the comparison." ""
     lappend lines "| No. | Family | Layer | R (ohm) | R closed | R error | C (fF) | C closed | closed error | C 2-D | 2-D error | C, kit's rules | its error | Reference | Verdict |"
@@ -232,8 +253,13 @@ proc ::broscil::write_closed_form_report {args} {
             [expr {[dict get $c reference] eq "closed" ? "closed form" : "2-D"}] $verdict]
     }
     lappend lines ""
+    return $lines
+}
 
-    # Summarise each family
+# Summarise each family
+# Returns the family table and the histograms of R, C and the kit's C.
+proc ::broscil::closed_form_families {rows} {
+    set lines {}
     lappend lines "## Families" ""
     lappend lines "Median of the absolute errors, and the worst error with its structure." ""
     lappend lines "| Family | Structures | R median | R worst | C reference | C median | C worst | C median, kit's rules | C worst, kit's rules |"
@@ -280,6 +306,12 @@ proc ::broscil::write_closed_form_report {args} {
     lappend lines "Errors of R against the closed form, in percent:" "" "```" [closed::histogram $all_r] "```" ""
     lappend lines "Errors of C against each structure's reference, in percent:" "" "```" [closed::histogram $all_c] "```" ""
     lappend lines "The same with the kit's rules:" "" "```" [closed::histogram $all_kit] "```" ""
+    return $lines
+}
+
+# Write the sidewall rules and their scope
+proc ::broscil::closed_form_sidewall {sidewall} {
+    set lines {}
 
     # Show the sidewall fit
     lappend lines "## Sidewall rules" ""
@@ -336,8 +368,13 @@ proc ::broscil::write_closed_form_report {args} {
         }
     }
     lappend lines ""
+    return $lines
+}
 
-    # Name the formulas and their ranges
+# Name the formulas and their ranges
+# Returns the formulas' table and the cross-sections', each closed form beside its 2-D solution.
+proc ::broscil::closed_form_formulas {stack rows} {
+    set lines {}
     lappend lines "## Formulas and ranges" ""
     lappend lines "Each structure's closed form, by part: the formula, its range and this structure's ratios. H is the equivalent height defined above." ""
     lappend lines "| No. | Part and formula | Range, and here |"
@@ -365,8 +402,12 @@ proc ::broscil::write_closed_form_report {args} {
             [dict get $form formula] [expr {[dict get $form inside] ? "yes" : "no"}] $difference]
     }
     lappend lines ""
+    return $lines
+}
 
-    # Compare Magic's rules
+# Compare Magic's rules
+proc ::broscil::closed_form_magic_rules {rules} {
+    set lines {}
     lappend lines "## Magic's rules" ""
     lappend lines "Magic's rules set the extracted C. Each rule of the extraction of record and of the kit's technology beside the value it stands for, from the ITF or from the 2-D solution of this run. Only the sidewall rules differ between the two." ""
     lappend lines "| Layer | Rule | Record | Kit's | Reference | Source | Record's difference | Kit's difference |"
@@ -379,20 +420,27 @@ proc ::broscil::write_closed_form_report {args} {
             [expr {100.0 * ([dict get $rule kit] - [dict get $rule reference]) / [dict get $rule reference]}]]
     }
     lappend lines ""
+    return $lines
+}
 
-    # Show the grid proofs
+# Show the grid proofs
+proc ::broscil::closed_form_grid {proofs} {
+    set lines {}
     lappend lines "## Grid of the 2-D solution" ""
     lappend lines "One section of each kind was solved again on a grid with every interval halved; a move of 1 % or more stops the run. The figures above are the first grid's: with a second-order method its own error is about 4/3 of the move." ""
     lappend lines "| Section | C per length (fF/um) | halved | move |"
     lappend lines "|---|---|---|---|"
-    foreach proof [dict get $check proofs] {
+    foreach proof $proofs {
         lappend lines [format "| %s | %.5f | %.5f | %+.3f %% |" [closed::describe [dict get $proof key]] [dict get $proof coarse] [dict get $proof fine] [dict get $proof move]]
     }
     lappend lines ""
+    return $lines
+}
 
-    # List the misses
+# List the misses
+proc ::broscil::closed_form_misses {rows misses rules} {
+    set lines {}
     lappend lines "## Misses" ""
-    set misses [dict get $check misses]
     if {![llength $misses]} {
         lappend lines "No structure misses its limit."
     } else {
@@ -411,7 +459,5 @@ proc ::broscil::write_closed_form_report {args} {
             }
         }
     }
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_closed_form_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return $lines
 }
