@@ -1,4 +1,4 @@
-/* Small Liberty for tests/libread.test, written for the project */
+/* Small Liberty for tests/library/libread.test, written for the project */
 library (small) {
   time_unit : "1ns" ; /* a comment after an attribute */
   capacitive_load_unit (1, pf);

@@ -461,3 +461,5 @@ proc ::broscil::closed_form_misses {rows misses rules} {
     }
     return $lines
 }
+
+# namespace ::broscil::closed
