@@ -388,7 +388,7 @@ change on top of commit ac964d9: the diff, lib/broscil/sidewall.tcl, its
 tests, the changed parts of extract.tcl and closedform.tcl, the kit's Magic
 files, the architecture's Extraction, Closed-form check and Checks and where
 they run, XR-1 and XR-2, and a structure flow's reports. It ran
-tests/structures/sidewall.test on a copy, Magic pairs over offsets from -0.15 to
+tests/sidewall.test on a copy, Magic pairs over offsets from -0.15 to
 +0.60 um, 2-D solutions at 1 to 10 times the minimum spacing on Metal1 to
 Metal3, alternative fits, and Magic on the run's GDS with refitted rules. It
 did not rerun the structure or reduction flows or the other tests, read
@@ -737,7 +737,7 @@ Review of the rings
 One fresh reader took the plan's Rings, Runs and jobs and Budgets, design
 review DR-2, DR-5, DR-11, RV-2 and RV-4, and the ring step as first committed
 (f93a781): lib/broscil/rings.tcl, decks/ring/ring.sp, flows/rings.tcl and
-tests/rings/rings.test. It ran seven rings in ngspice on one thread (sg13g2_inv_1 on
+tests/rings.test. It ran seven rings in ngspice on one thread (sg13g2_inv_1 on
 structure 5 at typ, once in chunks and once as one plain transient;
 sg13g2_nor2_1 and sg13g2_a21oi_1 on structure 10 at slow; sg13g2_buf_4 on
 structure 1 at fast at the step and at half of it), computed the estimate and
@@ -787,3 +787,73 @@ rest. Run means the reader ran it.
 The reader also found that two ``bin/broscil`` processes in one checkout
 collide in ``signoff extract`` ("another run is using build/signoff/..."),
 so a test run during a main job can stop it; this is written in the user guide.
+
+Review of the regrouping
+------------------------
+
+The package was regrouped a folder a stage (common/, cells/, library/,
+structures/, reduction/, rings/), with decks/ and tests/ in the same names,
+reduce.tcl, rings.tcl, closedform.tcl and report.tcl split by step, and a check
+that every package file is sourced exactly once. One fresh reader took commit
+2bd8b43: the diff from 873d34a, lib/broscil/broscil.tcl, common/sources.tcl,
+tests/all.tcl, tests/common/sources.test, the fault patches,
+signoff/broscil.toml, the README's folder table, the guide's Design and Tests
+sections and flows/. It ran the tests of common/, cells/, table, libread,
+measure, spef and closedform, ``signoff run signoff/broscil.toml --only faults
+-v`` (both faults caught), the old and the new package side by side, and
+probes on copies: a file listed twice, a second source of util.tcl, a file left
+out, a nested extra file, a swapped load order, a package of the same version
+on TCLLIBPATH and a test file one folder deeper. It did not run the main job or
+the whole test suite. Run means the reader ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - GR-1
+     - The structure report's text names tests/library/ranges.test where the committed reports/structures.md still says tests/ranges.test, so a main job with every job reused rewrites a line of reports/ that is not a run stamp (read).
+     - medium
+     - The report names the test's new path; the main job's outputs are committed with that line, and the commit and the closing note name it as the one changed line that is not a stamp.
+     - The main job with every job reused: its diff of reports/ and liberty/.
+   * - GR-2
+     - sources-1.2 passed without loading the copy: with TCLLIBPATH naming the project's lib/, the loader's ``lappend auto_path`` lost to it, every file of the copy was never sourced, and the loose pattern still matched (run).
+     - medium
+     - The loader puts the package it is given first on auto_path and fails unless ``package ifneeded`` names that folder; sources-1.2 expects the exact message.
+     - tests/common/sources.test sources-1.2 and sources-1.10 (TCLLIBPATH set to the project's lib/).
+   * - GR-3
+     - With TCLLIBPATH naming the checkout's lib/, ``signoff run --only faults`` caught 0 of 2: the patched copy's tests loaded the unpatched package (run).
+     - low
+     - bin/broscil and tests/common.tcl put their checkout's lib/ first on auto_path.
+     - ``signoff run signoff/broscil.toml --only faults -v`` with TCLLIBPATH set.
+   * - GR-4
+     - tests/all.tcl matched its pattern against a file's name and its own folder only: a test one folder deeper was missed by ``library``, and no pattern picked structures/structures.test alone (run).
+     - low
+     - The pattern is matched against the path under tests/ without .test and against every folder in it.
+     - A probe file in tests/library/nested/ picked by ``library``, ``nested`` and ``probe``; ``structures/structures`` picks one file.
+   * - GR-5
+     - The rule that each folder's first file creates its namespace was false: the reduction's, rings' and closed-form report's later files relied on another file of their folder, and reduced_spef.tcl on structures/spef.tcl; a reordered load stopped on an unknown namespace (run).
+     - low
+     - Each file opens every namespace it defines procedures in.
+     - tests/common/sources.test sources-2.1: the files loaded in reverse order give the same procedures and exports.
+   * - GR-6
+     - Old paths stood in signoff/pending (tests/leakage.test), tests/cases/small.lib (tests/libread.test), the design review's rows, and the plan's Folders and Design tables (read).
+     - low
+     - The project's files name the new paths; the reviews' accounts of what a reader read or ran keep the paths of their commit. The plan is not this project's to edit.
+     - ``git grep`` for the old test and deck paths finds only those accounts.
+   * - GR-7
+     - The library and the rings called the reduction's helpers for cell and net SPICE lines, Liberty thresholds and the 5 % or 2 ps judge, and the library's ranges called the rings' wire reader (read).
+     - low
+     - The helpers moved to cells/netlist.tcl, libread, the chain test and extract. Four calls still reach a later stage, by design, and the user guide names them: the ranges read the structures' wires, the Elmore figures use the reduction's moment recursion, the job pool reads the kit, and the pending list's capped-grid check reads the grids. Each stage keeps its report.tcl, and common/report.tcl holds the run stamps and signoff runs that every report uses.
+     - tests/common/sources.test sources-2.1; the whole test suite.
+
+The reader found these sound: the job keys (the deck templates moved byte for
+byte, and a key hashes only the deck text and the kit and ngspice), the export
+list and every ``::broscil::`` name used by the flows, tests and scripts, the
+code that runs at load time, each test file run once, the fault command picking
+exactly tests/reduction/reduction.test, and both patches applying at their kept
+first lines.
