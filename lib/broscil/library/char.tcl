@@ -25,11 +25,60 @@ namespace eval ::broscil::char {
 
 # Characterise the defined cells at the current operating condition
 proc ::broscil::char_library {args} {
-    variable cell_order
     variable library
-    variable grids
+    set settings [char_library_options $args]
+    lassign [lmap key {corner names workers run label} {dict get $settings $key}] corner names workers run label
+    set corner_name [dict get $corner name]
+    set started [clock milliseconds]
+    set before [jobs::statistics]
+
+    # Forget the last call's points
+    # Figures stay keyed by job, whose hash holds the whole deck; the points of a table,
+    # its estimates and its leakage belong to this call's corner.
+    array unset char::points
+    array unset char::estimates
+    array unset char::supply
+
+    # Gather the arcs and their grids
+    set arcs [char_library_arcs $settings]
+
+    # Measure leakage first, since energies take it off
+    set leakage [char::leakage $names $corner $run $workers $label]
+
+    # Estimate each side state's output slews
+    char::estimate $arcs $corner $run $workers $label
+
+    # Simulate the grids, refining where asked
+    char_library_simulate $arcs $settings
+
+    # Build the tables
+    set cells_data [char_library_tables $arcs]
+
+    # Measure pin capacitance
+    set pins [char::capacitance $arcs $corner $run $workers $label]
+
+    # Prove the step by halving it at each table's four corners (design review RV-1)
+    set halving {}
+    if {[dict exists $settings options -halve]} {
+        set halving [char::halve $arcs $corner $run $workers $label]
+    }
+
+    # Store the library
+    set library($corner_name) [char_library_data $corner $names $cells_data $pins $leakage $halving]
+    set statistics [dict map {name value} [jobs::statistics] {expr {$value - [dict get $before $name]}}]
+    dict set library($corner_name) statistics $statistics
+    dict set library($corner_name) seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    say "$label: done, [dict get $statistics started] runs, [dict get $statistics reused] reused"
+    return $corner_name
+}
+
+# Read char_library's options
+# Returns the options with the corner, the cells, the workers, the run folder, the point
+# limits and the progress label.
+proc ::broscil::char_library_options {arguments} {
+    variable cell_order
     variable root
-    lassign [parse_args char_library $args {-cells -grids -workers -run -decade_points -least_points -ranges} {-refine -halve}] options positional
+    lassign [parse_args char_library $arguments {-cells -grids -workers -run -decade_points -least_points -ranges} {-refine -halve}] options positional
     if {[llength $positional]} {
         fail "char_library: unexpected arguments '$positional'"
     }
@@ -50,17 +99,19 @@ proc ::broscil::char_library {args} {
         }
     }
     set label "char $corner_name"
-    set started [clock milliseconds]
-    set before [jobs::statistics]
+    return [dict create options $options corner $corner names $names refine $refine workers $workers \
+        run $run decade_points $decade_points least_points $least_points label $label]
+}
 
-    # Forget the last call's points
-    # Figures stay keyed by job, whose hash holds the whole deck; the points of a table,
-    # its estimates and its leakage belong to this call's corner.
-    array unset char::points
-    array unset char::estimates
-    array unset char::supply
-
-    # Gather the arcs and their grids
+# Gather the arcs and their grids
+# Reads the committed grids, or starts a grid for each arc to refine. Returns the arcs,
+# each with its grid's id and its cell.
+proc ::broscil::char_library_arcs {settings} {
+    variable grids
+    set options [dict get $settings options]
+    set names [dict get $settings names]
+    set corner_name [dict get $settings corner name]
+    set refine [dict get $settings refine]
     if {[dict exists $options -grids]} {
         read_grids [dict get $options -grids]
     }
@@ -93,14 +144,15 @@ proc ::broscil::char_library {args} {
             lappend arcs $arc
         }
     }
+    return $arcs
+}
 
-    # Measure leakage first, since energies take it off
-    set leakage [char::leakage $names $corner $run $workers $label]
-
-    # Estimate each side state's output slews
-    char::estimate $arcs $corner $run $workers $label
-
-    # Simulate the grids, refining where asked
+# Simulate the grids, refining where asked
+# Each round simulates every grid's points, and a refined grid's candidates too, then
+# refines the grids; the rounds stop when no grid grows.
+proc ::broscil::char_library_simulate {arcs settings} {
+    variable grids
+    lassign [lmap key {corner run workers label refine} {dict get $settings $key}] corner run workers label refine
     for {set round 1} {$round <= 30} {incr round} {
         set wanted {}
         foreach arc $arcs {
@@ -114,18 +166,7 @@ proc ::broscil::char_library {args} {
         if {!$refine} {
             break
         }
-        set grown 0
-        foreach arc $arcs {
-            set id [dict get $arc id]
-            set limits [lmap axis {index_1 index_2} {
-                char::point_cap [dict get $grids($id) $axis] $decade_points $least_points
-            }]
-            set grid [char::refine $arc $grids($id) $limits]
-            if {$grid ne $grids($id)} {
-                set grids($id) $grid
-                incr grown
-            }
-        }
+        set grown [char_library_refine $arcs [dict get $settings decade_points] [dict get $settings least_points]]
         say "$label: refinement round $round grew $grown of [llength $arcs] grids"
         if {$grown == 0} {
             break
@@ -134,9 +175,32 @@ proc ::broscil::char_library {args} {
             fail "char_library: refinement did not settle in 30 rounds"
         }
     }
+}
 
-    # Build the tables
-    # An arc keeps its six default tables under tables and each side state's under states.
+# Refine each arc's grid once
+# Returns how many grids grew.
+proc ::broscil::char_library_refine {arcs decade_points least_points} {
+    variable grids
+    set grown 0
+    foreach arc $arcs {
+        set id [dict get $arc id]
+        set limits [lmap axis {index_1 index_2} {
+            char::point_cap [dict get $grids($id) $axis] $decade_points $least_points
+        }]
+        set grid [char::refine $arc $grids($id) $limits]
+        if {$grid ne $grids($id)} {
+            set grids($id) $grid
+            incr grown
+        }
+    }
+    return $grown
+}
+
+# Build the tables
+# An arc keeps its six default tables under tables and each side state's under states.
+# Returns the arcs of each cell, keyed by cell name.
+proc ::broscil::char_library_tables {arcs} {
+    variable grids
     set cells_data [dict create]
     foreach arc $arcs {
         set id [dict get $arc id]
@@ -148,17 +212,13 @@ proc ::broscil::char_library {args} {
         dict set arc states [dict get $tables states]
         dict lappend cells_data [dict get $arc cell] $arc
     }
+    return $cells_data
+}
 
-    # Measure pin capacitance
-    set pins [char::capacitance $arcs $corner $run $workers $label]
-
-    # Prove the step by halving it at each table's four corners (design review RV-1)
-    set halving {}
-    if {[dict exists $options -halve]} {
-        set halving [char::halve $arcs $corner $run $workers $label]
-    }
-
-    # Store the library
+# Gather the library data of a corner
+# Returns the corner, each cell's area, arcs, pins and leakage, the driver waveform and the
+# halving.
+proc ::broscil::char_library_data {corner names cells_data pins leakage halving} {
     set result [dict create]
     foreach name $names {
         dict set result $name [dict create name $name area [kit_cell $name] \
@@ -166,12 +226,7 @@ proc ::broscil::char_library {args} {
             leakage [dict get $leakage $name] cell [cell $name] \
             waveform [dict get [driver_waveform] name]]
     }
-    set library($corner_name) [dict create corner $corner cells $result waveform [driver_waveform] halving $halving]
-    set statistics [dict map {name value} [jobs::statistics] {expr {$value - [dict get $before $name]}}]
-    dict set library($corner_name) statistics $statistics
-    dict set library($corner_name) seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    say "$label: done, [dict get $statistics started] runs, [dict get $statistics reused] reused"
-    return $corner_name
+    return [dict create corner $corner cells $result waveform [driver_waveform] halving $halving]
 }
 
 # Return the characterised library of a corner

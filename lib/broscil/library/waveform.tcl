@@ -396,15 +396,30 @@ proc ::broscil::write_waveform_report {args} {
         fail "write_waveform_report: signoff's report has no figure $figure" REPORT
     }
     set split [reference_split [dict get $options -reference] $corner]
-    set shares $waveform::shares
-    set percent {value {format %.0f [expr {100.0 * $value}]}}
 
+    # Write the title and the driver waveform's use
     set lines {}
     lappend lines "# Driver waveform at $corner" ""
     lappend lines "This report was written by the main job, `[dict get $options -command]`, run [run_stamp]. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run." ""
     lappend lines "Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform [dict get $shape name], scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml." ""
 
-    # Tabulate the measured edges
+    # Write each section
+    lappend lines {*}[waveform_report_edges $shape]
+    lappend lines {*}[waveform_report_shape $shape]
+    lappend lines {*}[waveform_report_capacitance $corner]
+    lappend lines {*}[waveform_report_chains $corner [dict get $options -chains]]
+    lappend lines {*}[waveform_report_medians $corner $figure $before $signoff $split]
+    write_text [lindex $positional 0] [join $lines \n]\n
+    say "write_waveform_report: [lindex $positional 0]"
+    return [lindex $positional 0]
+}
+
+# Tabulate the measured edges
+# Returns the section's lines, as do the steps below.
+proc ::broscil::waveform_report_edges {shape} {
+    set shares $waveform::shares
+    set percent {value {format %.0f [expr {100.0 * $value}]}}
+    set lines {}
     set edges [dict get $shape scatter]
     lappend lines "## Measured edges" ""
     lappend lines "Each ring cell's first arc drives a stage of its own kind and a lumped load; the middle of three stages is measured, its first stage driven by a 60 ps ramp. Times are from the edge's 50 % point in units of its 20 to 80 % time." ""
@@ -414,8 +429,17 @@ proc ::broscil::write_waveform_report {args} {
         lappend lines "| [dict get $edge cell] | [format %g [expr {1e3 * [dict get $edge load]}]] fF | [dict get $edge direction] | [join [lmap time [dict get $edge normalised] {format %+.3f $time}] { | }] | [format %+.3f [dict get $edge worst]] at [apply $percent [dict get $edge worst_share]] % |"
     }
     lappend lines ""
+    return $lines
+}
 
-    # Tabulate the chosen shape
+# Tabulate the chosen shape
+# With each measured edge's worst scatter about it, between 10 and 90 % and between 1
+# and 99 % of the swing.
+proc ::broscil::waveform_report_shape {shape} {
+    set shares $waveform::shares
+    set percent {value {format %.0f [expr {100.0 * $value}]}}
+    set edges [dict get $shape scatter]
+    set lines {}
     set centre [waveform::time_at $shape 0.5]
     lappend lines "## Chosen shape" ""
     lappend lines "The median of the measured edges at each share; the ends at 0 and 100 % continue the first and last measured segments by a quarter of their length, since a gate's edge only nears its rails. The lowest and highest columns are the measured edges' times moved to the shape's time axis at their 50 % point, in units of the 20 to 80 % time." ""
@@ -445,8 +469,12 @@ proc ::broscil::write_waveform_report {args} {
         set scatter($label) $worst
     }
     lappend lines "Between 10 and 90 % of the swing every measured edge lies within [format %.3f $scatter(10 to 90 %)] of the chosen shape, in units of its 20 to 80 % time; between 1 and 99 % within [format %.3f $scatter(1 to 99 %)], the tails scattering most. Rising edges have longer upper tails than falling ones; one shape serves both, because signoff's configuration holds one." ""
+    return $lines
+}
 
-    # Tabulate the pin capacitance
+# Tabulate the pin capacitance
+proc ::broscil::waveform_report_capacitance {corner} {
+    set lines {}
     set data [library_data $corner]
     lappend lines "## Pin capacitance" ""
     lappend lines "Each edge's charge between the 20 and 80 % points of the input, over that part of the swing, at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps and [format %g [expr {1e3 * [get_var capacitance_load]}]] fF; the largest over the side states. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the input's tail settles; it is reported here, not written. The chains below ran with the written values." ""
@@ -458,9 +486,13 @@ proc ::broscil::write_waveform_report {args} {
         }
     }
     lappend lines ""
+    return $lines
+}
 
-    # Tabulate the chains
-    set chains [dict get $options -chains]
+# Tabulate the chains
+# Each load's path errors with every Liberty, then each Liberty's stages.
+proc ::broscil::waveform_report_chains {corner chains} {
+    set lines {}
     lappend lines "## Chains" ""
     lappend lines "Eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 (B high), the same lumped load on every stage, the input driven in ngspice by the driver waveform at 60 ps; OpenSTA reads each Liberty with `set_load` on each net and `set_input_transition` at the input. The straight-ramp Liberty is the one committed before this change (tests/cases/broscil_ramp_${corner}.lib); its first stage meets a gate-shaped input it was not made for. A path must lie within 10 %; a stage is held to 5 % or 2 ps in the timing proof, and reported here." ""
     lappend lines "| Load | Input | ngspice path (ns) | [join [lmap label [dict keys $chains] {string cat "$label: path error | worst stage"}] { | }] |"
@@ -489,8 +521,14 @@ proc ::broscil::write_waveform_report {args} {
         }
         lappend lines ""
     }
+    return $lines
+}
 
-    # Tabulate the kit medians
+# Tabulate the kit medians
+# Figure names signoff's whole-table median of the corner; split holds the same Liberty's
+# medians split by grid origin.
+proc ::broscil::waveform_report_medians {corner figure before signoff split} {
+    set lines {}
     lappend lines "## Kit median" ""
     lappend lines "Delays and slews against the kit's own tables of $corner, by signoff's reference check; a signed median below zero means Broscil's values lie below the kit's." ""
     lappend lines "| Figure | Straight ramp | Driver waveform |"
@@ -501,9 +539,7 @@ proc ::broscil::write_waveform_report {args} {
     lappend lines "| signed median on the kit's grid points | [format %+.2f [dict get $before on_signed]] % | [format %+.2f [dict get $split on_signed]] % |"
     lappend lines ""
     lappend lines "The straight ramp's column is from [dict get $before run]."
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_waveform_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return $lines
 }
 
 # namespace ::broscil::waveform

@@ -104,9 +104,27 @@ proc ::broscil::write_rings_report {args} {
     set structures [lsort -unique [lmap ring $rings {dict get $ring structure}]]
     set errors [rings::model_errors $rings]
 
+    # Write each section
+    set lines [rings_report_head [dict get $options -command] [dict get $options -minutes] $checks]
+    lappend lines {*}[rings_report_summary $reference $errors $checks $corners $cells]
+    lappend lines {*}[rings_report_direct $checks]
+    lappend lines {*}[rings_report_halving $checks]
+    lappend lines {*}[rings_report_in_table $checks]
+    lappend lines {*}[rings_report_histograms $errors]
+    lappend lines {*}[rings_report_resistance $reference $checks $corners $cells $structures]
+    lappend lines {*}[rings_report_rings $reference $corners $cells $structures]
+    lappend lines "The ring table, with every load model, stage and the $rings::predicted_stages-stage prediction, is build/rings/rings.csv and build/rings/stages.csv of the run; it is not committed."
+    write_text [lindex $positional 0] [join $lines \n]\n
+    say "write_rings_report: [lindex $positional 0]"
+    return [lindex $positional 0]
+}
+
+# Write the title and what was run
+# Returns the report's first lines; each step below returns the lines of its section.
+proc ::broscil::rings_report_head {command minutes checks} {
     set lines {}
     lappend lines "# Rings of the shuttle" ""
-    lappend lines "This report was written by `[dict get $options -command]`, run [run_stamp]. The ring step took [format %.1f [dict get $options -minutes]] minutes: [dict get $checks runs started] ngspice runs, and [dict get $checks runs reused] finished runs of earlier jobs reused, [format %.0f [dict get $checks runs seconds]] s of process time summed. Every figure below comes from that run." ""
+    lappend lines "This report was written by `$command`, run [run_stamp]. The ring step took [format %.1f $minutes] minutes: [dict get $checks runs started] ngspice runs, and [dict get $checks runs reused] finished runs of earlier jobs reused, [format %.0f [dict get $checks runs seconds]] s of process time summed. Every figure below comes from that run." ""
     lappend lines "| Part | What was run |"
     lappend lines "|---|---|"
     lappend lines "| ring | $rings::stages stages: sg13g2_nand2_2 (A in the ring, B the enable) and [expr {$rings::stages - 1}] stages of the cell under test, each driving one copy of the structure's load, whose far end is the next stage's input; side inputs tied as in the cell table: [join [lmap {cell entry} $rings::ring_pins {expr {[llength [lindex $entry 1]] ? "$cell [lindex $entry 0] with [join [lmap {pin value} [lindex $entry 1] {string cat $pin=$value}] { }]" : "$cell [lindex $entry 0]"}}] {; }] |"
@@ -120,8 +138,13 @@ proc ::broscil::write_rings_report {args} {
     lappend lines "| prediction | $rings::predicted_stages stages: the $rings::stages measured stages plus [expr {$rings::predicted_stages - $rings::stages}] times the middle stage, for the period and the charge; IQ adds pairs of the middle stages |"
     lappend lines "| wires | the kit's typical stack at every corner; its ITF has no temperature coefficient, so wire resistance does not follow temperature |"
     lappend lines ""
+    return $lines
+}
 
-    # Summarise each cell and corner
+# Summarise each cell and corner
+# The reference rings are those on the full RC and on structure 0.
+proc ::broscil::rings_report_summary {reference errors checks corners cells} {
+    set lines {}
     lappend lines "## Summary per cell and corner" "" 
     lappend lines "On the full RC and on structure 0. The ratio is the measured period over its estimate; the period guard stops the step past $rings::guard times either way. Steps a period is the measured period over the step. The spread is the difference of the two measured periods over their mean. The pi and lumped errors are those of f against the full RC, the worst over the structures; IQ is compared with the Liberty's leakage of each stage's state over VDD." ""
     lappend lines "| Cell | Corner | Rings | f (MHz) | IA (uA) | IQ (nA) | IQ against the Liberty | Period over estimate | Steps a period | Worst spread | Worst pi error in f | Worst lumped error in f |"
@@ -143,8 +166,12 @@ proc ::broscil::write_rings_report {args} {
         }
     }
     lappend lines ""
+    return $lines
+}
 
-    # Write the direct runs
+# Write the direct runs
+proc ::broscil::rings_report_direct {checks} {
+    set lines {}
     lappend lines "## $rings::predicted_stages stages: prediction against a direct run" ""
     set direct [dict get $checks direct]
     if {[llength $direct] == 0} {
@@ -163,8 +190,12 @@ proc ::broscil::write_rings_report {args} {
         }
         lappend lines ""
     }
+    return $lines
+}
 
-    # Write the halving
+# Write the halving
+proc ::broscil::rings_report_halving {checks} {
+    set lines {}
     lappend lines "## Step and sections" ""
     set halving [dict get $checks halving]
     if {[llength $halving] == 0} {
@@ -178,8 +209,12 @@ proc ::broscil::write_rings_report {args} {
         }
         lappend lines ""
     }
+    return $lines
+}
 
-    # Write the in-table check
+# Write the in-table check
+proc ::broscil::rings_report_in_table {checks} {
+    set lines {}
     lappend lines "## Slews and loads inside the tables" ""
     set misses [dict get $checks tables]
     set points [dict get $checks table_points]
@@ -190,8 +225,12 @@ proc ::broscil::write_rings_report {args} {
     if {[llength $misses]} {
         lappend lines ""
     }
+    return $lines
+}
 
-    # Draw the histograms
+# Draw the histograms
+proc ::broscil::rings_report_histograms {errors} {
+    set lines {}
     lappend lines "## Resistive shielding" ""
     lappend lines "The error of the pi and lumped loads against the full RC over every structure with a wire, cell and corner, in percent." ""
     foreach model {pi lumped} {
@@ -204,8 +243,12 @@ proc ::broscil::write_rings_report {args} {
             lappend lines {*}[rings::histogram $values {-10 -5 -2 -1 -0.5 -0.1 0.1 0.5 1 2 5 10} "error (%)"] ""
         }
     }
+    return $lines
+}
 
-    # Tabulate the resistance ratio
+# Tabulate the resistance ratio
+proc ::broscil::rings_report_resistance {reference checks corners cells structures} {
+    set lines {}
     lappend lines "## Wire over driver resistance" ""
     set drivers [dict get $checks drivers]
     lappend lines "R is the wire's resistance from driver pin to load pin; Rd is each cell's driver resistance from Broscil's Liberty of the corner (the delay's slope with load over the last load interval at the first slew, over ln 2, averaged over both edges, on the ring pin's arc). The ratio R/Rd decides whether the wire's resistance can be seen at all." ""
@@ -223,8 +266,12 @@ proc ::broscil::write_rings_report {args} {
         }
         lappend lines ""
     }
+    return $lines
+}
 
-    # Tabulate every ring
+# Tabulate every ring
+proc ::broscil::rings_report_rings {reference corners cells structures} {
+    set lines {}
     foreach corner $corners {
         lappend lines "## Rings at $corner" ""
         lappend lines "f (MHz) and IA (uA) of each $rings::stages-stage ring on the full RC (structure 0: no wire)." ""
@@ -241,8 +288,5 @@ proc ::broscil::write_rings_report {args} {
         }
         lappend lines ""
     }
-    lappend lines "The ring table, with every load model, stage and the $rings::predicted_stages-stage prediction, is build/rings/rings.csv and build/rings/stages.csv of the run; it is not committed."
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_rings_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return $lines
 }
