@@ -290,3 +290,5 @@ proc ::broscil::rings_report_rings {reference corners cells structures} {
     }
     return $lines
 }
+
+# namespace ::broscil::rings
