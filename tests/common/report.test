@@ -80,4 +80,25 @@ report_cell,A-Y,combinational,cell_fall,0 0,101,none
     ::broscil::reference_split [file join $folder word.csv] report_corner
 } -returnCodes error -match glob -result {*'101' against 'none' ps*}
 
+test report-3.1 {a section gives its heading, text, header and a rule of as many columns} -body {
+    ::broscil::section "Chains" "Eight stages." "Load | Input | [join {a b c} { | }]"
+} -result {{## Chains} {} {Eight stages.} {} {| Load | Input | a | b | c |} |---|---|---|---|---|}
+
+test report-3.2 {a section leaves out an empty text and a missing header} -body {
+    ::broscil::section "Misses" ""
+} -result {{## Misses} {}}
+
+test report-3.3 {a table adds a line a row and a blank line} -body {
+    ::broscil::table "Step" "Halved once." "Cell | Move" {{| inv_1 | 0.01 % |} {| buf_4 | 0.02 % |}}
+} -result {{## Step} {} {Halved once.} {} {| Cell | Move |} |---|---| {| inv_1 | 0.01 % |} {| buf_4 | 0.02 % |} {}}
+
+test report-3.4 {a report is written from its sections in order and ends with a newline} -body {
+    set path [file join $folder sections.md]
+    list [::broscil::write_lines report.test $path {{# Title} {}} {{## One} {}} [list "last line"]] [::broscil::read_text $path]
+} -result [list [file join $folder sections.md] "# Title\n\n## One\n\nlast line\n"]
+
+test report-3.5 {a report whose path is a folder fails} -body {
+    ::broscil::write_lines report.test $folder {{# Title}}
+} -returnCodes error -match glob -result {*couldn't open*}
+
 cleanupTests

@@ -74,4 +74,33 @@ proc ::broscil::run_stamp {} {
 # Record the state the process starts from
 set ::broscil::start_state [list [catch {::broscil::source_state} state] $state]
 
+# Open a report section
+# Returns its heading, its text and, with a header of columns between " | ", the table's
+# header and rule; an empty text is left out.
+proc ::broscil::section {title text {header ""}} {
+    set lines [list "## $title" ""]
+    if {$text ne ""} {
+        lappend lines $text ""
+    }
+    if {$header ne ""} {
+        set columns [llength [split [string map [list " | " \x00] $header] \x00]]
+        lappend lines "| $header |" "|[string repeat ---| $columns]"
+    }
+    return $lines
+}
+
+# Write a report's lines, given as one list or a list a section
+# Returns the path, after a progress line in the caller's name.
+proc ::broscil::write_lines {caller path args} {
+    write_text $path [join [concat {*}$args] \n]\n
+    say "$caller: $path"
+    return $path
+}
+
+# Write a report section of one table
+# Returns the section's heading, text, header and rule, a line a row, and a blank line.
+proc ::broscil::table {title text header rows} {
+    return [concat [section $title $text $header] $rows [list ""]]
+}
+
 # namespace ::broscil

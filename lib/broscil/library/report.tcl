@@ -111,10 +111,7 @@ proc ::broscil::write_report {args} {
     lappend lines "This report was written by the main job, `[dict get $options -command]`, run $stamp. Every figure below comes from that run: process [dict get $condition process], [dict get $condition voltage] V, [dict get $condition temperature] C, on the netlists that `signoff extract` writes." ""
 
     # Write the ranges
-    lappend lines "## Index ranges from the shuttle" ""
-    lappend lines "Each cell's loads run from the smallest input capacitance of any ring cell to the largest wire plus the largest input the cell drives in a ring; its slews from 5 ps to 1.2 times the largest far-end slew of any driver that feeds it, from chains of the structures' full RC (liberty/ranges/$corner.tcl). max_capacitance is the last load index. The kit's max_capacitance is read from its Liberty of this corner for this comparison only." ""
-    lappend lines "| Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}[section "Index ranges from the shuttle" "Each cell's loads run from the smallest input capacitance of any ring cell to the largest wire plus the largest input the cell drives in a ring; its slews from 5 ps to 1.2 times the largest far-end slew of any driver that feeds it, from chains of the structures' full RC (liberty/ranges/$corner.tcl). max_capacitance is the last load index. The kit's max_capacitance is read from its Liberty of this corner for this comparison only." "Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's"]
     dict for {cell_name cell} [dict get $data cells] {
         set arc [lindex [dict get $cell arcs] 0]
         set loads [dict get $arc index_2]
@@ -128,10 +125,7 @@ proc ::broscil::write_report {args} {
     lappend lines ""
 
     # Write the grids
-    lappend lines "## What was run" ""
-    lappend lines "Every table started on a grid of two points a decade over its range and gained geometric midpoints where a simulated midpoint missed the interpolated value by more than the larger of 2 % and 1 ps, in the default table or any side state's; an axis holds at most 6 points a decade of its range and never fewer than 14." ""
-    lappend lines "| Cell | Arc | Sense | Side states | Grid (slews by loads) | Capped |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}[section "What was run" "Every table started on a grid of two points a decade over its range and gained geometric midpoints where a simulated midpoint missed the interpolated value by more than the larger of 2 % and 1 ps, in the default table or any side state's; an axis holds at most 6 points a decade of its range and never fewer than 14." "Cell | Arc | Sense | Side states | Grid (slews by loads) | Capped"]
     dict for {cell_name cell} [dict get $data cells] {
         foreach arc [dict get $cell arcs] {
             set size "[llength [dict get $arc index_1]] by [llength [dict get $arc index_2]]"
@@ -148,10 +142,7 @@ proc ::broscil::write_report {args} {
     # Write the step halving
     set halving [dict get $data halving]
     set failed [lmap entry $halving {expr {[dict get $entry pass] ? [continue] : $entry}}]
-    lappend lines "## Step halving" ""
-    lappend lines "The step is a fiftieth of the faster output edge. At each table's four corners, and at the grid point where the simulated output edges give the fewest steps an edge, every side state was run again at half the step; delay and transition on both edges must move less than the larger of 0.2 % and 0.1 ps. [llength $halving] points were halved, and [expr {[llength $failed] ? "[llength $failed] moved past the bound" : "none moved past the bound"}]." ""
-    lappend lines "| Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |"
-    lappend lines "|---|---|---|---|---|"
+    lappend lines {*}[section "Step halving" "The step is a fiftieth of the faster output edge. At each table's four corners, and at the grid point where the simulated output edges give the fewest steps an edge, every side state was run again at half the step; delay and transition on both edges must move less than the larger of 0.2 % and 0.1 ps. [llength $halving] points were halved, and [expr {[llength $failed] ? "[llength $failed] moved past the bound" : "none moved past the bound"}]." "Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF)"]
     set worst [dict create]
     foreach entry $halving {
         set key [list [dict get $entry cell] [dict get $entry related]]
@@ -175,8 +166,7 @@ proc ::broscil::write_report {args} {
     lappend lines ""
 
     # Write the sign-off figures
-    lappend lines "## Sign-off" ""
-    lappend lines "`signoff run signoff/broscil.toml` judged the libraries of all three corners and ended with:" ""
+    lappend lines {*}[section "Sign-off" "`signoff run signoff/broscil.toml` judged the libraries of all three corners and ended with:"]
     lappend lines "    [dict get $signoff verdict]" ""
     lappend lines "| Figure | Value | Bound |"
     lappend lines "|---|---|---|"
@@ -197,9 +187,7 @@ proc ::broscil::write_report {args} {
             lappend lines "" "### $title" "" $text
         }
     }
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return [write_lines write_report [lindex $positional 0] $lines]
 }
 
 # namespace ::broscil

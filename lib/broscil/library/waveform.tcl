@@ -409,9 +409,7 @@ proc ::broscil::write_waveform_report {args} {
     lappend lines {*}[waveform_report_capacitance $corner]
     lappend lines {*}[waveform_report_chains $corner [dict get $options -chains]]
     lappend lines {*}[waveform_report_medians $corner $figure $before $signoff $split]
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_waveform_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return [write_lines write_waveform_report [lindex $positional 0] $lines]
 }
 
 # Tabulate the measured edges
@@ -419,17 +417,10 @@ proc ::broscil::write_waveform_report {args} {
 proc ::broscil::waveform_report_edges {shape} {
     set shares $waveform::shares
     set percent {value {format %.0f [expr {100.0 * $value}]}}
-    set lines {}
     set edges [dict get $shape scatter]
-    lappend lines "## Measured edges" ""
-    lappend lines "Each ring cell's first arc drives a stage of its own kind and a lumped load; the middle of three stages is measured, its first stage driven by a 60 ps ramp. Times are from the edge's 50 % point in units of its 20 to 80 % time." ""
-    lappend lines "| Cell | Load | Output | [join [lmap share $shares {apply $percent $share}] { % | }] % | Worst against the chosen shape |"
-    lappend lines "|---|---|---|[string repeat ---| [llength $shares]]---|"
-    foreach edge $edges {
-        lappend lines "| [dict get $edge cell] | [format %g [expr {1e3 * [dict get $edge load]}]] fF | [dict get $edge direction] | [join [lmap time [dict get $edge normalised] {format %+.3f $time}] { | }] | [format %+.3f [dict get $edge worst]] at [apply $percent [dict get $edge worst_share]] % |"
-    }
-    lappend lines ""
-    return $lines
+    return [table "Measured edges" "Each ring cell's first arc drives a stage of its own kind and a lumped load; the middle of three stages is measured, its first stage driven by a 60 ps ramp. Times are from the edge's 50 % point in units of its 20 to 80 % time." \
+        "Cell | Load | Output | [join [lmap share $shares {apply $percent $share}] { % | }] % | Worst against the chosen shape" \
+        [lmap edge $edges {string cat "| [dict get $edge cell] | [format %g [expr {1e3 * [dict get $edge load]}]] fF | [dict get $edge direction] | [join [lmap time [dict get $edge normalised] {format %+.3f $time}] { | }] | [format %+.3f [dict get $edge worst]] at [apply $percent [dict get $edge worst_share]] % |"}]]
 }
 
 # Tabulate the chosen shape
@@ -441,10 +432,7 @@ proc ::broscil::waveform_report_shape {shape} {
     set edges [dict get $shape scatter]
     set lines {}
     set centre [waveform::time_at $shape 0.5]
-    lappend lines "## Chosen shape" ""
-    lappend lines "The median of the measured edges at each share; the ends at 0 and 100 % continue the first and last measured segments by a quarter of their length, since a gate's edge only nears its rails. The lowest and highest columns are the measured edges' times moved to the shape's time axis at their 50 % point, in units of the 20 to 80 % time." ""
-    lappend lines "| Share of swing | Time | Lowest measured | Highest measured | Rising edges' median | Falling edges' median |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}[section "Chosen shape" "The median of the measured edges at each share; the ends at 0 and 100 % continue the first and last measured segments by a quarter of their length, since a gate's edge only nears its rails. The lowest and highest columns are the measured edges' times moved to the shape's time axis at their 50 % point, in units of the 20 to 80 % time." "Share of swing | Time | Lowest measured | Highest measured | Rising edges' median | Falling edges' median"]
     foreach share [dict get $shape shares] time [dict get $shape times] {
         set position [lsearch -exact $shares $share]
         if {$position < 0} {
@@ -476,10 +464,7 @@ proc ::broscil::waveform_report_shape {shape} {
 proc ::broscil::waveform_report_capacitance {corner} {
     set lines {}
     set data [library_data $corner]
-    lappend lines "## Pin capacitance" ""
-    lappend lines "Each edge's charge between the 20 and 80 % points of the input, over that part of the swing, at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps and [format %g [expr {1e3 * [get_var capacitance_load]}]] fF; the largest over the side states. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the input's tail settles; it is reported here, not written. The chains below ran with the written values." ""
-    lappend lines "| Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF) |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}[section "Pin capacitance" "Each edge's charge between the 20 and 80 % points of the input, over that part of the swing, at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps and [format %g [expr {1e3 * [get_var capacitance_load]}]] fF; the largest over the side states. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the input's tail settles; it is reported here, not written. The chains below ran with the written values." "Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF)"]
     dict for {cell_name cell} [dict get $data cells] {
         dict for {pin values} [dict get $cell pins] {
             lappend lines "| $cell_name | $pin | [join [lmap key {rise fall swing_rise swing_fall} {format %.3f [expr {1e3 * [dict get $values $key]}]}] { | }] |"
@@ -492,9 +477,7 @@ proc ::broscil::waveform_report_capacitance {corner} {
 # Tabulate the chains
 # Each load's path errors with every Liberty, then each Liberty's stages.
 proc ::broscil::waveform_report_chains {corner chains} {
-    set lines {}
-    lappend lines "## Chains" ""
-    lappend lines "Eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 (B high), the same lumped load on every stage, the input driven in ngspice by the driver waveform at 60 ps; OpenSTA reads each Liberty with `set_load` on each net and `set_input_transition` at the input. The straight-ramp Liberty is the one committed before this change (tests/cases/broscil_ramp_${corner}.lib); its first stage meets a gate-shaped input it was not made for. A path must lie within 10 %; a stage is held to 5 % or 2 ps in the timing proof, and reported here." ""
+    set lines [section "Chains" "Eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 (B high), the same lumped load on every stage, the input driven in ngspice by the driver waveform at 60 ps; OpenSTA reads each Liberty with `set_load` on each net and `set_input_transition` at the input. The straight-ramp Liberty is the one committed before this change (tests/cases/broscil_ramp_${corner}.lib); its first stage meets a gate-shaped input it was not made for. A path must lie within 10 %; a stage is held to 5 % or 2 ps in the timing proof, and reported here."]
     lappend lines "| Load | Input | ngspice path (ns) | [join [lmap label [dict keys $chains] {string cat "$label: path error | worst stage"}] { | }] |"
     lappend lines "|---|---|---|[string repeat ---|---| [dict size $chains]]"
     set first [lindex [dict values $chains] 0]
@@ -528,11 +511,7 @@ proc ::broscil::waveform_report_chains {corner chains} {
 # Figure names signoff's whole-table median of the corner; split holds the same Liberty's
 # medians split by grid origin.
 proc ::broscil::waveform_report_medians {corner figure before signoff split} {
-    set lines {}
-    lappend lines "## Kit median" ""
-    lappend lines "Delays and slews against the kit's own tables of $corner, by signoff's reference check; a signed median below zero means Broscil's values lie below the kit's." ""
-    lappend lines "| Figure | Straight ramp | Driver waveform |"
-    lappend lines "|---|---|---|"
+    set lines [section "Kit median" "Delays and slews against the kit's own tables of $corner, by signoff's reference check; a signed median below zero means Broscil's values lie below the kit's." "Figure | Straight ramp | Driver waveform"]
     lappend lines "| median error, whole table (signoff's $figure) | [format %.2f [dict get $before whole]] % | [format %.2f [dict get $signoff figures $figure]] % |"
     lappend lines "| signed median, whole table | [format %+.2f [dict get $before signed]] % | [format %+.2f [dict get $split signed]] % |"
     lappend lines "| median error on the kit's grid points | [format %.2f [dict get $before on]] % | [format %.2f [dict get $split on]] % |"

@@ -190,10 +190,7 @@ proc ::broscil::write_reduction_report {args} {
     lappend lines ""
 
     # Tabulate the models
-    lappend lines "## Moments, pi models and Elmore delays" ""
-    lappend lines "The wire alone, as Broscil's full SPEF holds it. y2 is negative for every RC tree; its unit is fF ps, and y3's fF ps^2. R is the largest resistance from the driver to a node. The last three columns are what the reduced SPEF holds: the pi and Elmore delay of a rising output, with the load pin's rise capacitance, [format %.3f [reduce::first_pin $rows]] fF; the falling output's, with its fall capacitance, are in the SPEF's companion file." ""
-    lappend lines "| No. | Family | Layer | R (ohm) | y1 = C (fF) | y2 | y3 | Cnear (fF) | R pi (ohm) | Cfar (fF) | Elmore (ps) | written Cnear, R, Cfar | written Elmore (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines {*}[section "Moments, pi models and Elmore delays" "The wire alone, as Broscil's full SPEF holds it. y2 is negative for every RC tree; its unit is fF ps, and y3's fF ps^2. R is the largest resistance from the driver to a node. The last three columns are what the reduced SPEF holds: the pi and Elmore delay of a rising output, with the load pin's rise capacitance, [format %.3f [reduce::first_pin $rows]] fF; the falling output's, with its fall capacitance, are in the SPEF's companion file." "No. | Family | Layer | R (ohm) | y1 = C (fF) | y2 | y3 | Cnear (fF) | R pi (ohm) | Cfar (fF) | Elmore (ps) | written Cnear, R, Cfar | written Elmore (ps)"]
     foreach row $rows {
         set result [dict get $row result]
         set moments [dict get $result moments]
@@ -203,10 +200,7 @@ proc ::broscil::write_reduction_report {args} {
     lappend lines ""
 
     # Tabulate Ceff
-    lappend lines "## Ceff of $cell at [format %g $slew] ns" ""
-    lappend lines "C is the wire's and the load pin's capacitance of each edge together; shielding is Ceff over C. Steps count the table reads until Ceff settled." ""
-    lappend lines "| No. | C rise (fF) | Ceff rise (fF) | shielding | steps | C fall (fF) | Ceff fall (fF) | shielding | steps | ramp Ceff rise | ramp Ceff fall |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines {*}[section "Ceff of $cell at [format %g $slew] ns" "C is the wire's and the load pin's capacitance of each edge together; shielding is Ceff over C. Steps count the table reads until Ceff settled." "No. | C rise (fF) | Ceff rise (fF) | shielding | steps | C fall (fF) | Ceff fall (fF) | shielding | steps | ramp Ceff rise | ramp Ceff fall"]
     set outside {}
     foreach row $rows {
         if {[dict get $row outside] ne ""} {
@@ -237,10 +231,7 @@ proc ::broscil::write_reduction_report {args} {
     }
 
     # Show the OpenSTA comparison
-    lappend lines "## OpenSTA on the reduced and the full SPEF" ""
-    lappend lines "Each net with a Ceff, read by OpenSTA once as Broscil's full SPEF and once as its reduced SPEF, $cell's $related to $output at [format %g $slew] ns, dmp_ceff_elmore. OpenSTA reduces the full SPEF itself, with the load pin at the load. It keeps an *R_NET's pi under the rising edge only, so a falling output would see no wire; sta/reduced_spef.tcl sets the falling edge's pi and Elmore delays from the reduced SPEF's companion file, which holds the load pins' fall capacitance ([reduce::falling_count [dict get $check sta]] of [llength [dict get $check sta]] edges took it). The wire delay is OpenSTA's, from the driver pin to the load pin. The last two columns put OpenSTA's arrival at the load pin on the reduced SPEF beside ngspice's on the full RC with the pin as a capacitor; the timing proof judges that, not this report." ""
-    lappend lines "| No. | Edge | Ceff full (fF) | Ceff reduced (fF) | Error | Wire full (ps) | Wire reduced (ps) | Error | Verdict | Broscil's Ceff (fF) | OpenSTA arrival (ps) | ngspice (ps) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines {*}[section "OpenSTA on the reduced and the full SPEF" "Each net with a Ceff, read by OpenSTA once as Broscil's full SPEF and once as its reduced SPEF, $cell's $related to $output at [format %g $slew] ns, dmp_ceff_elmore. OpenSTA reduces the full SPEF itself, with the load pin at the load. It keeps an *R_NET's pi under the rising edge only, so a falling output would see no wire; sta/reduced_spef.tcl sets the falling edge's pi and Elmore delays from the reduced SPEF's companion file, which holds the load pins' fall capacitance ([reduce::falling_count [dict get $check sta]] of [llength [dict get $check sta]] edges took it). The wire delay is OpenSTA's, from the driver pin to the load pin. The last two columns put OpenSTA's arrival at the load pin on the reduced SPEF beside ngspice's on the full RC with the pin as a capacitor; the timing proof judges that, not this report." "No. | Edge | Ceff full (fF) | Ceff reduced (fF) | Error | Wire full (ps) | Wire reduced (ps) | Error | Verdict | Broscil's Ceff (fF) | OpenSTA arrival (ps) | ngspice (ps)"]
     foreach entry [dict get $check sta] {
         set edge [dict get $entry edge]
         set row [reduce::row_named $rows [dict get $entry name]]
@@ -254,10 +245,7 @@ proc ::broscil::write_reduction_report {args} {
 
     # Show the playback
     foreach {title entries} [list "at [format %g $slew] ns" $first "at each net's slow slew" $slow] {
-        lappend lines "## Ceff played back in ngspice $title" ""
-        lappend lines "Delay from the input's threshold to the driver pin's, $cell driven by the driver waveform, the characteriser's input edge. The full RC ends in a capacitor of the load pin's Liberty capacitance, as Ceff counts it; the bound is the larger of 5 % and 2 ps. The load-cell column runs the full RC with the load cell itself, which tests the Liberty's pin capacitance rather than the reduction, and is not judged. The load-pin columns are ngspice's on the full RC." ""
-        lappend lines "| No. | Edge | Slew (ns) | Ceff (fF) | full RC (ps) | into Ceff (ps) | Error | Bound (ps) | Verdict | Liberty at Ceff (ps) | load cell (ps) | its error | load pin delay (ps) | load pin transition (ps) | ramp Ceff (fF) | its error |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines {*}[section "Ceff played back in ngspice $title" "Delay from the input's threshold to the driver pin's, $cell driven by the driver waveform, the characteriser's input edge. The full RC ends in a capacitor of the load pin's Liberty capacitance, as Ceff counts it; the bound is the larger of 5 % and 2 ps. The load-cell column runs the full RC with the load cell itself, which tests the Liberty's pin capacitance rather than the reduction, and is not judged. The load-pin columns are ngspice's on the full RC." "No. | Edge | Slew (ns) | Ceff (fF) | full RC (ps) | into Ceff (ps) | Error | Bound (ps) | Verdict | Liberty at Ceff (ps) | load cell (ps) | its error | load pin delay (ps) | load pin transition (ps) | ramp Ceff (fF) | its error"]
         foreach entry $entries {
             set full [dict get $entry full]
             lappend lines "| [dict get $entry number] | [dict get $entry edge] | [format %g [dict get $entry slew]] | [format %.3f [dict get $entry ceff]] | [format %.2f [expr {1e3 * $full}]] | [format %.2f [expr {1e3 * [dict get $entry played]}]] | [format %+.2f [expr {100.0 * [dict get $entry error] / $full}]] % | [format %.2f [expr {1e3 * [dict get $entry bound]}]] | [expr {[dict get $entry pass] ? "pass" : "miss"}] | [format %.2f [expr {1e3 * [dict get $entry table]}]] | [format %.2f [expr {1e3 * [dict get $entry cell]}]] | [format %+.2f [expr {100.0 * ($full - [dict get $entry cell]) / [dict get $entry cell]}]] % | [format %.2f [expr {1e3 * [dict get $entry load_delay]}]] | [format %.2f [expr {1e3 * [dict get $entry load_transition]}]] | [format %.3f [dict get $entry ramp_ceff]] | [format %+.2f [expr {100.0 * [dict get $entry ramp_error] / $full}]] % |"

@@ -105,18 +105,16 @@ proc ::broscil::write_rings_report {args} {
     set errors [rings::model_errors $rings]
 
     # Write each section
-    set lines [rings_report_head [dict get $options -command] [dict get $options -minutes] $checks]
-    lappend lines {*}[rings_report_summary $reference $errors $checks $corners $cells]
-    lappend lines {*}[rings_report_direct $checks]
-    lappend lines {*}[rings_report_halving $checks]
-    lappend lines {*}[rings_report_in_table $checks]
-    lappend lines {*}[rings_report_histograms $errors]
-    lappend lines {*}[rings_report_resistance $reference $checks $corners $cells $structures]
-    lappend lines {*}[rings_report_rings $reference $corners $cells $structures]
-    lappend lines "The ring table, with every load model, stage and the $rings::predicted_stages-stage prediction, is build/rings/rings.csv and build/rings/stages.csv of the run; it is not committed."
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_rings_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return [write_lines write_rings_report [lindex $positional 0] \
+        [rings_report_head [dict get $options -command] [dict get $options -minutes] $checks] \
+        [rings_report_summary $reference $errors $checks $corners $cells] \
+        [rings_report_direct $checks] \
+        [rings_report_halving $checks] \
+        [rings_report_in_table $checks] \
+        [rings_report_histograms $errors] \
+        [rings_report_resistance $reference $checks $corners $cells $structures] \
+        [rings_report_rings $reference $corners $cells $structures] \
+        [list "The ring table, with every load model, stage and the $rings::predicted_stages-stage prediction, is build/rings/rings.csv and build/rings/stages.csv of the run; it is not committed."]]
 }
 
 # Write the title and what was run
@@ -144,11 +142,8 @@ proc ::broscil::rings_report_head {command minutes checks} {
 # Summarise each cell and corner
 # The reference rings are those on the full RC and on structure 0.
 proc ::broscil::rings_report_summary {reference errors checks corners cells} {
-    set lines {}
-    lappend lines "## Summary per cell and corner" "" 
-    lappend lines "On the full RC and on structure 0. The ratio is the measured period over its estimate; the period guard stops the step past $rings::guard times either way. Steps a period is the measured period over the step. The spread is the difference of the two measured periods over their mean. The pi and lumped errors are those of f against the full RC, the worst over the structures; IQ is compared with the Liberty's leakage of each stage's state over VDD." ""
-    lappend lines "| Cell | Corner | Rings | f (MHz) | IA (uA) | IQ (nA) | IQ against the Liberty | Period over estimate | Steps a period | Worst spread | Worst pi error in f | Worst lumped error in f |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set lines [section "Summary per cell and corner" "On the full RC and on structure 0. The ratio is the measured period over its estimate; the period guard stops the step past $rings::guard times either way. Steps a period is the measured period over the step. The spread is the difference of the two measured periods over their mean. The pi and lumped errors are those of f against the full RC, the worst over the structures; IQ is compared with the Liberty's leakage of each stage's state over VDD." \
+        "Cell | Corner | Rings | f (MHz) | IA (uA) | IQ (nA) | IQ against the Liberty | Period over estimate | Steps a period | Worst spread | Worst pi error in f | Worst lumped error in f"]
     foreach corner $corners {
         foreach cell $cells {
             set group [lmap ring $reference {expr {[dict get $ring cell] eq $cell && [dict get $ring corner] eq $corner ? $ring : [continue]}}]
@@ -171,54 +166,38 @@ proc ::broscil::rings_report_summary {reference errors checks corners cells} {
 
 # Write the direct runs
 proc ::broscil::rings_report_direct {checks} {
-    set lines {}
-    lappend lines "## $rings::predicted_stages stages: prediction against a direct run" ""
     set direct [dict get $checks direct]
     if {[llength $direct] == 0} {
-        lappend lines "No direct run was made in this run." ""
-    } else {
-        lappend lines "The prediction from the $rings::stages-stage ring against a direct $rings::predicted_stages-stage ring on the full RC; the bound is 1 % in f and IA (design review DR-11). The slowest stage of the short ring shows why the stages next to the enable are kept apart from the interior one." ""
-        lappend lines "| Cell | Corner | Structure | f predicted (MHz) | f direct (MHz) | Error | IA predicted (uA) | IA direct (uA) | Error | IQ error | Slowest short-ring stage (ps, rise plus fall) | Interior stage (ps) |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
-        foreach entry $direct {
+        return [section "$rings::predicted_stages stages: prediction against a direct run" "No direct run was made in this run."]
+    }
+    return [table "$rings::predicted_stages stages: prediction against a direct run" "The prediction from the $rings::stages-stage ring against a direct $rings::predicted_stages-stage ring on the full RC; the bound is 1 % in f and IA (design review DR-11). The slowest stage of the short ring shows why the stages next to the enable are kept apart from the interior one." \
+        "Cell | Corner | Structure | f predicted (MHz) | f direct (MHz) | Error | IA predicted (uA) | IA direct (uA) | Error | IQ error | Slowest short-ring stage (ps, rise plus fall) | Interior stage (ps)" \
+        [lmap entry $direct {
             set short [dict get $entry short]
             set predicted [predict_ring $short $rings::predicted_stages]
             set long [dict get $entry long]
             lassign [rings::slowest_stage $short] slowest delay
             set middle [lindex [dict get $short stages] [expr {[dict get $short count] / 2}]]
-            lappend lines "| [dict get $short cell] | [dict get $short corner] | [dict get $short structure] | [format %.4f [dict get $predicted frequency]] | [format %.4f [dict get $long frequency]] | [format %+.3f [expr {100.0 * [dict get $entry f]}]] % | [format %.3f [dict get $predicted active]] | [format %.3f [dict get $long active]] | [format %+.3f [expr {100.0 * [dict get $entry IA]}]] % | [format %+.3f [expr {100.0 * [dict get $entry IQ]}]] % | stage $slowest, [format %.2f [expr {1e3 * $delay}]] | [format %.2f [expr {1e3 * ([dict get $middle delay rise] + [dict get $middle delay fall])}]] |"
-        }
-        lappend lines ""
-    }
-    return $lines
+            string cat "| [dict get $short cell] | [dict get $short corner] | [dict get $short structure] | [format %.4f [dict get $predicted frequency]] | [format %.4f [dict get $long frequency]] | [format %+.3f [expr {100.0 * [dict get $entry f]}]] % | [format %.3f [dict get $predicted active]] | [format %.3f [dict get $long active]] | [format %+.3f [expr {100.0 * [dict get $entry IA]}]] % | [format %+.3f [expr {100.0 * [dict get $entry IQ]}]] % | stage $slowest, [format %.2f [expr {1e3 * $delay}]] | [format %.2f [expr {1e3 * ([dict get $middle delay rise] + [dict get $middle delay fall])}]] |"
+        }]]
 }
 
 # Write the halving
 proc ::broscil::rings_report_halving {checks} {
-    set lines {}
-    lappend lines "## Step and sections" ""
     set halving [dict get $checks halving]
     if {[llength $halving] == 0} {
-        lappend lines "No halving was run in this run." ""
-    } else {
-        lappend lines "Once per family, on its most resistive structure at typ_1p20V_25C and on the full RC: each cell's ring again at half the step, and sg13g2_inv_1's again on a net merged from KLayout's fine network with twice the sections; and sg13g2_buf_4 on structure s01's pi and lumped loads at half the step. f and IA must move less than 0.05 % (design review DR-5)." ""
-        lappend lines "| Family | Structure | Cell | Load | Change | Sections | f move | IA move |"
-        lappend lines "|---|---|---|---|---|---|---|---|"
-        foreach entry $halving {
-            lappend lines "| [dict get $entry family] | [dict get $entry structure] | [dict get $entry cell] | [dict get $entry load] | [dict get $entry change] | [dict get $entry sections] | [format %+.4f [expr {100.0 * [dict get $entry f]}]] % | [format %+.4f [expr {100.0 * [dict get $entry IA]}]] % |"
-        }
-        lappend lines ""
+        return [section "Step and sections" "No halving was run in this run."]
     }
-    return $lines
+    return [table "Step and sections" "Once per family, on its most resistive structure at typ_1p20V_25C and on the full RC: each cell's ring again at half the step, and sg13g2_inv_1's again on a net merged from KLayout's fine network with twice the sections; and sg13g2_buf_4 on structure s01's pi and lumped loads at half the step. f and IA must move less than 0.05 % (design review DR-5)." \
+        "Family | Structure | Cell | Load | Change | Sections | f move | IA move" \
+        [lmap entry $halving {string cat "| [dict get $entry family] | [dict get $entry structure] | [dict get $entry cell] | [dict get $entry load] | [dict get $entry change] | [dict get $entry sections] | [format %+.4f [expr {100.0 * [dict get $entry f]}]] % | [format %+.4f [expr {100.0 * [dict get $entry IA]}]] % |"}]]
 }
 
 # Write the in-table check
 proc ::broscil::rings_report_in_table {checks} {
-    set lines {}
-    lappend lines "## Slews and loads inside the tables" ""
     set misses [dict get $checks tables]
     set points [dict get $checks table_points]
-    lappend lines "Every stage of every full-RC and structure-0 ring, the enable NAND's included: its measured input slew, and its total C and Ceff of each output edge, against the indices of its arc's delay and transition tables (design review DR-2, RV-4). The total C is the wire's and the next input's; the Ceff is the estimate's, the Thevenin driver on the pi at the estimate's slews, not a measured figure. $points stage edges were checked; [expr {[llength $misses] ? "[llength $misses] values lie outside" : "none lies outside"}]." ""
+    set lines [section "Slews and loads inside the tables" "Every stage of every full-RC and structure-0 ring, the enable NAND's included: its measured input slew, and its total C and Ceff of each output edge, against the indices of its arc's delay and transition tables (design review DR-2, RV-4). The total C is the wire's and the next input's; the Ceff is the estimate's, the Thevenin driver on the pi at the estimate's slews, not a measured figure. $points stage edges were checked; [expr {[llength $misses] ? "[llength $misses] values lie outside" : "none lies outside"}]."]
     foreach miss [lrange $misses 0 19] {
         lappend lines "- [dict get $miss cell] on [dict get $miss structure] at [dict get $miss corner], stage [dict get $miss stage] ([dict get $miss stage_cell]) [dict get $miss edge]: [dict get $miss what] [format %.6g [dict get $miss value]] outside [dict get $miss first] to [dict get $miss last] of [dict get $miss table]"
     }
@@ -230,9 +209,7 @@ proc ::broscil::rings_report_in_table {checks} {
 
 # Draw the histograms
 proc ::broscil::rings_report_histograms {errors} {
-    set lines {}
-    lappend lines "## Resistive shielding" ""
-    lappend lines "The error of the pi and lumped loads against the full RC over every structure with a wire, cell and corner, in percent." ""
+    set lines [section "Resistive shielding" "The error of the pi and lumped loads against the full RC over every structure with a wire, cell and corner, in percent."]
     foreach model {pi lumped} {
         foreach figure {f IA} {
             set values [lmap entry $errors {expr {[dict get $entry load] eq $model ? 100.0 * [dict get $entry $figure] : [continue]}}]
@@ -248,10 +225,8 @@ proc ::broscil::rings_report_histograms {errors} {
 
 # Tabulate the resistance ratio
 proc ::broscil::rings_report_resistance {reference checks corners cells structures} {
-    set lines {}
-    lappend lines "## Wire over driver resistance" ""
     set drivers [dict get $checks drivers]
-    lappend lines "R is the wire's resistance from driver pin to load pin; Rd is each cell's driver resistance from Broscil's Liberty of the corner (the delay's slope with load over the last load interval at the first slew, over ln 2, averaged over both edges, on the ring pin's arc). The ratio R/Rd decides whether the wire's resistance can be seen at all." ""
+    set lines [section "Wire over driver resistance" "R is the wire's resistance from driver pin to load pin; Rd is each cell's driver resistance from Broscil's Liberty of the corner (the delay's slope with load over the last load interval at the first slew, over ln 2, averaged over both edges, on the ring pin's arc). The ratio R/Rd decides whether the wire's resistance can be seen at all."]
     foreach corner $corners {
         set corner_cells [lmap cell $cells {expr {[dict exists $drivers [list $cell $corner]] ? $cell : [continue]}}]
         lappend lines "### R/Rd at $corner" ""
@@ -273,8 +248,7 @@ proc ::broscil::rings_report_resistance {reference checks corners cells structur
 proc ::broscil::rings_report_rings {reference corners cells structures} {
     set lines {}
     foreach corner $corners {
-        lappend lines "## Rings at $corner" ""
-        lappend lines "f (MHz) and IA (uA) of each $rings::stages-stage ring on the full RC (structure 0: no wire)." ""
+        lappend lines {*}[section "Rings at $corner" "f (MHz) and IA (uA) of each $rings::stages-stage ring on the full RC (structure 0: no wire)."]
         set corner_cells [lmap cell $cells {expr {[llength [lmap ring $reference {expr {[dict get $ring cell] eq $cell && [dict get $ring corner] eq $corner ? 1 : [continue]}}]] ? $cell : [continue]}}]
         lappend lines "| Structure | [join [lmap cell $corner_cells {string map {sg13g2_ {}} $cell}] { | }] |"
         lappend lines "|---|[string repeat ---| [llength $corner_cells]]"

@@ -184,18 +184,15 @@ proc ::broscil::write_closed_form_report {args} {
     set rows [dict get $check rows]
 
     # Join the report's sections
-    set lines {}
-    lappend lines {*}[closed_form_method [dict get $options -command] [dict get $options -minutes] $rows]
-    lappend lines {*}[closed_form_structures $rows]
-    lappend lines {*}[closed_form_families $rows]
-    lappend lines {*}[closed_form_sidewall $sidewall]
-    lappend lines {*}[closed_form_formulas $stack $rows]
-    lappend lines {*}[closed_form_magic_rules $rules]
-    lappend lines {*}[closed_form_grid [dict get $check proofs]]
-    lappend lines {*}[closed_form_misses $rows [dict get $check misses] $rules]
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_closed_form_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return [write_lines write_closed_form_report [lindex $positional 0] \
+        [closed_form_method [dict get $options -command] [dict get $options -minutes] $rows] \
+        [closed_form_structures $rows] \
+        [closed_form_families $rows] \
+        [closed_form_sidewall $sidewall] \
+        [closed_form_formulas $stack $rows] \
+        [closed_form_magic_rules $rules] \
+        [closed_form_grid [dict get $check proofs]] \
+        [closed_form_misses $rows [dict get $check misses] $rules]]
 }
 
 # Write the title, the method and the limits
@@ -218,11 +215,7 @@ proc ::broscil::closed_form_method {command minutes rows} {
 
 # Tabulate every structure
 proc ::broscil::closed_form_structures {rows} {
-    set lines {}
-    lappend lines "## Structures" ""
-    lappend lines "C is the extraction of record; the kit's rules' C and its error against the same reference are the comparison." ""
-    lappend lines "| No. | Family | Layer | R (ohm) | R closed | R error | C (fF) | C closed | closed error | C 2-D | 2-D error | C, kit's rules | its error | Reference | Verdict |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set lines [section "Structures" "C is the extraction of record; the kit's rules' C and its error against the same reference are the comparison." "No. | Family | Layer | R (ohm) | R closed | R error | C (fF) | C closed | closed error | C 2-D | 2-D error | C, kit's rules | its error | Reference | Verdict"]
     foreach row $rows {
         set r [dict get $row resistance]
         set c [dict get $row capacitance]
@@ -259,11 +252,7 @@ proc ::broscil::closed_form_structures {rows} {
 # Summarise each family
 # Returns the family table and the histograms of R, C and the kit's C.
 proc ::broscil::closed_form_families {rows} {
-    set lines {}
-    lappend lines "## Families" ""
-    lappend lines "Median of the absolute errors, and the worst error with its structure." ""
-    lappend lines "| Family | Structures | R median | R worst | C reference | C median | C worst | C median, kit's rules | C worst, kit's rules |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set lines [section "Families" "Median of the absolute errors, and the worst error with its structure." "Family | Structures | R median | R worst | C reference | C median | C worst | C median, kit's rules | C worst, kit's rules"]
     set all_r {}
     set all_c {}
     set all_kit {}
@@ -374,11 +363,7 @@ proc ::broscil::closed_form_sidewall {sidewall} {
 # Name the formulas and their ranges
 # Returns the formulas' table and the cross-sections', each closed form beside its 2-D solution.
 proc ::broscil::closed_form_formulas {stack rows} {
-    set lines {}
-    lappend lines "## Formulas and ranges" ""
-    lappend lines "Each structure's closed form, by part: the formula, its range and this structure's ratios. H is the equivalent height defined above." ""
-    lappend lines "| No. | Part and formula | Range, and here |"
-    lappend lines "|---|---|---|"
+    set lines [section "Formulas and ranges" "Each structure's closed form, by part: the formula, its range and this structure's ratios. H is the equivalent height defined above." "No. | Part and formula | Range, and here"]
     foreach row $rows {
         if {[dict get $row family] eq "none"} {
             continue
@@ -390,10 +375,7 @@ proc ::broscil::closed_form_formulas {stack rows} {
     lappend lines ""
 
     # Compare each section's closed form with its 2-D solution
-    lappend lines "## Cross-sections" ""
-    lappend lines "Each cross-section of the parts above: its 2-D solution, its closed form and the formula's range. An edge's figure is its fringe per length beyond the parallel plate." ""
-    lappend lines "| Section | 2-D (fF/um) | Closed form (fF/um) | Formula | Inside its range | Closed over 2-D |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines {*}[section "Cross-sections" "Each cross-section of the parts above: its 2-D solution, its closed form and the formula's range. An edge's figure is its fringe per length beyond the parallel plate." "Section | 2-D (fF/um) | Closed form (fF/um) | Formula | Inside its range | Closed over 2-D"]
     foreach key [closed::section_keys] {
         set solved [dict get [closed::solve $stack $key] value]
         set form [closed::value $stack $key closed]
@@ -407,11 +389,7 @@ proc ::broscil::closed_form_formulas {stack rows} {
 
 # Compare Magic's rules
 proc ::broscil::closed_form_magic_rules {rules} {
-    set lines {}
-    lappend lines "## Magic's rules" ""
-    lappend lines "Magic's rules set the extracted C. Each rule of the extraction of record and of the kit's technology beside the value it stands for, from the ITF or from the 2-D solution of this run. Only the sidewall rules differ between the two." ""
-    lappend lines "| Layer | Rule | Record | Kit's | Reference | Source | Record's difference | Kit's difference |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    set lines [section "Magic's rules" "Magic's rules set the extracted C. Each rule of the extraction of record and of the kit's technology beside the value it stands for, from the ITF or from the 2-D solution of this run. Only the sidewall rules differ between the two." "Layer | Rule | Record | Kit's | Reference | Source | Record's difference | Kit's difference"]
     foreach rule $rules {
         set unit [dict get $rule unit]
         lappend lines [format "| %s | %s | %.2f %s | %.2f %s | %.2f %s | %s | %+.0f %% | %+.0f %% |" [dict get $rule layer] [dict get $rule rule] \
@@ -425,11 +403,7 @@ proc ::broscil::closed_form_magic_rules {rules} {
 
 # Show the grid proofs
 proc ::broscil::closed_form_grid {proofs} {
-    set lines {}
-    lappend lines "## Grid of the 2-D solution" ""
-    lappend lines "One section of each kind was solved again on a grid with every interval halved; a move of 1 % or more stops the run. The figures above are the first grid's: with a second-order method its own error is about 4/3 of the move." ""
-    lappend lines "| Section | C per length (fF/um) | halved | move |"
-    lappend lines "|---|---|---|---|"
+    set lines [section "Grid of the 2-D solution" "One section of each kind was solved again on a grid with every interval halved; a move of 1 % or more stops the run. The figures above are the first grid's: with a second-order method its own error is about 4/3 of the move." "Section | C per length (fF/um) | halved | move"]
     foreach proof $proofs {
         lappend lines [format "| %s | %.5f | %.5f | %+.3f %% |" [closed::describe [dict get $proof key]] [dict get $proof coarse] [dict get $proof fine] [dict get $proof move]]
     }

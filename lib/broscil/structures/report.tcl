@@ -83,9 +83,7 @@ proc ::broscil::write_structure_report {args} {
             [expr {[dict get $figures resistance] / $driver}] $check]
     }
     lappend lines ""
-    lappend lines "## Sizing and rank" ""
-    lappend lines "| Figure | Value | Bound |"
-    lappend lines "|---|---|---|"
+    lappend lines {*}[section "Sizing and rank" "" "Figure | Value | Bound"]
     lappend lines "| lowest R/Rd of a line, comb or serpentine | [format %.4f $low] | at least 0.02, at most 0.05 so the set spans the range |"
     lappend lines "| highest R/Rd | [format %.4f $high] | at most 1, at least 0.5 |"
     set largest [tcl::mathfunc::max {*}[lmap {name figures} $results {dict get $figures capacitance}]]
@@ -103,9 +101,7 @@ proc ::broscil::write_structure_report {args} {
     lappend lines "Plates sit below the resistance range on purpose: they are the capacitance references, and their resistance (leads, straps and spreading) is never used. Every pin is on Metal1, as a cell's pin is: the $stacked structures on Metal2 and Metal3 end at each pin in a via stack, a 2 by 2 array of Via1 (and of Via2 on Metal3) in 0.7 um pads, whose resistance is in R. The kit's ITF has no temperature coefficient, so these resistances hold at every corner."
     lappend lines ""
     lappend lines "OpenSTA reads each SPEF with the committed Liberty of typ_1p20V_25C, whose index ranges come from these structures (reports/library-typ_1p20V_25C.md); tests/library/ranges.test checks that every wire and input a ring stage drives, and every far-end slew, lies inside the tables of its cell at each corner."
-    write_text [lindex $positional 0] [join $lines \n]\n
-    say "write_structure_report: [lindex $positional 0]"
-    return [lindex $positional 0]
+    return [write_lines write_structure_report [lindex $positional 0] $lines]
 }
 
 # Return Magic's version
