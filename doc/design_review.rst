@@ -818,8 +818,8 @@ the whole test suite. Run means the reader ran it.
    * - GR-1
      - The structure report's text names tests/library/ranges.test where the committed reports/structures.md still says tests/ranges.test, so a main job with every job reused rewrites a line of reports/ that is not a run stamp (read).
      - medium
-     - The report names the test's new path; the main job's outputs are committed with that line, and the commit and the closing note name it as the one changed line that is not a stamp.
-     - The main job with every job reused: its diff of reports/ and liberty/.
+     - The report names the test's new path. The main job at 8c62062, every characterisation, reduction and ring job reused, wrote liberty/ byte for byte and reports/ but for the run stamps, the run counts and that line; its reports/structures.md is committed, and the other reports keep the run at 73e95c9 that made their figures.
+     - The main job at 8c62062: its diff of reports/ and liberty/.
    * - GR-2
      - sources-1.2 passed without loading the copy: with TCLLIBPATH naming the project's lib/, the loader's ``lappend auto_path`` lost to it, every file of the copy was never sourced, and the loose pattern still matched (run).
      - medium

@@ -540,8 +540,8 @@ unannotated driver fails the run.
        with load over the last load interval at the first slew, over ln 2,
        averaged over both output edges.
 
-The structure flow's steps took, on 8 cores in the run that wrote
-reports/structures.md (each tool on one core but the DRC deck):
+The structure flow's steps took, on 8 cores in the main job at 73e95c9 (each
+tool on one core but the DRC deck):
 
 .. list-table::
    :header-rows: 1

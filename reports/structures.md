@@ -1,6 +1,6 @@
 # Shuttle structures
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores; drawing, DRC and extraction took 1.2 minutes. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 8c62062 on 2026-12-21 on 8 cores; drawing, DRC and extraction took 0.8 minutes. Every figure below comes from that run.
 
 | Step | Tool | Result |
 |---|---|---|
@@ -58,4 +58,4 @@ Density (and the slit density that the kit's density deck checks) is a chip rule
 
 Plates sit below the resistance range on purpose: they are the capacitance references, and their resistance (leads, straps and spreading) is never used. Every pin is on Metal1, as a cell's pin is: the 18 structures on Metal2 and Metal3 end at each pin in a via stack, a 2 by 2 array of Via1 (and of Via2 on Metal3) in 0.7 um pads, whose resistance is in R. The kit's ITF has no temperature coefficient, so these resistances hold at every corner.
 
-OpenSTA reads each SPEF with the committed Liberty of typ_1p20V_25C, whose index ranges come from these structures (reports/library-typ_1p20V_25C.md); tests/ranges.test checks that every wire and input a ring stage drives, and every far-end slew, lies inside the tables of its cell at each corner.
+OpenSTA reads each SPEF with the committed Liberty of typ_1p20V_25C, whose index ranges come from these structures (reports/library-typ_1p20V_25C.md); tests/library/ranges.test checks that every wire and input a ring stage drives, and every far-end slew, lies inside the tables of its cell at each corner.
