@@ -1500,8 +1500,8 @@ signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
 a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-fe4542c with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
-took 24.2 minutes: 820 tests passed and signoff ended SIGNOFF PASS, both
+154688a with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
+took 25.8 minutes: 836 tests passed and signoff ended SIGNOFF PASS, both
 planted faults caught, and the seven sample rings matched the committed
 figures within 0.1 %. Run times on this machine vary by a minute or more from
 run to run; the first runs of 2026-12-20, on a busier machine, took 25.9 to
@@ -1513,7 +1513,6 @@ sidewall rules raised structure 10's wire C to 496.5 fF), refined every grid
 again, made 20,601 characterisation runs (6,259 at typ_1p20V_25C, 7,706 at
 slow_1p08V_125C and 6,636 at fast_1p32V_m40C), ran the structures and the
 reduction, and ran 1,518 ring runs, in 97.2 minutes; its ring phase took 56.1
-minutes. A main job that finds every job finished takes about 24 minutes
-(measured at 142b008), most of it the structure flow, run twice, and
-``signoff run``, plus about 6 minutes for the ring flow's estimates and
-report (measured at 96910b1).
+minutes. A main job that finds every job finished took 22.5 minutes at 8c62062,
+the ring flow's 5.0 minutes of estimates and report included; most of the
+rest is the structure flow, run twice, and ``signoff run``.
