@@ -3,22 +3,15 @@
 # tclsh tests/all.tcl ?PATTERN?   runs every .test file under tests/ (or those whose name,
 #                                 path or folder matches), each in its own tclsh
 
+package require fileutil
+
 set folder [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
-
-# Find the test files in every folder
-proc test_files {folder} {
-    set files [glob -nocomplain -types f -directory $folder *.test]
-    foreach child [glob -nocomplain -types d -directory $folder *] {
-        lappend files {*}[test_files $child]
-    }
-    return $files
-}
 
 # Pick those whose name, path or any folder matches
 # A path is relative to tests/ and has no .test, so structures/structures picks one file.
 set files {}
-foreach file [lsort [test_files $folder]] {
+foreach file [lsort [fileutil::findByPattern $folder -glob *.test]] {
     set path [file rootname [string range $file [string length $folder]+1 end]]
     set words [concat [list $path] [file split $path]]
     if {[lsearch -glob $words $pattern] < 0} {

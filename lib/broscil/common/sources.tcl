@@ -1,19 +1,13 @@
 # Package files: every file sourced once
 
+package require fileutil
+
 # List the package's files
 # Every .tcl file under the folder at any depth but pkgIndex.tcl, which package require
 # reads before the package loads.
 proc ::broscil::package_files {folder} {
-    set files {}
-    foreach path [glob -nocomplain -types f -directory $folder *.tcl] {
-        if {[file tail $path] ne "pkgIndex.tcl"} {
-            lappend files [file normalize $path]
-        }
-    }
-    foreach child [glob -nocomplain -types d -directory $folder *] {
-        lappend files {*}[package_files $child]
-    }
-    return [lsort $files]
+    set files [fileutil::findByPattern [file normalize $folder] -glob *.tcl]
+    return [lsort [lmap path $files {expr {[file tail $path] eq "pkgIndex.tcl" ? [continue] : $path}}]]
 }
 
 # Check that loading sourced every package file exactly once

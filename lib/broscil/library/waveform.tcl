@@ -398,18 +398,17 @@ proc ::broscil::write_waveform_report {args} {
     set split [reference_split [dict get $options -reference] $corner]
 
     # Write the title and the driver waveform's use
-    set lines {}
-    lappend lines "# Driver waveform at $corner" ""
-    lappend lines "This report was written by the main job, `[dict get $options -command]`, run [run_stamp]. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run." ""
-    lappend lines "Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform [dict get $shape name], scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml." ""
+    set head [list "# Driver waveform at $corner" "" \
+        "This report was written by the main job, `[dict get $options -command]`, run [run_stamp]. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run." "" \
+        "Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform [dict get $shape name], scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml." ""]
 
     # Write each section
-    lappend lines {*}[waveform_report_edges $shape]
-    lappend lines {*}[waveform_report_shape $shape]
-    lappend lines {*}[waveform_report_capacitance $corner]
-    lappend lines {*}[waveform_report_chains $corner [dict get $options -chains]]
-    lappend lines {*}[waveform_report_medians $corner $figure $before $signoff $split]
-    return [write_lines write_waveform_report [lindex $positional 0] $lines]
+    return [write_lines write_waveform_report [lindex $positional 0] $head \
+        [waveform_report_edges $shape] \
+        [waveform_report_shape $shape] \
+        [waveform_report_capacitance $corner] \
+        [waveform_report_chains $corner [dict get $options -chains]] \
+        [waveform_report_medians $corner $figure $before $signoff $split]]
 }
 
 # Tabulate the measured edges
@@ -430,9 +429,8 @@ proc ::broscil::waveform_report_shape {shape} {
     set shares $waveform::shares
     set percent {value {format %.0f [expr {100.0 * $value}]}}
     set edges [dict get $shape scatter]
-    set lines {}
     set centre [waveform::time_at $shape 0.5]
-    lappend lines {*}[section "Chosen shape" "The median of the measured edges at each share; the ends at 0 and 100 % continue the first and last measured segments by a quarter of their length, since a gate's edge only nears its rails. The lowest and highest columns are the measured edges' times moved to the shape's time axis at their 50 % point, in units of the 20 to 80 % time." "Share of swing | Time | Lowest measured | Highest measured | Rising edges' median | Falling edges' median"]
+    set lines [section "Chosen shape" "The median of the measured edges at each share; the ends at 0 and 100 % continue the first and last measured segments by a quarter of their length, since a gate's edge only nears its rails. The lowest and highest columns are the measured edges' times moved to the shape's time axis at their 50 % point, in units of the 20 to 80 % time." "Share of swing | Time | Lowest measured | Highest measured | Rising edges' median | Falling edges' median"]
     foreach share [dict get $shape shares] time [dict get $shape times] {
         set position [lsearch -exact $shares $share]
         if {$position < 0} {
@@ -462,9 +460,8 @@ proc ::broscil::waveform_report_shape {shape} {
 
 # Tabulate the pin capacitance
 proc ::broscil::waveform_report_capacitance {corner} {
-    set lines {}
     set data [library_data $corner]
-    lappend lines {*}[section "Pin capacitance" "Each edge's charge between the 20 and 80 % points of the input, over that part of the swing, at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps and [format %g [expr {1e3 * [get_var capacitance_load]}]] fF; the largest over the side states. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the input's tail settles; it is reported here, not written. The chains below ran with the written values." "Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF)"]
+    set lines [section "Pin capacitance" "Each edge's charge between the 20 and 80 % points of the input, over that part of the swing, at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps and [format %g [expr {1e3 * [get_var capacitance_load]}]] fF; the largest over the side states. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the input's tail settles; it is reported here, not written. The chains below ran with the written values." "Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF)"]
     dict for {cell_name cell} [dict get $data cells] {
         dict for {pin values} [dict get $cell pins] {
             lappend lines "| $cell_name | $pin | [join [lmap key {rise fall swing_rise swing_fall} {format %.3f [expr {1e3 * [dict get $values $key]}]}] { | }] |"
