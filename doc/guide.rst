@@ -56,7 +56,8 @@ Design
        liberty/ by the main job
    * - Chain test
      - ``time_chain``, ``judge_chain``
-     - tests/cases/chain.v, tests/cases/chain.sp, a Liberty
+     - tests/cases/chain.v and chain.sp, or fanout_chain.v and
+       fanout_chain.sp; a Liberty
      - build/chain/CORNER/
    * - Report
      - ``run_signoff``, ``write_report``
@@ -1362,11 +1363,17 @@ common/, cells/, library/, structures/, reduction/ and rings/.
      - eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 at 5, 40 and
        150 fF a stage, a 60 ps driver-waveform input, both edges, timed in
        OpenSTA on the committed Liberty and in ngspice with the step halved
-       once; fails when a path is off by more than 10 % and prints every
-       stage's error against 5 % or 2 ps; the path bound just past 10 %, the
-       worst stage in both orders, garbled Verilog, decks and OpenSTA logs;
-       a Liberty whose slew threshold, slew derate or voltage is not the
-       characteriser's
+       once; five sg13g2_inv_1 with three sg13g2_nand2_2 fanout loads on each
+       output, 2 fF on each inner net and 5 fF on out, the NAND outputs at
+       5 fF and open, a 50 ps input, at each of the three corners on its
+       committed Liberty; fails when a path is off by more than 10 % and
+       prints every stage's error against 5 % or 2 ps; the path bound just
+       past 10 %, the worst stage in both orders, garbled Verilog, decks and
+       OpenSTA logs, fanout loads off the chain or driving an instance,
+       per-net loads in OpenSTA's script and the deck, -load and -loads
+       together or neither, a load on a net off the chain, a load just below
+       zero or garbled; a fanout output off its rail; a Liberty whose slew
+       threshold, slew derate or voltage is not the characteriser's
    * - library/yosys.test
      - a four-bit adder mapped with ``abc -liberty`` to each committed and
        built Liberty, with no warning and only its cells; a library of two

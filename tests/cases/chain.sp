@@ -1,4 +1,4 @@
-* Chain test: eight stages of sg13g2_inv_1 and sg13g2_nand2_2 in turn, @LOAD@ F a stage
+* Chain test: eight stages of sg13g2_inv_1 and sg13g2_nand2_2 in turn, @LABEL@
 
 * ---- models
 .lib cornerMOSlv.lib mos_@PROCESS@
@@ -7,8 +7,9 @@
 * ---- cell netlists, from signoff extract
 @NETLISTS@
 
-* ---- parameters
-.param vdd=@VDD@ load=@LOAD@
+* ---- parameters: the supply and each net's load, load_NET
+.param vdd=@VDD@
+@LOADS@
 
 * ---- supplies and input
 * The input rises at @START_1@ s and falls at @START_2@ s in the driver waveform
@@ -28,14 +29,14 @@ xu7 n7 n6 VDD VSS sg13g2_inv_1
 xu8 out n7 VDD VDD VSS sg13g2_nand2_2
 
 * ---- stage loads
-cload_n1 n1 0 {load}
-cload_n2 n2 0 {load}
-cload_n3 n3 0 {load}
-cload_n4 n4 0 {load}
-cload_n5 n5 0 {load}
-cload_n6 n6 0 {load}
-cload_n7 n7 0 {load}
-cload_out out 0 {load}
+cload_n1 n1 0 {load_n1}
+cload_n2 n2 0 {load_n2}
+cload_n3 n3 0 {load_n3}
+cload_n4 n4 0 {load_n4}
+cload_n5 n5 0 {load_n5}
+cload_n6 n6 0 {load_n6}
+cload_n7 n7 0 {load_n7}
+cload_out out 0 {load_out}
 
 * ---- analysis
 .tran @STEP@ @TSTOP@ 0 @STEP@

@@ -19,9 +19,11 @@ namespace eval ::broscil::chain {
 
 # Read the chain's Verilog
 # One flat module of single-bit ports and wires, and instances with named pins; a side
-# pin may be tied to 1'b0 or 1'b1. Returns the design, its input and output ports, and
-# the stages in order from the input, each with its instance, cell, input pin and net,
-# output pin and net, tied pins and the sense of its arc.
+# pin may be tied to 1'b0 or 1'b1. An instance whose output is not the module's and
+# drives no other instance is a fanout load: it hangs off the chain, and its one moving
+# input must be a net of the chain. Returns the design, its input and output ports, the
+# stages in order from the input and the fanout loads, each with its instance, cell,
+# input pin and net, output pin and net, tied pins and the sense of its arc.
 proc ::broscil::chain::read_verilog {path} {
     set text [::broscil::read_text $path]
     regsub -all {//[^\n]*} $text {} text
@@ -64,28 +66,52 @@ proc ::broscil::chain::read_verilog {path} {
     if {$design eq "" || [llength $inputs] != 1 || [llength $outputs] != 1} {
         ::broscil::fail "chain Verilog $path: give one module with one input and one output, not [llength $inputs] and [llength $outputs]" CHAIN
     }
-
-    # Follow the chain from the input
     set input [lindex $inputs 0]
     set output [lindex $outputs 0]
+
+    # Split the fanout loads from the stages
+    # An instance that drives a fanout load stays a candidate stage, so the walk below
+    # fails on it: it takes a net beside a stage, or lies off the chain.
+    set taken [lmap instance $instances {dict get $instance from}]
+    set fanouts {}
+    set candidates {}
+    foreach instance $instances {
+        if {[dict get $instance to] ne $output && [dict get $instance to] ni $taken} {
+            lappend fanouts $instance
+        } else {
+            lappend candidates $instance
+        }
+    }
+
+    # Follow the chain from the input
     set net $input
+    set nets [list $input]
     set stages {}
     while {$net ne $output} {
-        set next [lsearch -all -inline -index 1 -exact [lmap stage $instances {list $stage [dict get $stage from]}] $net]
+        set next [lsearch -all -inline -index 1 -exact [lmap stage $candidates {list $stage [dict get $stage from]}] $net]
         if {[llength $next] != 1} {
-            ::broscil::fail "chain Verilog $path: [llength $next] instances take net $net, not one" CHAIN
+            set names [lmap taker $next {dict get [lindex $taker 0] instance}]
+            ::broscil::fail "chain Verilog $path: [llength $next] instances take net $net, not one[expr {[llength $names] ? " ([join $names {, }])" : ""}]" CHAIN
         }
         set stage [lindex $next 0 0]
-        if {[llength $stages] == [llength $instances]} {
+        if {[llength $stages] == [llength $candidates]} {
             ::broscil::fail "chain Verilog $path: the chain loops back at $net" CHAIN
         }
         lappend stages $stage
         set net [dict get $stage to]
+        lappend nets $net
     }
-    if {[llength $stages] != [llength $instances]} {
-        ::broscil::fail "chain Verilog $path: [expr {[llength $instances] - [llength $stages]}] instances lie off the chain from $input to $output" CHAIN
+    if {[llength $stages] != [llength $candidates]} {
+        ::broscil::fail "chain Verilog $path: [expr {[llength $candidates] - [llength $stages]}] instances lie off the chain from $input to $output" CHAIN
     }
-    return [dict create design $design input $input output $output stages $stages]
+
+    # Hang each fanout load on a net of the chain
+    foreach fanout $fanouts {
+        if {[dict get $fanout from] ni $nets} {
+            ::broscil::fail "chain Verilog $path: fanout load [dict get $fanout instance] takes [dict get $fanout from], not a net of the chain" CHAIN
+        }
+    }
+    return [dict create design $design input $input output $output stages $stages fanouts $fanouts]
 }
 
 # Read one stage's pins
@@ -141,14 +167,25 @@ proc ::broscil::chain::stage_of {path cell_name instance pins} {
         output $output to [dict get $pins $output] ties $ties sense $sense]
 }
 
-# Check the deck's stages and loads against the Verilog
-# The template, before it is filled, must hold each stage as one instance line with its
-# ports in the netlist's order and a load capacitor on each stage's output, and no other
-# instance.
-proc ::broscil::chain::check_deck {path stages} {
+# Check the deck's instances and loads against the Verilog and the loads
+# The template, before it is filled, must hold each stage and fanout load as one instance
+# line with its ports in the netlist's order, and a load line cload_NET NET 0 {load_NET}
+# for each net in the loads; any other instance or capacitor line fails.
+proc ::broscil::chain::check_deck {path chain loads} {
     set lines [lmap line [split [::broscil::read_text $path] \n] {string trim $line}]
     set instances [lsearch -all -inline -regexp $lines {^[xX]}]
-    foreach stage $stages {
+    set capacitors [lsearch -all -inline -regexp $lines {^[cC]}]
+
+    # Find each instance's line
+    set expected {}
+    set members {}
+    foreach stage [dict get $chain stages] {
+        lappend members stage $stage
+    }
+    foreach fanout [dict get $chain fanouts] {
+        lappend members fanout $fanout
+    }
+    foreach {kind stage} $members {
         set nodes [dict create [dict get $stage input] [dict get $stage from] [dict get $stage output] [dict get $stage to] VDD VDD VSS VSS]
         foreach {pin value} [dict get $stage ties] {
             dict set nodes $pin [expr {$value ? "VDD" : "VSS"}]
@@ -161,15 +198,34 @@ proc ::broscil::chain::check_deck {path stages} {
         }]
         set line "x[dict get $stage instance] [join $words] [dict get $stage cell]"
         if {$line ni $instances} {
-            ::broscil::fail "chain deck $path lacks the stage line '$line'" CHAIN
+            ::broscil::fail "chain deck $path lacks the $kind line '$line'" CHAIN
         }
-        set load "cload_[dict get $stage to] [dict get $stage to] 0 {load}"
-        if {$load ni $lines} {
+        lappend expected $line
+    }
+
+    # Find each net's load line
+    set wanted {}
+    foreach net [dict keys $loads] {
+        set load "cload_$net $net 0 {load_$net}"
+        if {$load ni $capacitors} {
             ::broscil::fail "chain deck $path lacks the load line '$load'" CHAIN
         }
+        lappend wanted $load
     }
-    if {[llength $instances] != [llength $stages]} {
-        ::broscil::fail "chain deck $path has [llength $instances] instance lines for [llength $stages] stages" CHAIN
+
+    # Refuse any other instance or capacitor, and any line given twice
+    foreach line $instances {
+        if {$line ni $expected} {
+            ::broscil::fail "chain deck $path has the instance line '$line', which is no instance of the Verilog" CHAIN
+        }
+    }
+    foreach line $capacitors {
+        if {$line ni $wanted} {
+            ::broscil::fail "chain deck $path has the capacitor line '$line', which is no load given" CHAIN
+        }
+    }
+    if {[llength $instances] != [llength $expected] || [llength $capacitors] != [llength $wanted]} {
+        ::broscil::fail "chain deck $path has [llength $instances] instance and [llength $capacitors] capacitor lines for [llength $expected] instances and [llength $wanted] loads" CHAIN
     }
 }
 
@@ -184,6 +240,24 @@ proc ::broscil::chain::directions {chain edge} {
         lappend directions $edge
     }
     return $directions
+}
+
+# Map every net to its direction on one edge of the input
+# The input's net, each stage's output and each fanout load's output.
+proc ::broscil::chain::net_directions {chain edge} {
+    set nets [concat [dict get $chain input] [lmap stage [dict get $chain stages] {dict get $stage to}]]
+    set found [dict create]
+    foreach net $nets direction [directions $chain $edge] {
+        dict set found $net $direction
+    }
+    foreach fanout [dict get $chain fanouts] {
+        set direction [dict get $found [dict get $fanout from]]
+        if {[dict get $fanout sense] eq "negative"} {
+            set direction [expr {$direction eq "rise" ? "fall" : "rise"}]
+        }
+        dict set found [dict get $fanout to] $direction
+    }
+    return $found
 }
 
 # Read the Liberty's thresholds
@@ -209,42 +283,49 @@ proc ::broscil::chain::levels {library path corner} {
     return $levels
 }
 
+# Write the OpenSTA script
+# Each net in the loads takes its load as wire capacitance and the input port the slew;
+# one unconstrained path is reported from each edge of the input, after a marker line.
+proc ::broscil::chain::sta_script {liberty verilog chain loads label slew} {
+    set lines [list "# OpenSTA timing of [dict get $chain design] at $label and $slew ns" \
+        "read_liberty [list $liberty]" "read_verilog [list $verilog]" "link_design [dict get $chain design]"]
+    dict for {net load} $loads {
+        lappend lines "set_load [::broscil::number $load] \[get_nets [list $net]\]"
+    }
+    lappend lines "set_input_transition [::broscil::number $slew] \[get_ports [dict get $chain input]\]"
+    foreach edge {rise fall} {
+        lappend lines "puts {broscil: path $edge}" \
+            "report_checks -${edge}_from \[get_ports [dict get $chain input]\] -to \[get_ports [dict get $chain output]\] -unconstrained -fields {slew cap input_pins} -digits 6"
+    }
+    return [join $lines \n]\n
+}
+
 # Time the chain in OpenSTA
-# Every stage's output net takes the load as wire capacitance and the input port the
-# slew; one unconstrained path is reported from each edge of the input, after a marker
-# line. Returns the report as read_sta reads it.
-proc ::broscil::chain::run_sta {liberty verilog chain load slew folder} {
+# Returns the report as read_sta reads it.
+proc ::broscil::chain::run_sta {liberty verilog chain loads label slew folder} {
     if {[auto_execok sta] eq ""} {
         ::broscil::fail "time_chain: sta (OpenSTA) is not on PATH" CHAIN
     }
     file mkdir $folder
     set script [file join $folder chain.tcl]
     set log [file join $folder chain.log]
-    set nets [lmap stage [dict get $chain stages] {dict get $stage to}]
-    set lines [list "# OpenSTA timing of [dict get $chain design] at $load pF a stage and $slew ns" \
-        "read_liberty [list $liberty]" "read_verilog [list $verilog]" "link_design [dict get $chain design]" \
-        "set_load [::broscil::number $load] \[get_nets [list $nets]\]" \
-        "set_input_transition [::broscil::number $slew] \[get_ports [dict get $chain input]\]"]
-    foreach edge {rise fall} {
-        lappend lines "puts {broscil: path $edge}" \
-            "report_checks -${edge}_from \[get_ports [dict get $chain input]\] -to \[get_ports [dict get $chain output]\] -unconstrained -fields {slew cap input_pins} -digits 6"
-    }
-    ::broscil::write_text $script [join $lines \n]\n
+    ::broscil::write_text $script [sta_script $liberty $verilog $chain $loads $label $slew]
 
     # Run OpenSTA
-    ::broscil::say "time_chain: sta at [::broscil::number $load] pF, log $log"
+    ::broscil::say "time_chain: sta at $label, log $log"
     set status [catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} message]
     if {$status} {
         ::broscil::fail "time_chain: sta failed ($message); see $log" CHAIN
     }
-    return [read_sta [::broscil::read_text $log] $log $chain $load $slew]
+    return [read_sta [::broscil::read_text $log] $log $chain $loads $slew]
 }
 
 # Read OpenSTA's two paths
 # Every line must be a marker or a line that report_checks writes for an unconstrained
-# path; any other line, and any warning or error, fails. Returns, for each edge of the
+# path; any other line, and any warning or error, fails. Each stage's output must carry
+# at least its net's load, none when the net has no load. Returns, for each edge of the
 # input, each stage's delay and slew in ns and load in pF, and the path's arrival.
-proc ::broscil::chain::read_sta {text log chain load slew} {
+proc ::broscil::chain::read_sta {text log chain loads slew} {
     set flagged [lsearch -all -inline -regexp [split $text \n] {(?i)warning|error}]
     if {[llength $flagged]} {
         ::broscil::fail "time_chain: $log has [llength $flagged] warning or error lines, the first: [lindex $flagged 0]" CHAIN
@@ -312,6 +393,7 @@ proc ::broscil::chain::read_sta {text log chain load slew} {
             set instance [dict get $stage instance]
             set pin_in [row $log $edge $rows $instance/[dict get $stage input] [dict get $stage cell] $direction]
             set pin_out [row $log $edge $rows $instance/[dict get $stage output] [dict get $stage cell] $next]
+            set load [expr {[dict exists $loads [dict get $stage to]] ? [dict get $loads [dict get $stage to]] : 0}]
             if {![::broscil::is_number [dict get $pin_out cap]] || [dict get $pin_out cap] < $load} {
                 ::broscil::fail "time_chain: $log loads $instance/[dict get $stage output] with '[dict get $pin_out cap]' pF, not at least $load" CHAIN
             }
@@ -351,16 +433,16 @@ proc ::broscil::chain::row {log edge rows name cell direction} {
 }
 
 # Build the chain deck
-# Times in ns, load in pF; the window gives both edges' starts and the stop. Returns the
-# deck and its measure names.
-proc ::broscil::chain::deck {template chain corner shape slew load step window levels} {
+# Times in ns, loads in pF, one parameter load_NET a net; the label titles the deck. The
+# window gives both edges' starts and the stop. Returns the deck and its measure names.
+proc ::broscil::chain::deck {template chain corner shape slew loads label step window levels} {
     lassign $window start_1 start_2 stop
     set vdd [dict get $corner voltage]
     set nets [concat [dict get $chain input] [lmap stage [dict get $chain stages] {dict get $stage to}]]
 
     # Collect the cells' netlists
     set netlists {}
-    foreach stage [dict get $chain stages] {
+    foreach stage [concat [dict get $chain stages] [dict get $chain fanouts]] {
         set text [dict get [::broscil::cell [dict get $stage cell]] netlist_text]
         if {$text ni $netlists} {
             lappend netlists $text
@@ -369,9 +451,10 @@ proc ::broscil::chain::deck {template chain corner shape slew load step window l
 
     # Measure every stage, net and the path on both edges
     # Each delay and slew is one measure between two crossings, so ngspice prints the
-    # interval itself to six digits rather than two times past the first edge. Each net
-    # is also read before the next edge, or one step before the stop, since ngspice refuses
-    # a find at the stop itself when the last step ends short of it.
+    # interval itself to six digits rather than two times past the first edge. Each net,
+    # the fanout loads' outputs too, is also read before the next edge, or one step before
+    # the stop, since ngspice refuses a find at the stop itself when the last step ends
+    # short of it.
     set lines {}
     set names {}
     foreach edge {rise fall} from [list $start_1 $start_2] settle [list $start_2 [expr {$stop - $step}]] {
@@ -390,12 +473,18 @@ proc ::broscil::chain::deck {template chain corner shape slew load step window l
             lappend lines ".meas tran settled_${edge}_$net find v($net) at=[::broscil::decks::seconds $settle]"
             lappend names ${edge}_slew_$net settled_${edge}_$net
         }
+        foreach fanout [dict get $chain fanouts] {
+            set net [dict get $fanout to]
+            lappend lines ".meas tran settled_${edge}_$net find v($net) at=[::broscil::decks::seconds $settle]"
+            lappend names settled_${edge}_$net
+        }
         lappend lines [format ".meas tran %s_path trig v(%s) val=%s %s %s=1 targ v(%s) val=%s %s %s=1" \
             $edge [dict get $chain input] [level $levels $edge input $vdd] $td $edge \
             [dict get $chain output] [level $levels [lindex $directions end] threshold $vdd] $td [lindex $directions end]]
         lappend names ${edge}_path
     }
-    set mapping [dict create LOAD [format %.6e [expr {$load * 1e-12}]] PROCESS [dict get $corner process] \
+    set parameters [lmap {net load} $loads {format ".param load_%s=%.6e" $net [expr {$load * 1e-12}]}]
+    set mapping [dict create LABEL $label LOADS [join $parameters \n] PROCESS [dict get $corner process] \
         TEMPERATURE [dict get $corner temperature] NETLISTS [join $netlists \n] VDD $vdd \
         START_1 [::broscil::decks::seconds $start_1] START_2 [::broscil::decks::seconds $start_2] \
         WAVEFORM [dict get $shape name] SLEW [::broscil::decks::seconds $slew] \
@@ -411,17 +500,16 @@ proc ::broscil::chain::level {levels direction key vdd} {
 
 # Turn one run's measures into stage figures
 # Returns, for each edge of the input, the input's slew, each stage's delay and output
-# slew and the path's delay, in ns. A net off its rail before the next edge, or an input
-# slew off the one asked for, fails.
+# slew and the path's delay, in ns. A net off its rail before the next edge, a fanout
+# load's output too, or an input slew off the one asked for, fails.
 proc ::broscil::chain::spice_figures {values chain vdd slew where} {
     variable settled_share
     variable slew_share
-    set nets [concat [dict get $chain input] [lmap stage [dict get $chain stages] {dict get $stage to}]]
     set result [dict create]
     foreach edge {rise fall} {
 
         # Check every net's rail
-        foreach net $nets direction [directions $chain $edge] {
+        dict for {net direction} [net_directions $chain $edge] {
             set level [measured $values settled_${edge}_$net $where]
             set rail [expr {$direction eq "rise" ? $vdd : 0.0}]
             if {abs($level - $rail) > $settled_share * $vdd} {
@@ -454,23 +542,74 @@ proc ::broscil::chain::measured {values name where} {
     return [dict get $values $name]
 }
 
+# Read the chain's loads
+# -load puts one load on every stage's output; -loads gives net and load pairs, each net
+# the output of a stage or a fanout load, each load in pF and zero for an open net.
+# Exactly one of the two. Returns the loads, net by net, which both tools take.
+proc ::broscil::chain::loads {chain options} {
+    set given [lmap key {-load -loads} {expr {[dict exists $options $key] ? $key : [continue]}}]
+    if {[llength $given] != 1} {
+        ::broscil::fail "time_chain: give one of -load and -loads, not [expr {[llength $given] ? [join $given { and }] : "neither"}]" CHAIN
+    }
+
+    # Spread one load over the stages
+    if {$given eq "-load"} {
+        set load [::broscil::check_positive time_chain -load [dict get $options -load]]
+        set loads [dict create]
+        foreach stage [dict get $chain stages] {
+            dict set loads [dict get $stage to] $load
+        }
+        return $loads
+    }
+
+    # Check each net's load
+    set loads [dict get $options -loads]
+    if {[catch {llength $loads} count] || $count == 0 || $count % 2 || [dict size $loads] != $count / 2} {
+        ::broscil::fail "time_chain: -loads must be net and load pairs, each net once, not '$loads'" CHAIN
+    }
+    set nets [lmap stage [concat [dict get $chain stages] [dict get $chain fanouts]] {dict get $stage to}]
+    dict for {net load} $loads {
+        if {$net ni $nets} {
+            ::broscil::fail "time_chain: -loads gives a load to $net, which no stage or fanout load drives" CHAIN
+        }
+        if {![::broscil::is_number $load] || $load < 0} {
+            ::broscil::fail "time_chain: -loads gives $net '$load' pF, not a number of at least 0" CHAIN
+        }
+    }
+    return $loads
+}
+
+# Name the loads for messages
+# The -label given; else "0.04 pF" for -load 0.04, or the range of the loads and their count.
+proc ::broscil::chain::label {options loads} {
+    if {[dict exists $options -label]} {
+        return [dict get $options -label]
+    }
+    if {[dict exists $options -load]} {
+        return "[::broscil::number [dict get $options -load]] pF"
+    }
+    set values [dict values $loads]
+    return "loads of [::broscil::number [tcl::mathfunc::min {*}$values]] to [::broscil::number [tcl::mathfunc::max {*}$values]] pF on [llength $values] nets"
+}
+
 # Time a chain in ngspice and OpenSTA
-# Each stage's output takes the load in pF and the input the slew in ns, in the driver
-# waveform in ngspice. One transient holds a rising and then a falling input edge; it
-# runs at the step and at half of it, and halving must move every stage delay by less
-# than a tenth of its stage bound. Returns the inputs, the step, the halving figure (the
-# largest change of a stage delay, and the stage nearest its bound) and, for each edge of
-# the input, each stage's cell, edges and figures from both tools, with the path totals.
-# Options -verilog and -deck name the chain, tests/cases/chain.v and chain.sp unless
-# given; -workers is 2, one for each step.
+# Each net takes its load in pF and the input the slew in ns, in the driver waveform in
+# ngspice. One transient holds a rising and then a falling input edge; it runs at the
+# step and at half of it, and halving must move every stage delay by less than a tenth
+# of its stage bound. Returns the inputs, the step, the halving figure (the largest
+# change of a stage delay, and the stage nearest its bound) and, for each edge of the
+# input, each stage's cell, edges and figures from both tools, with the path totals.
+# Give -load for one load on every stage's output or -loads for net and load pairs;
+# -label names the loads in messages, "0.04 pF" for -load 0.04 unless given. Options
+# -verilog and -deck name the chain, tests/cases/chain.v and chain.sp unless given;
+# -workers is 2, one for each step.
 proc ::broscil::time_chain {args} {
     variable root
-    lassign [parse_args time_chain $args {-liberty -load -slew -run -verilog -deck -workers} {}] options positional
-    require_keys time_chain $options {-liberty -load -slew -run}
+    lassign [parse_args time_chain $args {-liberty -load -loads -label -slew -run -verilog -deck -workers} {}] options positional
+    require_keys time_chain $options {-liberty -slew -run}
     if {[llength $positional]} {
         fail "time_chain: unexpected arguments '$positional'"
     }
-    set load [check_positive time_chain -load [dict get $options -load]]
     set slew [check_positive time_chain -slew [dict get $options -slew]]
     set run [file normalize [dict get $options -run]]
     set liberty [file normalize [dict get $options -liberty]]
@@ -481,13 +620,16 @@ proc ::broscil::time_chain {args} {
     set shape [driver_waveform]
     set vdd [dict get $corner voltage]
 
-    # Read the chain, the deck and the Liberty
+    # Read the chain, its loads, the deck and the Liberty
     set chain [chain::read_verilog $verilog]
-    chain::check_deck $template [dict get $chain stages]
+    set loads [chain::loads $chain $options]
+    set label [chain::label $options $loads]
+    chain::check_deck $template $chain $loads
     set levels [chain::levels [libread::read $liberty] $liberty $corner]
 
     # Time the chain in OpenSTA
-    set sta [chain::run_sta $liberty $verilog $chain $load $slew [file join $run sta [format %.6g_pF_%.6g_ns $load $slew]]]
+    set folder [file join $run sta [regsub -all {[^A-Za-z0-9.]+} "$label [number $slew] ns" _]]
+    set sta [chain::run_sta $liberty $verilog $chain $loads $label $slew $folder]
 
     # Size the window and the step
     # Each half holds the input's edge, 1.25 times OpenSTA's path and three of its largest
@@ -510,10 +652,10 @@ proc ::broscil::time_chain {args} {
     # Run ngspice at the step and at half of it
     set jobs {}
     foreach divisor {1 2} {
-        lassign [chain::deck $template $chain $corner $shape $slew $load [expr {$step / $divisor}] $window $levels] deck names
+        lassign [chain::deck $template $chain $corner $shape $slew $loads $label [expr {$step / $divisor}] $window $levels] deck names
         lappend jobs [jobs::prepare $run $deck $names]
     }
-    set results [jobs::run $jobs -workers $workers -label "time_chain [number $load] pF"]
+    set results [jobs::run $jobs -workers $workers -label "time_chain $label"]
     set figures {}
     foreach job $jobs divisor {1 2} {
         lappend figures [chain::spice_figures [dict get $results [dict get $job key]] $chain $vdd $slew "step [number [expr {$step / $divisor}]] ns, [dict get $job folder]"]
@@ -550,10 +692,10 @@ proc ::broscil::time_chain {args} {
 
     # Refuse a step that halving moves
     if {[dict get $worst ratio] >= 1.0} {
-        fail "time_chain: at [number $load] pF, halving the step from [number $step] ns moves [dict get $worst stage]'s delay after the input's [dict get $worst edge] by [format %.4f [expr {1e3 * [dict get $worst change]}]] ps, past [format %.4f [expr {1e3 * [dict get $worst bound]}]] ps" CHAIN
+        fail "time_chain: at $label, halving the step from [number $step] ns moves [dict get $worst stage]'s delay after the input's [dict get $worst edge] by [format %.4f [expr {1e3 * [dict get $worst change]}]] ps, past [format %.4f [expr {1e3 * [dict get $worst bound]}]] ps" CHAIN
     }
     return [dict create liberty $liberty verilog $verilog deck $template waveform [dict get $shape name] \
-        load $load slew $slew step $step window $window halving [dict merge $largest [dict create worst $worst]] edges $edges]
+        loads $loads label $label slew $slew step $step window $window halving [dict merge $largest [dict create worst $worst]] edges $edges]
 }
 
 # Judge one stage
@@ -608,8 +750,8 @@ proc ::broscil::judge_chain {timing} {
         }]
         set path [chain::judge_path [dict get $figures spice_total] [dict get $figures sta_total]]
         if {![dict get $path pass]} {
-            lappend failures [format "input %s at %s pF: OpenSTA's path, %.4f ns, differs from ngspice's, %.4f ns, by %+.2f %%, past %.0f %%" \
-                $edge [number [dict get $timing load]] [dict get $path sta] [dict get $path spice] \
+            lappend failures [format "input %s at %s: OpenSTA's path, %.4f ns, differs from ngspice's, %.4f ns, by %+.2f %%, past %.0f %%" \
+                $edge [dict get $timing label] [dict get $path sta] [dict get $path spice] \
                 [expr {100.0 * [dict get $path error]}] [expr {100.0 * [dict get $path bound]}]]
         }
         lappend entries [dict create edge $edge path $path stages $stages worst [chain::worst $stages]]
