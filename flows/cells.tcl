@@ -24,9 +24,10 @@ set_var slew_lower_fall 0.2
 set_var slew_upper_fall 0.8
 
 # Set the measurement conditions
-# Pin capacitance is taken at 96.6 ps and 23.4 fF, the kit's second slew and load of inv_1.
+# Pin capacitance: the source's slew into the two stages that drive the pin, 96.6 ps (the
+# kit's second slew of inv_1), and 5 fF, about two inputs of inv_1, on every cell's output.
 set_var capacitance_slew 0.0966
-set_var capacitance_load 0.0234
+set_var capacitance_load 0.005
 set_var settle_constants 10
 set_var settle_share 0.01
 set_var step_fraction 50

@@ -29,7 +29,7 @@ set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
 source structures/shuttle.tcl
 
 # Reduce and check
-# The input slew is 96.6 ps, the kit's second slew index, at which pin capacitance is also taken.
+# The input slew is 96.6 ps, the kit's second slew index.
 set check [check_reduction -spef build/structures/spef -liberty $liberty -slew 0.0966 \
     -driver {sg13g2_inv_1 A Y} $folder]
 

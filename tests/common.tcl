@@ -25,7 +25,7 @@ proc setup_characteriser {} {
     foreach {name value} {
         delay_inp_rise 0.5 delay_inp_fall 0.5 delay_out_rise 0.5 delay_out_fall 0.5
         slew_lower_rise 0.2 slew_upper_rise 0.8 slew_lower_fall 0.2 slew_upper_fall 0.8
-        capacitance_slew 0.0966 capacitance_load 0.0234 settle_constants 10 settle_share 0.01
+        capacitance_slew 0.0966 capacitance_load 0.005 settle_constants 10 settle_share 0.01
         step_fraction 50
     } {
         ::broscil::set_var $name $value

@@ -9,8 +9,7 @@
 
 * ---- parameters
 * The related pin moves rail to rail in the driver waveform @WAVEFORM@, scaled so that its
-* lower-to-upper time is the slew; each edge lasts @EDGE_1@ s and @EDGE_2@ s. Its pin
-* charge is taken between the slew thresholds, and over the whole edge for comparison.
+* lower-to-upper time is the slew; each edge lasts @EDGE_1@ s and @EDGE_2@ s.
 .param vdd=@VDD@ slew=@SLEW@ load=@LOAD@
 
 * ---- supplies and inputs
@@ -42,8 +41,6 @@ cload @OUTPUT@ 0 {load}
 .meas tran transition_1 trig v(@OUTPUT@) val=@FROM_1_V@ @DIR_OUT_1@=1 targ v(@OUTPUT@) val=@TO_1_V@ @DIR_OUT_1@=1
 .meas tran level_1 find v(@OUTPUT@) at=@SETTLED_1@
 .meas tran supply_1 integ i(vdd) from=@T0@ to=@T1@
-.meas tran pin_1 integ i(vrelated) from=@PIN_FROM_1@ to=@PIN_TO_1@
-.meas tran swing_1 integ i(vrelated) from=@T0@ to=@END_1@
 .meas tran settled_1 find i(vdd) at=@SETTLED_1@
 .meas tran peak_1 min i(vdd) from=@T0@ to=@T1@
 
@@ -54,8 +51,6 @@ cload @OUTPUT@ 0 {load}
 .meas tran transition_2 trig v(@OUTPUT@) val=@FROM_2_V@ td=@T1@ @DIR_OUT_2@=1 targ v(@OUTPUT@) val=@TO_2_V@ td=@T1@ @DIR_OUT_2@=1
 .meas tran level_2 find v(@OUTPUT@) at=@SETTLED_2@
 .meas tran supply_2 integ i(vdd) from=@T1@ to=@TSTOP@
-.meas tran pin_2 integ i(vrelated) from=@PIN_FROM_2@ to=@PIN_TO_2@
-.meas tran swing_2 integ i(vrelated) from=@T1@ to=@END_2@
 .meas tran settled_2 find i(vdd) at=@SETTLED_2@
 .meas tran peak_2 min i(vdd) from=@T1@ to=@TSTOP@
 

@@ -16,10 +16,10 @@ array set ::broscil::char::supply [list [list sg13g2_inv_1 1] 5e-11 [list sg13g2
 # is given in A.
 proc raw {excess_1 excess_2} {
     dict create input_1 1.0e-10 output_1 1.2e-10 delay_1 2.0e-11 transition_1 2.0e-11 level_1 0.0 \
-        supply_1 [expr {-(1e-14 + 5e-11 * 1e-9)}] pin_1 -3.6e-15 swing_1 -4.8e-15 settled_1 [expr {-(5e-11 + $excess_1)}] \
+        supply_1 [expr {-(1e-14 + 5e-11 * 1e-9)}] settled_1 [expr {-(5e-11 + $excess_1)}] \
         peak_1 [expr {-(5e-11 + 1e-4)}] \
         input_2 1.1e-9 output_2 1.13e-9 delay_2 3.0e-11 transition_2 2.0e-11 level_2 1.2 \
-        supply_2 [expr {-(1.2e-14 + 4e-11 * 1e-9)}] pin_2 3.5e-15 swing_2 4.2e-15 settled_2 [expr {-(4e-11 + $excess_2)}] \
+        supply_2 [expr {-(1.2e-14 + 4e-11 * 1e-9)}] settled_2 [expr {-(4e-11 + $excess_2)}] \
         peak_2 [expr {-(4e-11 + 8e-5)}]
 }
 
@@ -68,15 +68,47 @@ test char-1.8 {both windows are doubled when neither settled} -body {
     ::broscil::char::longer $window {1 2}
 } -result {t0 0.02 first 2.0 second 2.0 step 0.001}
 
+# Build one capacitance run's measures
+# v(charge) is in pC. Between the slew thresholds the pin takes 3.6 fC rising and gives
+# back 3.5 fC falling; over the whole edges 4.8 and 4.2 fC. Change maps measures to values.
+proc capacitance_raw {{change {}}} {
+    set raw [dict create lower_1 0.0010 upper_1 0.0046 start_1 0.0002 end_1 0.0050 pin_1 1.2 level_1 0.0 \
+        upper_2 0.0048 lower_2 0.0013 start_2 0.0050 end_2 0.0008 pin_2 0.0 level_2 1.2]
+    return [dict merge $raw $change]
+}
+set settled_bound [expr {0.01 * 1.2}]
+
 test char-1.9 {pin capacitance is each edge's charge between 20 and 80 %, over 0.72 V} -body {
-    set figures [::broscil::char::figures $case $corner 0.02 0.001 $window [raw 0 0]]
-    list [format %.4g [dict get $figures capacitance_rise]] [format %.4g [dict get $figures capacitance_fall]]
+    set figures [::broscil::char::capacitance_figures $case $corner [capacitance_raw]]
+    list [format %.4g [dict get $figures rise]] [format %.4g [dict get $figures fall]]
 } -result {0.005 0.004861}
 
 test char-1.11 {the whole edge's capacitance is its charge over 1.2 V} -body {
-    set figures [::broscil::char::figures $case $corner 0.02 0.001 $window [raw 0 0]]
-    list [format %.4g [dict get $figures capacitance_swing_rise]] [format %.4g [dict get $figures capacitance_swing_fall]]
+    set figures [::broscil::char::capacitance_figures $case $corner [capacitance_raw]]
+    list [format %.4g [dict get $figures swing_rise]] [format %.4g [dict get $figures swing_fall]]
 } -result {0.004 0.0035}
+
+test char-1.13 {a pin just short of its rail at a window's end fails, and just inside passes} -body {
+    list [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw [list pin_1 [expr {1.2 - 1.01 * $settled_bound}]]]} message] \
+        [string match "*capacitance window 1 ends with the pin at*" $message] \
+        [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw [list pin_2 [expr {0.99 * $settled_bound}]]]}]
+} -result {1 1 0}
+
+test char-1.14 {an output short of its rail fails, on either window} -body {
+    list [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw [list level_2 [expr {1.2 - 1.01 * $settled_bound}]]]} message] \
+        [string match "*capacitance window 2 ends with the output at*" $message]
+} -result {1 1}
+
+test char-1.15 {a charge that runs the wrong way fails} -body {
+    ::broscil::char::capacitance_figures $case $corner [capacitance_raw {upper_1 0.0005}]
+} -returnCodes error -match glob -result {*pin capacitance rise is * pF, not positive}
+
+test char-1.16 {a missing or garbled capacitance measure fails} -body {
+    list [catch {::broscil::char::capacitance_figures $case $corner [dict remove [capacitance_raw] end_2]} missing] \
+        [string match "*has no number for end_2" $missing] \
+        [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {lower_1 0.00x}]} garbled] \
+        [string match "*has no number for lower_1" $garbled]
+} -result {1 1 1 1}
 
 test char-1.12 {a window that never settles stops after four doublings} -body {
     # Every run of sg13g2_inv_1 is refused by a bound no supply can meet; the window is

@@ -30,10 +30,10 @@ proc drawn {edge current} {
 proc raw {{changes {}}} {
     set base [dict create \
         input_1 1.0e-10 output_1 1.2e-10 delay_1 2.0e-11 transition_1 2.0e-11 level_1 0.0 \
-        supply_1 [expr {-(1e-14 + 5e-11 * 1e-9)}] pin_1 -3.6e-15 swing_1 -4.8e-15 \
+        supply_1 [expr {-(1e-14 + 5e-11 * 1e-9)}] \
         settled_1 [drawn 1 0] peak_1 [drawn 1 1e-4] \
         input_2 1.1e-9 output_2 1.13e-9 delay_2 3.0e-11 transition_2 2.0e-11 level_2 1.2 \
-        supply_2 [expr {-(1.2e-14 + 4e-11 * 1e-9)}] pin_2 3.5e-15 swing_2 4.2e-15 \
+        supply_2 [expr {-(1.2e-14 + 4e-11 * 1e-9)}] \
         settled_2 [drawn 2 0] peak_2 [drawn 2 8e-5]]
     return [dict merge $base $changes]
 }

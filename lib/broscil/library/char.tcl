@@ -9,8 +9,12 @@ namespace eval ::broscil {
 }
 
 namespace eval ::broscil::char {
-    variable measures {input_1 output_1 delay_1 transition_1 level_1 supply_1 pin_1 swing_1 settled_1 peak_1
-        input_2 output_2 delay_2 transition_2 level_2 supply_2 pin_2 swing_2 settled_2 peak_2}
+    variable measures {input_1 output_1 delay_1 transition_1 level_1 supply_1 settled_1 peak_1
+        input_2 output_2 delay_2 transition_2 level_2 supply_2 settled_2 peak_2}
+    variable capacitance_measures {lower_1 upper_1 start_1 end_1 pin_1 level_1
+        upper_2 lower_2 start_2 end_2 pin_2 level_2}
+    variable capacitance_driver sg13g2_inv_1
+    variable capacitance_window 4.0
     variable timing_tables {delay_rise delay_fall transition_rise transition_fall}
     variable figures_of
     array set figures_of {}
@@ -433,7 +437,7 @@ proc ::broscil::char::step {output_rise output_fall} {
 }
 
 # Turn one run's measurements into figures
-# Times are ns, capacitance pF, energy pJ. Each edge's window is charged the supply's
+# Times are ns, energy pJ. Each edge's window is charged the supply's
 # leakage in the state the edge leads to, where the window spends nearly all its time.
 # The load's C VDD^2 is taken off only where the output rises; a falling output is
 # discharged to ground and draws nothing from the supply.
@@ -507,21 +511,6 @@ proc ::broscil::char::figures {case corner slew load window results} {
         return -code error -errorcode [list BROSCIL SETTLE [lsort [dict keys $unsettled]]] "$where: [join [concat {*}[dict values $unsettled]] {; }]"
     }
 
-    # Take the related pin's charge between the slew thresholds
-    # The driver sees this charge while its edge moves between the thresholds that its
-    # slew is measured at; the Miller charge that arrives as the input's tail settles is
-    # counted only in the whole edge's figure, which is reported, not written.
-    set rise_share [expr {[::broscil::get_var slew_upper_rise] - [::broscil::get_var slew_lower_rise]}]
-    set fall_share [expr {[::broscil::get_var slew_upper_fall] - [::broscil::get_var slew_lower_fall]}]
-    set rising [expr {-$value(pin_1) / ($rise_share * $vdd) * 1e12}]
-    set falling [expr {$value(pin_2) / ($fall_share * $vdd) * 1e12}]
-    if {$rising <= 0 || $falling <= 0} {
-        ::broscil::fail "$where: pin capacitance $rising and $falling pF must be positive" MEASURE
-    }
-    dict set figures capacitance_swing_rise [expr {-$value(swing_1) / $vdd * 1e12}]
-    dict set figures capacitance_swing_fall [expr {$value(swing_2) / $vdd * 1e12}]
-    dict set figures capacitance_rise $rising
-    dict set figures capacitance_fall $falling
     return $figures
 }
 
@@ -895,24 +884,40 @@ proc ::broscil::char::judge_halving {full halved} {
 }
 
 # Measure pin capacitance
-# The charge that the related pin's source delivers while it moves between the slew
-# thresholds, over that part of the swing, at the capacitance slew and load, in every
-# sensitising side state; the largest is kept for each input edge.
+# The charge that the related pin takes while it moves between the slew thresholds, over
+# that part of the swing, in every sensitising side state; the largest is kept for each
+# input edge. The pin is one of four inputs on the second of two stages of
+# capacitance_driver, so its edge is a gate's edge whose speed follows the corner; the
+# cell and every other input's cell carry capacitance_load. An ideal source at a fixed
+# 96.6 ps into a cell carrying 23.4 fF hid the Miller charge of lightly loaded inputs, and
+# OpenSTA ran 14 to 16 % early on nets with several of them (design review PC-1).
 proc ::broscil::char::capacitance {arcs corner run workers label} {
+    variable capacitance_driver
+    variable capacitance_measures
     set slew [::broscil::get_var capacitance_slew]
     set load [::broscil::get_var capacitance_load]
-    set requests {}
+    set window [capacitance_window $slew]
+
+    # Run every case
+    set jobs {}
+    set plan {}
     foreach arc $arcs {
         foreach case [cases $arc] {
-            lappend requests [list $case $slew $load [window $case $slew $load]]
+            set deck [::broscil::decks::capacitance $case $corner $slew $load $window $capacitance_driver]
+            set job [::broscil::jobs::prepare $run $deck $capacitance_measures]
+            lappend jobs $job
+            lappend plan $case $job
         }
     }
+    set results [::broscil::jobs::run $jobs -workers $workers -label "$label capacitance"]
+
+    # Keep the largest of each edge
     set found [dict create]
-    foreach entry [run_requests $requests $corner $run $workers "$label capacitance"] {
-        lassign $entry case - - - figures
+    foreach {case job} $plan {
+        set figures [capacitance_figures $case $corner [dict get $results [dict get $job key]]]
         foreach edge {rise fall swing_rise swing_fall} {
             set pin [list [dict get $case cell] [dict get $case related] $edge]
-            dict lappend found $pin [dict get $case side] [dict get $figures capacitance_$edge]
+            dict lappend found $pin [dict get $case side] [dict get $figures $edge]
         }
     }
     set pins [dict create]
@@ -922,6 +927,60 @@ proc ::broscil::char::capacitance {arcs corner run workers label} {
         dict set pins $cell $related $edge $value
     }
     return $pins
+}
+
+# Size a capacitance run's windows and step
+# Each edge's window holds the source's edge and capacitance_window ns, which the settled
+# measures prove; the step is step_fraction of the source's slew.
+proc ::broscil::char::capacitance_window {slew} {
+    variable capacitance_window
+    set shape [::broscil::driver_waveform]
+    set first [expr {[::broscil::waveform::duration $shape $slew rise] + $capacitance_window}]
+    set second [expr {[::broscil::waveform::duration $shape $slew fall] + $capacitance_window}]
+    return [dict create t0 0.02 first $first second $second step [expr {$slew / [::broscil::get_var step_fraction]}]]
+}
+
+# Turn one capacitance run into figures
+# Capacitance in pF: each edge's charge between the slew thresholds over that share of
+# the swing, and the whole edge's charge, from the window's start to its end, over the
+# whole swing. v(charge) is the charge in pC. The pin and the output must end each
+# window within settle_share of their rails.
+proc ::broscil::char::capacitance_figures {case corner results} {
+    variable capacitance_measures
+    set vdd [dict get $corner voltage]
+    set where "[dict get $case cell] pin [dict get $case related], side {[dict get $case side]}"
+    foreach name $capacitance_measures {
+        if {![dict exists $results $name] || ![::broscil::is_number [dict get $results $name]]} {
+            ::broscil::fail "$where: the capacitance run has no number for $name" MEASURE
+        }
+        set value($name) [dict get $results $name]
+    }
+
+    # Check the pin and the output reached their rails
+    # The pin rises in window 1 and falls in window 2; the output follows the arc's sense.
+    set output_high [expr {[dict get $case sense] eq "positive"}]
+    foreach edge {1 2} pin_rail [list $vdd 0.0] output_rail [list [expr {$output_high ? $vdd : 0.0}] [expr {$output_high ? 0.0 : $vdd}]] {
+        foreach {node level rail} [list pin $value(pin_$edge) $pin_rail output $value(level_$edge) $output_rail] {
+            if {abs($level - $rail) > [::broscil::get_var settle_share] * $vdd} {
+                ::broscil::fail "$where: capacitance window $edge ends with the $node at [format %.4g $level] V, short of its rail at $rail V" MEASURE
+            }
+        }
+    }
+
+    # Turn each edge's charge into capacitance
+    set rise_share [expr {[::broscil::get_var slew_upper_rise] - [::broscil::get_var slew_lower_rise]}]
+    set fall_share [expr {[::broscil::get_var slew_upper_fall] - [::broscil::get_var slew_lower_fall]}]
+    set figures [dict create \
+        rise [expr {($value(upper_1) - $value(lower_1)) / ($rise_share * $vdd)}] \
+        fall [expr {($value(upper_2) - $value(lower_2)) / ($fall_share * $vdd)}] \
+        swing_rise [expr {($value(end_1) - $value(start_1)) / $vdd}] \
+        swing_fall [expr {($value(start_2) - $value(end_2)) / $vdd}]]
+    dict for {name capacitance} $figures {
+        if {$capacitance <= 0} {
+            ::broscil::fail "$where: pin capacitance $name is [format %.4g $capacitance] pF, not positive" MEASURE
+        }
+    }
+    return $figures
 }
 
 # Measure leakage in every input state

@@ -47,13 +47,6 @@ proc ::broscil::decks::arc {case corner slew load window} {
     set tstop [expr {$t1 + [dict get $window second]}]
     set edge_1 [::broscil::waveform::duration $shape $slew rise]
     set edge_2 [::broscil::waveform::duration $shape $slew fall]
-    foreach {edge start direction} [list 1 $t0 rise 2 $t1 fall] {
-        set scale [::broscil::waveform::scale $shape $slew $direction]
-        foreach {key threshold} {from lower to upper} {
-            set share [::broscil::get_var slew_${threshold}_$direction]
-            set pin_${key}_$edge [expr {$start + $scale * [::broscil::waveform::time_at $shape $share]}]
-        }
-    }
     if {$edge_1 >= [dict get $window first] || $edge_2 >= [dict get $window second]} {
         ::broscil::fail "arc deck: the input edges of $edge_1 and $edge_2 ns do not fit the windows of [dict get $window first] and [dict get $window second] ns" DECK
     }
@@ -73,9 +66,6 @@ proc ::broscil::decks::arc {case corner slew load window} {
         WAVEFORM [dict get $shape name] EDGE_1 [seconds $edge_1] EDGE_2 [seconds $edge_2] \
         SOURCE [::broscil::waveform::pwl $shape $slew [list $t0 rise $t1 fall] $vdd] \
         T0 [seconds $t0] T1 [seconds $t1] TSTOP [seconds $tstop] \
-        END_1 [seconds [expr {$t0 + $edge_1}]] END_2 [seconds [expr {$t1 + $edge_2}]] \
-        PIN_FROM_1 [seconds $pin_from_1] PIN_TO_1 [seconds $pin_to_1] \
-        PIN_FROM_2 [seconds $pin_from_2] PIN_TO_2 [seconds $pin_to_2] \
         SETTLED_1 [seconds [expr {$t1 - [dict get $window step]}]] \
         SETTLED_2 [seconds [expr {$tstop - [dict get $window step]}]] \
         START_NAME low \
@@ -89,6 +79,60 @@ proc ::broscil::decks::arc {case corner slew load window} {
         FROM_2_V [voltage slew_[expr {$out_2 eq "rise" ? "lower" : "upper"}]_$out_2 $vdd] \
         TO_2_V [voltage slew_[expr {$out_2 eq "rise" ? "upper" : "lower"}]_$out_2 $vdd]]
     return [fill library/arc.sp $mapping]
+}
+
+# Build a capacitance deck
+# Slew in ns, load in pF; the window gives t0, both edge windows and the step. The
+# source rises at t0 and falls at t1, and two inverting stages bring the related pin up
+# and down in the same order.
+proc ::broscil::decks::capacitance {case corner slew load window driver} {
+    set cell [::broscil::cell [dict get $case cell]]
+    set vdd [dict get $corner voltage]
+    set related [dict get $case related]
+    set shape [::broscil::driver_waveform]
+    set t0 [dict get $window t0]
+    set t1 [expr {$t0 + [dict get $window first]}]
+    set tstop [expr {$t1 + [dict get $window second]}]
+
+    # Write both stages of the driver
+    # The first stage drives the second and three more inputs; the second drives the
+    # probe and three more. The three others of each stage carry the load.
+    set input [lindex [dict get [::broscil::cell $driver] inputs] 0]
+    set stages {}
+    foreach {stage from to} {first source stage second stage drive} {
+        lappend stages [::broscil::netlist::cell_line x$stage $driver $input $from $to]
+        foreach other {1 2 3} {
+            lappend stages [::broscil::netlist::cell_line x${stage}_$other $driver $input $to ${stage}_$other] \
+                "c${stage}_$other ${stage}_$other 0 {load}"
+        }
+    }
+
+    # Collect the netlists
+    set netlists [list [dict get $cell netlist_text]]
+    if {$driver ne [dict get $cell name]} {
+        lappend netlists [dict get [::broscil::cell $driver] netlist_text]
+    }
+
+    # Tie the side pins
+    set sides {}
+    foreach {pin value} [dict get $case side] {
+        lappend sides "vside_$pin $pin 0 [expr {$value ? {{vdd}} : 0}]"
+    }
+
+    set mapping [dict create \
+        CELL [dict get $cell name] RELATED $related OUTPUT [dict get $case output] DRIVER $driver \
+        SIDE [expr {[llength [dict get $case side]] ? [dict get $case side] : "none"}] \
+        SLEW [seconds $slew] LOAD [format %.6e [expr {$load * 1e-12}]] \
+        PROCESS [dict get $corner process] TEMPERATURE [dict get $corner temperature] VDD $vdd \
+        NETLISTS [join $netlists \n] WAVEFORM [dict get $shape name] \
+        SOURCE [::broscil::waveform::pwl $shape $slew [list $t0 rise $t1 fall] $vdd] \
+        SIDES [join $sides \n] STAGES [join $stages \n] PORTS [dict get $cell ports] \
+        STEP [seconds [dict get $window step]] TSTOP [seconds $tstop] T0 [seconds $t0] T1 [seconds $t1] \
+        SETTLED_1 [seconds [expr {$t1 - [dict get $window step]}]] \
+        SETTLED_2 [seconds [expr {$tstop - [dict get $window step]}]] \
+        LOWER_1_V [voltage slew_lower_rise $vdd] UPPER_1_V [voltage slew_upper_rise $vdd] \
+        UPPER_2_V [voltage slew_upper_fall $vdd] LOWER_2_V [voltage slew_lower_fall $vdd]]
+    return [fill library/capacitance.sp $mapping]
 }
 
 # Turn a threshold into volts

@@ -107,28 +107,17 @@ proc ::broscil::ranges::wires {folder} {
     return $wires
 }
 
-# Measure every input's capacitance at the characteriser's conditions
+# Measure every input's capacitance as the characteriser does
 # Returns each cell's pins with their rise and fall capacitance in pF.
 proc ::broscil::ranges::pin_capacitance {names corner run workers label} {
-    set slew [::broscil::get_var capacitance_slew]
-    set load [::broscil::get_var capacitance_load]
     set arcs {}
     foreach name $names {
         foreach arc [::broscil::cell_arcs $name] {
-            set id [list [dict get $corner name] $name [dict get $arc output] [dict get $arc related]]
-            set ::broscil::grids($id) [dict create index_1 [list [expr {$slew / 2.0}] [expr {$slew * 2.0}]] \
-                index_2 [list [expr {$load / 4.0}] [expr {$load * 4.0}]] capped {}]
-            dict set arc id $id
             dict set arc cell $name
             lappend arcs $arc
         }
     }
-    ::broscil::char::leakage $names $corner $run $workers $label
-    ::broscil::char::estimate $arcs $corner $run $workers $label
     set pins [::broscil::char::capacitance $arcs $corner $run $workers $label]
-    foreach arc $arcs {
-        unset ::broscil::grids([dict get $arc id])
-    }
     return [dict map {cell cell_pins} $pins {
         dict map {pin figures} $cell_pins {
             dict create rise [dict get $figures rise] fall [dict get $figures fall]
