@@ -30,11 +30,11 @@ xcell @PORTS@ @CELL@
 cload @OUTPUT@ 0 {load}
 
 * ---- probe's charge
-* The probe's current charges 1 pF, so v(charge) is the charge in pC; 1 Mohm gives the
-* node a DC path, and its 1 us time constant loses 1e-4 of the charge over 100 ps.
+* The probe's current charges 1 pF, so v(charge) is the charge in pC; 1 Gohm gives the
+* node a DC path, and its 1 ms time constant loses 5e-6 of the charge over a 5 ns window.
 fcharge 0 charge vprobe 1
 ccharge charge 0 1p
-rcharge charge 0 1meg
+rcharge charge 0 1g
 
 * ---- analysis
 .options method=gear trtol=1 reltol=1e-5
