@@ -162,6 +162,10 @@ numerical supply current of tens of nA after every edge.
      - The window ended while nand2_2's stack node still settled.
      - Built at typ_1p20V_25C
      - The supply's excess over leakage at each window's end, held for the window's length, must be under 1 % of the edge's supply charge; a window that fails is doubled, at most four times. char-1.2 to 1.6 and 1.12. WR-2 and WR-3 below stand against it.
+   * - PC-1
+     - A 96.6 ps source into 23.4 fF-loaded cells hid the Miller charge; OpenSTA ran 16 % early where nets carry several inputs.
+     - Built
+     - Pins sit behind two fanout-four sg13g2_inv_1 stages, outputs at 5 fF; chain-6.x.
 
 One fresh reader took commit 3b96c38: the waveform, characteriser, Liberty,
 chain and test code, the decks, signoff/waveform.toml and the author's notes,

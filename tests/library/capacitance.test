@@ -1,113 +1,140 @@
-# Pin capacitance per edge against an ideal capacitor on the same edges
+# Pin capacitance per edge against a capacitor and the probe's own integral
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] common.tcl]
 
 # Read sg13g2_nand2_2 beside the inverter
-# Pin A with B high draws clearly more charge on its falling edge than on its rising one
-# (4.93 and 4.63 fF at 96.6 ps and 23.4 fF, 6 % apart), so a capacitor of the other edge's
-# value misses; inv_1 A's edges differ by 1 %, mux2_1 S's by 4.3 % at most.
+# Pin B with A high takes clearly more charge rising than falling (5.63 and 4.94 fF at
+# typ_1p20V_25C in this deck, 14 % apart), so an edge swap shows in its figures.
 setup_characteriser
 ::broscil::define_cell -input {A B} -output {Y} -function {Y "!(A&B)"} -template test_ds1 sg13g2_nand2_2
 ::broscil::read_cells -config signoff/broscil.toml sg13g2_nand2_2
-set cell sg13g2_nand2_2
-set pin A
-set side {B 1}
-set tolerance 0.001
-
-# Run the characteriser's capacitance point
+set corner [::broscil::current_corner]
 set run [file join $test_root build tests capacitance]
 set slew [::broscil::get_var capacitance_slew]
 set load [::broscil::get_var capacitance_load]
-puts "capacitance.test: $cell pin $pin, side {$side}, at $slew ns, $load pF"
-set point [cell_point $run $cell $pin $side $slew $load]
-set figures [dict get $point figures]
-set window [dict get $point window]
-set raw [dict get $point raw]
+set window [::broscil::char::capacitance_window $slew]
+set tolerance 0.001
 
-# Time the slew thresholds of both input edges
-set deck [::broscil::read_text [file join $test_root tests cases ideal_capacitor.sp]]
-set shape [::broscil::driver_waveform]
-set t0 [dict get $window t0]
-set t1 [expr {$t0 + [dict get $window first]}]
-set tstop [expr {$t1 + [dict get $window second]}]
-foreach {edge start direction} [list 1 $t0 rise 2 $t1 fall] {
-    set scale [::broscil::waveform::scale $shape $slew $direction]
-    set from($edge) [expr {$start + $scale * [::broscil::waveform::time_at $shape 0.2]}]
-    set to($edge) [expr {$start + $scale * [::broscil::waveform::time_at $shape 0.8]}]
+# Find a case of sg13g2_nand2_2
+proc nand_case {related} {
+    foreach arc [::broscil::cell_arcs sg13g2_nand2_2] {
+        if {[dict get $arc related] eq $related} {
+            dict set arc cell sg13g2_nand2_2
+            return [lindex [::broscil::char::cases $arc] 0]
+        }
+    }
+    error "sg13g2_nand2_2 has no arc from $related"
 }
 
-# Drive an ideal capacitor of a value with the same edges
-# Returns its charge between the slew thresholds of the rising and the falling edge.
-proc ideal_charges {name capacitance} {
-    global deck shape slew t0 t1 tstop from to window run
-    set text [string map [list @VDD@ 1.2 @CAPACITANCE@ [format %.6e [expr {$capacitance * 1e-12}]] \
-        @SOURCE@ [::broscil::waveform::pwl $shape $slew [list $t0 rise $t1 fall] 1.2] \
-        @T0@ [::broscil::decks::seconds $t0] @T1@ [::broscil::decks::seconds $t1] \
-        @PIN_FROM_1@ [::broscil::decks::seconds $from(1)] @PIN_TO_1@ [::broscil::decks::seconds $to(1)] \
-        @PIN_FROM_2@ [::broscil::decks::seconds $from(2)] @PIN_TO_2@ [::broscil::decks::seconds $to(2)] \
-        @TSTOP@ [::broscil::decks::seconds $tstop] \
-        @STEP@ [::broscil::decks::seconds [dict get $window step]]] $deck]
-    set log [run_ngspice [file join $run ideal_$name] $text]
-    set charges [::broscil::measure::read_log $log {pin_1 pin_2}]
-    return [list [dict get $charges pin_1] [dict get $charges pin_2]]
+# Run a capacitance deck and read its figures
+proc run_capacitance {name case text} {
+    set log [run_ngspice [file join $::run $name] $text]
+    set values [::broscil::measure::read_log $log $::broscil::char::capacitance_measures]
+    return [::broscil::char::capacitance_figures $case $::corner $values]
 }
 
-# Compare each edge's capacitor with the pin, on its own edge and on the other
-# Its charge between the slew thresholds of its own input edge must equal the charge that
-# the pin drew there in the characteriser's run, so a wrong scale, sign, window or edge in
-# turning charge into capacitance shows here. The same run's other edge is the swapped case.
-set drawn(rise) [dict get $raw pin_1]
-set drawn(fall) [dict get $raw pin_2]
-lassign [ideal_charges rise [dict get $figures capacitance_rise]] ideal(rise) swapped(fall)
-lassign [ideal_charges fall [dict get $figures capacitance_fall]] swapped(rise) ideal(fall)
-foreach edge {rise fall} {
-    puts "capacitance.test: $edge [format %.6g [dict get $figures capacitance_$edge]] pF; the pin drew [format %.6g $drawn($edge)] C, its capacitor [format %.6g $ideal($edge)] C, the other edge's capacitor [format %.6g $swapped($edge)] C"
+# Put a capacitor in the cell's place
+# The output is the inverse of the pin, so the deck's rail checks hold.
+proc capacitor_pin {text capacitance} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "xcell *" $line]} {
+            lappend lines "cpin B 0 [format %.6e [expr {$capacitance * 1e-12}]]" "bout Y 0 v={vdd - v(B)}"
+        } elseif {![string match "vside_A *" $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
 }
 
-# Run a capacitor just past the tolerance
-# The rising value raised by 1.5 times the tolerance must miss the rising edge's charge.
-set past [expr {[dict get $figures capacitance_rise] * (1.0 + 1.5 * $tolerance)}]
-lassign [ideal_charges past $past] past_rise
-puts "capacitance.test: a capacitor of [format %.6g $past] pF, [format %.3g [expr {150.0 * $tolerance}]] % past the rising value, drew [format %.6g $past_rise] C"
+# Add lines before a deck's .end
+proc before_end {text lines} {
+    if {![regsub {\n\.end\s*$} $text "\n[join $lines \n]\n.end\n" text]} {
+        error "the deck does not end with .end"
+    }
+    return $text
+}
 
-test capacitance-1.1 {rising input: the ideal capacitor draws the pin's charge} -body {
-    set ideal(rise)
-} -match near -result [list $drawn(rise) $tolerance]
+# Integrate the probe's current directly
+# A second pair of runs reads the pin's own threshold crossings, then integrates i(vprobe)
+# between them, apart from the charge node. Returns each edge's capacitance in pF.
+proc direct_capacitance {text vdd} {
+    set crossings [list ".meas tran at_lower_1 when v(B)=[expr {0.2 * $vdd}] rise=1" ".meas tran at_upper_1 when v(B)=[expr {0.8 * $vdd}] rise=1" \
+        ".meas tran at_upper_2 when v(B)=[expr {0.8 * $vdd}] fall=1" ".meas tran at_lower_2 when v(B)=[expr {0.2 * $vdd}] fall=1"]
+    set log [run_ngspice [file join $::run crossings] [before_end $text $crossings]]
+    set at [::broscil::measure::read_log $log {at_lower_1 at_upper_1 at_upper_2 at_lower_2}]
+    set integrals [list ".meas tran direct_1 integ i(vprobe) from=[dict get $at at_lower_1] to=[dict get $at at_upper_1]" \
+        ".meas tran direct_2 integ i(vprobe) from=[dict get $at at_upper_2] to=[dict get $at at_lower_2]"]
+    set log [run_ngspice [file join $::run direct] [before_end $text $integrals]]
+    set direct [::broscil::measure::read_log $log {direct_1 direct_2}]
+    return [list [expr {[dict get $direct direct_1] / (0.6 * $vdd) * 1e12}] [expr {-[dict get $direct direct_2] / (0.6 * $vdd) * 1e12}]]
+}
 
-test capacitance-1.2 {falling input: the ideal capacitor returns the pin's charge} -body {
-    set ideal(fall)
-} -match near -result [list $drawn(fall) $tolerance]
+# Run the real pin and the capacitors
+puts "capacitance.test: sg13g2_nand2_2 pin B at $slew ns into the drivers, $load pF on every output"
+set case [nand_case B]
+set deck [::broscil::decks::capacitance $case $corner $slew $load $window sg13g2_inv_1]
+set figures [run_capacitance real $case $deck]
+puts "capacitance.test: pin B rise [format %.6g [dict get $figures rise]] pF, fall [format %.6g [dict get $figures fall]] pF, whole edge [format %.6g [dict get $figures swing_rise]] and [format %.6g [dict get $figures swing_fall]] pF"
+lassign [direct_capacitance $deck [dict get $corner voltage]] direct(rise) direct(fall)
+puts "capacitance.test: the probe's current integrated between the pin's crossings gives [format %.6g $direct(rise)] and [format %.6g $direct(fall)] pF"
+set capacitor [run_capacitance capacitor $case [capacitor_pin $deck 0.004]]
+puts "capacitance.test: a 0.004 pF capacitor reads [format %.6g [dict get $capacitor rise]] pF rising, [format %.6g [dict get $capacitor fall]] pF falling, [format %.6g [dict get $capacitor swing_rise]] and [format %.6g [dict get $capacitor swing_fall]] pF over the whole edges"
+set past [run_capacitance past $case [capacitor_pin $deck [expr {0.004 * (1.0 + 1.5 * $tolerance)}]]]
+puts "capacitance.test: a capacitor 0.15 % past 0.004 pF reads [format %.6g [dict get $past rise]] pF"
 
-test capacitance-1.3 {the pin lies between 1 and 10 fF, as the gates of a two-input NAND of strength 2 do} -body {
-    expr {[dict get $figures capacitance_rise] > 0.001 && [dict get $figures capacitance_rise] < 0.01}
-} -result 1
+test capacitance-1.1 {rising input: a capacitor reads its own value} -body {
+    dict get $capacitor rise
+} -match near -result [list 0.004 $tolerance]
 
-test capacitance-1.6 {the whole edge holds more charge than the slew window's share, the Miller charge} -body {
-    expr {[dict get $figures capacitance_swing_rise] > 1.1 * [dict get $figures capacitance_rise]}
-} -result 1
+test capacitance-1.2 {falling input: a capacitor reads its own value} -body {
+    dict get $capacitor fall
+} -match near -result [list 0.004 $tolerance]
 
-test capacitance-1.4 {rise and fall differ by more than twenty times the comparison's tolerance} -body {
-    expr {abs([dict get $figures capacitance_rise] / [dict get $figures capacitance_fall] - 1.0) > 20 * $tolerance}
-} -result 1
+test capacitance-1.3 {a capacitor's whole edge reads its value on each edge} -body {
+    list [near [list 0.004 $tolerance] [dict get $capacitor swing_rise]] [near [list 0.004 $tolerance] [dict get $capacitor swing_fall]]
+} -result {1 1}
 
-test capacitance-1.5 {rising input: the falling value's capacitor misses the pin's charge} -body {
-    near [list $drawn(rise) $tolerance] $swapped(rise)
+test capacitance-1.4 {a capacitor 1.5 times the tolerance past 0.004 pF misses it} -body {
+    near [list 0.004 $tolerance] [dict get $past rise]
 } -result 0
 
-test capacitance-1.7 {falling input: the rising value's capacitor misses the pin's charge} -body {
-    near [list $drawn(fall) $tolerance] $swapped(fall)
-} -result 0
+test capacitance-1.9 {rising input: the real pin's figure is the probe's charge between its own crossings} -body {
+    dict get $figures rise
+} -match near -result [list $direct(rise) $tolerance]
 
-test capacitance-1.8 {rising input: a capacitor 1.5 times the tolerance past the pin's misses its charge} -body {
-    near [list $drawn(rise) $tolerance] $past_rise
-} -result 0
+test capacitance-1.10 {falling input: the real pin's figure is the probe's charge between its own crossings} -body {
+    dict get $figures fall
+} -match near -result [list $direct(fall) $tolerance]
 
-test capacitance-2.1 {a side state that does not sensitise the pin is refused} -body {
-    cell_point $run $cell $pin {B 0} $slew $load
-} -returnCodes error -result "cell_point: sg13g2_nand2_2 A has no sensitising side {B 0}; its sides are B 1"
+test capacitance-1.11 {each edge's direct charge misses the other edge's figure} -body {
+    list [near [list $direct(rise) $tolerance] [dict get $figures fall]] [near [list $direct(fall) $tolerance] [dict get $figures rise]]
+} -result {0 0}
 
-test capacitance-2.2 {a pin that the cell does not have is refused} -body {
-    cell_point $run $cell C $side $slew $load
-} -returnCodes error -result "cell_point: sg13g2_nand2_2 has no arc from pin C"
+test capacitance-1.5 {the pin lies between 1 and 10 fF, as the gates of a two-input NAND of strength 2 do} -body {
+    expr {[dict get $figures rise] > 0.001 && [dict get $figures rise] < 0.01}
+} -result 1
+
+test capacitance-1.6 {the real pin's rise and fall differ by more than twenty times the tolerance} -body {
+    expr {abs([dict get $figures rise] / [dict get $figures fall] - 1.0) > 20 * $tolerance}
+} -result 1
+
+test capacitance-1.7 {the whole edge holds more charge than the slew window's share, the Miller charge} -body {
+    expr {[dict get $figures swing_fall] > [dict get $figures fall]}
+} -result 1
+
+test capacitance-1.8 {the pin's edge comes from the second driver stage, not from the source} -body {
+    list [regexp -line {^vprobe drive B 0$} $deck] [regexp -line {^vsource source 0 pwl} $deck] \
+        [llength [regexp -all -inline -line {^xsecond_[123] } $deck]] [llength [regexp -all -inline -line {^csecond_[123] } $deck]]
+} -result {1 1 3 3}
+
+test capacitance-2.1 {a missing driver cell fails} -body {
+    ::broscil::decks::capacitance $case $corner $slew $load $window sg13g2_nokit_1
+} -returnCodes error -match glob -result {*sg13g2_nokit_1*}
+
+test capacitance-2.2 {a pin held off its rail by a resistor fails} -body {
+    set text [string map [list "vprobe drive B 0" "vprobe drive B 0\nrstuck B 0 100k"] $deck]
+    run_capacitance stuck $case $text
+} -returnCodes error -match glob -result {*capacitance window 1 ends with the pin at*}
 
 cleanupTests

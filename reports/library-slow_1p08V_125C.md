@@ -1,6 +1,6 @@
 # Library at slow_1p08V_125C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores. Every figure below comes from that run: process ss, 1.08 V, 125 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores. Every figure below comes from that run: process ss, 1.08 V, 125 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -8,12 +8,12 @@ Each cell's loads run from the smallest input capacitance of any ring cell to th
 
 | Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 0.0021 to 0.5015 | 0.005 to 4.16 | 0.5015 | 0.3 | 0.5015 |
-| sg13g2_nand2_2 | 0.0021 to 0.5015 | 0.005 to 7.948 | 0.5015 | 0.6 | none |
-| sg13g2_nor2_1 | 0.0021 to 0.5015 | 0.005 to 7.69 | 0.5015 | 0.3 | 0.5015 |
-| sg13g2_a21oi_1 | 0.0021 to 0.5015 | 0.005 to 7.889 | 0.5015 | 0.3 | 0.5015 |
-| sg13g2_mux2_1 | 0.0021 to 0.5015 | 0.005 to 3.885 | 0.5015 | 0.3 | 0.5015 |
-| sg13g2_buf_4 | 0.0021 to 0.5015 | 0.005 to 2.962 | 0.5015 | 1.2 | none |
+| sg13g2_inv_1 | 0.0021 to 0.5017 | 0.005 to 4.16 | 0.5017 | 0.3 | 0.5017 |
+| sg13g2_nand2_2 | 0.0021 to 0.5017 | 0.005 to 7.948 | 0.5017 | 0.6 | none |
+| sg13g2_nor2_1 | 0.0021 to 0.5017 | 0.005 to 7.69 | 0.5017 | 0.3 | 0.5017 |
+| sg13g2_a21oi_1 | 0.0021 to 0.5017 | 0.005 to 7.889 | 0.5017 | 0.3 | 0.5017 |
+| sg13g2_mux2_1 | 0.0021 to 0.5017 | 0.005 to 3.885 | 0.5017 | 0.3 | 0.5017 |
+| sg13g2_buf_4 | 0.0021 to 0.5017 | 0.005 to 2.962 | 0.5017 | 1.2 | none |
 
 ## What was run
 
@@ -40,27 +40,27 @@ The step is a fiftieth of the faster output edge. At each table's four corners, 
 
 | Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | -1.628 in transition_fall | 0.26 | 4.16, 0.5015 |
-| sg13g2_nand2_2 | A | -2.181 in transition_rise | 0.34 | 7.948, 0.5015 |
-| sg13g2_nand2_2 | B | -2.328 in transition_fall | 0.34 | 7.948, 0.5015 |
+| sg13g2_inv_1 | A | -1.650 in transition_fall | 0.26 | 4.16, 0.5017 |
+| sg13g2_nand2_2 | A | -2.183 in transition_rise | 0.34 | 7.948, 0.5017 |
+| sg13g2_nand2_2 | B | -2.329 in transition_fall | 0.34 | 7.948, 0.5017 |
 | sg13g2_nor2_1 | A | -0.436 in transition_rise | 0.33 | 7.69, 0.0021 |
-| sg13g2_nor2_1 | B | -2.223 in transition_fall | 0.28 | 7.69, 0.5015 |
-| sg13g2_a21oi_1 | A1 | -3.394 in transition_fall | 0.30 | 7.889, 0.5015 |
+| sg13g2_nor2_1 | B | -2.210 in transition_fall | 0.27 | 7.69, 0.5017 |
+| sg13g2_a21oi_1 | A1 | -3.436 in transition_fall | 0.30 | 7.889, 0.5017 |
 | sg13g2_a21oi_1 | A2 | -0.436 in transition_fall | 0.34 | 7.889, 0.0021 |
 | sg13g2_a21oi_1 | B1 | -0.583 in delay_fall | 0.72 | 7.889, 0.0021 |
-| sg13g2_mux2_1 | A0 | -0.415 in transition_fall | 0.59 | 3.885, 0.05611 |
-| sg13g2_mux2_1 | A1 | -0.350 in transition_fall | 0.52 | 3.885, 0.05611 |
+| sg13g2_mux2_1 | A0 | -0.416 in transition_fall | 0.59 | 3.885, 0.05612 |
+| sg13g2_mux2_1 | A1 | -0.350 in transition_fall | 0.52 | 3.885, 0.05612 |
 | sg13g2_mux2_1 | S | -0.043 in transition_rise | 0.43 | 3.885, 0.0021 |
-| sg13g2_buf_4 | A | -0.136 in transition_fall | 0.44 | 1.022, 0.0970033 |
+| sg13g2_buf_4 | A | -0.136 in transition_fall | 0.44 | 1.022, 0.0970409 |
 
 A job is reused when an earlier run left its results for the very same deck; the counts below are this run's.
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 7706 |
-| reused: finished before, or a point that two uses share | 164 |
-| process time, summed | 3270 s |
-| wall time of char_library | 541 s |
+| started | 7757 |
+| reused: finished before, or a point that two uses share | 113 |
+| process time, summed | 3283 s |
+| wall time of char_library | 582 s |
 
 ## Sign-off
 

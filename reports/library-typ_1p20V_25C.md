@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -8,12 +8,12 @@ Each cell's loads run from the smallest input capacitance of any ring cell to th
 
 | Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 0.0022 to 0.5019 | 0.005 to 2.777 | 0.5019 | 0.3 | 0.5019 |
-| sg13g2_nand2_2 | 0.0022 to 0.5019 | 0.005 to 5.188 | 0.5019 | 0.6 | none |
-| sg13g2_nor2_1 | 0.0022 to 0.5019 | 0.005 to 5.03 | 0.5019 | 0.3 | 0.5019 |
-| sg13g2_a21oi_1 | 0.0022 to 0.5019 | 0.005 to 5.145 | 0.5019 | 0.3 | 0.5019 |
-| sg13g2_mux2_1 | 0.0022 to 0.5019 | 0.005 to 2.583 | 0.5019 | 0.3 | 0.5019 |
-| sg13g2_buf_4 | 0.0022 to 0.5019 | 0.005 to 1.896 | 0.5019 | 1.2 | none |
+| sg13g2_inv_1 | 0.0022 to 0.5022 | 0.005 to 2.777 | 0.5022 | 0.3 | 0.5022 |
+| sg13g2_nand2_2 | 0.0022 to 0.5022 | 0.005 to 5.188 | 0.5022 | 0.6 | none |
+| sg13g2_nor2_1 | 0.0022 to 0.5022 | 0.005 to 5.03 | 0.5022 | 0.3 | 0.5022 |
+| sg13g2_a21oi_1 | 0.0022 to 0.5022 | 0.005 to 5.145 | 0.5022 | 0.3 | 0.5022 |
+| sg13g2_mux2_1 | 0.0022 to 0.5022 | 0.005 to 2.583 | 0.5022 | 0.3 | 0.5022 |
+| sg13g2_buf_4 | 0.0022 to 0.5022 | 0.005 to 1.896 | 0.5022 | 1.2 | none |
 
 ## What was run
 
@@ -40,27 +40,27 @@ The step is a fiftieth of the faster output edge. At each table's four corners, 
 
 | Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | -1.041 in transition_fall | 0.26 | 2.777, 0.5019 |
+| sg13g2_inv_1 | A | -1.055 in transition_fall | 0.27 | 2.777, 0.5022 |
 | sg13g2_nand2_2 | A | -0.223 in transition_rise | 0.28 | 5.188, 0.0022 |
 | sg13g2_nand2_2 | B | -0.235 in transition_fall | 0.32 | 5.188, 0.0022 |
 | sg13g2_nor2_1 | A | -0.313 in transition_rise | 0.40 | 5.03, 0.0022 |
-| sg13g2_nor2_1 | B | -1.447 in transition_fall | 0.29 | 5.03, 0.5019 |
+| sg13g2_nor2_1 | B | -1.438 in transition_fall | 0.29 | 5.03, 0.5022 |
 | sg13g2_a21oi_1 | A1 | -0.301 in transition_rise | 0.35 | 5.145, 0.0022 |
-| sg13g2_a21oi_1 | A2 | -1.752 in transition_fall | 0.27 | 5.145, 0.5019 |
+| sg13g2_a21oi_1 | A2 | -1.755 in transition_fall | 0.27 | 5.145, 0.5022 |
 | sg13g2_a21oi_1 | B1 | -0.219 in delay_fall | 0.49 | 5.145, 0.0022 |
-| sg13g2_mux2_1 | A0 | -0.144 in transition_fall | 0.54 | 0.9119, 0.0332316 |
-| sg13g2_mux2_1 | A1 | -0.238 in transition_fall | 0.57 | 2.583, 0.05719 |
-| sg13g2_mux2_1 | S | -0.173 in transition_fall | 0.42 | 2.583, 0.05719 |
-| sg13g2_buf_4 | A | -0.082 in transition_fall | 0.42 | 0.7047, 0.0984276 |
+| sg13g2_mux2_1 | A0 | -0.144 in transition_fall | 0.54 | 0.9119, 0.0332374 |
+| sg13g2_mux2_1 | A1 | -0.238 in transition_fall | 0.57 | 2.583, 0.05721 |
+| sg13g2_mux2_1 | S | -0.183 in transition_fall | 0.44 | 2.583, 0.05721 |
+| sg13g2_buf_4 | A | -0.082 in transition_fall | 0.42 | 0.7047, 0.0984738 |
 
 A job is reused when an earlier run left its results for the very same deck; the counts below are this run's.
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 6259 |
-| reused: finished before, or a point that two uses share | 927 |
-| process time, summed | 2928 s |
-| wall time of char_library | 485 s |
+| started | 7073 |
+| reused: finished before, or a point that two uses share | 113 |
+| process time, summed | 3201 s |
+| wall time of char_library | 580 s |
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Shuttle structures
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 8c62062 on 2026-12-21 on 8 cores; drawing, DRC and extraction took 0.8 minutes. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores; drawing, DRC and extraction took 0.9 minutes. Every figure below comes from that run.
 
 | Step | Tool | Result |
 |---|---|---|
@@ -16,11 +16,11 @@ Density (and the slit density that the kit's density deck checks) is a chip rule
 | No. | Family | Layer | Geometry | Sections | R (ohm) | C (fF) | C, kit's rules (fF) | kit's over record | Elmore (ps) | R/Rd | DRC |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 0 | none | - | no wire | 0 | 0.00 | 0.00 | 0.00 | - | 0.000 | 0.0000 | nothing drawn |
-| 1 | serpentine | Metal1 | 0.16 um wide, 31 runs of 150 um, folds 2 um apart | 50 | 3244.99 | 259.91 | 259.91 | -0.0 % | 421.703 | 0.9100 | clean |
+| 1 | serpentine | Metal1 | 0.16 um wide, 31 runs of 150 um, folds 2 um apart | 50 | 3244.99 | 259.91 | 259.91 | -0.0 % | 421.703 | 0.9101 | clean |
 | 2 | serpentine | Metal1 | 0.32 um wide, 14 runs of 150 um, folds 2 um apart | 45 | 734.26 | 132.50 | 132.50 | +0.0 % | 48.645 | 0.2059 | clean |
 | 3 | serpentine | Metal2 | 0.2 um wide, 32 runs of 150 um, folds 2 um apart | 52 | 2147.77 | 163.49 | 163.49 | -0.0 % | 175.569 | 0.6023 | clean |
 | 4 | serpentine | Metal2 | 0.4 um wide, 11 runs of 150 um, folds 2 um apart | 53 | 373.91 | 67.15 | 67.15 | +0.0 % | 12.555 | 0.1049 | clean |
-| 5 | serpentine | Metal3 | 0.2 um wide, 19 runs of 150 um, folds 2 um apart | 46 | 1282.78 | 68.21 | 68.21 | -0.0 % | 43.746 | 0.3597 | clean |
+| 5 | serpentine | Metal3 | 0.2 um wide, 19 runs of 150 um, folds 2 um apart | 46 | 1282.78 | 68.21 | 68.21 | -0.0 % | 43.746 | 0.3598 | clean |
 | 6 | serpentine | Metal3 | 0.4 um wide, 6 runs of 135 um, folds 2 um apart | 52 | 191.39 | 26.40 | 26.40 | -0.0 % | 2.526 | 0.0537 | clean |
 | 7 | coupled | Metal1 | 0.16 um wide, 12 runs of 150 um, ground lines 0.18 um away | 55 | 1248.22 | 434.98 | 820.01 | +88.5 % | 271.472 | 0.3501 | clean |
 | 8 | coupled | Metal1 | 0.16 um wide, 16 runs of 150 um, ground lines 0.36 um away | 45 | 1665.89 | 384.23 | 490.80 | +27.7 % | 320.041 | 0.4672 | clean |
@@ -49,7 +49,7 @@ Density (and the slit density that the kit's density deck checks) is a chip rule
 | Figure | Value | Bound |
 |---|---|---|
 | lowest R/Rd of a line, comb or serpentine | 0.0243 | at least 0.02, at most 0.05 so the set spans the range |
-| highest R/Rd | 0.9100 | at most 1, at least 0.5 |
+| highest R/Rd | 0.9101 | at most 1, at least 0.5 |
 | largest C | 496.5 fF | at most 1500 fF |
 | odd design matrix of squares per layer, on the serpentines and coupled lines: rows, columns with the intercept | 8, 4 | full rank, every term in two odd and two even rows |
 | its condition number, columns scaled to unit length | 5.95 | at most 1e6 |

@@ -1,6 +1,6 @@
 # Driver waveform at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 73e95c9 on 2026-12-21 on 8 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
 
 Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform broscil_gate, scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml.
 
@@ -73,22 +73,22 @@ Between 10 and 90 % of the swing every measured edge lies within 0.206 of the ch
 
 ## Pin capacitance
 
-Each edge's charge between the 20 and 80 % points of the input, over that part of the swing, at 96.6 ps and 23.4 fF; the largest over the side states. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the input's tail settles; it is reported here, not written. The chains below ran with the written values.
+Each edge's charge between the pin's own 20 and 80 % points, over that part of the swing; the largest over the side states. The pin is one of four inputs on the second of two stages of sg13g2_inv_1, the first driven by the driver waveform at 96.6 ps, and the cell and every other input's cell carry 5 fF, so the pin's edge is a gate's edge at this corner. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the pin's tail settles; it is reported here, not written. The chains below ran with the written values.
 
 | Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF) |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 2.418 | 2.393 | 3.055 | 2.955 |
-| sg13g2_nand2_2 | A | 4.625 | 4.926 | 6.068 | 6.169 |
-| sg13g2_nand2_2 | B | 5.338 | 4.709 | 5.827 | 5.679 |
-| sg13g2_nor2_1 | A | 2.441 | 2.680 | 2.972 | 2.747 |
-| sg13g2_nor2_1 | B | 2.453 | 2.255 | 3.127 | 2.594 |
-| sg13g2_a21oi_1 | A1 | 2.338 | 2.688 | 2.743 | 2.786 |
-| sg13g2_a21oi_1 | A2 | 2.815 | 2.724 | 2.864 | 2.756 |
-| sg13g2_a21oi_1 | B1 | 2.487 | 2.351 | 3.196 | 2.832 |
-| sg13g2_mux2_1 | A0 | 2.656 | 2.522 | 3.101 | 3.066 |
-| sg13g2_mux2_1 | A1 | 3.423 | 3.227 | 4.124 | 4.064 |
-| sg13g2_mux2_1 | S | 4.935 | 4.732 | 5.194 | 5.120 |
-| sg13g2_buf_4 | A | 3.451 | 3.590 | 4.130 | 4.132 |
+| sg13g2_inv_1 | A | 2.713 | 2.520 | 3.095 | 3.095 |
+| sg13g2_nand2_2 | A | 5.413 | 5.490 | 6.193 | 6.193 |
+| sg13g2_nand2_2 | B | 5.633 | 4.944 | 5.893 | 5.779 |
+| sg13g2_nor2_1 | A | 2.627 | 2.699 | 3.052 | 3.052 |
+| sg13g2_nor2_1 | B | 2.742 | 2.299 | 3.176 | 3.176 |
+| sg13g2_a21oi_1 | A1 | 2.425 | 2.647 | 3.107 | 3.107 |
+| sg13g2_a21oi_1 | A2 | 2.838 | 2.678 | 3.011 | 2.962 |
+| sg13g2_a21oi_1 | B1 | 2.796 | 2.424 | 3.247 | 3.247 |
+| sg13g2_mux2_1 | A0 | 2.555 | 2.373 | 3.117 | 3.117 |
+| sg13g2_mux2_1 | A1 | 3.313 | 3.007 | 4.148 | 4.146 |
+| sg13g2_mux2_1 | S | 4.943 | 4.473 | 5.237 | 5.187 |
+| sg13g2_buf_4 | A | 3.367 | 3.289 | 4.135 | 4.135 |
 
 ## Chains
 
@@ -96,23 +96,23 @@ Eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 (B high), the same lump
 
 | Load | Input | ngspice path (ns) | driver waveform: path error | worst stage | straight ramp: path error | worst stage |
 |---|---|---|---|---|---|---|
-| 5 fF | rise | 0.3535 | +0.92 % | u3 +2.64 % (+1.21 ps, within its bound) | -3.67 % | u8 -6.93 % (-2.49 ps, past its bound) |
-| 5 fF | fall | 0.4524 | -0.47 % | u8 -4.02 % (-2.01 ps, within its bound) | -2.97 % | u8 -7.33 % (-3.66 ps, past its bound) |
-| 40 fF | rise | 1.2169 | +1.86 % | u7 +3.39 % (+5.78 ps, within its bound) | -7.50 % | u7 -8.61 % (-14.67 ps, past its bound) |
-| 40 fF | fall | 1.5950 | +0.67 % | u7 +3.50 % (+7.44 ps, within its bound) | -7.10 % | u8 -8.98 % (-17.41 ps, past its bound) |
-| 150 fF | rise | 3.9141 | +2.11 % | u7 +3.74 % (+20.99 ps, within its bound) | -8.03 % | u7 -9.80 % (-55.07 ps, past its bound) |
-| 150 fF | fall | 5.1694 | +1.44 % | u7 +4.43 % (+31.09 ps, within its bound) | -7.85 % | u8 -9.03 % (-58.26 ps, past its bound) |
+| 5 fF | rise | 0.3535 | +4.05 % | u3 +6.66 % (+3.05 ps, past its bound) | -3.67 % | u8 -6.93 % (-2.49 ps, past its bound) |
+| 5 fF | fall | 0.4524 | +3.25 % | u3 +7.34 % (+4.14 ps, past its bound) | -2.97 % | u8 -7.33 % (-3.66 ps, past its bound) |
+| 40 fF | rise | 1.2169 | +2.77 % | u7 +4.45 % (+7.58 ps, within its bound) | -7.50 % | u7 -8.61 % (-14.67 ps, past its bound) |
+| 40 fF | fall | 1.5950 | +1.68 % | u7 +4.84 % (+10.29 ps, within its bound) | -7.10 % | u8 -8.98 % (-17.41 ps, past its bound) |
+| 150 fF | rise | 3.9141 | +2.38 % | u7 +4.06 % (+22.83 ps, within its bound) | -8.03 % | u7 -9.80 % (-55.07 ps, past its bound) |
+| 150 fF | fall | 5.1694 | +1.76 % | u7 +4.84 % (+33.99 ps, within its bound) | -7.85 % | u8 -9.03 % (-58.26 ps, past its bound) |
 
 Stages with the driver waveform Liberty, OpenSTA's delay against ngspice's:
 
 | Load | Input | u1 | u2 | u3 | u4 | u5 | u6 | u7 | u8 |
 |---|---|---|---|---|---|---|---|---|---|
-| 5 fF | rise | +2.5% | +1.6% | +2.6% | -0.6% | +1.4% | -0.8% | +1.4% | -2.4% |
-| 5 fF | fall | +1.3% | -1.4% | +2.2% | -2.9% | +1.6% | -3.0% | +1.6% | -4.0% |
-| 40 fF | rise | +0.7% | -0.4% | +2.8% | +1.4% | +3.4% | +1.5% | +3.4% | +1.3% |
-| 40 fF | fall | +0.4% | -3.2% | +2.7% | -0.8% | +3.5% | -0.7% | +3.5% | -0.8% |
-| 150 fF | rise | +0.3% | -0.9% | +2.8% | +1.9% | +3.7% | +2.1% | +3.7% | +2.0% |
-| 150 fF | fall | +0.1% | -3.1% | +3.5% | +0.3% | +4.4% | +0.4% | +4.4% | +0.4% |
+| 5 fF | rise | +5.1% | +4.2% | +6.7% | +2.2% | +5.5% | +2.1% | +5.5% | -0.8% |
+| 5 fF | fall | +5.3% | +1.2% | +7.3% | -0.2% | +6.8% | -0.3% | +6.8% | -1.9% |
+| 40 fF | rise | +1.5% | +0.4% | +3.8% | +2.3% | +4.4% | +2.4% | +4.4% | +1.8% |
+| 40 fF | fall | +1.7% | -2.5% | +4.1% | -0.0% | +4.8% | +0.1% | +4.8% | -0.2% |
+| 150 fF | rise | +0.6% | -0.6% | +3.1% | +2.2% | +4.0% | +2.4% | +4.1% | +2.1% |
+| 150 fF | fall | +0.6% | -2.9% | +3.9% | +0.5% | +4.8% | +0.7% | +4.8% | +0.6% |
 
 Stages with the straight ramp Liberty, OpenSTA's delay against ngspice's:
 
