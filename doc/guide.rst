@@ -43,7 +43,8 @@ Design
      - liberty/ranges/CORNER.tcl
    * - Characterisation
      - ``define_template``, ``define_cell``, ``char_library``
-     - decks/library/arc.sp, decks/library/leakage.sp
+     - decks/library/arc.sp, decks/library/capacitance.sp,
+       decks/library/leakage.sp
      - build/char/CORNER/jobs/KEY/
    * - Grids
      - ``write_grids``, ``char_library -grids``
@@ -118,10 +119,10 @@ extracts them first), the extraction's Elmore figures use the reduction's moment
 recursion, the job pool reads the kit's .spiceinit, and the pending list's
 capped-grid check reads the characteriser's grids.
 
-decks/ holds library/ (arc.sp, leakage.sp, ranges.sp, waveform.sp),
-reduction/ (playback.sp) and rings/ (ring.sp). flows/ holds a run script a
-stage (cells.tcl, library.tcl, structures.tcl, reduction.tcl, rings.tcl),
-main.tcl and pending.tcl.
+decks/ holds library/ (arc.sp, capacitance.sp, leakage.sp, ranges.sp,
+waveform.sp), reduction/ (playback.sp) and rings/ (ring.sp). flows/ holds a
+run script a stage (cells.tcl, library.tcl, structures.tcl, reduction.tcl,
+rings.tcl), main.tcl and pending.tcl.
 
 Arcs come from each cell's function: for every input, Broscil lists the
 states of the other inputs in which that input moves the output, and the
@@ -1516,8 +1517,8 @@ signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
 a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-154688a with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
-took 25.8 minutes: 836 tests passed and signoff ended SIGNOFF PASS, both
+571f112 with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
+took 20.4 minutes: 870 tests passed and signoff ended SIGNOFF PASS, both
 planted faults caught, and the seven sample rings matched the committed
 figures within 0.1 %. Run times on this machine vary by a minute or more from
 run to run; the first runs of 2026-12-20, on a busier machine, took 25.9 to

@@ -437,10 +437,10 @@ proc ::broscil::char::step {output_rise output_fall} {
 }
 
 # Turn one run's measurements into figures
-# Times are ns, energy pJ. Each edge's window is charged the supply's
-# leakage in the state the edge leads to, where the window spends nearly all its time.
-# The load's C VDD^2 is taken off only where the output rises; a falling output is
-# discharged to ground and draws nothing from the supply.
+# Times are ns, energy pJ. Each edge's window is charged the supply's leakage in the
+# state the edge leads to, where the window spends nearly all its time. The load's
+# C VDD^2 is taken off only where the output rises; a falling output is discharged to
+# ground and draws nothing from the supply.
 proc ::broscil::char::figures {case corner slew load window results} {
     set vdd [dict get $corner voltage]
     set where "[dict get $case cell] [dict get $case related] to [dict get $case output], side {[dict get $case side]}, slew $slew ns, load $load pF"
@@ -890,7 +890,7 @@ proc ::broscil::char::judge_halving {full halved} {
 # capacitance_driver, so its edge is a gate's edge whose speed follows the corner; the
 # cell and every other input's cell carry capacitance_load. An ideal source at a fixed
 # 96.6 ps into a cell carrying 23.4 fF hid the Miller charge of lightly loaded inputs, and
-# OpenSTA ran 14 to 16 % early on nets with several of them (design review PC-1).
+# OpenSTA ran 13 to 16 % early on nets with several of them (design review PC-1).
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     variable capacitance_driver
     variable capacitance_measures

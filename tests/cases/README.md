@@ -5,7 +5,6 @@ Inputs that the project writes for its tests.
 | Case | Used by | What it is |
 |---|---|---|
 | logs/ | common/measure.test | ngspice logs, one good and one for each way a log is garbled |
-| ideal_capacitor.sp | library/capacitance.test | the characteriser's input ramp into an ideal capacitor |
 | adder4.v | library/yosys.test | a four-bit adder that Yosys maps to each written Liberty |
 | half_adder_foreign.v | library/yosys.test | a half adder in kit cells, one of them (sg13g2_xor2_1) in no Broscil Liberty, which the cell-use check must refuse |
 | small.lib | library/libread.test | a small Liberty written for this test: a template, an arc with a `when` and one without, comments and backslash-newlines, and cells whose tables or names are garbled |
