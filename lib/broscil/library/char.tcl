@@ -14,7 +14,7 @@ namespace eval ::broscil::char {
     variable capacitance_measures {lower_1 upper_1 start_1 end_1 pin_1 level_1
         upper_2 lower_2 start_2 end_2 pin_2 level_2}
     variable capacitance_driver sg13g2_inv_1
-    variable capacitance_window 4.0
+    variable capacitance_settle 4.0
     variable timing_tables {delay_rise delay_fall transition_rise transition_fall}
     variable figures_of
     array set figures_of {}
@@ -930,13 +930,13 @@ proc ::broscil::char::capacitance {arcs corner run workers label} {
 }
 
 # Size a capacitance run's windows and step
-# Each edge's window holds the source's edge and capacitance_window ns, which the settled
+# Each edge's window holds the source's edge and capacitance_settle ns, which the settled
 # measures prove; the step is step_fraction of the source's slew.
 proc ::broscil::char::capacitance_window {slew} {
-    variable capacitance_window
+    variable capacitance_settle
     set shape [::broscil::driver_waveform]
-    set first [expr {[::broscil::waveform::duration $shape $slew rise] + $capacitance_window}]
-    set second [expr {[::broscil::waveform::duration $shape $slew fall] + $capacitance_window}]
+    set first [expr {[::broscil::waveform::duration $shape $slew rise] + $capacitance_settle}]
+    set second [expr {[::broscil::waveform::duration $shape $slew fall] + $capacitance_settle}]
     return [dict create t0 0.02 first $first second $second step [expr {$slew / [::broscil::get_var step_fraction]}]]
 }
 

@@ -51,12 +51,6 @@ proc ::broscil::decks::arc {case corner slew load window} {
         ::broscil::fail "arc deck: the input edges of $edge_1 and $edge_2 ns do not fit the windows of [dict get $window first] and [dict get $window second] ns" DECK
     }
 
-    # Tie the side pins
-    set sides {}
-    foreach {pin value} [dict get $case side] {
-        lappend sides "vside_$pin $pin 0 [expr {$value ? {{vdd}} : 0}]"
-    }
-
     set mapping [dict create \
         CELL [dict get $cell name] RELATED $related OUTPUT $output \
         SIDE [expr {[llength [dict get $case side]] ? [dict get $case side] : "none"}] \
@@ -69,7 +63,7 @@ proc ::broscil::decks::arc {case corner slew load window} {
         SETTLED_1 [seconds [expr {$t1 - [dict get $window step]}]] \
         SETTLED_2 [seconds [expr {$tstop - [dict get $window step]}]] \
         START_NAME low \
-        SIDES [join $sides \n] PORTS [dict get $cell ports] STEP [seconds [dict get $window step]] \
+        SIDES [side_sources $case] PORTS [dict get $cell ports] STEP [seconds [dict get $window step]] \
         IN_1_V [voltage delay_inp_rise $vdd] DIR_IN_1 rise \
         IN_2_V [voltage delay_inp_fall $vdd] DIR_IN_2 fall \
         OUT_1_V [voltage delay_out_$out_1 $vdd] DIR_OUT_1 $out_1 \
@@ -113,12 +107,6 @@ proc ::broscil::decks::capacitance {case corner slew load window driver} {
         lappend netlists [dict get [::broscil::cell $driver] netlist_text]
     }
 
-    # Tie the side pins
-    set sides {}
-    foreach {pin value} [dict get $case side] {
-        lappend sides "vside_$pin $pin 0 [expr {$value ? {{vdd}} : 0}]"
-    }
-
     set mapping [dict create \
         CELL [dict get $cell name] RELATED $related OUTPUT [dict get $case output] DRIVER $driver \
         SIDE [expr {[llength [dict get $case side]] ? [dict get $case side] : "none"}] \
@@ -126,13 +114,23 @@ proc ::broscil::decks::capacitance {case corner slew load window driver} {
         PROCESS [dict get $corner process] TEMPERATURE [dict get $corner temperature] VDD $vdd \
         NETLISTS [join $netlists \n] WAVEFORM [dict get $shape name] \
         SOURCE [::broscil::waveform::pwl $shape $slew [list $t0 rise $t1 fall] $vdd] \
-        SIDES [join $sides \n] STAGES [join $stages \n] PORTS [dict get $cell ports] \
+        SIDES [side_sources $case] STAGES [join $stages \n] PORTS [dict get $cell ports] \
         STEP [seconds [dict get $window step]] TSTOP [seconds $tstop] T0 [seconds $t0] T1 [seconds $t1] \
         SETTLED_1 [seconds [expr {$t1 - [dict get $window step]}]] \
         SETTLED_2 [seconds [expr {$tstop - [dict get $window step]}]] \
         LOWER_1_V [voltage slew_lower_rise $vdd] UPPER_1_V [voltage slew_upper_rise $vdd] \
         UPPER_2_V [voltage slew_upper_fall $vdd] LOWER_2_V [voltage slew_lower_fall $vdd]]
     return [fill library/capacitance.sp $mapping]
+}
+
+# Tie a case's side pins
+# One source a pin, at VDD or ground.
+proc ::broscil::decks::side_sources {case} {
+    set sides {}
+    foreach {pin value} [dict get $case side] {
+        lappend sides "vside_$pin $pin 0 [expr {$value ? {{vdd}} : 0}]"
+    }
+    return [join $sides \n]
 }
 
 # Turn a threshold into volts
