@@ -11,6 +11,7 @@ set verilog [file join $test_root tests cases chain.v]
 set deck [file join $test_root tests cases chain.sp]
 set fanout_verilog [file join $test_root tests cases fanout_chain.v]
 set fanout_deck [file join $test_root tests cases fanout_chain.sp]
+set cases [file join $test_root tests cases]
 
 # Build a judged stage from two delays in ns
 proc judged {name spice sta} {
@@ -486,6 +487,62 @@ foreach {corner condition} {
             set timing [::broscil::time_chain -liberty $corner_liberty -verilog $fanout_verilog -deck $fanout_deck \
                 -loads [fanout_loads $fanout_output] -label "$corner, fanout chain, $variant" -slew 0.05 \
                 -run [file join $folder fanout $corner]]
+            set judged [::broscil::judge_chain $timing]
+            print_timing $timing $judged
+            dict get $judged failures
+        } -cleanup {
+            ::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
+        } -result {}
+    }
+}
+
+puts "chain.test: timing single inputs on bare nets and five or eight inputs a net at each corner"
+
+# Give every net of a case its load
+# Bare chains carry nothing; the wide chain carries 2 fF on its inner nets, 5 fF on out
+# and on each NAND output; the five-input chain carries nothing.
+proc case_loads {name} {
+    set verilog [file join $::cases $name.v]
+    set nets [regexp -all -inline {\.Y\((\w+)\)} [::broscil::read_text $verilog]]
+    set loads [dict create]
+    foreach {- net} $nets {
+        dict set loads $net 0
+    }
+    if {$name eq "wide_chain"} {
+        dict for {net -} $loads {
+            dict set loads $net [expr {$net in {n1 n2 n3 n4} ? 0.002 : 0.005}]
+        }
+    }
+    return $loads
+}
+
+# Time each case at each corner
+# Each case is one step either side of the fanout chain: one sg13g2_nand2_2 A input on
+# each bare net (a nand2_2 ring on structure 0), or eight and five sg13g2_nand2_2 A
+# inputs on each net of five sg13g2_inv_1. Rows read their corner's committed Liberty.
+set numbers [dict create 7 0 8 0]
+foreach {corner condition} {
+    typ_1p20V_25C   {tt 1.2 25}
+    slow_1p08V_125C {ss 1.08 125}
+    fast_1p32V_m40C {ff 1.32 -40}
+} {
+    foreach {group name slew variant} {
+        7 bare_chain_2 0.05 "two sg13g2_nand2_2 on bare nets, 50 ps in"
+        7 bare_chain_2 0.15 "two sg13g2_nand2_2 on bare nets, 150 ps in"
+        7 bare_chain_3 0.15 "three sg13g2_nand2_2 on bare nets, 150 ps in"
+        7 bare_chain_5 0.10 "five sg13g2_nand2_2 on bare nets, 100 ps in"
+        8 wide_chain 0.05 "eight NAND inputs a net, outputs 5 fF, 2 fF wire, 50 ps in"
+        8 five_chain 0.05 "five NAND inputs a net, outputs open, no wire, 50 ps in"
+    } {
+        dict incr numbers $group
+        test chain-$group.[dict get $numbers $group] "at $corner, $variant: both paths lie within 10 % of ngspice" -setup {
+            lassign $condition process voltage temperature
+            ::broscil::set_operating_condition $corner -process $process -voltage $voltage -temperature $temperature
+        } -body {
+            set corner_liberty [file join $test_root liberty broscil_$corner.lib]
+            set timing [::broscil::time_chain -liberty $corner_liberty -verilog [file join $cases $name.v] \
+                -deck [file join $cases $name.sp] -loads [case_loads $name] -label "$corner, $variant" -slew $slew \
+                -run [file join $folder $name $corner]]
             set judged [::broscil::judge_chain $timing]
             print_timing $timing $judged
             dict get $judged failures
