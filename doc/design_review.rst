@@ -166,6 +166,10 @@ numerical supply current of tens of nA after every edge.
      - A 96.6 ps source into 23.4 fF-loaded cells hid the Miller charge; OpenSTA ran 16 % early where nets carry several inputs.
      - Built
      - Pins sit behind two fanout-four sg13g2_inv_1 stages, outputs at 5 fF; chain-6.x.
+   * - PC-2
+     - The 20 to 80 % charge ran OpenSTA 11.7 % late on single-input nets at fast and 10.9 % early on five-input nets at slow.
+     - Built
+     - Pins take their charge by the output's delay crossing; chain-7.x, 8.x.
 
 One fresh reader took commit 3b96c38: the waveform, characteriser, Liberty,
 chain and test code, the decks, signoff/waveform.toml and the author's notes,

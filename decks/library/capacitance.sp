@@ -41,7 +41,10 @@ rcharge charge 0 1g
 .tran @STEP@ @TSTOP@ 0 @STEP@
 
 * ---- first edge: related pin rises
-* The charge is read where the pin itself crosses the slew thresholds.
+* The charge and the pin's level are read where the output crosses its delay threshold;
+* the charge is also read where the pin itself crosses the slew thresholds.
+.meas tran output_1 find v(charge) when v(@OUTPUT@)=@OUTPUT_1_V@ @OUTPUT_1_EDGE@=1 td=@T0@
+.meas tran held_1 find v(@RELATED@) when v(@OUTPUT@)=@OUTPUT_1_V@ @OUTPUT_1_EDGE@=1 td=@T0@
 .meas tran lower_1 find v(charge) when v(@RELATED@)=@LOWER_1_V@ rise=1 td=@T0@
 .meas tran upper_1 find v(charge) when v(@RELATED@)=@UPPER_1_V@ rise=1 td=@T0@
 .meas tran start_1 find v(charge) at=@T0@
@@ -50,6 +53,8 @@ rcharge charge 0 1g
 .meas tran level_1 find v(@OUTPUT@) at=@SETTLED_1@
 
 * ---- second edge: related pin falls
+.meas tran output_2 find v(charge) when v(@OUTPUT@)=@OUTPUT_2_V@ @OUTPUT_2_EDGE@=1 td=@T1@
+.meas tran held_2 find v(@RELATED@) when v(@OUTPUT@)=@OUTPUT_2_V@ @OUTPUT_2_EDGE@=1 td=@T1@
 .meas tran upper_2 find v(charge) when v(@RELATED@)=@UPPER_2_V@ fall=1 td=@T1@
 .meas tran lower_2 find v(charge) when v(@RELATED@)=@LOWER_2_V@ fall=1 td=@T1@
 .meas tran start_2 find v(charge) at=@T1@

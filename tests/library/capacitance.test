@@ -3,8 +3,8 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] common.tcl]
 
 # Read sg13g2_nand2_2 beside the inverter
-# Pin B with A high takes clearly more charge rising than falling (5.63 and 4.94 fF at
-# typ_1p20V_25C in this deck, 14 % apart), so an edge swap shows in its figures.
+# Pin B with A high takes more charge rising than falling (about 5.5 and 5.1 fF by the
+# output's crossing at typ_1p20V_25C in this deck, 7 % apart), so an edge swap shows.
 setup_characteriser
 ::broscil::define_cell -input {A B} -output {Y} -function {Y "!(A&B)"} -template test_ds1 sg13g2_nand2_2
 ::broscil::read_cells -config signoff/broscil.toml sg13g2_nand2_2
@@ -56,18 +56,26 @@ proc before_end {text lines} {
 }
 
 # Integrate the probe's current directly
-# A second pair of runs reads the pin's own threshold crossings, then integrates i(vprobe)
-# between them, apart from the charge node. Returns each edge's capacitance in pF.
-proc direct_capacitance {text vdd} {
+# A second pair of runs reads the pin's own threshold crossings, the output's crossings
+# and the pin's level there, then integrates i(vprobe) apart from the charge node: from
+# each window's start to the output's crossing, and between the pin's slew thresholds.
+# Returns rise, fall, slew_rise and slew_fall in pF.
+proc direct_capacitance {text vdd t0 t1} {
     set crossings [list ".meas tran at_lower_1 when v(B)=[expr {0.2 * $vdd}] rise=1" ".meas tran at_upper_1 when v(B)=[expr {0.8 * $vdd}] rise=1" \
-        ".meas tran at_upper_2 when v(B)=[expr {0.8 * $vdd}] fall=1" ".meas tran at_lower_2 when v(B)=[expr {0.2 * $vdd}] fall=1"]
+        ".meas tran at_upper_2 when v(B)=[expr {0.8 * $vdd}] fall=1" ".meas tran at_lower_2 when v(B)=[expr {0.2 * $vdd}] fall=1" \
+        ".meas tran at_output_1 when v(Y)=[expr {0.5 * $vdd}] fall=1" ".meas tran at_output_2 when v(Y)=[expr {0.5 * $vdd}] rise=1"]
     set log [run_ngspice [file join $::run crossings] [before_end $text $crossings]]
-    set at [::broscil::measure::read_log $log {at_lower_1 at_upper_1 at_upper_2 at_lower_2}]
+    set at [::broscil::measure::read_log $log {at_lower_1 at_upper_1 at_upper_2 at_lower_2 at_output_1 at_output_2}]
     set integrals [list ".meas tran direct_1 integ i(vprobe) from=[dict get $at at_lower_1] to=[dict get $at at_upper_1]" \
-        ".meas tran direct_2 integ i(vprobe) from=[dict get $at at_upper_2] to=[dict get $at at_lower_2]"]
+        ".meas tran direct_2 integ i(vprobe) from=[dict get $at at_upper_2] to=[dict get $at at_lower_2]" \
+        ".meas tran early_1 integ i(vprobe) from=${t0}n to=[dict get $at at_output_1]" \
+        ".meas tran early_2 integ i(vprobe) from=${t1}n to=[dict get $at at_output_2]" \
+        ".meas tran level_at_1 find v(B) at=[dict get $at at_output_1]" ".meas tran level_at_2 find v(B) at=[dict get $at at_output_2]"]
     set log [run_ngspice [file join $::run direct] [before_end $text $integrals]]
-    set direct [::broscil::measure::read_log $log {direct_1 direct_2}]
-    return [list [expr {[dict get $direct direct_1] / (0.6 * $vdd) * 1e12}] [expr {-[dict get $direct direct_2] / (0.6 * $vdd) * 1e12}]]
+    set direct [::broscil::measure::read_log $log {direct_1 direct_2 early_1 early_2 level_at_1 level_at_2}]
+    return [list [expr {[dict get $direct early_1] / [dict get $direct level_at_1] * 1e12}] \
+        [expr {-[dict get $direct early_2] / ($vdd - [dict get $direct level_at_2]) * 1e12}] \
+        [expr {[dict get $direct direct_1] / (0.6 * $vdd) * 1e12}] [expr {-[dict get $direct direct_2] / (0.6 * $vdd) * 1e12}]]
 }
 
 # Run the real pin and the capacitors
@@ -75,9 +83,10 @@ puts "capacitance.test: sg13g2_nand2_2 pin B at $slew ns into the drivers, $load
 set case [nand_case B]
 set deck [::broscil::decks::capacitance $case $corner $slew $load $window sg13g2_inv_1]
 set figures [run_capacitance real $case $deck]
-puts "capacitance.test: pin B rise [format %.6g [dict get $figures rise]] pF, fall [format %.6g [dict get $figures fall]] pF, whole edge [format %.6g [dict get $figures swing_rise]] and [format %.6g [dict get $figures swing_fall]] pF"
-lassign [direct_capacitance $deck [dict get $corner voltage]] direct(rise) direct(fall)
-puts "capacitance.test: the probe's current integrated between the pin's crossings gives [format %.6g $direct(rise)] and [format %.6g $direct(fall)] pF"
+puts "capacitance.test: pin B rise [format %.6g [dict get $figures rise]] pF, fall [format %.6g [dict get $figures fall]] pF, slew window [format %.6g [dict get $figures slew_rise]] and [format %.6g [dict get $figures slew_fall]] pF, whole edge [format %.6g [dict get $figures swing_rise]] and [format %.6g [dict get $figures swing_fall]] pF"
+set t1 [expr {[dict get $window t0] + [dict get $window first]}]
+lassign [direct_capacitance $deck [dict get $corner voltage] [dict get $window t0] $t1] direct(rise) direct(fall) direct(slew_rise) direct(slew_fall)
+puts "capacitance.test: the probe's current integrated by the output's crossings gives [format %.6g $direct(rise)] and [format %.6g $direct(fall)] pF, between the pin's slew crossings [format %.6g $direct(slew_rise)] and [format %.6g $direct(slew_fall)] pF"
 set capacitor [run_capacitance capacitor $case [capacitor_pin $deck 0.004]]
 puts "capacitance.test: a 0.004 pF capacitor reads [format %.6g [dict get $capacitor rise]] pF rising, [format %.6g [dict get $capacitor fall]] pF falling, [format %.6g [dict get $capacitor swing_rise]] and [format %.6g [dict get $capacitor swing_fall]] pF over the whole edges"
 set past [run_capacitance past $case [capacitor_pin $deck [expr {0.004 * (1.0 + 1.5 * $tolerance)}]]]
@@ -91,6 +100,10 @@ test capacitance-1.2 {falling input: a capacitor reads its own value} -body {
     dict get $capacitor fall
 } -match near -result [list 0.004 $tolerance]
 
+test capacitance-1.12 {a capacitor's slew window reads its value on each edge} -body {
+    list [near [list 0.004 $tolerance] [dict get $capacitor slew_rise]] [near [list 0.004 $tolerance] [dict get $capacitor slew_fall]]
+} -result {1 1}
+
 test capacitance-1.3 {a capacitor's whole edge reads its value on each edge} -body {
     list [near [list 0.004 $tolerance] [dict get $capacitor swing_rise]] [near [list 0.004 $tolerance] [dict get $capacitor swing_fall]]
 } -result {1 1}
@@ -99,17 +112,22 @@ test capacitance-1.4 {a capacitor 1.5 times the tolerance past 0.004 pF misses i
     near [list 0.004 $tolerance] [dict get $past rise]
 } -result 0
 
-test capacitance-1.9 {rising input: the real pin's figure is the probe's charge between its own crossings} -body {
+test capacitance-1.9 {rising input: the real pin's figure is the probe's charge by the output's crossing} -body {
     dict get $figures rise
 } -match near -result [list $direct(rise) $tolerance]
 
-test capacitance-1.10 {falling input: the real pin's figure is the probe's charge between its own crossings} -body {
+test capacitance-1.10 {falling input: the real pin's figure is the probe's charge by the output's crossing} -body {
     dict get $figures fall
 } -match near -result [list $direct(fall) $tolerance]
 
 test capacitance-1.11 {each edge's direct charge misses the other edge's figure} -body {
     list [near [list $direct(rise) $tolerance] [dict get $figures fall]] [near [list $direct(fall) $tolerance] [dict get $figures rise]]
 } -result {0 0}
+
+test capacitance-1.13 {each edge's slew window is the probe's charge between the pin's own crossings} -body {
+    list [near [list $direct(slew_rise) $tolerance] [dict get $figures slew_rise]] [near [list $direct(slew_fall) $tolerance] [dict get $figures slew_fall]] \
+        [near [list $direct(slew_rise) $tolerance] [dict get $figures slew_fall]] [near [list $direct(slew_fall) $tolerance] [dict get $figures slew_rise]]
+} -result {1 1 0 0}
 
 test capacitance-1.5 {the pin lies between 1 and 10 fF, as the gates of a two-input NAND of strength 2 do} -body {
     expr {[dict get $figures rise] > 0.001 && [dict get $figures rise] < 0.01}
@@ -120,7 +138,7 @@ test capacitance-1.6 {the real pin's rise and fall differ by more than twenty ti
 } -result 1
 
 test capacitance-1.7 {the whole edge holds more charge than the slew window's share, the Miller charge} -body {
-    expr {[dict get $figures swing_fall] > [dict get $figures fall]}
+    expr {[dict get $figures swing_fall] > [dict get $figures slew_fall]}
 } -result 1
 
 test capacitance-1.8 {the pin's edge comes from the second driver stage, not from the source} -body {

@@ -69,19 +69,33 @@ test char-1.8 {both windows are doubled when neither settled} -body {
 } -result {t0 0.02 first 2.0 second 2.0 step 0.001}
 
 # Build one capacitance run's measures
-# v(charge) is in pC. Between the slew thresholds the pin takes 3.6 fC rising and gives
-# back 3.5 fC falling; over the whole edges 4.8 and 4.2 fC. Change maps measures to values.
+# v(charge) is in pC. By the output's crossing the pin has taken 4.2 fC over 1.05 V rising
+# and given back 3.6 fC over 0.96 V falling; between the slew thresholds 3.6 and 3.5 fC;
+# over the whole edges 4.8 and 4.2 fC. Change maps measures to values.
 proc capacitance_raw {{change {}}} {
-    set raw [dict create lower_1 0.0010 upper_1 0.0046 start_1 0.0002 end_1 0.0050 pin_1 1.2 level_1 0.0 \
-        upper_2 0.0048 lower_2 0.0013 start_2 0.0050 end_2 0.0008 pin_2 0.0 level_2 1.2]
+    set raw [dict create output_1 0.0044 held_1 1.05 lower_1 0.0010 upper_1 0.0046 start_1 0.0002 end_1 0.0050 pin_1 1.2 level_1 0.0 \
+        output_2 0.0014 held_2 0.24 upper_2 0.0048 lower_2 0.0013 start_2 0.0050 end_2 0.0008 pin_2 0.0 level_2 1.2]
     return [dict merge $raw $change]
 }
 set settled_bound [expr {0.01 * 1.2}]
 
-test char-1.9 {pin capacitance is each edge's charge between 20 and 80 %, over 0.72 V} -body {
+test char-1.9 {pin capacitance is each edge's charge by the output's crossing, over the pin's swing by then} -body {
     set figures [::broscil::char::capacitance_figures $case $corner [capacitance_raw]]
     list [format %.4g [dict get $figures rise]] [format %.4g [dict get $figures fall]]
+} -result {0.004 0.00375}
+
+test char-1.17 {the slew window's figure is each edge's charge between 20 and 80 %, over 0.72 V} -body {
+    set figures [::broscil::char::capacitance_figures $case $corner [capacitance_raw]]
+    list [format %.4g [dict get $figures slew_rise]] [format %.4g [dict get $figures slew_fall]]
 } -result {0.005 0.004861}
+
+test char-1.18 {an output that crosses before the pin has moved fails on either edge, and one just after passes} -body {
+    list [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {held_1 0.0}]} message] \
+        [string match "*crosses its delay threshold in window 1 before the pin has moved" $message] \
+        [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {held_2 1.2}]} message] \
+        [string match "*crosses its delay threshold in window 2 before the pin has moved" $message] \
+        [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {held_1 0.001 held_2 1.199}]}]
+} -result {1 1 1 1 0}
 
 test char-1.11 {the whole edge's capacitance is its charge over 1.2 V} -body {
     set figures [::broscil::char::capacitance_figures $case $corner [capacitance_raw]]
@@ -99,16 +113,21 @@ test char-1.14 {an output short of its rail fails, on either window} -body {
         [string match "*capacitance window 2 ends with the output at*" $message]
 } -result {1 1}
 
-test char-1.15 {a charge that runs the wrong way fails} -body {
-    ::broscil::char::capacitance_figures $case $corner [capacitance_raw {upper_1 0.0005}]
-} -returnCodes error -match glob -result {*pin capacitance rise is * pF, not positive}
+test char-1.15 {a charge that runs the wrong way fails, by the output's crossing and in the slew window} -body {
+    list [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {output_1 0.0001}]} message] \
+        [string match "*pin capacitance rise is * pF, not positive" $message] \
+        [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {upper_1 0.0005}]} message] \
+        [string match "*pin capacitance slew_rise is * pF, not positive" $message]
+} -result {1 1 1 1}
 
 test char-1.16 {a missing or garbled capacitance measure fails} -body {
     list [catch {::broscil::char::capacitance_figures $case $corner [dict remove [capacitance_raw] end_2]} missing] \
         [string match "*has no number for end_2" $missing] \
         [catch {::broscil::char::capacitance_figures $case $corner [capacitance_raw {lower_1 0.00x}]} garbled] \
-        [string match "*has no number for lower_1" $garbled]
-} -result {1 1 1 1}
+        [string match "*has no number for lower_1" $garbled] \
+        [catch {::broscil::char::capacitance_figures $case $corner [dict remove [capacitance_raw] held_2]} missing] \
+        [string match "*has no number for held_2" $missing]
+} -result {1 1 1 1 1 1}
 
 test char-1.12 {a window that never settles stops after four doublings} -body {
     # Every run of sg13g2_inv_1 is refused by a bound no supply can meet; the window is

@@ -11,8 +11,8 @@ namespace eval ::broscil {
 namespace eval ::broscil::char {
     variable measures {input_1 output_1 delay_1 transition_1 level_1 supply_1 settled_1 peak_1
         input_2 output_2 delay_2 transition_2 level_2 supply_2 settled_2 peak_2}
-    variable capacitance_measures {lower_1 upper_1 start_1 end_1 pin_1 level_1
-        upper_2 lower_2 start_2 end_2 pin_2 level_2}
+    variable capacitance_measures {output_1 held_1 lower_1 upper_1 start_1 end_1 pin_1 level_1
+        output_2 held_2 upper_2 lower_2 start_2 end_2 pin_2 level_2}
     variable capacitance_driver sg13g2_inv_1
     variable capacitance_settle 4.0
     variable timing_tables {delay_rise delay_fall transition_rise transition_fall}
@@ -884,13 +884,15 @@ proc ::broscil::char::judge_halving {full halved} {
 }
 
 # Measure pin capacitance
-# The charge that the related pin takes while it moves between the slew thresholds, over
-# that part of the swing, in every sensitising side state; the largest is kept for each
-# input edge. The pin is one of four inputs on the second of two stages of
-# capacitance_driver, so its edge is a gate's edge whose speed follows the corner; the
-# cell and every other input's cell carry capacitance_load. An ideal source at a fixed
-# 96.6 ps into a cell carrying 23.4 fF hid the Miller charge of lightly loaded inputs, and
-# OpenSTA ran 13 to 16 % early on nets with several of them (design review PC-1).
+# The charge that the related pin has taken when its cell's output crosses the delay
+# threshold, over the pin's own swing by then, in every sensitising side state; the
+# largest is kept for each input edge. The pin is one of four inputs on the second of two
+# stages of capacitance_driver, so its edge is a gate's edge whose speed follows the
+# corner; the cell and every other input's cell carry capacitance_load. Miller charge that
+# arrives after the output has switched delays no path through this pin, and the charge
+# up to that point barely depends on the net: from one input on a bare net to eight, it
+# moves by a few percent where the charge between the slew thresholds moves by half
+# (design review PC-2). The slew window's figure is kept for the shuttle's ranges.
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     variable capacitance_driver
     variable capacitance_measures
@@ -915,7 +917,7 @@ proc ::broscil::char::capacitance {arcs corner run workers label} {
     set found [dict create]
     foreach {case job} $plan {
         set figures [capacitance_figures $case $corner [dict get $results [dict get $job key]]]
-        foreach edge {rise fall swing_rise swing_fall} {
+        foreach edge {rise fall slew_rise slew_fall swing_rise swing_fall} {
             set pin [list [dict get $case cell] [dict get $case related] $edge]
             dict lappend found $pin [dict get $case side] [dict get $figures $edge]
         }
@@ -941,10 +943,11 @@ proc ::broscil::char::capacitance_window {slew} {
 }
 
 # Turn one capacitance run into figures
-# Capacitance in pF: each edge's charge between the slew thresholds over that share of
-# the swing, and the whole edge's charge, from the window's start to its end, over the
-# whole swing. v(charge) is the charge in pC. The pin and the output must end each
-# window within settle_share of their rails.
+# Capacitance in pF: each edge's charge from the window's start to where the output
+# crosses its delay threshold, over the pin's swing by then; the charge between the slew
+# thresholds over that share of the swing; and the whole edge's charge, from the window's
+# start to its end, over the whole swing. v(charge) is the charge in pC. The pin and the
+# output must end each window within settle_share of their rails.
 proc ::broscil::char::capacitance_figures {case corner results} {
     variable capacitance_measures
     set vdd [dict get $corner voltage]
@@ -967,12 +970,21 @@ proc ::broscil::char::capacitance_figures {case corner results} {
         }
     }
 
+    # Check the pin had moved when the output crossed
+    foreach edge {1 2} swing [list $value(held_1) [expr {$vdd - $value(held_2)}]] {
+        if {$swing <= 0} {
+            ::broscil::fail "$where: the output crosses its delay threshold in window $edge before the pin has moved" MEASURE
+        }
+    }
+
     # Turn each edge's charge into capacitance
     set rise_share [expr {[::broscil::get_var slew_upper_rise] - [::broscil::get_var slew_lower_rise]}]
     set fall_share [expr {[::broscil::get_var slew_upper_fall] - [::broscil::get_var slew_lower_fall]}]
     set figures [dict create \
-        rise [expr {($value(upper_1) - $value(lower_1)) / ($rise_share * $vdd)}] \
-        fall [expr {($value(upper_2) - $value(lower_2)) / ($fall_share * $vdd)}] \
+        rise [expr {($value(output_1) - $value(start_1)) / $value(held_1)}] \
+        fall [expr {($value(start_2) - $value(output_2)) / ($vdd - $value(held_2))}] \
+        slew_rise [expr {($value(upper_1) - $value(lower_1)) / ($rise_share * $vdd)}] \
+        slew_fall [expr {($value(upper_2) - $value(lower_2)) / ($fall_share * $vdd)}] \
         swing_rise [expr {($value(end_1) - $value(start_1)) / $vdd}] \
         swing_fall [expr {($value(start_2) - $value(end_2)) / $vdd}]]
     dict for {name capacitance} $figures {

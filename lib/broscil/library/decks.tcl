@@ -120,6 +120,14 @@ proc ::broscil::decks::capacitance {case corner slew load window driver} {
         SETTLED_2 [seconds [expr {$tstop - [dict get $window step]}]] \
         LOWER_1_V [voltage slew_lower_rise $vdd] UPPER_1_V [voltage slew_upper_rise $vdd] \
         UPPER_2_V [voltage slew_upper_fall $vdd] LOWER_2_V [voltage slew_lower_fall $vdd]]
+
+    # Name the output's edge in each window
+    # The pin rises in the first window; a negative arc's output falls there.
+    set edges [expr {[dict get $case sense] eq "positive" ? {rise fall} : {fall rise}}]
+    foreach window {1 2} edge $edges {
+        dict set mapping OUTPUT_${window}_EDGE $edge
+        dict set mapping OUTPUT_${window}_V [voltage delay_out_$edge $vdd]
+    }
     return [fill library/capacitance.sp $mapping]
 }
 

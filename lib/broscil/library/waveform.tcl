@@ -461,10 +461,10 @@ proc ::broscil::waveform_report_shape {shape} {
 # Tabulate the pin capacitance
 proc ::broscil::waveform_report_capacitance {corner} {
     set data [library_data $corner]
-    set lines [section "Pin capacitance" "Each edge's charge between the pin's own 20 and 80 % points, over that part of the swing; the largest over the side states. The pin is one of four inputs on the second of two stages of $char::capacitance_driver, the first driven by the driver waveform at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps, and the cell and every other input's cell carry [format %g [expr {1e3 * [get_var capacitance_load]}]] fF, so the pin's edge is a gate's edge at this corner. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the pin's tail settles; it is reported here, not written. The chains below ran with the written values." "Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF)"]
+    set lines [section "Pin capacitance" "Rise and fall are written: each edge's charge by the time the cell's output crosses its delay threshold, over the pin's swing by then; the largest over the side states. The pin is one of four inputs on the second of two stages of $char::capacitance_driver, the first driven by the driver waveform at [format %g [expr {1e3 * [get_var capacitance_slew]}]] ps, and the cell and every other input's cell carry [format %g [expr {1e3 * [get_var capacitance_load]}]] fF, so the pin's edge is a gate's edge at this corner. The slew window's charge, between the pin's own 20 and 80 % points over that part of the swing, sizes the shuttle's load ranges. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the pin's tail settles. Neither is written. The chains below ran with the written values." "Cell | Pin | Rise (fF) | Fall (fF) | Slew window, rise (fF) | Slew window, fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF)"]
     dict for {cell_name cell} [dict get $data cells] {
         dict for {pin values} [dict get $cell pins] {
-            lappend lines "| $cell_name | $pin | [join [lmap key {rise fall swing_rise swing_fall} {format %.3f [expr {1e3 * [dict get $values $key]}]}] { | }] |"
+            lappend lines "| $cell_name | $pin | [join [lmap key {rise fall slew_rise slew_fall swing_rise swing_fall} {format %.3f [expr {1e3 * [dict get $values $key]}]}] { | }] |"
         }
     }
     lappend lines ""
