@@ -892,7 +892,7 @@ proc ::broscil::char::judge_halving {full halved} {
 # arrives after the output has switched delays no path through this pin, and the charge
 # up to that point barely depends on the net: from one input on a bare net to eight, it
 # moves by a few percent where the charge between the slew thresholds moves by half
-# (design review PC-2). The slew window's figure is kept for the shuttle's ranges.
+# (design review PC-2).
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     variable capacitance_driver
     variable capacitance_measures

@@ -107,10 +107,9 @@ proc ::broscil::ranges::wires {folder} {
     return $wires
 }
 
-# Measure every input's capacitance in the characteriser's deck
-# Returns each cell's pins with their rise and fall capacitance in pF: the charge between
-# the slew thresholds, which sized the committed load grids. A pin's share of the last
-# load index is a few fF of about 0.5 pF.
+# Measure every input's capacitance as the characteriser does
+# Returns each cell's pins with their rise and fall capacitance in pF, the figures the
+# Liberty writes, so the load index covers every load that OpenSTA looks up.
 proc ::broscil::ranges::pin_capacitance {names corner run workers label} {
     set arcs {}
     foreach name $names {
@@ -122,7 +121,7 @@ proc ::broscil::ranges::pin_capacitance {names corner run workers label} {
     set pins [::broscil::char::capacitance $arcs $corner $run $workers $label]
     return [dict map {cell cell_pins} $pins {
         dict map {pin figures} $cell_pins {
-            dict create rise [dict get $figures slew_rise] fall [dict get $figures slew_fall]
+            dict create rise [dict get $figures rise] fall [dict get $figures fall]
         }
     }]
 }
