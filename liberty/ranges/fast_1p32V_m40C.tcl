@@ -197,9 +197,9 @@ set_far_end fast_1p32V_m40C s24 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.315
 set_far_end fast_1p32V_m40C s25 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.0802
 set_far_end fast_1p32V_m40C s26 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1024
 set_far_end fast_1p32V_m40C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.3161
-set_range fast_1p32V_m40C sg13g2_inv_1 -loads {0.0024 0.5028} -slews {0.005 1.926}
-set_range fast_1p32V_m40C sg13g2_nand2_2 -loads {0.0024 0.5028} -slews {0.005 3.435}
-set_range fast_1p32V_m40C sg13g2_nor2_1 -loads {0.0024 0.5028} -slews {0.005 3.314}
-set_range fast_1p32V_m40C sg13g2_a21oi_1 -loads {0.0024 0.5028} -slews {0.005 3.398}
-set_range fast_1p32V_m40C sg13g2_mux2_1 -loads {0.0024 0.5028} -slews {0.005 1.75}
-set_range fast_1p32V_m40C sg13g2_buf_4 -loads {0.0024 0.5028} -slews {0.005 1.416}
+set_range fast_1p32V_m40C sg13g2_inv_1 -loads {0.0027 0.5023} -slews {0.005 1.926}
+set_range fast_1p32V_m40C sg13g2_nand2_2 -loads {0.0027 0.5023} -slews {0.005 3.435}
+set_range fast_1p32V_m40C sg13g2_nor2_1 -loads {0.0027 0.5023} -slews {0.005 3.314}
+set_range fast_1p32V_m40C sg13g2_a21oi_1 -loads {0.0027 0.5023} -slews {0.005 3.398}
+set_range fast_1p32V_m40C sg13g2_mux2_1 -loads {0.0027 0.5023} -slews {0.005 1.75}
+set_range fast_1p32V_m40C sg13g2_buf_4 -loads {0.0027 0.5023} -slews {0.005 1.416}

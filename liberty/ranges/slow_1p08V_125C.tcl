@@ -197,9 +197,9 @@ set_far_end slow_1p08V_125C s24 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.7138
 set_far_end slow_1p08V_125C s25 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1789
 set_far_end slow_1p08V_125C s26 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.2308
 set_far_end slow_1p08V_125C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.7163
-set_range slow_1p08V_125C sg13g2_inv_1 -loads {0.0021 0.5017} -slews {0.005 4.16}
-set_range slow_1p08V_125C sg13g2_nand2_2 -loads {0.0021 0.5017} -slews {0.005 7.948}
-set_range slow_1p08V_125C sg13g2_nor2_1 -loads {0.0021 0.5017} -slews {0.005 7.69}
-set_range slow_1p08V_125C sg13g2_a21oi_1 -loads {0.0021 0.5017} -slews {0.005 7.889}
-set_range slow_1p08V_125C sg13g2_mux2_1 -loads {0.0021 0.5017} -slews {0.005 3.885}
-set_range slow_1p08V_125C sg13g2_buf_4 -loads {0.0021 0.5017} -slews {0.005 2.962}
+set_range slow_1p08V_125C sg13g2_inv_1 -loads {0.0025 0.5018} -slews {0.005 4.16}
+set_range slow_1p08V_125C sg13g2_nand2_2 -loads {0.0025 0.5018} -slews {0.005 7.948}
+set_range slow_1p08V_125C sg13g2_nor2_1 -loads {0.0025 0.5018} -slews {0.005 7.69}
+set_range slow_1p08V_125C sg13g2_a21oi_1 -loads {0.0025 0.5018} -slews {0.005 7.889}
+set_range slow_1p08V_125C sg13g2_mux2_1 -loads {0.0025 0.5018} -slews {0.005 3.885}
+set_range slow_1p08V_125C sg13g2_buf_4 -loads {0.0025 0.5018} -slews {0.005 2.962}

@@ -197,9 +197,9 @@ set_far_end typ_1p20V_25C s24 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.4404
 set_far_end typ_1p20V_25C s25 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1109
 set_far_end typ_1p20V_25C s26 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.1427
 set_far_end typ_1p20V_25C s27 sg13g2_nand2_2 A {B 1} sg13g2_buf_4 0.442
-set_range typ_1p20V_25C sg13g2_inv_1 -loads {0.0022 0.5022} -slews {0.005 2.777}
-set_range typ_1p20V_25C sg13g2_nand2_2 -loads {0.0022 0.5022} -slews {0.005 5.188}
-set_range typ_1p20V_25C sg13g2_nor2_1 -loads {0.0022 0.5022} -slews {0.005 5.03}
-set_range typ_1p20V_25C sg13g2_a21oi_1 -loads {0.0022 0.5022} -slews {0.005 5.145}
-set_range typ_1p20V_25C sg13g2_mux2_1 -loads {0.0022 0.5022} -slews {0.005 2.583}
-set_range typ_1p20V_25C sg13g2_buf_4 -loads {0.0022 0.5022} -slews {0.005 1.896}
+set_range typ_1p20V_25C sg13g2_inv_1 -loads {0.0026 0.502} -slews {0.005 2.777}
+set_range typ_1p20V_25C sg13g2_nand2_2 -loads {0.0026 0.502} -slews {0.005 5.188}
+set_range typ_1p20V_25C sg13g2_nor2_1 -loads {0.0026 0.502} -slews {0.005 5.03}
+set_range typ_1p20V_25C sg13g2_a21oi_1 -loads {0.0026 0.502} -slews {0.005 5.145}
+set_range typ_1p20V_25C sg13g2_mux2_1 -loads {0.0026 0.502} -slews {0.005 2.583}
+set_range typ_1p20V_25C sg13g2_buf_4 -loads {0.0026 0.502} -slews {0.005 1.896}

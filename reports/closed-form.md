@@ -1,6 +1,6 @@
 # Closed-form check of the extraction
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores; the check took 4.5 minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 285442b on 2026-12-21 on 8 cores; the check took 2.0 minutes. It compares each structure's extracted R (KLayout pex) and C (Magic with Broscil's fitted sidewall rules, the extraction of record) with values computed from the kit's typical ITF stack, and sets the C of Magic with the kit's own rules beside it as a comparison that is not judged. Every figure below comes from that run.
 
 | Figure | Reference | Limit |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Library at fast_1p32V_m40C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores. Every figure below comes from that run: process ff, 1.32 V, -40 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 285442b on 2026-12-21 on 8 cores. Every figure below comes from that run: process ff, 1.32 V, -40 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -8,12 +8,12 @@ Each cell's loads run from the smallest input capacitance of any ring cell to th
 
 | Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 0.0024 to 0.5028 | 0.005 to 1.926 | 0.5028 | 0.3 | 0.5028 |
-| sg13g2_nand2_2 | 0.0024 to 0.5028 | 0.005 to 3.435 | 0.5028 | 0.6 | none |
-| sg13g2_nor2_1 | 0.0024 to 0.5028 | 0.005 to 3.314 | 0.5028 | 0.3 | 0.5028 |
-| sg13g2_a21oi_1 | 0.0024 to 0.5028 | 0.005 to 3.398 | 0.5028 | 0.3 | 0.5028 |
-| sg13g2_mux2_1 | 0.0024 to 0.5028 | 0.005 to 1.75 | 0.5028 | 0.3 | 0.5028 |
-| sg13g2_buf_4 | 0.0024 to 0.5028 | 0.005 to 1.416 | 0.5028 | 1.2 | none |
+| sg13g2_inv_1 | 0.0027 to 0.5023 | 0.005 to 1.926 | 0.5023 | 0.3 | 0.5023 |
+| sg13g2_nand2_2 | 0.0027 to 0.5023 | 0.005 to 3.435 | 0.5023 | 0.6 | none |
+| sg13g2_nor2_1 | 0.0027 to 0.5023 | 0.005 to 3.314 | 0.5023 | 0.3 | 0.5023 |
+| sg13g2_a21oi_1 | 0.0027 to 0.5023 | 0.005 to 3.398 | 0.5023 | 0.3 | 0.5023 |
+| sg13g2_mux2_1 | 0.0027 to 0.5023 | 0.005 to 1.75 | 0.5023 | 0.3 | 0.5023 |
+| sg13g2_buf_4 | 0.0027 to 0.5023 | 0.005 to 1.416 | 0.5023 | 1.2 | none |
 
 ## What was run
 
@@ -25,10 +25,10 @@ Every table started on a grid of two points a decade over its range and gained g
 | sg13g2_nand2_2 | A to Y | negative_unate | B=1 | 13 by 11 | no |
 | sg13g2_nand2_2 | B to Y | negative_unate | A=1 | 13 by 10 | no |
 | sg13g2_nor2_1 | A to Y | negative_unate | B=0 | 11 by 11 | no |
-| sg13g2_nor2_1 | B to Y | negative_unate | A=0 | 12 by 11 | no |
+| sg13g2_nor2_1 | B to Y | negative_unate | A=0 | 11 by 11 | no |
 | sg13g2_a21oi_1 | A1 to Y | negative_unate | A2=1 B1=0 | 11 by 11 | no |
 | sg13g2_a21oi_1 | A2 to Y | negative_unate | A1=1 B1=0 | 11 by 11 | no |
-| sg13g2_a21oi_1 | B1 to Y | negative_unate | A1=0 A2=0; A1=0 A2=1; A1=1 A2=0 | 12 by 11 | no |
+| sg13g2_a21oi_1 | B1 to Y | negative_unate | A1=0 A2=0; A1=0 A2=1; A1=1 A2=0 | 11 by 11 | no |
 | sg13g2_mux2_1 | A0 to X | positive_unate | A1=0 S=0; A1=1 S=0 | 10 by 7 | no |
 | sg13g2_mux2_1 | A1 to X | positive_unate | A0=0 S=1; A0=1 S=1 | 10 by 7 | no |
 | sg13g2_mux2_1 | S to X | non_unate | A0=0 A1=1; A0=1 A1=0 | 10 by 6 | no |
@@ -40,27 +40,27 @@ The step is a fiftieth of the faster output edge. At each table's four corners, 
 
 | Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | -0.127 in transition_rise | 0.36 | 1.926, 0.0024 |
-| sg13g2_nand2_2 | A | -0.213 in transition_rise | 0.40 | 3.435, 0.0024 |
-| sg13g2_nand2_2 | B | -0.215 in transition_fall | 0.44 | 3.435, 0.0024 |
-| sg13g2_nor2_1 | A | -0.237 in transition_rise | 0.46 | 3.314, 0.0024 |
-| sg13g2_nor2_1 | B | -0.206 in transition_rise | 0.36 | 3.314, 0.0024 |
-| sg13g2_a21oi_1 | A1 | -0.271 in transition_rise | 0.49 | 3.398, 0.0024 |
-| sg13g2_a21oi_1 | A2 | -0.238 in transition_rise | 0.44 | 3.398, 0.0024 |
-| sg13g2_a21oi_1 | B1 | 0.161 in delay_fall | 0.64 | 3.398, 0.0024 |
-| sg13g2_mux2_1 | A0 | -0.105 in transition_fall | 0.57 | 0.6592, 0.0347411 |
-| sg13g2_mux2_1 | A1 | -0.086 in transition_fall | 0.48 | 0.6592, 0.0347411 |
-| sg13g2_mux2_1 | S | -0.042 in transition_fall | 0.38 | 1.75, 0.02036 |
-| sg13g2_buf_4 | A | -0.055 in transition_fall | 0.41 | 0.4578, 0.101152 |
+| sg13g2_inv_1 | A | -0.135 in transition_rise | 0.38 | 1.926, 0.0027 |
+| sg13g2_nand2_2 | A | -0.193 in transition_rise | 0.36 | 3.435, 0.0027 |
+| sg13g2_nand2_2 | B | -0.212 in transition_fall | 0.43 | 3.435, 0.0027 |
+| sg13g2_nor2_1 | A | -0.189 in transition_rise | 0.36 | 3.314, 0.0027 |
+| sg13g2_nor2_1 | B | -0.220 in transition_rise | 0.38 | 3.314, 0.0027 |
+| sg13g2_a21oi_1 | A1 | -0.261 in transition_rise | 0.46 | 3.398, 0.0027 |
+| sg13g2_a21oi_1 | A2 | -0.236 in transition_fall | 0.43 | 3.398, 0.0027 |
+| sg13g2_a21oi_1 | B1 | 0.138 in delay_fall | 0.53 | 3.398, 0.0027 |
+| sg13g2_mux2_1 | A0 | -0.099 in transition_fall | 0.51 | 0.6592, 0.0368275 |
+| sg13g2_mux2_1 | A1 | -0.113 in transition_fall | 0.59 | 0.6592, 0.0368275 |
+| sg13g2_mux2_1 | S | -0.045 in transition_fall | 0.38 | 1.75, 0.02184 |
+| sg13g2_buf_4 | A | -0.062 in transition_fall | 0.45 | 0.4578, 0.104723 |
 
 A job is reused when an earlier run left its results for the very same deck; the counts below are this run's.
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 6687 |
-| reused: finished before, or a point that two uses share | 113 |
-| process time, summed | 3297 s |
-| wall time of char_library | 602 s |
+| started | 6547 |
+| reused: finished before, or a point that two uses share | 85 |
+| process time, summed | 1386 s |
+| wall time of char_library | 233 s |
 
 ## Sign-off
 
@@ -70,9 +70,9 @@ A job is reused when an earlier run left its results for the very same deck; the
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit_median_error_fast_1p32V_m40C_extracted_pct | 2.27 % | at most 10 %; the project's goal is 5 % |
-| median on the starting grid (1928 entries) | 2.27 % | none |
-| median at points refinement added (3644 entries) | 2.28 % | none |
-| signed median | -0.73 % | none |
+| kit_median_error_fast_1p32V_m40C_extracted_pct | 2.26 % | at most 10 %; the project's goal is 5 % |
+| median on the starting grid (1928 entries) | 2.28 % | none |
+| median at points refinement added (3604 entries) | 2.24 % | none |
+| signed median | -0.80 % | none |
 
 signoff compares the kit's tables at every point of ours. Where our point is not one of the kit's, the kit's value is read from its coarser grid, between its points or past its range (the shuttle's ranges reach below the kit's first slew and past its last slew and load), so that part of the median includes the kit's own interpolation error.

@@ -1,6 +1,6 @@
 # Library at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 285442b on 2026-12-21 on 8 cores. Every figure below comes from that run: process tt, 1.2 V, 25 C, on the netlists that `signoff extract` writes.
 
 ## Index ranges from the shuttle
 
@@ -8,12 +8,12 @@ Each cell's loads run from the smallest input capacitance of any ring cell to th
 
 | Cell | Loads (pF) | Slews (ns) | max_capacitance (pF) | Kit's max_capacitance (pF) | Load indexes past the kit's |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 0.0022 to 0.5022 | 0.005 to 2.777 | 0.5022 | 0.3 | 0.5022 |
-| sg13g2_nand2_2 | 0.0022 to 0.5022 | 0.005 to 5.188 | 0.5022 | 0.6 | none |
-| sg13g2_nor2_1 | 0.0022 to 0.5022 | 0.005 to 5.03 | 0.5022 | 0.3 | 0.5022 |
-| sg13g2_a21oi_1 | 0.0022 to 0.5022 | 0.005 to 5.145 | 0.5022 | 0.3 | 0.5022 |
-| sg13g2_mux2_1 | 0.0022 to 0.5022 | 0.005 to 2.583 | 0.5022 | 0.3 | 0.5022 |
-| sg13g2_buf_4 | 0.0022 to 0.5022 | 0.005 to 1.896 | 0.5022 | 1.2 | none |
+| sg13g2_inv_1 | 0.0026 to 0.502 | 0.005 to 2.777 | 0.502 | 0.3 | 0.502 |
+| sg13g2_nand2_2 | 0.0026 to 0.502 | 0.005 to 5.188 | 0.502 | 0.6 | none |
+| sg13g2_nor2_1 | 0.0026 to 0.502 | 0.005 to 5.03 | 0.502 | 0.3 | 0.502 |
+| sg13g2_a21oi_1 | 0.0026 to 0.502 | 0.005 to 5.145 | 0.502 | 0.3 | 0.502 |
+| sg13g2_mux2_1 | 0.0026 to 0.502 | 0.005 to 2.583 | 0.502 | 0.3 | 0.502 |
+| sg13g2_buf_4 | 0.0026 to 0.502 | 0.005 to 1.896 | 0.502 | 1.2 | none |
 
 ## What was run
 
@@ -27,7 +27,7 @@ Every table started on a grid of two points a decade over its range and gained g
 | sg13g2_nor2_1 | A to Y | negative_unate | B=0 | 13 by 11 | no |
 | sg13g2_nor2_1 | B to Y | negative_unate | A=0 | 13 by 11 | no |
 | sg13g2_a21oi_1 | A1 to Y | negative_unate | A2=1 B1=0 | 12 by 11 | no |
-| sg13g2_a21oi_1 | A2 to Y | negative_unate | A1=1 B1=0 | 12 by 10 | no |
+| sg13g2_a21oi_1 | A2 to Y | negative_unate | A1=1 B1=0 | 12 by 11 | no |
 | sg13g2_a21oi_1 | B1 to Y | negative_unate | A1=0 A2=0; A1=0 A2=1; A1=1 A2=0 | 13 by 11 | no |
 | sg13g2_mux2_1 | A0 to X | positive_unate | A1=0 S=0; A1=1 S=0 | 10 by 7 | no |
 | sg13g2_mux2_1 | A1 to X | positive_unate | A0=0 S=1; A0=1 S=1 | 10 by 7 | no |
@@ -40,27 +40,27 @@ The step is a fiftieth of the faster output edge. At each table's four corners, 
 
 | Cell | Arc | Largest move (ps) | Share of the bound | At (ns, pF) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A | -1.055 in transition_fall | 0.27 | 2.777, 0.5022 |
-| sg13g2_nand2_2 | A | -0.223 in transition_rise | 0.28 | 5.188, 0.0022 |
-| sg13g2_nand2_2 | B | -0.235 in transition_fall | 0.32 | 5.188, 0.0022 |
-| sg13g2_nor2_1 | A | -0.313 in transition_rise | 0.40 | 5.03, 0.0022 |
-| sg13g2_nor2_1 | B | -1.438 in transition_fall | 0.29 | 5.03, 0.5022 |
-| sg13g2_a21oi_1 | A1 | -0.301 in transition_rise | 0.35 | 5.145, 0.0022 |
-| sg13g2_a21oi_1 | A2 | -1.755 in transition_fall | 0.27 | 5.145, 0.5022 |
-| sg13g2_a21oi_1 | B1 | -0.219 in delay_fall | 0.49 | 5.145, 0.0022 |
-| sg13g2_mux2_1 | A0 | -0.144 in transition_fall | 0.54 | 0.9119, 0.0332374 |
-| sg13g2_mux2_1 | A1 | -0.238 in transition_fall | 0.57 | 2.583, 0.05721 |
-| sg13g2_mux2_1 | S | -0.183 in transition_fall | 0.44 | 2.583, 0.05721 |
-| sg13g2_buf_4 | A | -0.082 in transition_fall | 0.42 | 0.7047, 0.0984738 |
+| sg13g2_inv_1 | A | -0.148 in transition_fall | 0.28 | 2.777, 0.0026 |
+| sg13g2_nand2_2 | A | -0.234 in transition_rise | 0.29 | 5.188, 0.0026 |
+| sg13g2_nand2_2 | B | -0.249 in transition_fall | 0.34 | 5.188, 0.0026 |
+| sg13g2_nor2_1 | A | -0.239 in transition_rise | 0.30 | 5.03, 0.0026 |
+| sg13g2_nor2_1 | B | -0.260 in transition_fall | 0.30 | 5.03, 0.0026 |
+| sg13g2_a21oi_1 | A1 | -0.332 in transition_rise | 0.38 | 5.145, 0.0026 |
+| sg13g2_a21oi_1 | A2 | -0.289 in transition_rise | 0.34 | 5.145, 0.0026 |
+| sg13g2_a21oi_1 | B1 | -0.323 in delay_fall | 0.68 | 5.145, 0.0026 |
+| sg13g2_mux2_1 | A0 | -0.255 in transition_fall | 0.56 | 2.583, 0.06115 |
+| sg13g2_mux2_1 | A1 | -0.238 in transition_fall | 0.52 | 2.583, 0.06115 |
+| sg13g2_mux2_1 | S | -0.189 in transition_fall | 0.43 | 2.583, 0.06115 |
+| sg13g2_buf_4 | A | -0.080 in transition_fall | 0.40 | 0.7047, 0.103506 |
 
 A job is reused when an earlier run left its results for the very same deck; the counts below are this run's.
 
 | ngspice runs of char_library | Count |
 |---|---|
-| started | 7073 |
-| reused: finished before, or a point that two uses share | 113 |
-| process time, summed | 3201 s |
-| wall time of char_library | 580 s |
+| started | 7147 |
+| reused: finished before, or a point that two uses share | 85 |
+| process time, summed | 1411 s |
+| wall time of char_library | 235 s |
 
 ## Sign-off
 
@@ -70,10 +70,10 @@ A job is reused when an earlier run left its results for the very same deck; the
 
 | Figure | Value | Bound |
 |---|---|---|
-| kit_median_error_typ_1p20V_25C_extracted_pct | 1.85 % | at most 10 %; the project's goal is 5 % |
-| median on the starting grid (1960 entries) | 1.96 % | none |
-| median at points refinement added (3620 entries) | 1.81 % | none |
-| signed median | -0.32 % | none |
+| kit_median_error_typ_1p20V_25C_extracted_pct | 1.82 % | at most 10 %; the project's goal is 5 % |
+| median on the starting grid (1960 entries) | 1.87 % | none |
+| median at points refinement added (3652 entries) | 1.77 % | none |
+| signed median | -0.38 % | none |
 
 signoff compares the kit's tables at every point of ours. Where our point is not one of the kit's, the kit's value is read from its coarser grid, between its points or past its range (the shuttle's ranges reach below the kit's first slew and past its last slew and load), so that part of the median includes the kit's own interpolation error.
 

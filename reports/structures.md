@@ -1,6 +1,6 @@
 # Shuttle structures
 
-This report was written by `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores; drawing, DRC and extraction took 0.9 minutes. Every figure below comes from that run.
+This report was written by `bin/broscil flows/main.tcl -refine`, run at commit 285442b on 2026-12-21 on 8 cores; drawing, DRC and extraction took 0.4 minutes. Every figure below comes from that run.
 
 | Step | Tool | Result |
 |---|---|---|

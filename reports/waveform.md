@@ -1,6 +1,6 @@
 # Driver waveform at typ_1p20V_25C
 
-This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit c75c352 on 2026-12-21 on 7 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
+This report was written by the main job, `bin/broscil flows/main.tcl -refine`, run at commit 285442b on 2026-12-21 on 8 cores. Every figure below comes from that run, except the straight-ramp Liberty's kit medians, which name their own run.
 
 Every table of Broscil's Liberty is simulated with its related pin driven by one shape, the driver waveform broscil_gate, scaled so that its 20 to 80 % time is the index slew. The Liberty declares it as `normalized_driver_waveform` and names it on every input pin; signoff simulates the same shape, from signoff/waveform.toml.
 
@@ -73,22 +73,22 @@ Between 10 and 90 % of the swing every measured edge lies within 0.206 of the ch
 
 ## Pin capacitance
 
-Each edge's charge between the pin's own 20 and 80 % points, over that part of the swing; the largest over the side states. The pin is one of four inputs on the second of two stages of sg13g2_inv_1, the first driven by the driver waveform at 96.6 ps, and the cell and every other input's cell carry 5 fF, so the pin's edge is a gate's edge at this corner. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the pin's tail settles; it is reported here, not written. The chains below ran with the written values.
+Rise and fall are written: each edge's charge by the time the cell's output crosses its delay threshold, over the pin's swing by then; the largest over the side states. The pin is one of four inputs on the second of two stages of sg13g2_inv_1, the first driven by the driver waveform at 96.6 ps, and the cell and every other input's cell carry 5 fF, so the pin's edge is a gate's edge at this corner. The slew window's charge, between the pin's own 20 and 80 % points over that part of the swing, moves most with the net the pin sits on. The whole edge's charge over the whole swing also counts the Miller charge that arrives while the pin's tail settles. Neither is written. The chains below ran with the written values.
 
-| Cell | Pin | Rise (fF) | Fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF) |
-|---|---|---|---|---|---|
-| sg13g2_inv_1 | A | 2.713 | 2.520 | 3.095 | 3.095 |
-| sg13g2_nand2_2 | A | 5.413 | 5.490 | 6.193 | 6.193 |
-| sg13g2_nand2_2 | B | 5.633 | 4.944 | 5.893 | 5.779 |
-| sg13g2_nor2_1 | A | 2.627 | 2.699 | 3.052 | 3.052 |
-| sg13g2_nor2_1 | B | 2.742 | 2.299 | 3.176 | 3.176 |
-| sg13g2_a21oi_1 | A1 | 2.425 | 2.647 | 3.107 | 3.107 |
-| sg13g2_a21oi_1 | A2 | 2.838 | 2.678 | 3.011 | 2.962 |
-| sg13g2_a21oi_1 | B1 | 2.796 | 2.424 | 3.247 | 3.247 |
-| sg13g2_mux2_1 | A0 | 2.555 | 2.373 | 3.117 | 3.117 |
-| sg13g2_mux2_1 | A1 | 3.313 | 3.007 | 4.148 | 4.146 |
-| sg13g2_mux2_1 | S | 4.943 | 4.473 | 5.237 | 5.187 |
-| sg13g2_buf_4 | A | 3.367 | 3.289 | 4.135 | 4.135 |
+| Cell | Pin | Rise (fF) | Fall (fF) | Slew window, rise (fF) | Slew window, fall (fF) | Whole edge, rise (fF) | Whole edge, fall (fF) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | 2.748 | 2.699 | 2.713 | 2.520 | 3.095 | 3.095 |
+| sg13g2_nand2_2 | A | 5.361 | 5.420 | 5.413 | 5.490 | 6.193 | 6.193 |
+| sg13g2_nand2_2 | B | 5.493 | 5.112 | 5.633 | 4.944 | 5.893 | 5.779 |
+| sg13g2_nor2_1 | A | 2.739 | 2.774 | 2.627 | 2.699 | 3.052 | 3.052 |
+| sg13g2_nor2_1 | B | 2.804 | 2.628 | 2.742 | 2.299 | 3.176 | 3.176 |
+| sg13g2_a21oi_1 | A1 | 2.681 | 2.815 | 2.425 | 2.647 | 3.107 | 3.107 |
+| sg13g2_a21oi_1 | A2 | 2.836 | 2.775 | 2.838 | 2.678 | 3.011 | 2.962 |
+| sg13g2_a21oi_1 | B1 | 2.860 | 2.730 | 2.796 | 2.424 | 3.247 | 3.247 |
+| sg13g2_mux2_1 | A0 | 3.040 | 2.944 | 2.555 | 2.373 | 3.117 | 3.117 |
+| sg13g2_mux2_1 | A1 | 4.040 | 3.905 | 3.313 | 3.007 | 4.148 | 4.146 |
+| sg13g2_mux2_1 | S | 5.207 | 5.091 | 4.943 | 4.473 | 5.237 | 5.187 |
+| sg13g2_buf_4 | A | 3.901 | 3.851 | 3.367 | 3.289 | 4.135 | 4.135 |
 
 ## Chains
 
@@ -96,23 +96,23 @@ Eight stages alternating sg13g2_inv_1 and sg13g2_nand2_2 (B high), the same lump
 
 | Load | Input | ngspice path (ns) | driver waveform: path error | worst stage | straight ramp: path error | worst stage |
 |---|---|---|---|---|---|---|
-| 5 fF | rise | 0.3535 | +4.05 % | u3 +6.66 % (+3.05 ps, past its bound) | -3.67 % | u8 -6.93 % (-2.49 ps, past its bound) |
-| 5 fF | fall | 0.4524 | +3.25 % | u3 +7.34 % (+4.14 ps, past its bound) | -2.97 % | u8 -7.33 % (-3.66 ps, past its bound) |
-| 40 fF | rise | 1.2169 | +2.77 % | u7 +4.45 % (+7.58 ps, within its bound) | -7.50 % | u7 -8.61 % (-14.67 ps, past its bound) |
-| 40 fF | fall | 1.5950 | +1.68 % | u7 +4.84 % (+10.29 ps, within its bound) | -7.10 % | u8 -8.98 % (-17.41 ps, past its bound) |
-| 150 fF | rise | 3.9141 | +2.38 % | u7 +4.06 % (+22.83 ps, within its bound) | -8.03 % | u7 -9.80 % (-55.07 ps, past its bound) |
-| 150 fF | fall | 5.1694 | +1.76 % | u7 +4.84 % (+33.99 ps, within its bound) | -7.85 % | u8 -9.03 % (-58.26 ps, past its bound) |
+| 5 fF | rise | 0.3535 | +3.86 % | u3 +6.26 % (+2.87 ps, past its bound) | -3.67 % | u8 -6.93 % (-2.49 ps, past its bound) |
+| 5 fF | fall | 0.4524 | +3.50 % | u3 +7.31 % (+4.12 ps, past its bound) | -2.97 % | u8 -7.33 % (-3.66 ps, past its bound) |
+| 40 fF | rise | 1.2169 | +2.75 % | u7 +4.35 % (+7.41 ps, within its bound) | -7.50 % | u7 -8.61 % (-14.67 ps, past its bound) |
+| 40 fF | fall | 1.5950 | +1.82 % | u7 +4.90 % (+10.40 ps, within its bound) | -7.10 % | u8 -8.98 % (-17.41 ps, past its bound) |
+| 150 fF | rise | 3.9141 | +2.32 % | u7 +3.99 % (+22.44 ps, within its bound) | -8.03 % | u7 -9.80 % (-55.07 ps, past its bound) |
+| 150 fF | fall | 5.1694 | +1.76 % | u7 +4.83 % (+33.91 ps, within its bound) | -7.85 % | u8 -9.03 % (-58.26 ps, past its bound) |
 
 Stages with the driver waveform Liberty, OpenSTA's delay against ngspice's:
 
 | Load | Input | u1 | u2 | u3 | u4 | u5 | u6 | u7 | u8 |
 |---|---|---|---|---|---|---|---|---|---|
-| 5 fF | rise | +5.1% | +4.2% | +6.7% | +2.2% | +5.5% | +2.1% | +5.5% | -0.8% |
-| 5 fF | fall | +5.3% | +1.2% | +7.3% | -0.2% | +6.8% | -0.3% | +6.8% | -1.9% |
-| 40 fF | rise | +1.5% | +0.4% | +3.8% | +2.3% | +4.4% | +2.4% | +4.4% | +1.8% |
-| 40 fF | fall | +1.7% | -2.5% | +4.1% | -0.0% | +4.8% | +0.1% | +4.8% | -0.2% |
-| 150 fF | rise | +0.6% | -0.6% | +3.1% | +2.2% | +4.0% | +2.4% | +4.1% | +2.1% |
-| 150 fF | fall | +0.6% | -2.9% | +3.9% | +0.5% | +4.8% | +0.7% | +4.8% | +0.6% |
+| 5 fF | rise | +4.7% | +4.4% | +6.3% | +2.4% | +5.1% | +2.2% | +5.1% | -0.9% |
+| 5 fF | fall | +4.9% | +2.0% | +7.3% | +0.6% | +6.8% | +0.5% | +6.8% | -1.9% |
+| 40 fF | rise | +1.5% | +0.5% | +3.7% | +2.4% | +4.3% | +2.5% | +4.3% | +1.9% |
+| 40 fF | fall | +1.6% | -2.2% | +4.1% | +0.3% | +4.9% | +0.4% | +4.9% | -0.1% |
+| 150 fF | rise | +0.6% | -0.7% | +3.1% | +2.1% | +4.0% | +2.3% | +4.0% | +2.1% |
+| 150 fF | fall | +0.6% | -2.8% | +3.9% | +0.5% | +4.8% | +0.7% | +4.8% | +0.5% |
 
 Stages with the straight ramp Liberty, OpenSTA's delay against ngspice's:
 
@@ -131,9 +131,9 @@ Delays and slews against the kit's own tables of typ_1p20V_25C, by signoff's ref
 
 | Figure | Straight ramp | Driver waveform |
 |---|---|---|
-| median error, whole table (signoff's kit_median_error_typ_1p20V_25C_extracted_pct) | 6.25 % | 1.85 % |
-| signed median, whole table | -2.18 % | -0.32 % |
-| median error on the kit's grid points | 4.62 % | 1.96 % |
-| signed median on the kit's grid points | -4.00 % | -0.35 % |
+| median error, whole table (signoff's kit_median_error_typ_1p20V_25C_extracted_pct) | 6.25 % | 1.82 % |
+| signed median, whole table | -2.18 % | -0.38 % |
+| median error on the kit's grid points | 4.62 % | 1.87 % |
+| signed median on the kit's grid points | -4.00 % | -0.40 % |
 
 The straight ramp's column is from `signoff run signoff/broscil.toml --only reference` on the Liberty of commit 9905ecf, written by the main job at 6e5c268 with a straight-ramp input, split by reference_split on 2026-12-20.
