@@ -57,8 +57,8 @@ Design
        liberty/ by the main job
    * - Chain test
      - ``time_chain``, ``judge_chain``
-     - tests/cases/chain.v and chain.sp, or fanout_chain.v and
-       fanout_chain.sp; a Liberty
+     - tests/cases/chain.v and chain.sp, or another chain's .v and .sp
+       there; a Liberty
      - build/chain/CORNER/
    * - Report
      - ``run_signoff``, ``write_report``
@@ -309,19 +309,23 @@ Measurements
        output edges push charge back into the supply through the cell's
        coupling capacitance. Rise plus fall is what a cycle costs.
    * - Pin capacitance
-     - For each input edge, the charge through a probe into the pin while
-       the pin moves from its 20 % to its 80 % point, over that part of the
-       swing, the largest over side states; written as ``rise_capacitance``
-       and ``fall_capacitance``, and their mean as ``capacitance``. The pin
-       is one of four inputs on the second of two sg13g2_inv_1 stages, each
-       with a fanout of four, the first driven by the driver waveform at
-       ``capacitance_slew`` (96.6 ps); the cell and every other input's
-       sg13g2_inv_1 carry ``capacitance_load`` (5 fF). The pin's edge is then
-       a gate's edge at the corner's speed, and a lightly loaded cell's
-       Miller charge inside the window is counted. An ideal 96.6 ps source
-       into a cell carrying 23.4 fF left it out, and OpenSTA ran 13 to 16 %
-       early at slow_1p08V_125C on nets with several inputs; the whole
-       edge's charge overshot by up to 10.9 % (design review PC-1).
+     - For each input edge, the charge through a probe into the pin from the
+       edge's start until the cell's output crosses its delay threshold,
+       over the pin's swing by then, the largest over side states; written
+       as ``rise_capacitance`` and ``fall_capacitance``, and their mean as
+       ``capacitance``. The pin is one of four inputs on the second of two
+       sg13g2_inv_1 stages, each with a fanout of four, the first driven by
+       the driver waveform at ``capacitance_slew`` (96.6 ps); the cell and
+       every other input's sg13g2_inv_1 carry ``capacitance_load`` (5 fF).
+       Miller charge that arrives after the output has switched delays no
+       path through the pin. In trial decks of this shape (2026-12-21,
+       sg13g2_nand2_2 A at fast_1p32V_m40C) the charge up to the output's
+       crossing moved by 3 to 7 % from one input on a bare net to eight,
+       where the charge between the pin's 20 and 80 % points moved by half;
+       that earlier figure set OpenSTA 11.7 % late on single-input nets at
+       fast_1p32V_m40C and 10.9 % early on five-input nets at
+       slow_1p08V_125C (design review PC-2). The report gives both and the
+       whole edge's charge.
    * - Leakage
      - Power from every source at the operating point, the inputs' gate
        current included, for every input state.
@@ -664,7 +668,7 @@ The fitted rule is the shuttle's, not a general rule of the layer: it is
 fitted to minimum-width lines among grounded neighbours, and Magic applies it
 to facing edges whatever their width. ``fit_sidewall_rules`` also solves two
 isolated 0.5 um lines over the substrate at 0.21 and 3.2 um, and the
-closed-form report sets the rule beside them. In the main job at c75c352 the
+closed-form report sets the rule beside them. In the main job at 285442b the
 rule lay 18 to 23 % under their coupling at 0.21 um on every layer, and 4 %
 (Metal1), 19 % (Metal2) and 30 % (Metal3) under it at 3.2 um. Use the
 written technology for the shuttle's wires only.
@@ -796,8 +800,8 @@ extraction, not accuracy gates of the models, so they stand on the list
 while their cause is open. The flow also stops when halving the grid moves a
 section's C by 1 % or more.
 
-In the main job that wrote reports/closed-form.md (commit c75c352), the check
-took 4.5 minutes on one core. Every line's R lies within 0.2 % of its closed
+In the main job that wrote reports/closed-form.md (commit 285442b), the check
+took 2.0 minutes on one core. Every line's R lies within 0.2 % of its closed
 form.
 
 .. list-table:: Sidewall rules of that run
@@ -1024,12 +1028,12 @@ The flow's checks:
 The playback also runs the full RC with the load cell itself at its pin,
 and the ramp driver's Ceff; the report gives both without a verdict. The
 first measures the Liberty's pin capacitance rather than the reduction: in
-the main job at c75c352, on structure 0 at 96.6 ps the driver into the pin's
-2.713 fF (rise) and 2.520 fF (fall) is 6.7 % and 3.7 % slower than into the
-load cell. A single input on a bare net moves faster than the fanout of four
-that pin capacitance is measured in, and less of its Miller charge arrives
-inside the edge, so this column reads slow where a net carries one input and
-no wire (design review PC-1). The
+the main job at 285442b, on structure 0 at 96.6 ps the driver into the pin's
+2.748 fF (rise) and 2.699 fF (fall) is 7.1 % and 5.7 % slower than into the
+load cell. The pin capacitance counts the charge up to its own cell's output
+crossing, part of which arrives after the driver's own delay point, so this
+column reads slow where a net carries one input and no wire; the chain test's
+bare sg13g2_nand2_2 chains run late by as much (design review PC-2). The
 report also puts OpenSTA's arrival at the load pin beside ngspice's, for the
 timing proof to judge.
 
@@ -1052,15 +1056,15 @@ off the full SPEF's falling Ceff.
 
 The report's first input slew is 96.6 ps, the kit's second slew index.
 
-In the main job that wrote reports/reduction.md (commit c75c352), on the
+In the main job that wrote reports/reduction.md (commit 285442b), on the
 extraction of record and the Liberty of the shuttle's ranges, the reduction
-and its checks took 1.1 minutes on 7 cores with 452 ngspice runs. OpenSTA's
+and its checks took 0.4 minutes on 8 cores with 452 ngspice runs. OpenSTA's
 Ceff and wire delay on every reduced SPEF equal the full SPEF's to the printed
 0.01 %, structure 0 included. The coupled lines at the minimum spacing, whose
 wire C the sidewall fit of 73e95c9 raised by 3.0, 8.3 and 9.5 %, come to
 385.6, 455.2 and 266.3 fF rising (structures 7, 10 and 13, shielding 0.88,
-0.91 and 0.95), inside sg13g2_inv_1's last load index of 0.5022 pF. The
-worst playback is +2.76 % at 96.6 ps and +1.71 % at 1.31 ns, both on
+0.91 and 0.95), inside sg13g2_inv_1's last load index of 0.502 pF. The
+worst playback is +2.77 % at 96.6 ps and +1.74 % at 1.31 ns, both on
 structure 1.
 
 Rings
@@ -1245,11 +1249,11 @@ does not follow temperature.
 Figures
 ~~~~~~~
 
-The main job at commit c75c352 on 7 cores, on the libraries and the
+The main job at commit 285442b on 8 cores, on the libraries and the
 extraction of record that it had just written, ran 1,476 rings (six cells at
 three corners on 27 structures with three load models and on structure 0),
 six direct 51-stage rings and 36 halving runs, 1,518 ngspice runs in all, in
-68.1 minutes, 20,948 s of process time summed. It wrote reports/rings.md and
+27.6 minutes, 9,334 s of process time summed. It wrote reports/rings.md and
 tests/cases/rings_sample.csv. In that run:
 
 .. list-table::
@@ -1258,18 +1262,18 @@ tests/cases/rings_sample.csv. In that run:
    * - Figure
      - Value
    * - measured period over its estimate
-     - 0.903 (sg13g2_buf_4 at fast_1p32V_m40C) to 1.098 (sg13g2_inv_1 at
+     - 0.901 (sg13g2_buf_4 at fast_1p32V_m40C) to 1.098 (sg13g2_inv_1 at
        fast_1p32V_m40C)
    * - stage edges checked against the tables
      - 11,088, none outside
    * - IQ against the Liberty's leakage
      - within 0.060 % (sg13g2_inv_1 at typ_1p20V_25C)
    * - 51-stage prediction against the direct run on structure 11
-     - within 0.053 % in f (sg13g2_mux2_1) and 0.038 % in IA
+     - within 0.052 % in f (sg13g2_mux2_1) and 0.036 % in IA
    * - half the step
-     - at most 0.033 % in f and IA (sg13g2_buf_4 on structure 17)
+     - at most 0.034 % in f and IA (sg13g2_buf_4 on structure 17)
    * - twice the sections
-     - at most 0.0020 %
+     - at most 0.0017 %
    * - pi load against the full RC, f
      - 0 to 19.4 % fast (sg13g2_buf_4 at fast_1p32V_m40C on structure 1)
    * - lumped load against the full RC, f
@@ -1346,17 +1350,20 @@ common/, cells/, library/, structures/, reduction/ and rings/.
        currents of separate runs
    * - library/capacitance.test
      - pin capacitance per edge on sg13g2_nand2_2 B, whose rise and fall
-       differ by 14 %, against the probe's current integrated between the
-       pin's own crossings in a second run, each edge's figure missing the
-       other's; a 4 fF capacitor in the cell's place reads 4 fF on both
-       edges and over the whole edges, and one 0.15 % larger misses; a pin
-       held off its rail fails
+       differ by 7 %, against the probe's current integrated in a second
+       run from the window's start to the output's crossing, and between
+       the pin's own slew crossings, each edge's figure missing the other's;
+       a 4 fF capacitor in the cell's place reads 4 fF on every figure of
+       both edges, and one 0.15 % larger misses; a pin held off its rail
+       fails
    * - library/char.test
      - the settling check just inside and past 1 % on each window and below
        leakage, the doubling of the window that failed, a window that never
        settles stopping after four doublings, pin capacitance of each edge in
-       closed form, a pin or output just past 1 % off its rail, a charge
-       that runs the wrong way, a missing or garbled measure; a corner redefined at 125 C under the same name that must
+       closed form by the output's crossing and in the slew window, an
+       output that crosses before the pin has moved and one just after, a
+       pin or output just past 1 % off its rail, a charge that runs the
+       wrong way, a missing or garbled measure; a corner redefined at 125 C under the same name that must
        give new delays
    * - library/waveform.test
      - non-rising, missing and garbled shape points; interpolation between
@@ -1375,8 +1382,12 @@ common/, cells/, library/, structures/, reduction/ and rings/.
        OpenSTA on the committed Liberty and in ngspice with the step halved
        once; five sg13g2_inv_1 with three sg13g2_nand2_2 fanout loads on each
        output, 2 fF on each inner net and 5 fF on out, the NAND outputs at
-       5 fF and open, a 50 ps input, at each of the three corners on its
-       committed Liberty; fails when a path is off by more than 10 % and
+       5 fF and open, a 50 ps input; two, three and five sg13g2_nand2_2 on
+       bare nets, each net with one input, at 50, 150 and 100 ps; five
+       sg13g2_inv_1 with eight sg13g2_nand2_2 inputs on each output (NAND
+       outputs 5 fF, 2 fF wire) and with five (nothing else), at 50 ps; each
+       at the three corners on its committed Liberty (chains written by
+       tests/cases/chains.tcl); fails when a path is off by more than 10 % and
        prints every stage's error against 5 % or 2 ps; the path bound just
        past 10 %, the worst stage in both orders, garbled Verilog, decks and
        OpenSTA logs, fanout loads off the chain or driving an instance,
@@ -1524,12 +1535,11 @@ figures within 0.1 %. Run times on this machine vary by a minute or more from
 run to run; the first runs of 2026-12-20, on a busier machine, took 25.9 to
 31.1 minutes before the rings.
 
-The main job at commit c75c352 on 7 cores (``taskset -c 1-7``), on a build/
-that held only the structures and the ranges' chains of an earlier run,
-found the shuttle's last load index moved by the new pin capacitance (0.5019
-to 0.5022 pF at typ_1p20V_25C), refined every grid again, made 21,517
-characterisation runs (7,073 at typ_1p20V_25C, 7,757 at slow_1p08V_125C and
-6,687 at fast_1p32V_m40C), ran the structures and the reduction, and ran 1,518
-ring runs, in 111.7 minutes; its ring phase took 68.1 minutes. A main job that finds every job finished took 22.5 minutes at 8c62062,
+The main job at commit 285442b on 8 cores, from an empty build/, found the
+shuttle's load range moved by the new pin capacitance (0.0022 to 0.5022 pF
+became 0.0026 to 0.502 pF at typ_1p20V_25C), refined every grid, made 21,291
+characterisation runs (7,147 at typ_1p20V_25C, 7,597 at slow_1p08V_125C and
+6,547 at fast_1p32V_m40C), ran the structures and the reduction, and ran 1,518
+ring runs, in 48.9 minutes; its ring phase took 27.6 minutes. A main job that finds every job finished took 22.5 minutes at 8c62062,
 the ring flow's 5.0 minutes of estimates and report included; most of the
 rest is the structure flow, run twice, and ``signoff run``.
