@@ -317,11 +317,12 @@ Measurements
        sg13g2_inv_1 stages, each with a fanout of four, the first driven by
        the driver waveform at ``capacitance_slew`` (96.6 ps); the cell and
        every other input's sg13g2_inv_1 carry ``capacitance_load`` (5 fF).
-       Miller charge that arrives after the output has switched delays no
-       path through the pin. In trial decks of this shape (2026-12-21,
+       Miller charge that arrives after the output has switched no longer
+       delays the pin's own cell. In trial decks of this shape (2026-12-21,
        sg13g2_nand2_2 A at fast_1p32V_m40C) the charge up to the output's
-       crossing moved by 3 to 7 % from one input on a bare net to eight,
-       where the charge between the pin's 20 and 80 % points moved by half;
+       crossing moved by 7 % (rise) and 4 % (fall) from one input on a bare
+       net to eight, where the charge between the pin's 20 and 80 % points
+       moved by 55 % and 39 %;
        that earlier figure set OpenSTA 11.7 % late on single-input nets at
        fast_1p32V_m40C and 10.9 % early on five-input nets at
        slow_1p08V_125C (design review PC-2). The report gives both and the
@@ -1528,12 +1529,12 @@ signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
 a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-571f112 with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
-took 20.4 minutes: 870 tests passed and signoff ended SIGNOFF PASS, both
+44a2eec with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
+took 11.3 minutes: 892 tests passed and signoff ended SIGNOFF PASS, both
 planted faults caught, and the seven sample rings matched the committed
-figures within 0.1 %. Run times on this machine vary by a minute or more from
-run to run; the first runs of 2026-12-20, on a busier machine, took 25.9 to
-31.1 minutes before the rings.
+figures within 0.1 %. Run times on this machine vary from run to run; the
+same work at 571f112 took 20.4 minutes, and the first runs of 2026-12-20
+took 25.9 to 31.1 minutes before the rings.
 
 The main job at commit 285442b on 8 cores, from an empty build/, found the
 shuttle's load range moved by the new pin capacitance (0.0022 to 0.5022 pF

@@ -1,4 +1,4 @@
-# Chain cases of issue 38: single inputs on bare nets, and five or eight inputs a net
+# Chain cases: single inputs on bare nets, and five or eight inputs a net
 #
 # tclsh tests/cases/chains.tcl   writes bare_chain_2, _3 and _5, five_chain and wide_chain,
 #                                 each a .v and a .sp, beside this script

@@ -889,10 +889,10 @@ proc ::broscil::char::judge_halving {full halved} {
 # largest is kept for each input edge. The pin is one of four inputs on the second of two
 # stages of capacitance_driver, so its edge is a gate's edge whose speed follows the
 # corner; the cell and every other input's cell carry capacitance_load. Miller charge that
-# arrives after the output has switched delays no path through this pin, and the charge
+# arrives after the output has switched no longer delays the pin's own cell, and the charge
 # up to that point barely depends on the net: from one input on a bare net to eight, it
-# moves by a few percent where the charge between the slew thresholds moves by half
-# (design review PC-2).
+# moved by 3 to 7 % in trial decks where the charge between the slew thresholds moved by
+# 39 to 55 % (design review PC-2).
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     variable capacitance_driver
     variable capacitance_measures
