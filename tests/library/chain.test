@@ -466,30 +466,37 @@ foreach {number femtofarads} {1 5 2 40 3 150} {
 
 puts "chain.test: timing the fanout chain at each corner"
 
-# Time the fanout chain at each corner, its fanout outputs loaded and open
-# Five inverters, three NAND2 inputs on each output, 2 fF on each inner net and 5 fF on
-# out, the input at 50 ps; each row reads its corner's committed Liberty. The corner is
-# set in each row's setup and put back to typ in its cleanup, even when the row fails.
-set number 0
-foreach {corner condition} {
+# Name the corners and time one chain on a corner's committed Liberty
+# The corner is set in each row's setup and put back to typ in its cleanup, even when
+# the row fails. Returns the path failures.
+set corners {
     typ_1p20V_25C   {tt 1.2 25}
     slow_1p08V_125C {ss 1.08 125}
     fast_1p32V_m40C {ff 1.32 -40}
-} {
+}
+proc time_at_corner {corner name loads label slew} {
+    set corner_liberty [file join $::test_root liberty broscil_$corner.lib]
+    puts "chain.test: $corner: Liberty $corner_liberty, sha256 [string range [sha2::sha256 -hex -file $corner_liberty] 0 15]"
+    set timing [::broscil::time_chain -liberty $corner_liberty -verilog [file join $::cases $name.v] \
+        -deck [file join $::cases $name.sp] -loads $loads -label "$corner, $label" -slew $slew \
+        -run [file join $::folder $name $corner]]
+    set judged [::broscil::judge_chain $timing]
+    print_timing $timing $judged
+    return [dict get $judged failures]
+}
+
+# Time the fanout chain at each corner, its fanout outputs loaded and open
+# Five inverters, three NAND2 inputs on each output, 2 fF on each inner net and 5 fF on
+# out, the input at 50 ps.
+set number 0
+foreach {corner condition} $corners {
     foreach {variant fanout_output} {"NAND outputs 5 fF" 0.005 "NAND outputs open" 0} {
         incr number
         test chain-6.$number "at $corner, the fanout chain with $variant: both paths lie within 10 % of ngspice" -setup {
             lassign $condition process voltage temperature
             ::broscil::set_operating_condition $corner -process $process -voltage $voltage -temperature $temperature
         } -body {
-            set corner_liberty [file join $test_root liberty broscil_$corner.lib]
-            puts "chain.test: $corner: Liberty $corner_liberty, sha256 [string range [sha2::sha256 -hex -file $corner_liberty] 0 15]"
-            set timing [::broscil::time_chain -liberty $corner_liberty -verilog $fanout_verilog -deck $fanout_deck \
-                -loads [fanout_loads $fanout_output] -label "$corner, fanout chain, $variant" -slew 0.05 \
-                -run [file join $folder fanout $corner]]
-            set judged [::broscil::judge_chain $timing]
-            print_timing $timing $judged
-            dict get $judged failures
+            time_at_corner $corner fanout_chain [fanout_loads $fanout_output] "fanout chain, $variant" 0.05
         } -cleanup {
             ::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
         } -result {}
@@ -502,16 +509,12 @@ puts "chain.test: timing single inputs on bare nets and five or eight inputs a n
 # Bare chains carry nothing; the wide chain carries 2 fF on its inner nets, 5 fF on out
 # and on each NAND output; the five-input chain carries nothing.
 proc case_loads {name} {
-    set verilog [file join $::cases $name.v]
-    set nets [regexp -all -inline {\.Y\((\w+)\)} [::broscil::read_text $verilog]]
+    set chain [::broscil::chain::read_verilog [file join $::cases $name.v]]
     set loads [dict create]
-    foreach {- net} $nets {
-        dict set loads $net 0
-    }
-    if {$name eq "wide_chain"} {
-        dict for {net -} $loads {
-            dict set loads $net [expr {$net in {n1 n2 n3 n4} ? 0.002 : 0.005}]
-        }
+    foreach instance [concat [dict get $chain stages] [dict get $chain fanouts]] {
+        set net [dict get $instance to]
+        set wire [expr {$net in {n1 n2 n3 n4} ? 0.002 : 0.005}]
+        dict set loads $net [expr {$name eq "wide_chain" ? $wire : 0}]
     }
     return $loads
 }
@@ -521,11 +524,7 @@ proc case_loads {name} {
 # each bare net (a nand2_2 ring on structure 0), or eight and five sg13g2_nand2_2 A
 # inputs on each net of five sg13g2_inv_1. Rows read their corner's committed Liberty.
 set numbers [dict create 7 0 8 0]
-foreach {corner condition} {
-    typ_1p20V_25C   {tt 1.2 25}
-    slow_1p08V_125C {ss 1.08 125}
-    fast_1p32V_m40C {ff 1.32 -40}
-} {
+foreach {corner condition} $corners {
     foreach {group name slew variant} {
         7 bare_chain_2 0.05 "two sg13g2_nand2_2 on bare nets, 50 ps in"
         7 bare_chain_2 0.15 "two sg13g2_nand2_2 on bare nets, 150 ps in"
@@ -539,13 +538,7 @@ foreach {corner condition} {
             lassign $condition process voltage temperature
             ::broscil::set_operating_condition $corner -process $process -voltage $voltage -temperature $temperature
         } -body {
-            set corner_liberty [file join $test_root liberty broscil_$corner.lib]
-            set timing [::broscil::time_chain -liberty $corner_liberty -verilog [file join $cases $name.v] \
-                -deck [file join $cases $name.sp] -loads [case_loads $name] -label "$corner, $variant" -slew $slew \
-                -run [file join $folder $name $corner]]
-            set judged [::broscil::judge_chain $timing]
-            print_timing $timing $judged
-            dict get $judged failures
+            time_at_corner $corner $name [case_loads $name] $variant $slew
         } -cleanup {
             ::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
         } -result {}
