@@ -1,7 +1,7 @@
-# Chain cases: single inputs on bare nets, and five or eight inputs a net
+# Chain cases: single inputs on bare nets, and five, eight or twelve inputs a net
 #
-# tclsh tests/cases/chains.tcl   writes bare_chain_2, _3 and _5, five_chain and wide_chain,
-#                                 each a .v and a .sp, beside this script
+# tclsh tests/cases/chains.tcl   writes bare_chain_2, _3 and _5, five_chain, wide_chain and
+#                                 twelve_chain, each a .v and a .sp, beside this script
 
 set folder [file dirname [file normalize [info script]]]
 
@@ -133,3 +133,4 @@ foreach stages {2 3 5} {
 }
 fanout_chain $folder five_chain 5
 fanout_chain $folder wide_chain 8
+fanout_chain $folder twelve_chain 12

@@ -474,12 +474,15 @@ set corners {
     slow_1p08V_125C {ss 1.08 125}
     fast_1p32V_m40C {ff 1.32 -40}
 }
-proc time_at_corner {corner name loads label slew} {
+proc time_at_corner {corner name loads label slew {run ""}} {
+    if {$run eq ""} {
+        set run $name
+    }
     set corner_liberty [file join $::test_root liberty broscil_$corner.lib]
     puts "chain.test: $corner: Liberty $corner_liberty, sha256 [string range [sha2::sha256 -hex -file $corner_liberty] 0 15]"
     set timing [::broscil::time_chain -liberty $corner_liberty -verilog [file join $::cases $name.v] \
         -deck [file join $::cases $name.sp] -loads $loads -label "$corner, $label" -slew $slew \
-        -run [file join $::folder $name $corner]]
+        -run [file join $::folder $run $corner]]
     set judged [::broscil::judge_chain $timing]
     print_timing $timing $judged
     return [dict get $judged failures]
@@ -503,42 +506,50 @@ foreach {corner condition} $corners {
     }
 }
 
-puts "chain.test: timing single inputs on bare nets and five or eight inputs a net at each corner"
+puts "chain.test: timing single inputs on bare nets and five to twelve inputs a net at each corner"
 
-# Give every net of a case its load
-# Bare chains carry nothing; the wide chain carries 2 fF on its inner nets, 5 fF on out
-# and on each NAND output; the five-input chain carries nothing.
-proc case_loads {name} {
+# Give every net of a case its load in pF
+# Wire goes on the inner nets n1 to n4, output on each NAND output and out on out.
+proc case_loads {name wire output out} {
     set chain [::broscil::chain::read_verilog [file join $::cases $name.v]]
     set loads [dict create]
     foreach instance [concat [dict get $chain stages] [dict get $chain fanouts]] {
         set net [dict get $instance to]
-        set wire [expr {$net in {n1 n2 n3 n4} ? 0.002 : 0.005}]
-        dict set loads $net [expr {$name eq "wide_chain" ? $wire : 0}]
+        if {$net in {n1 n2 n3 n4}} {
+            dict set loads $net $wire
+        } elseif {$net eq "out"} {
+            dict set loads $net $out
+        } else {
+            dict set loads $net $output
+        }
     }
     return $loads
 }
 
 # Time each case at each corner
 # Each case is one step either side of the fanout chain: one sg13g2_nand2_2 A input on
-# each bare net (a nand2_2 ring on structure 0), or eight and five sg13g2_nand2_2 A
-# inputs on each net of five sg13g2_inv_1. Rows read their corner's committed Liberty.
+# each bare net (a nand2_2 ring on structure 0), or five, eight and twelve sg13g2_nand2_2
+# A inputs on each net of five sg13g2_inv_1. Loads are wire, NAND output and out in pF.
+# Rows read their corner's committed Liberty.
 set numbers [dict create 7 0 8 0]
 foreach {corner condition} $corners {
-    foreach {group name slew variant} {
-        7 bare_chain_2 0.05 "two sg13g2_nand2_2 on bare nets, 50 ps in"
-        7 bare_chain_2 0.15 "two sg13g2_nand2_2 on bare nets, 150 ps in"
-        7 bare_chain_3 0.15 "three sg13g2_nand2_2 on bare nets, 150 ps in"
-        7 bare_chain_5 0.10 "five sg13g2_nand2_2 on bare nets, 100 ps in"
-        8 wide_chain 0.05 "eight NAND inputs a net, outputs 5 fF, 2 fF wire, 50 ps in"
-        8 five_chain 0.05 "five NAND inputs a net, outputs open, no wire, 50 ps in"
+    foreach {group name slew loads variant} {
+        7 bare_chain_2 0.05 {0 0 0} "two sg13g2_nand2_2 on bare nets, 50 ps in"
+        7 bare_chain_2 0.15 {0 0 0} "two sg13g2_nand2_2 on bare nets, 150 ps in"
+        7 bare_chain_3 0.15 {0 0 0} "three sg13g2_nand2_2 on bare nets, 150 ps in"
+        7 bare_chain_5 0.10 {0 0 0} "five sg13g2_nand2_2 on bare nets, 100 ps in"
+        8 wide_chain 0.05 {0.002 0.005 0.005} "eight NAND inputs a net, outputs 5 fF, 2 fF wire, 50 ps in"
+        8 five_chain 0.05 {0 0 0} "five NAND inputs a net, outputs open, no wire, 50 ps in"
+        8 wide_chain 0.05 {0 0 0.005} "eight NAND inputs a net, outputs open, no wire, out 5 fF, 50 ps in"
+        8 twelve_chain 0.05 {0 0 0.005} "twelve NAND inputs a net, outputs open, no wire, out 5 fF, 50 ps in"
     } {
+        set run [join [concat $name $loads] _]
         dict incr numbers $group
         test chain-$group.[dict get $numbers $group] "at $corner, $variant: both paths lie within 10 % of ngspice" -setup {
             lassign $condition process voltage temperature
             ::broscil::set_operating_condition $corner -process $process -voltage $voltage -temperature $temperature
         } -body {
-            time_at_corner $corner $name [case_loads $name] $variant $slew
+            time_at_corner $corner $name [case_loads $name {*}$loads] $variant $slew $run
         } -cleanup {
             ::broscil::set_operating_condition typ_1p20V_25C -process tt -voltage 1.2 -temperature 25
         } -result {}
