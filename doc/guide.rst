@@ -318,15 +318,17 @@ Measurements
        the driver waveform at ``capacitance_slew`` (96.6 ps); the cell and
        every other input's sg13g2_inv_1 carry ``capacitance_load`` (5 fF).
        Miller charge that arrives after the output has switched no longer
-       delays the pin's own cell. In trial decks of this shape (2026-12-21,
-       sg13g2_nand2_2 A at fast_1p32V_m40C) the charge up to the output's
-       crossing moved by 7 % (rise) and 4 % (fall) from one input on a bare
-       net to eight, where the charge between the pin's 20 and 80 % points
-       moved by 55 % and 39 %;
-       that earlier figure set OpenSTA 11.7 % late on single-input nets at
-       fast_1p32V_m40C and 10.9 % early on five-input nets at
-       slow_1p08V_125C (design review PC-2). The report gives both and the
-       whole edge's charge.
+       delays the pin's own cell. How much of it lands inside the driver's
+       edge follows the net, and one figure per edge cannot: in the chain
+       test's decks at fast_1p32V_m40C (a probe run outside the tests,
+       2026-12-21), an sg13g2_nand2_2 A pin takes 4.2 to 4.5 fF by a bare
+       net's delay threshold, and 7.75 to 7.79 fF between the slew
+       thresholds of a net of twelve such inputs with open outputs, against
+       5.59 fF (rise) and 5.72 fF (fall) written. So the chain test judges a
+       path through a net of eight or more inputs at 15 %, not 10 % (design
+       review PC-3).
+       The report gives the written figure, the slew window's and the whole
+       edge's.
    * - Leakage
      - Power from every source at the operating point, the inputs' gate
        current included, for every input state.
@@ -1386,11 +1388,15 @@ common/, cells/, library/, structures/, reduction/ and rings/.
        5 fF and open, a 50 ps input; two, three and five sg13g2_nand2_2 on
        bare nets, each net with one input, at 50, 150 and 100 ps; five
        sg13g2_inv_1 with eight sg13g2_nand2_2 inputs on each output (NAND
-       outputs 5 fF, 2 fF wire) and with five (nothing else), at 50 ps; each
-       at the three corners on its committed Liberty (chains written by
-       tests/cases/chains.tcl); fails when a path is off by more than 10 % and
-       prints every stage's error against 5 % or 2 ps; the path bound just
-       past 10 %, the worst stage in both orders, garbled Verilog, decks and
+       outputs 5 fF, 2 fF wire), with five (nothing else), and with eight
+       and with twelve (NAND outputs open, 5 fF on out), at 50 ps; each at
+       the three corners on its committed Liberty (chains written by
+       tests/cases/chains.tcl); fails when a path is off by more than 10 %,
+       or 15 % through a net of eight or more inputs (design review PC-3),
+       and prints every stage's error against 5 % or 2 ps; the path bound
+       just past 10 % and 15 %, nets of seven and eight inputs, the widest
+       net in either order, a chain with no stage, the worst stage in both
+       orders, garbled Verilog, decks and
        OpenSTA logs, fanout loads off the chain or driving an instance,
        per-net loads in OpenSTA's script and the deck, -load and -loads
        together or neither, a load on a net off the chain, a load just below
@@ -1523,7 +1529,8 @@ and compares them with tests/cases/rings_sample.csv, runs the tests (the
 chain test among them), runs ``signoff run signoff/broscil.toml`` (which
 plants both faults of tests/faults/) and prints signoff/pending. It fails on
 a driver waveform that differs from the committed one, a test failure (a
-chain path more than 10 % off ngspice among them), a missed check of the
+chain path more than 10 % off ngspice, or 15 % through a net of eight or more
+inputs, among them), a missed check of the
 reduction or of the rings, a closed-form or reduction miss that
 signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
 a pending row that names an accuracy check.

@@ -19,17 +19,39 @@ proc judged {name spice sta} {
 }
 
 # Build a timed chain of one stage an edge
-# Both edges take the same delays, the path's those of its one stage.
-proc one_stage_timing {spice sta} {
+# Both edges take the same delays, the path's those of its one stage; the widest net
+# carries the inputs given.
+proc one_stage_timing {spice sta {inputs 1}} {
     set stage [dict create instance u1 cell sg13g2_inv_1 spice_delay $spice sta_delay $sta]
     set edge [dict create stages [list $stage] spice_total $spice sta_total $sta]
-    return [dict create label "0.04 pF" edges [dict create rise $edge fall $edge]]
+    set widest [::broscil::chain::widest_net [counted_chain [list n1 $inputs]]]
+    return [dict create label "0.04 pF" widest $widest edges [dict create rise $edge fall $edge]]
+}
+
+# Build a chain with fanout loads
+# Counts give each net's number of inputs in path order, the last net being the output;
+# a stage from the input port in takes the first net, and one more stage takes each net
+# but the last.
+proc counted_chain {counts} {
+    set nets [concat in [dict keys $counts]]
+    set stages {}
+    for {set index 1} {$index < [llength $nets]} {incr index} {
+        lappend stages [dict create instance u$index from [lindex $nets $index-1] to [lindex $nets $index]]
+    }
+    set fanouts {}
+    dict for {net count} $counts {
+        set taken [expr {$net eq [lindex $nets end] ? 0 : 1}]
+        for {set extra 1} {$extra <= $count - $taken} {incr extra} {
+            lappend fanouts [dict create instance f_${net}_$extra from $net to y_${net}_$extra]
+        }
+    }
+    return [dict create input in output [lindex $nets end] stages $stages fanouts $fanouts]
 }
 
 puts "chain.test: judging"
 
 test chain-1.1 {a path error just past 10 % fails and just inside passes, both signs} -body {
-    lmap sta {1.1001 1.0999 0.8999 0.9001} {dict get [::broscil::chain::judge_path 1.0 $sta] pass}
+    lmap sta {1.1001 1.0999 0.8999 0.9001} {dict get [::broscil::chain::judge_path 1.0 $sta 0.10] pass}
 } -result {0 1 0 1}
 
 test chain-1.2 {a path just past 10 % fails the chain, naming the edge} -body {
@@ -68,6 +90,27 @@ test chain-1.6 {within their bounds, the stage nearest its bound is the worst, i
 test chain-1.7 {a stage delay that is not positive fails} -body {
     ::broscil::chain::judge_stage 0.0 0.1
 } -returnCodes error -match glob -result {*stage delay '0.0' ns is not positive}
+
+test chain-1.8 {a net of seven inputs keeps 10 % and one of eight takes 15 %} -body {
+    list [::broscil::chain::widest_net [counted_chain {n1 7}]] [::broscil::chain::widest_net [counted_chain {n1 8}]]
+} -result {{net n1 inputs 7 bound 0.1} {net n1 inputs 8 bound 0.15}}
+
+test chain-1.9 {the widest net is found in either order, the output and the input port counted, the first of equals kept} -body {
+    lmap counts {{n1 3 n2 9 n3 2} {n1 2 n2 9 n3 3} {n1 9 n2 3} {n1 3 n2 9} {n1 5 n2 5} {n1 0}} {
+        dict get [::broscil::chain::widest_net [counted_chain $counts]] net
+    }
+} -result {n2 n2 n1 n2 n1 in}
+
+test chain-1.10 {on a wide net a path just past 15 % fails and just inside passes; on a narrow one 10 % holds} -body {
+    list [dict get [::broscil::judge_chain [one_stage_timing 1.0 1.1499 8]] pass] \
+        [dict get [::broscil::judge_chain [one_stage_timing 1.0 1.1501 8]] failures] \
+        [dict get [::broscil::judge_chain [one_stage_timing 1.0 0.8501 8]] pass] \
+        [dict get [::broscil::judge_chain [one_stage_timing 1.0 1.1001 7]] pass]
+} -result {1 {{input rise at 0.04 pF: OpenSTA's path, 1.1501 ns, differs from ngspice's, 1.0000 ns, by +15.01 %, past 15 %} {input fall at 0.04 pF: OpenSTA's path, 1.1501 ns, differs from ngspice's, 1.0000 ns, by +15.01 %, past 15 %}} 1 0}
+
+test chain-1.11 {a chain with no stage fails} -body {
+    ::broscil::chain::widest_net [counted_chain {}]
+} -returnCodes error -match glob -result {*the chain has no stage}
 
 puts "chain.test: setting up sg13g2_inv_1 and sg13g2_nand2_2"
 setup_characteriser
@@ -244,6 +287,12 @@ test chain-2.25 {-loads without a label are named by their range, unequal loads 
     list [::broscil::chain::label {} {n1 0.002 y1_1 0.005 y1_2 0}] [::broscil::chain::label {} {y1_2 0 y1_1 0.005 n1 0.002}] \
         [::broscil::chain::label {-load 0.04} {}] [::broscil::chain::label {-label open -load 0.04} {}]
 } -result {{loads of 0 to 0.005 pF on 3 nets} {loads of 0 to 0.005 pF on 3 nets} {0.04 pF} open}
+
+test chain-2.26 {each case's widest net and the path bound it sets} -body {
+    lmap name {bare_chain_2 fanout_chain five_chain wide_chain twelve_chain} {
+        dict values [::broscil::chain::widest_net [::broscil::chain::read_verilog [file join $cases $name.v]]]
+    }
+} -result {{in 1 0.1} {n1 4 0.1} {n1 6 0.1} {n1 9 0.15} {n1 13 0.15}}
 
 puts "chain.test: reading OpenSTA's report"
 
@@ -438,9 +487,10 @@ proc print_timing {timing judged} {
     foreach entry [dict get $judged edges] {
         set edge [dict get $entry edge]
         set path [dict get $entry path]
-        puts [format "chain.test: %s, input %s (ngspice input slew %.2f ps): path ngspice %.4f ns, OpenSTA %.4f ns, error %+.2f %% against 10 %%: %s" \
+        puts [format "chain.test: %s, input %s (ngspice input slew %.2f ps): path ngspice %.4f ns, OpenSTA %.4f ns, error %+.2f %% against %.0f %% (widest net %s, %d inputs): %s" \
             $label $edge [expr {1e3 * [dict get $timing edges $edge input_slew]}] [dict get $path spice] [dict get $path sta] \
-            [expr {100.0 * [dict get $path error]}] [expr {[dict get $path pass] ? "pass" : "FAIL"}]]
+            [expr {100.0 * [dict get $path error]}] [expr {100.0 * [dict get $path bound]}] \
+            [dict get $timing widest net] [dict get $timing widest inputs] [expr {[dict get $path pass] ? "pass" : "FAIL"}]]
         foreach stage [dict get $entry stages] {
             puts [format "chain.test:   %s %-14s %s->%s delay %7.2f / %7.2f ps, error %+6.2f ps (%+6.2f %%) against %5.2f ps%s; slew %7.2f / %7.2f ps" \
                 [dict get $stage instance] [dict get $stage cell] [dict get $stage input_edge] [dict get $stage output_edge] \

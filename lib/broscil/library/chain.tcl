@@ -5,13 +5,21 @@ namespace eval ::broscil {
 }
 
 # Hold the chain test's bounds
-# A whole path must agree within path_bound; each stage is reported against the stage
+# A whole path must agree within path_bound, or within wide_path_bound where a net of the
+# path carries wide_net_inputs inputs or more; each stage is reported against the stage
 # bound of chain::judge_delay, 5 % or 2 ps. Halving the step must move every stage
 # delay by less than halving_share of its stage bound, so that the step moves no stage
 # error by as much as a tenth of its bound. Each net must sit within settled_share of its
 # rail before the next edge, and the input's slew within slew_share of the slew asked for.
+# The wider bound is the mission's, for a class with a measured reason: one capacitance per
+# pin edge cannot carry a wide net. On the chain test's net of twelve sg13g2_nand2_2 A
+# inputs with open outputs, each pin takes 7.75 to 7.79 fF between the net's slew
+# thresholds, against 5.59 (rise) and 5.72 fF (fall) written; on a bare net it takes 4.24
+# to 4.50 fF by the net's delay threshold (fast_1p32V_m40C, design review PC-3).
 namespace eval ::broscil::chain {
     variable path_bound 0.10
+    variable wide_net_inputs 8
+    variable wide_path_bound 0.15
     variable halving_share 0.1
     variable settled_share 0.01
     variable slew_share 0.01
@@ -695,7 +703,8 @@ proc ::broscil::time_chain {args} {
         fail "time_chain: at $label, halving the step from [number $step] ns moves [dict get $worst stage]'s delay after the input's [dict get $worst edge] by [format %.4f [expr {1e3 * [dict get $worst change]}]] ps, past [format %.4f [expr {1e3 * [dict get $worst bound]}]] ps" CHAIN
     }
     return [dict create liberty $liberty verilog $verilog deck $template waveform [dict get $shape name] \
-        loads $loads label $label slew $slew step $step window $window halving [dict merge $largest [dict create worst $worst]] edges $edges]
+        loads $loads label $label slew $slew step $step window $window halving [dict merge $largest [dict create worst $worst]] \
+        widest [chain::widest_net $chain] edges $edges]
 }
 
 # Judge one stage
@@ -714,14 +723,47 @@ proc ::broscil::chain::judge_stage {spice sta} {
 }
 
 # Judge a whole path
-# The error is relative to ngspice's delay and must lie within 10 %.
-proc ::broscil::chain::judge_path {spice sta} {
-    variable path_bound
+# The error is relative to ngspice's delay and must lie within the bound.
+proc ::broscil::chain::judge_path {spice sta bound} {
     if {!($spice > 0)} {
         ::broscil::fail "judge_chain: ngspice's path delay '$spice' ns is not positive" CHAIN
     }
     set error [expr {($sta - $spice) / double($spice)}]
-    return [dict create spice $spice sta $sta error $error bound $path_bound pass [expr {abs($error) <= $path_bound}]]
+    return [dict create spice $spice sta $sta error $error bound $bound pass [expr {abs($error) <= $bound}]]
+}
+
+# Find the path's widest net
+# Counts the inputs of stages and fanout loads on each net of the path, the input port's
+# included; the first of equal counts is kept. Returns the net, its inputs and the path
+# bound that the count sets.
+proc ::broscil::chain::widest_net {chain} {
+    variable path_bound
+    variable wide_net_inputs
+    variable wide_path_bound
+    set stages [dict get $chain stages]
+    if {![llength $stages]} {
+        ::broscil::fail "judge_chain: the chain has no stage" CHAIN
+    }
+
+    # Count each path net's inputs
+    set nets [concat [list [dict get $chain input]] [lmap stage $stages {dict get $stage to}]]
+    set counts [dict create]
+    foreach instance [concat $stages [dict get $chain fanouts]] {
+        dict incr counts [dict get $instance from]
+    }
+
+    # Keep the largest
+    set widest ""
+    set inputs 0
+    foreach net $nets {
+        set count [expr {[dict exists $counts $net] ? [dict get $counts $net] : 0}]
+        if {$count > $inputs} {
+            set widest $net
+            set inputs $count
+        }
+    }
+    set bound [expr {$inputs >= $wide_net_inputs ? $wide_path_bound : $path_bound}]
+    return [dict create net $widest inputs $inputs bound $bound]
 }
 
 # Pick the worst stage
@@ -737,18 +779,20 @@ proc ::broscil::chain::worst {stages} {
 }
 
 # Judge a timed chain
-# For each edge of the input, the path's relative error, which must lie within 10 %, and
-# each stage's error against its bound, which is reported only, with the worst stage.
-# Returns whether every path passed, one entry an edge, and a line for each failure.
+# For each edge of the input, the path's relative error, which must lie within the bound
+# that its widest net sets, and each stage's error against its bound, which is reported
+# only, with the worst stage. Returns whether every path passed, one entry an edge, and a
+# line for each failure.
 proc ::broscil::judge_chain {timing} {
     set entries {}
     set failures {}
+    set bound [dict get $timing widest bound]
     foreach edge {rise fall} {
         set figures [dict get $timing edges $edge]
         set stages [lmap stage [dict get $figures stages] {
             dict merge $stage [chain::judge_stage [dict get $stage spice_delay] [dict get $stage sta_delay]]
         }]
-        set path [chain::judge_path [dict get $figures spice_total] [dict get $figures sta_total]]
+        set path [chain::judge_path [dict get $figures spice_total] [dict get $figures sta_total] $bound]
         if {![dict get $path pass]} {
             lappend failures [format "input %s at %s: OpenSTA's path, %.4f ns, differs from ngspice's, %.4f ns, by %+.2f %%, past %.0f %%" \
                 $edge [dict get $timing label] [dict get $path sta] [dict get $path spice] \

@@ -889,10 +889,12 @@ proc ::broscil::char::judge_halving {full halved} {
 # largest is kept for each input edge. The pin is one of four inputs on the second of two
 # stages of capacitance_driver, so its edge is a gate's edge whose speed follows the
 # corner; the cell and every other input's cell carry capacitance_load. Miller charge that
-# arrives after the output has switched no longer delays the pin's own cell, and the charge
-# up to that point barely depends on the net: from one input on a bare net to eight, it
-# moved by 3 to 7 % in trial decks where the charge between the slew thresholds moved by
-# 39 to 55 % (design review PC-2).
+# arrives after the output has switched no longer delays the pin's own cell. How much of it
+# lands inside the driver's edge follows the net, which one figure per edge cannot: in the
+# chain test's decks at fast_1p32V_m40C an sg13g2_nand2_2 A pin takes 4.2 to 4.5 fF by a
+# bare net's delay threshold, and 7.75 to 7.79 fF between the slew thresholds of a net of
+# twelve such inputs with open outputs, against 5.59 and 5.72 fF written (design review
+# PC-3).
 proc ::broscil::char::capacitance {arcs corner run workers label} {
     variable capacitance_driver
     variable capacitance_measures

@@ -15,7 +15,7 @@ This step covers the driver waveform, the six ring cells (sg13g2_inv_1, sg13g2_n
 | Main job: extract the structures, find the shuttle's ranges, refine the grids, write the libraries, sign off, check the structures against closed forms, reduce their nets, simulate the rings, and report | `bin/broscil flows/main.tcl -refine` |
 | Tests | `tclsh tests/all.tcl` |
 
-The main job runs flows/structures.tcl (the SPEF only), flows/library.tcl, flows/structures.tcl again with its reports, flows/reduction.tcl and flows/rings.tcl. It writes liberty/waveform.tcl and signoff/waveform.toml (the driver waveform), and for each corner liberty/ranges/CORNER.tcl (the shuttle's wires and slews), liberty/grids/CORNER.tcl (the refined index lists), liberty/broscil_CORNER.lib (all six cells) and liberty/broscil_sample_CORNER.lib (CI's sample), then build/lib/, reports/waveform.md, reports/library-CORNER.md, reports/structures.md, reports/closed-form.md, reports/reduction.md and reports/rings.md, and tests/cases/rings_sample.csv (CI's ring figures). Commit liberty/, signoff/waveform.toml, reports/ and tests/cases/rings_sample.csv after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it measures the driver waveform again and stops when it differs from the committed one, rebuilds each corner's sample on exactly the committed grids (`[[rebuilt]]` compares it with the committed sample), draws, checks and extracts every structure and checks each against its closed form and 2-D solution, reduces every net and checks the reduction against OpenSTA and ngspice, simulates the rings of sg13g2_inv_1 and sg13g2_buf_4 at typ_1p20V_25C on structures 16, 11 and 1 and the direct 51-stage ring of sg13g2_inv_1, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a chain of the chain test is more than 10 % off ngspice on a whole path, when a closed-form miss is not listed there with its error, when OpenSTA's Ceff on a reduced SPEF is more than 1 % off the full SPEF's or a played-back Ceff misses 5 % or 2 ps, when a ring figure is more than 0.1 % off tests/cases/rings_sample.csv, a ring's slew or load lies outside its cell's tables, its IQ is more than 1 % off the Liberty's leakage or the 51-stage prediction more than 1 % off the direct run, or when a row there names an accuracy check.
+The main job runs flows/structures.tcl (the SPEF only), flows/library.tcl, flows/structures.tcl again with its reports, flows/reduction.tcl and flows/rings.tcl. It writes liberty/waveform.tcl and signoff/waveform.toml (the driver waveform), and for each corner liberty/ranges/CORNER.tcl (the shuttle's wires and slews), liberty/grids/CORNER.tcl (the refined index lists), liberty/broscil_CORNER.lib (all six cells) and liberty/broscil_sample_CORNER.lib (CI's sample), then build/lib/, reports/waveform.md, reports/library-CORNER.md, reports/structures.md, reports/closed-form.md, reports/reduction.md and reports/rings.md, and tests/cases/rings_sample.csv (CI's ring figures). Commit liberty/, signoff/waveform.toml, reports/ and tests/cases/rings_sample.csv after a main job. CI (`.ci/run`) runs `bin/broscil flows/main.tcl` without `-refine`: it measures the driver waveform again and stops when it differs from the committed one, rebuilds each corner's sample on exactly the committed grids (`[[rebuilt]]` compares it with the committed sample), draws, checks and extracts every structure and checks each against its closed form and 2-D solution, reduces every net and checks the reduction against OpenSTA and ngspice, simulates the rings of sg13g2_inv_1 and sg13g2_buf_4 at typ_1p20V_25C on structures 16, 11 and 1 and the direct 51-stage ring of sg13g2_inv_1, then runs the tests, `signoff run signoff/broscil.toml`, and prints signoff/pending; it fails when a chain of the chain test is more than 10 % off ngspice on a whole path (15 % through a net of eight or more inputs, design review PC-3), when a closed-form miss is not listed there with its error, when OpenSTA's Ceff on a reduced SPEF is more than 1 % off the full SPEF's or a played-back Ceff misses 5 % or 2 ps, when a ring figure is more than 0.1 % off tests/cases/rings_sample.csv, a ring's slew or load lies outside its cell's tables, its IQ is more than 1 % off the Liberty's leakage or the 51-stage prediction more than 1 % off the direct run, or when a row there names an accuracy check.
 
 ## Folders
 
