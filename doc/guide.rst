@@ -1536,12 +1536,14 @@ signoff/pending does not list, a signoff verdict other than PASS or OPEN, or
 a pending row that names an accuracy check.
 
 On 2 cores (``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
-44a2eec with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
-took 11.3 minutes: 892 tests passed and signoff ended SIGNOFF PASS, both
+a6ba5e2 with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
+took 24.5 minutes: 903 tests passed and signoff ended SIGNOFF PASS, both
 planted faults caught, and the seven sample rings matched the committed
-figures within 0.1 %. Run times on this machine vary from run to run; the
-same work at 571f112 took 20.4 minutes, and the first runs of 2026-12-20
-took 25.9 to 31.1 minutes before the rings.
+figures within 0.1 %. The chain test's eight- and twelve-input open chains
+take half of that test's time: on two other cores of the same machine it
+took 4.0 minutes at f505450, before them, and 8.8 minutes at a6ba5e2. Run
+times vary from machine to machine; the same work less those chains took
+11.3 minutes at 44a2eec on another machine of this kind.
 
 The main job at commit 285442b on 8 cores, from an empty build/, found the
 shuttle's load range moved by the new pin capacitance (0.0022 to 0.5022 pF
