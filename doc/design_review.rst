@@ -173,7 +173,7 @@ numerical supply current of tens of nA after every edge.
    * - PC-3
      - Twelve open nand2_2 inputs a net: OpenSTA 11.8 % early at fast; no rise and fall capacitance held that and bare nets within 10 % (best 10.1 %).
      - Built
-     - A path through a net of eight or more inputs: 15 %; chain-1.8 to 1.10.
+     - A path through a net of eight or more inputs: 15 %; chain-1.8 to 1.11.
 
 One fresh reader took commit 3b96c38: the waveform, characteriser, Liberty,
 chain and test code, the decks, signoff/waveform.toml and the author's notes,

@@ -1389,7 +1389,7 @@ common/, cells/, library/, structures/, reduction/ and rings/.
        bare nets, each net with one input, at 50, 150 and 100 ps; five
        sg13g2_inv_1 with eight sg13g2_nand2_2 inputs on each output (NAND
        outputs 5 fF, 2 fF wire), with five (nothing else), and with eight
-       and with twelve (NAND outputs open, 5 fF on out), at 50 ps; each at
+       and twelve (NAND outputs open, 5 fF on out), at 50 ps; each at
        the three corners on its committed Liberty (chains written by
        tests/cases/chains.tcl); fails when a path is off by more than 10 %,
        or 15 % through a net of eight or more inputs (design review PC-3),
@@ -1540,7 +1540,7 @@ a6ba5e2 with an empty HOME and a copy of shared/ beside it, 2026-12-21), it
 took 24.5 minutes: 903 tests passed and signoff ended SIGNOFF PASS, both
 planted faults caught, and the seven sample rings matched the committed
 figures within 0.1 %. The chain test's eight- and twelve-input open chains
-take half of that test's time: on two other cores of the same machine it
+take over half of that test's time: on two other cores of the same machine it
 took 4.0 minutes at f505450, before them, and 8.8 minutes at a6ba5e2. Run
 times vary from machine to machine; the same work less those chains took
 11.3 minutes at 44a2eec on another machine of this kind.

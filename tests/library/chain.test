@@ -518,7 +518,8 @@ puts "chain.test: timing the fanout chain at each corner"
 
 # Name the corners and time one chain on a corner's committed Liberty
 # The corner is set in each row's setup and put back to typ in its cleanup, even when
-# the row fails. Returns the path failures.
+# the row fails. Each case runs in its own folder, the case's name unless run is given.
+# Returns the path failures.
 set corners {
     typ_1p20V_25C   {tt 1.2 25}
     slow_1p08V_125C {ss 1.08 125}
