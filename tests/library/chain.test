@@ -581,7 +581,8 @@ proc case_loads {name wire output out} {
 # Each case is one step either side of the fanout chain: one sg13g2_nand2_2 A input on
 # each bare net (a nand2_2 ring on structure 0), or five, eight and twelve sg13g2_nand2_2
 # A inputs on each net of five sg13g2_inv_1. Loads are wire, NAND output and out in pF.
-# Rows read their corner's committed Liberty.
+# Rows read their corner's committed Liberty; each title names the bound that the
+# case's widest net sets.
 set numbers [dict create 7 0 8 0]
 foreach {corner condition} $corners {
     foreach {group name slew loads variant} {
@@ -595,8 +596,9 @@ foreach {corner condition} $corners {
         8 twelve_chain 0.05 {0 0 0.005} "twelve NAND inputs a net, outputs open, no wire, out 5 fF, 50 ps in"
     } {
         set run [join [concat $name $loads] _]
+        set bound [dict get [::broscil::chain::widest_net [::broscil::chain::read_verilog [file join $cases $name.v]]] bound]
         dict incr numbers $group
-        test chain-$group.[dict get $numbers $group] "at $corner, $variant: both paths lie within 10 % of ngspice" -setup {
+        test chain-$group.[dict get $numbers $group] "at $corner, $variant: both paths lie within [format %.0f [expr {100 * $bound}]] % of ngspice" -setup {
             lassign $condition process voltage temperature
             ::broscil::set_operating_condition $corner -process $process -voltage $voltage -temperature $temperature
         } -body {
